@@ -1,0 +1,63 @@
+# MIYO build. Needs PDK_ROOT (the kit root holding ihp-sg13g2), yosys with
+# read_slang, and python3.
+
+.PHONY: all netlists benches
+all: seq netlists benches
+
+# ---- generated netlists and bench decks (committed beside their generators) --
+netlists: spice/array.sp spice/array_ic.sp
+spice/array.sp spice/array_ic.sp: scripts/gen_array.py
+	python3 scripts/gen_array.py
+
+BENCH_DECKS = benches/checker.sp benches/decoder.sp benches/access.sp \
+              benches/power.sp benches/wake.sp benches/sleep.sp
+benches: $(BENCH_DECKS) benches/split.sp
+$(BENCH_DECKS): benches/gen_benches.py benches/stim.py scripts/gen_array.py
+	python3 benches/gen_benches.py
+benches/split.sp: benches/gen_split.py benches/stim.py
+	python3 benches/gen_split.py
+
+# ---- seq: wake-up sequencer, RTL -> kit cells -> SPICE subcircuit ----------
+SEQ_KIT   = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+SEQ_LIB   = $(SEQ_KIT)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+SEQ_CELLS = $(SEQ_KIT)/spice/sg13g2_stdcell.spice
+# Subcircuit pin order, the contract with the macro netlist.
+SEQ_PORTS = CLK RST_N SLEEP HW_N HM_N CLAMP EN READY
+
+.PHONY: seq seq-clean
+seq: build/miyo_wake.sp
+
+build/miyo_wake.json: rtl/miyo_wake.sv scripts/synth_wake.tcl $(SEQ_LIB)
+	@mkdir -p build
+	TMPDIR=/tmp yosys -q -l build/miyo_wake_synth.log \
+	  -p "tcl scripts/synth_wake.tcl rtl/miyo_wake.sv $@"
+
+build/miyo_wake.sp: build/miyo_wake.json scripts/netlist_spice.py $(SEQ_CELLS)
+	python3 scripts/netlist_spice.py --json $< --cells $(SEQ_CELLS) \
+	  --ports "$(SEQ_PORTS)" \
+	  --note "Source rtl/miyo_wake.sv, synthesised by scripts/synth_wake.tcl" \
+	  --note "with the typical Liberty sg13g2_stdcell_typ_1p20V_25C;" \
+	  --note "make seq rebuilds it." \
+	  -o $@
+
+seq-clean:
+	rm -f build/miyo_wake.json build/miyo_wake.sp build/miyo_wake_synth.log
+
+# ---- the two commands of the README ----------------------------------------
+.PHONY: setup checker test
+# pytest, the tests' runner, from PyPI; everything else is on the machine.
+setup:
+	python3 -m pytest --version >/dev/null 2>&1 || \
+	  python3 -m pip install --quiet --disable-pip-version-check pytest
+
+# The main job: the whole macro on transistors writes and reads the checker's
+# pattern at the typical corner, fast mode.
+checker: all
+	signoff sim signoff/miyo.toml checker --corner tt --at fast=1
+
+# The tests: pytest, then the whole sign-off run, then the pending list.
+test: setup all
+	python3 -m pytest -q tests
+	signoff run signoff/miyo.toml
+	@echo "---- signoff/pending ----"
+	@cat signoff/pending

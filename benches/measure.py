@@ -1,0 +1,356 @@
+#!/usr/bin/env python3
+"""MIYO's measurements: turn a bench's waveform table into its figures.
+
+Product code, run by signoff as a bench's post script from the project root:
+    python3 benches/measure.py BENCH [--dir RUN_FOLDER]
+It reads the table that the deck wrote with wrdata (wr_singlescale and
+wr_vecnames: a header of vector names, then one row per time point) in the
+run folder ($SIGNOFF_DIR), and prints each figure as "name = number".  A
+missing or garbled table, a missing vector or an event that never happens
+raises, so the bench fails instead of printing a figure.
+"""
+import argparse
+import math
+import os
+import pathlib
+import sys
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import stim  # noqa: E402
+
+SAMPLE_BEFORE_EDGE_NS = 0.3   # Q is read just before the next rising edge
+RAIL_FRACTION = 0.1           # a logic level must lie within 10% of its rail
+
+
+class MeasureError(Exception):
+    pass
+
+
+class Table:
+    """Columns of a wrdata table, by vector name; time in seconds."""
+
+    def __init__(self, path):
+        path = pathlib.Path(path)
+        if not path.is_file():
+            raise MeasureError(f"no waveform table {path}")
+        lines = path.read_text().split("\n")
+        names = lines[0].split()
+        if not names or names[0] != "time":
+            raise MeasureError(f"{path}: the first line is not a header that starts with 'time'")
+        cols = [[] for _ in names]
+        for n, line in enumerate(lines[1:], start=2):
+            if not line.strip():
+                continue
+            parts = line.split()
+            if len(parts) != len(names):
+                raise MeasureError(f"{path}:{n}: {len(parts)} values for {len(names)} vectors")
+            try:
+                vals = [float(p) for p in parts]
+            except ValueError:
+                raise MeasureError(f"{path}:{n}: a value is not a number")
+            if not all(math.isfinite(v) for v in vals):
+                raise MeasureError(f"{path}:{n}: a value is not a finite number")
+            for c, v in zip(cols, vals):
+                c.append(v)
+        if len(cols[0]) < 2:
+            raise MeasureError(f"{path}: fewer than two time points")
+        if any(b <= a for a, b in zip(cols[0], cols[0][1:])):
+            raise MeasureError(f"{path}: time does not increase")
+        self.path = path
+        self.cols = {name.lower(): c for name, c in zip(names, cols)}
+        self.t = self.cols["time"]
+
+    def __getitem__(self, name):
+        try:
+            return self.cols[name.lower()]
+        except KeyError:
+            raise MeasureError(f"{self.path}: no vector {name}")
+
+    def at(self, name, t):
+        """Value of a vector at time t (linear interpolation)."""
+        t_axis, v = self.t, self[name]
+        if not t_axis[0] <= t <= t_axis[-1]:
+            raise MeasureError(f"{self.path}: {t * 1e9:.3f} ns lies outside the run")
+        lo, hi = 0, len(t_axis) - 1
+        while hi - lo > 1:
+            mid = (lo + hi) // 2
+            if t_axis[mid] <= t:
+                lo = mid
+            else:
+                hi = mid
+        t0, t1 = t_axis[lo], t_axis[hi]
+        return v[lo] + (v[hi] - v[lo]) * (t - t0) / (t1 - t0)
+
+    def supply(self):
+        v = self["v(vdd)"]
+        return sum(v) / len(v)
+
+
+def level(v, vdd):
+    """1 or 0 for a level within 10% of its rail, None in between."""
+    if v >= (1 - RAIL_FRACTION) * vdd:
+        return 1
+    if v <= RAIL_FRACTION * vdd:
+        return 0
+    return None
+
+
+def read_word(table, edge, vdd):
+    """The word on Q3..Q0 just before the edge after `edge`; None if a bit is between rails."""
+    t = (stim.edge_ns(edge + 1) - SAMPLE_BEFORE_EDGE_NS) * 1e-9
+    word = 0
+    for q in stim.Q_PINS:
+        b = level(table.at(f"v({q})", t), vdd)
+        if b is None:
+            return None
+        word = (word << 1) | b
+    return word
+
+
+def checker(table, schedule=None):
+    """correct_reads: reads of the two passes that return the expected word;
+    neighbour_errors: reads of other words of each row that do not return the
+    background (0)."""
+    schedule = stim.checker_schedule() if schedule is None else schedule
+    vdd = table.supply()
+    correct = errors = 0
+    for a in schedule:
+        if a.op != "r":
+            continue
+        ok = read_word(table, a.edge, vdd) == a.data
+        if a.tag == "pass":
+            correct += ok
+        elif a.tag == "neighbour":
+            errors += not ok
+    return {"correct_reads": correct, "neighbour_errors": errors}
+
+
+def crossing_into(table, name, t_from, t_to, want, vdd):
+    """Last time in [t_from, t_to] at which vector `name` enters the band of
+    rail `want` (rising through 90% for 1, falling through 10% for 0); t_from
+    if it is in the band all along; None if it is not in the band at t_to."""
+    hi, lo = (1 - RAIL_FRACTION) * vdd, RAIL_FRACTION * vdd
+    inside = (lambda v: v >= hi) if want else (lambda v: v <= lo)
+    edge = hi if want else lo
+    if not inside(table.at(name, t_to)):
+        return None
+    t, v = table.t, table[name]
+    last = t_from
+    for i in range(1, len(t)):
+        if t[i] <= t_from or t[i - 1] >= t_to:
+            continue
+        if not inside(v[i - 1]) and inside(v[i]):
+            tc = t[i - 1] + (edge - v[i - 1]) * (t[i] - t[i - 1]) / (v[i] - v[i - 1])
+            last = max(last, min(max(tc, t_from), t_to))
+    return last
+
+
+def clock_edge(table, edge, vdd):
+    """Time at which v(clk) crosses 50% rising for edge `edge` (within 1 ns of its plan)."""
+    t0 = (stim.edge_ns(edge) - 1.0) * 1e-9
+    t1 = (stim.edge_ns(edge) + 1.0) * 1e-9
+    t, v = table.t, table["v(clk)"]
+    half = vdd / 2
+    for i in range(1, len(t)):
+        if t0 <= t[i] <= t1 and v[i - 1] < half <= v[i]:
+            return t[i - 1] + (half - v[i - 1]) * (t[i] - t[i - 1]) / (v[i] - v[i - 1])
+    raise MeasureError(f"no rising CLK edge near {stim.edge_ns(edge):.1f} ns")
+
+
+def word_valid_time(table, edge, word, vdd, t_from=None):
+    """Time at which every Q bit has last entered the band of its expected rail
+    after `edge` (each bit crossing in its expected direction), checked just
+    before the next edge; MeasureError if a bit ends on the wrong rail."""
+    t_edge = clock_edge(table, edge, vdd) if t_from is None else t_from
+    t_end = (stim.edge_ns(edge + 1) - SAMPLE_BEFORE_EDGE_NS) * 1e-9
+    latest = t_edge
+    for i, q in enumerate(stim.Q_PINS):
+        want = (word >> (3 - i)) & 1
+        tc = crossing_into(table, f"v({q})", t_edge, t_end, want, vdd)
+        if tc is None:
+            raise MeasureError(f"{q} ends on the wrong rail after the read at edge {edge}")
+        latest = max(latest, tc)
+    return latest
+
+
+def access(table, schedule=None):
+    """t_access_ns: CLK at 50% to the last Q bit within 10% of its expected rail,
+    the slower of the 0-to-1 and the 1-to-0 read; q_hold_errors: Q bits that
+    leave their rail while FAST toggles over idle cycles."""
+    schedule = stim.access_schedule() if schedule is None else schedule
+    vdd = table.supply()
+    worst = None
+    previous = None
+    for a in schedule:
+        if a.op != "r":
+            continue
+        if a.tag == "measure":
+            if previous is None:
+                raise MeasureError("a measured read has no read before it")
+            t_edge = clock_edge(table, a.edge, vdd)
+            # a bit that changes must start on its old rail: one already on the
+            # new rail at the edge would be timed at zero without switching
+            for i, q in enumerate(stim.Q_PINS):
+                old, new = (previous.data >> (3 - i)) & 1, (a.data >> (3 - i)) & 1
+                if old != new and level(table.at(f"v({q})", t_edge), vdd) != old:
+                    raise MeasureError(f"{q} is not on its old rail at the read at edge {a.edge}")
+            t = word_valid_time(table, a.edge, a.data, vdd, t_from=t_edge) - t_edge
+            worst = t if worst is None else max(worst, t)
+        previous = a
+    if worst is None:
+        raise MeasureError("the schedule has no measured read")
+    hold = [a for a in schedule if a.tag == "hold"]
+    last_read = [a for a in schedule if a.op == "r"][-1]
+    t0 = (stim.edge_ns(hold[0].edge) - SAMPLE_BEFORE_EDGE_NS) * 1e-9
+    t1 = (stim.edge_ns(hold[-1].edge + 1) - SAMPLE_BEFORE_EDGE_NS) * 1e-9
+    errors = 0
+    t, lo, hi = table.t, RAIL_FRACTION * vdd, (1 - RAIL_FRACTION) * vdd
+    for i, q in enumerate(stim.Q_PINS):
+        want = (last_read.data >> (3 - i)) & 1
+        v = table[f"v({q})"]
+        bad = any((v[k] < hi) if want else (v[k] > lo) for k in range(len(t)) if t0 <= t[k] <= t1)
+        errors += bad
+    return {"t_access_ns": worst * 1e9, "q_hold_errors": errors}
+
+
+def integrate(t, y, t0, t1):
+    """Trapezoidal integral of y over [t0, t1] (linear interpolation at the ends)."""
+    if not t[0] <= t0 < t1 <= t[-1]:
+        raise MeasureError("the averaging window lies outside the run")
+    pts = [(t0, None)] + [(tk, yk) for tk, yk in zip(t, y) if t0 < tk < t1] + [(t1, None)]
+
+    def interp(tq):
+        for k in range(1, len(t)):
+            if t[k] >= tq:
+                return y[k - 1] + (y[k] - y[k - 1]) * (tq - t[k - 1]) / (t[k] - t[k - 1])
+        return y[-1]
+    pts = [(tk, interp(tk) if yk is None else yk) for tk, yk in pts]
+    return sum((b[0] - a[0]) * (a[1] + b[1]) / 2 for a, b in zip(pts, pts[1:]))
+
+
+def power(table, schedule=None):
+    """avg_uw: average power drawn from VDD over whole cycles after the first
+    two accesses (i(vdd) is the source's current, negative when it supplies)."""
+    schedule = stim.power_schedule() if schedule is None else schedule
+    vdd = table.supply()
+    first = schedule[stim.POWER_SKIP_ACCESSES].edge
+    last = schedule[-1].edge + 1
+    t0, t1 = stim.edge_ns(first) * 1e-9, stim.edge_ns(last) * 1e-9
+    charge = -integrate(table.t, table["i(vdd)"], t0, t1)
+    return {"avg_uw": vdd * charge / (t1 - t0) * 1e6}
+
+
+def wake(table, plan=None):
+    """first_read_ns: from each sleep release to the first correct Q of the first
+    read accepted after it (READY high before its edge), the later of the two
+    wakes.  Every accepted read must return the data written before the sleep,
+    and every write presented before READY must be refused (the reads show it).
+    Also: VDDP at the end of WEAK, in % of VDD (the lower of the two wakes), and
+    the peak current from VDD over WEAK and the first ON period (the higher)."""
+    releases, acc, *_ = stim.wake_plan() if plan is None else plan
+    vdd = table.supply()
+    figures, weak_end, inrush = {}, {}, {}
+    for t_rel_ns, tag in releases:
+        reads = [a for a in acc if a.tag == tag]
+        first = None
+        for a in reads:
+            accepted = table.at("v(ready)", (stim.edge_ns(a.edge) - 1.0) * 1e-9) > vdd / 2
+            if not accepted:
+                continue
+            t_ok = word_valid_time(table, a.edge, a.data, vdd)
+            if first is None:
+                first = t_ok
+        if first is None:
+            raise MeasureError(f"no read was accepted after the release at {t_rel_ns:.1f} ns")
+        figures[tag] = (first - t_rel_ns * 1e-9) * 1e9
+        # the header's two steps: WEAK from edge w, the main leg from w + 1
+        w = min(a.edge for a in acc if a.tag == "refused" and stim.edge_ns(a.edge) > t_rel_ns)
+        weak_end[tag] = table.at("v(xdut.vddp)", (stim.edge_ns(w + 1) - 0.1) * 1e-9) / vdd * 100
+        t0, t1 = stim.edge_ns(w) * 1e-9, stim.edge_ns(w + 2) * 1e-9
+        inrush[tag] = max(-i for tk, i in zip(table.t, table["i(vdd)"]) if t0 <= tk <= t1) * 1e3
+    return {"first_read_ns": max(figures.values()),
+            "first_read_power_up_ns": figures["wake1"], "first_read_after_sleep_ns": figures["wake2"],
+            "vddp_weak_end_pct": min(weak_end.values()), "inrush_ma": max(inrush.values())}
+
+
+def sleep(table):
+    """idd_ua: average current from VDD over a window that starts five VDDP
+    time constants after the header turns off; fails if VDDP moves more than
+    1% of VDD across the window."""
+    vdd = table.supply()
+    t, hm = table.t, table["v(xdut.hm_n)"]
+    t_off = None
+    for i in range(1, len(t)):
+        if hm[i - 1] < vdd / 2 <= hm[i]:
+            t_off = t[i]
+    if t_off is None:
+        raise MeasureError("the header never turned off")
+    t0 = t_off + 5 * stim.SLEEP_TAU_NS * 1e-9
+    t1 = t0 + stim.SLEEP_WINDOW_NS * 1e-9
+    if t1 > t[-1]:
+        raise MeasureError("the run ends before the averaging window does")
+    moved = abs(table.at("v(xdut.vddp)", t1) - table.at("v(xdut.vddp)", t0))
+    if moved > 0.01 * vdd:
+        raise MeasureError(f"VDDP moved {moved * 1e3:.1f} mV across the window: not settled")
+    charge = -integrate(t, table["i(vdd)"], t0, t1)
+    return {"idd_ua": charge / (t1 - t0) * 1e6,
+            "vddp_sleep_mv": table.at("v(xdut.vddp)", t1) * 1e3}
+
+
+def split(table):
+    """dv_mv: at each rising crossing of SAE through 10% of VDD, the expected-
+    high minus the expected-low sense-amplifier input; the first read is of a
+    stored 0 (DLB expected high), the second of a stored 1 (DL expected high);
+    the smaller of the two, in mV."""
+    vdd = table.supply()
+    t, sae = table.t, table["v(sae)"]
+    th = RAIL_FRACTION * vdd
+    crossings = []
+    for i in range(1, len(t)):
+        if sae[i - 1] < th <= sae[i]:
+            crossings.append(t[i - 1] + (th - sae[i - 1]) * (t[i] - t[i - 1]) / (sae[i] - sae[i - 1]))
+    if len(crossings) != 2:
+        raise MeasureError(f"SAE rose {len(crossings)} times; the bench reads twice")
+    dv0 = table.at("v(dlb)", crossings[0]) - table.at("v(dl)", crossings[0])
+    dv1 = table.at("v(dl)", crossings[1]) - table.at("v(dlb)", crossings[1])
+    return {"dv_mv": min(dv0, dv1) * 1e3, "dv_read0_mv": dv0 * 1e3, "dv_read1_mv": dv1 * 1e3}
+
+
+def decoder(table, schedule=None):
+    """neighbour_errors: of the 48 reads of the words that the decoder run did
+    not write, those that do not return the background (0)."""
+    schedule = stim.decoder_schedule() if schedule is None else schedule
+    return {"neighbour_errors": checker(table, schedule)["neighbour_errors"]}
+
+
+BENCHES = {
+    "split": ("split.dat", split),
+    "checker": ("checker.dat", checker),
+    "decoder": ("decoder.dat", decoder),
+    "access": ("access.dat", access),
+    "power": ("power.dat", power),
+    "wake": ("wake.dat", wake),
+    "sleep": ("sleep.dat", sleep),
+}
+
+
+def main(argv=None):
+    p = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    p.add_argument("bench", choices=sorted(BENCHES))
+    p.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
+    args = p.parse_args(argv)
+    if not args.dir:
+        raise MeasureError("no run folder: give --dir or set SIGNOFF_DIR")
+    fname, fn = BENCHES[args.bench]
+    table = Table(pathlib.Path(args.dir) / fname)
+    figures = fn(table)
+    for name, value in figures.items():
+        print(f"{name} = {value:g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except MeasureError as e:
+        print(f"measure: {e}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,58 @@
+* MIYO sleep: idle current with the periphery off and CLK stopped
+* Typed out by benches/gen_benches.py from benches/stim.py: do not edit.
+* Inputs: a source with 0.1 ns edges into a kit buffer on the bench supply;
+* each Q drives a kit flip-flop's D input and 10 fF of wire.
+.include spice/miyo_top.sp
+.include spice/array_ic.sp
+VDD vdd 0 {vdd}
+VBUF vbuf 0 {vdd}
+VCLK clk_s 0 PWL(0.0000n 0 4.9500n 0 5.0500n {vdd} 9.9500n {vdd} 10.0500n 0 14.9500n 0 15.0500n {vdd} 19.9500n {vdd} 20.0500n 0 24.9500n 0 25.0500n {vdd} 29.9500n {vdd} 30.0500n 0 34.9500n 0 35.0500n {vdd} 39.9500n {vdd} 40.0500n 0 44.9500n 0 45.0500n {vdd} 49.9500n {vdd} 50.0500n 0 54.9500n 0 55.0500n {vdd} 59.9500n {vdd} 60.0500n 0 64.9500n 0 65.0500n {vdd} 69.9500n {vdd} 70.0500n 0 74.9500n 0 75.0500n {vdd} 79.9500n {vdd} 80.0500n 0 84.9500n 0 85.0500n {vdd} 89.9500n {vdd} 90.0500n 0 94.9500n 0 95.0500n {vdd} 99.9500n {vdd} 100.0500n 0)
+XBCLK clk clk_s vbuf 0 sg13g2_buf_2
+VCE ce_s 0 PWL(0.0000n 0 61.0000n 0 61.1000n {vdd} 71.0000n {vdd} 71.1000n 0)
+XBCE ce ce_s vbuf 0 sg13g2_buf_1
+VWE we_s 0 PWL(0.0000n 0 61.0000n 0 61.1000n {vdd} 71.0000n {vdd} 71.1000n 0)
+XBWE we we_s vbuf 0 sg13g2_buf_1
+VA5 a5_s 0 PWL(0.0000n 0)
+XBA5 a5 a5_s vbuf 0 sg13g2_buf_1
+VA4 a4_s 0 PWL(0.0000n 0)
+XBA4 a4 a4_s vbuf 0 sg13g2_buf_1
+VA3 a3_s 0 PWL(0.0000n 0)
+XBA3 a3 a3_s vbuf 0 sg13g2_buf_1
+VA2 a2_s 0 PWL(0.0000n 0)
+XBA2 a2 a2_s vbuf 0 sg13g2_buf_1
+VA1 a1_s 0 PWL(0.0000n 0)
+XBA1 a1 a1_s vbuf 0 sg13g2_buf_1
+VA0 a0_s 0 PWL(0.0000n 0)
+XBA0 a0 a0_s vbuf 0 sg13g2_buf_1
+VD3 d3_s 0 PWL(0.0000n 0)
+XBD3 d3 d3_s vbuf 0 sg13g2_buf_1
+VD2 d2_s 0 PWL(0.0000n 0 61.0000n 0 61.1000n {vdd})
+XBD2 d2 d2_s vbuf 0 sg13g2_buf_1
+VD1 d1_s 0 PWL(0.0000n 0)
+XBD1 d1 d1_s vbuf 0 sg13g2_buf_1
+VD0 d0_s 0 PWL(0.0000n 0 61.0000n 0 61.1000n {vdd})
+XBD0 d0 d0_s vbuf 0 sg13g2_buf_1
+VSLEEP sleep_s 0 PWL(0.0000n 0 71.0000n 0 71.1000n {vdd})
+XBSLEEP sleep sleep_s vbuf 0 sg13g2_buf_1
+VRST_N rst_n_s 0 PWL(0.0000n 0 12.0000n 0 12.1000n {vdd})
+XBRST_N rst_n rst_n_s vbuf 0 sg13g2_buf_1
+VFAST fast_s 0 0
+XBFAST fast fast_s vbuf 0 sg13g2_buf_1
+XDUT clk ce we a5 a4 a3 a2 a1 a0 d3 d2 d1 d0 q3 q2 q1 q0 fast sleep rst_n ready vdd 0 miyo
+XFQ3 q3_ff q3_ffb 0 q3 rst_n vbuf 0 sg13g2_dfrbp_1
+CWQ3 q3 0 10f
+XFQ2 q2_ff q2_ffb 0 q2 rst_n vbuf 0 sg13g2_dfrbp_1
+CWQ2 q2 0 10f
+XFQ1 q1_ff q1_ffb 0 q1 rst_n vbuf 0 sg13g2_dfrbp_1
+CWQ1 q1 0 10f
+XFQ0 q0_ff q0_ffb 0 q0 rst_n vbuf 0 sg13g2_dfrbp_1
+CWQ0 q0 0 10f
+.ic v(xdut.vddp)=0
+.tran 50p 4605.0n 0 2.0n
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata sleep.dat v(vdd) v(xdut.vddp) v(xdut.hm_n) i(vdd)
+.endc
+.end

@@ -1,0 +1,278 @@
+"""Stimulus and fixture for MIYO's whole-macro benches (product code).
+
+The benches are plain ngspice decks typed out by benches/gen_benches.py from
+the cycle lists below; this module holds what they share: the clock, the pin
+drivers (a kit buffer on the bench supply, fed by a source with real edges),
+the Q loads (a kit flip-flop's D input and 10 fF of wire), and the schedule
+of accesses, so that the measurement (benches/measure.py) reads the same
+schedule that the deck was written from.
+"""
+from dataclasses import dataclass, field
+
+PERIOD_NS = 10.0        # 100 MHz
+FIRST_EDGE_NS = 5.0     # first rising CLK edge
+EDGE_NS = 0.1           # 0 to 100% edge of every bench source
+SETUP_NS = 4.0          # inputs change this long before the edge they are for
+RST_RELEASE_NS = 12.0   # RST_N rises between edge 0 and edge 1
+# Reset release passes two synchroniser flops (edges 1, 2), WEAK at edge 3,
+# ON at edge 4, EN at its falling edge, first accepted access at edge 5.
+FIRST_ACCESS_EDGE = 6   # one edge of margin after the plan's w + 2
+
+ADDR_PINS = ["A5", "A4", "A3", "A2", "A1", "A0"]
+DATA_PINS = ["D3", "D2", "D1", "D0"]
+Q_PINS = ["Q3", "Q2", "Q1", "Q0"]
+PINS = ["CLK", "CE", "WE"] + ADDR_PINS + DATA_PINS + Q_PINS + ["FAST", "SLEEP", "RST_N", "READY", "VDD", "VSS"]
+
+
+def edge_ns(k):
+    """Time of rising CLK edge k."""
+    return FIRST_EDGE_NS + k * PERIOD_NS
+
+
+@dataclass
+class Access:
+    """One access at edge `edge`: op 'w' (write), 'r' (read) or 'n' (no access)."""
+    edge: int
+    op: str
+    addr: int = 0
+    data: int = 0          # write data, or the data a read expects
+    fast: int = None       # FAST pin for this access; None keeps the bench's {fast}
+    tag: str = ""          # what the read checks: 'pass', 'neighbour', ...
+
+
+def word_addr(row, mux):
+    return (row << 2) | mux
+
+
+def checker_words():
+    """The plan's words: word k = row k, mux position (k + k div 4) mod 4."""
+    return [word_addr(k, (k + k // 4) % 4) for k in range(16)]
+
+
+def checker_data(k):
+    """0101 for even k, 1010 for odd k (D3..D0)."""
+    return 0b0101 if k % 2 == 0 else 0b1010
+
+
+def checker_schedule(start=FIRST_ACCESS_EDGE, all_neighbours=False, passes=True):
+    """Write 16, read 16, write the inverse, read 16 in reverse order, then
+    read the background of other words of each row: one each (the mux offset
+    turning 1, 2, 3 from row to row, so no fixed offset hides a dead address
+    bit), or all three when all_neighbours is set.  Without passes, only the
+    first writes come before the reads of the background."""
+    words = checker_words()
+    acc, e = [], start
+    for k, a in enumerate(words):
+        acc.append(Access(e, "w", a, checker_data(k))); e += 1
+    if passes:
+        for k, a in enumerate(words):
+            acc.append(Access(e, "r", a, checker_data(k), tag="pass")); e += 1
+        for k, a in enumerate(words):
+            acc.append(Access(e, "w", a, checker_data(k) ^ 0xF)); e += 1
+        for k in reversed(range(16)):
+            acc.append(Access(e, "r", words[k], checker_data(k) ^ 0xF, tag="pass")); e += 1
+    for k, a in enumerate(words):
+        mux = a & 3
+        offsets = (1, 2, 3) if all_neighbours else (1 + k % 3,)
+        for off in offsets:
+            acc.append(Access(e, "r", word_addr(k, (mux + off) % 4), 0, tag="neighbour")); e += 1
+    return acc
+
+
+def decoder_schedule(start=FIRST_ACCESS_EDGE):
+    """The decoder's run: the 16 words written, then all three other words of
+    every row read back as background (48 reads).  A dead or stuck address bit
+    folds one word onto another's cell, which one of those reads then finds
+    holding data; the decode does not change with the corner, so it runs at tt."""
+    return checker_schedule(start, all_neighbours=True, passes=False)
+
+
+class Pwl:
+    """A piecewise-linear level that changes at given times with EDGE_NS edges."""
+
+    def __init__(self, level):
+        self.points = [(0.0, level)]
+
+    def set(self, t_ns, level):
+        t0, v0 = self.points[-1]
+        if level == v0:
+            return
+        t_ns = max(t_ns, t0 + EDGE_NS)
+        self.points.append((t_ns, v0))
+        self.points.append((t_ns + EDGE_NS, level))
+
+    def spice(self, name, node, levels=("0", "{vdd}")):
+        """levels[v] is the source's value for level v (0 and 1 by default)."""
+        body = " ".join(f"{t:.4f}n {levels[v]}" for t, v in self.points)
+        return f"V{name} {node} 0 PWL({body})"
+
+
+@dataclass
+class Bench:
+    """A whole-macro bench: pin timelines, the DUT, its loads."""
+    title: str
+    tstop_ns: float
+    fast_param: bool = True
+    pins: dict = field(default_factory=dict)
+
+    def __post_init__(self):
+        for p in ["CE", "WE"] + ADDR_PINS + DATA_PINS + ["SLEEP"]:
+            self.pins[p] = Pwl(0)
+        self.pins["RST_N"] = Pwl(0)
+        self.pins["RST_N"].set(RST_RELEASE_NS, 1)
+        self.clk = []          # (start_ns, stop_ns) ranges where CLK runs
+
+    def run_clock(self, first_edge, last_edge):
+        self.clk.append((first_edge, last_edge))
+
+    def apply(self, accesses):
+        for a in accesses:
+            t = edge_ns(a.edge) - SETUP_NS
+            self.pins["CE"].set(t, 0 if a.op == "n" else 1)
+            self.pins["WE"].set(t, 1 if a.op == "w" else 0)
+            for i, p in enumerate(ADDR_PINS):
+                self.pins[p].set(t, (a.addr >> (5 - i)) & 1)
+            if a.op == "w":
+                for i, p in enumerate(DATA_PINS):
+                    self.pins[p].set(t, (a.data >> (3 - i)) & 1)
+            if a.fast is not None:   # 1: the bench's mode {fast}; 0: the other mode
+                self.pins.setdefault("FAST_PWL", Pwl(1)).set(t, a.fast)
+
+    def set_pin(self, pin, t_ns, level):
+        self.pins[pin].set(t_ns, level)
+
+    def clock_source(self):
+        pts = [(0.0, 0)]
+        for first, last in self.clk:
+            for k in range(first, last + 1):
+                t = edge_ns(k)
+                pts += [(t - EDGE_NS / 2, 0), (t + EDGE_NS / 2, 1),
+                        (t + PERIOD_NS / 2 - EDGE_NS / 2, 1), (t + PERIOD_NS / 2 + EDGE_NS / 2, 0)]
+        body = " ".join(f"{t:.4f}n {'{vdd}' if v else 0}" for t, v in pts)
+        return f"VCLK clk_s 0 PWL({body})"
+
+    def deck(self, extra_lines, measure_lines, save, tmax_ns=0.5, includes=("spice/array_ic.sp",)):
+        L = [f"* {self.title}",
+             "* Typed out by benches/gen_benches.py from benches/stim.py: do not edit.",
+             "* Inputs: a source with 0.1 ns edges into a kit buffer on the bench supply;",
+             "* each Q drives a kit flip-flop's D input and 10 fF of wire.",
+             ".include spice/miyo_top.sp",
+             ]
+        L += [f".include {i}" for i in includes]
+        L += ["VDD vdd 0 {vdd}",
+              "VBUF vbuf 0 {vdd}",
+              self.clock_source(),
+              "XBCLK clk clk_s vbuf 0 sg13g2_buf_2"]
+        for p in ["CE", "WE"] + ADDR_PINS + DATA_PINS + ["SLEEP", "RST_N"]:
+            L.append(self.pins[p].spice(p, f"{p.lower()}_s"))
+            L.append(f"XB{p} {p.lower()} {p.lower()}_s vbuf 0 sg13g2_buf_1")
+        if not self.fast_param:   # a row with no mode: low-power mode
+            L.append("VFAST fast_s 0 0")
+        elif "FAST_PWL" in self.pins:
+            # level 1 is the bench's mode {fast}, level 0 the other mode
+            L.append(self.pins["FAST_PWL"].spice("FAST", "fast_s", levels=("{(1-fast)*vdd}", "{fast*vdd}")))
+        else:
+            L.append("VFAST fast_s 0 {fast*vdd}")
+        L.append("XBFAST fast fast_s vbuf 0 sg13g2_buf_1")
+        L.append("XDUT clk ce we a5 a4 a3 a2 a1 a0 d3 d2 d1 d0 q3 q2 q1 q0 fast sleep rst_n ready vdd 0 miyo")
+        for q in Q_PINS:
+            n = q.lower()
+            # the load flip-flop is held in reset with the macro, so the
+            # operating point finds it in a defined state, not metastable
+            L.append(f"XF{q} {n}_ff {n}_ffb 0 {n} rst_n vbuf 0 sg13g2_dfrbp_1")
+            L.append(f"CW{q} {n} 0 10f")
+        # the periphery starts unpowered, as after power-up with the header
+        # off in reset; the wake sequence then charges it (and the operating
+        # point has no floating VDDP to search for)
+        L.append(".ic v(xdut.vddp)=0")
+        L += extra_lines
+        L.append(f".tran 50p {self.tstop_ns:.1f}n 0 {tmax_ns}n")
+        L += measure_lines
+        L += [".control", "set wr_singlescale", "set wr_vecnames",
+              "run", f"wrdata {save[0]} " + " ".join(save[1:]), ".endc", ".end"]
+        return "\n".join(L) + "\n"
+
+
+# ---- access: a far-end word read both ways, then FAST toggled over idle cycles ----
+ACCESS_FAR = word_addr(15, 3)     # row 15, mux 3: bit 3 sits on column 15, the far end
+ACCESS_NEAR = word_addr(14, 3)    # another row, same columns
+
+
+def access_schedule(start=FIRST_ACCESS_EDGE):
+    e = start
+    acc = [Access(e, "w", ACCESS_FAR, 0xF), Access(e + 1, "w", ACCESS_NEAR, 0x0),
+           Access(e + 2, "r", ACCESS_NEAR, 0x0, tag="prime"),
+           Access(e + 3, "r", ACCESS_FAR, 0xF, tag="measure"),     # every bit 0 -> 1
+           Access(e + 4, "r", ACCESS_NEAR, 0x0, tag="measure")]    # every bit 1 -> 0
+    # idle cycles: FAST flips to the other mode and back twice; Q must hold
+    for i, f in enumerate((0, 1, 0, 1, 1)):
+        acc.append(Access(e + 5 + i, "n", fast=f, tag="hold"))
+    return acc
+
+
+# ---- power: write word k, read it, k through the checker's words ----
+def power_schedule(start=FIRST_ACCESS_EDGE):
+    acc, e = [], start
+    for k, a in enumerate(checker_words()):
+        acc.append(Access(e, "w", a, checker_data(k))); e += 1
+        acc.append(Access(e, "r", a, checker_data(k), tag="power")); e += 1
+    return acc
+
+
+POWER_SKIP_ACCESSES = 2   # power is averaged over whole cycles after the first two
+
+
+# ---- wake: two wakes, each with refused writes before READY ----
+WAKE_WORD = word_addr(15, 3)
+WAKE_RST_EDGE = 3          # SLEEP released 0.5 ns after this edge (reset long done)
+WAKE_RELEASE_AFTER_NS = 0.5
+WAKE_SLEEP_US = 2.0        # clock stopped this long in the second sleep
+
+
+def pattern_bit(row, col):
+    """The pattern the array holds after a long sleep (a shifted checkerboard)."""
+    return (row + col + col // 4) % 2
+
+
+def pattern_word(addr):
+    row, mux = addr >> 2, addr & 3
+    return sum(pattern_bit(row, 4 * b + mux) << b for b in range(4))
+
+
+def wake_plan():
+    """Edges and expected data of the two wakes.  Returns (releases, accesses,
+    sleep_edge, stop_edge, restart_edge): releases are (release time ns, the
+    data the word must read)."""
+    p1 = pattern_word(WAKE_WORD)
+    acc = []
+    rel1 = WAKE_RST_EDGE
+    w = rel1 + 1                                 # edge w: first edge after the release
+    acc += [Access(w, "w", WAKE_WORD, p1 ^ 0xF, tag="refused"),
+            Access(w + 1, "w", WAKE_WORD, p1 ^ 0xF, tag="refused")]
+    acc += [Access(w + 2 + i, "r", WAKE_WORD, p1, tag="wake1") for i in range(3)]
+    e = w + 5
+    p2 = p1 ^ 0xF
+    acc.append(Access(e, "w", WAKE_WORD, p2))    # the data the second wake must find
+    sleep_edge = e + 1                           # SLEEP seen here; OFF at the next edge
+    acc.append(Access(sleep_edge, "n"))
+    stop_edge = sleep_edge + 2                   # CLK stops after this edge (OFF reached)
+    restart_edge = stop_edge + int(round(WAKE_SLEEP_US * 1000 / PERIOD_NS))
+    w2 = restart_edge + 1
+    acc += [Access(w2, "w", WAKE_WORD, p2 ^ 0xF, tag="refused"),
+            Access(w2 + 1, "w", WAKE_WORD, p2 ^ 0xF, tag="refused")]
+    acc += [Access(w2 + 2 + i, "r", WAKE_WORD, p2, tag="wake2") for i in range(3)]
+    releases = [(edge_ns(rel1) + WAKE_RELEASE_AFTER_NS, "wake1"),
+                (edge_ns(restart_edge) + WAKE_RELEASE_AFTER_NS, "wake2")]
+    return releases, acc, sleep_edge, stop_edge, restart_edge
+
+
+# ---- sleep: write, sleep, stop the clock, wait for VDDP to settle ----
+SLEEP_EDGE = FIRST_ACCESS_EDGE + 1     # SLEEP seen at this edge; header off at the next
+SLEEP_STOP_EDGE = SLEEP_EDGE + 2       # last edge before CLK stops
+# VDDP's decay time constant at ff, 1.32 V, 85 C after the header turns off:
+# VDDP fell from 1.32 V to 1/e of the way to where it settles (46 mV) in about
+# 800 ns, in a 30 us run of benches/sleep.sp at ff on the schematic (first cut;
+# docs/failures.md).  It settles through leakage, not as one exponential.
+SLEEP_TAU_NS = 800.0
+SLEEP_WINDOW_NS = 500.0                # averaging window, after five time constants
+SLEEP_MARGIN_NS = 20.0                 # the header turns off a little after its edge

@@ -1,0 +1,369 @@
+"""Waffle-shaped MOS transistor: channel width and junction geometry.
+
+The geometry of "Procedural analog layout generators for the Cadence Opus
+framework", section 6, "Waffle shaped transistor": hg horizontal and vg
+vertical gate segments cross over one Activ rectangle and cut it into a
+(vg+1) x (hg+1) grid of diffusion openings, contacted alternately as source
+and drain like a checkerboard.  The generator holds no number of its own
+(same paper, section 4.3): L, dg, hw, vw and gc come from layout/rules.py.
+
+Plan view (hg = vg = 2; | and - are gates, D/S the openings):
+
+        vw  +-----+---+-----+---+-----+   hw: horizontal external width
+            |  S  |   |  D  |   |  S  |   vw: vertical external width
+            +-----+---+-----+---+-----+   dg: inner opening, one contact
+            |  D  |   |  S  |   |  D  |   L : gate length
+            +-----+---+-----+---+-----+
+            |  S  |   |  D  |   |  S  |
+            +-----+---+-----+---+-----+
+              hw        dg        hw
+
+Width (section 6):
+
+    W = (vg-1)*hg*(dg+gc*L)      inner pieces of the hg horizontal gates
+      + (hg-1)*vg*(dg+gc*L)      inner pieces of the vg vertical gates
+      + vg*(2*vw+gc*L)           two end pieces of each vertical gate
+      + hg*(2*hw+gc*L)           two end pieces of each horizontal gate
+
+The equation counts every gate piece as channel, so every piece must have
+source on one side and drain on the other: the openings form a full
+checkerboard, edge openings included.  A drain made of inner openings only
+is therefore not possible; each colour of the checkerboard holds inner,
+edge and (for odd hg or vg) corner openings.  The drain is the colour with
+the smaller junction area (then the smaller perimeter; on a full tie, as
+for odd hg = vg, the colour of opening (1, 0)).  For even hg and vg that
+colour holds no corner.  In the write driver the drain is the data line DL.
+
+Openings, column i = 0..vg, row j = 0..hg, colour (i + j) mod 2:
+
+    inner   (hg-1)*(vg-1)    dg x dg     no edge on field oxide
+    h-edge  top/bottom row   dg x vw     one edge dg on field oxide
+    v-edge  left/right col   hw x dg     one edge dg on field oxide
+    corner  4                hw x vw     edges hw + vw on field oxide
+
+    A = n_inner*dg^2 + n_h*dg*vw + n_v*hw*dg + n_corner*hw*vw
+    P_field = (n_h + n_v)*dg + n_corner*(hw + vw)
+
+Perimeters as the kit's model wants them.  sg13_lv_nmos hands given
+as/ad/ps/pd unchanged to PSP 103 (with nf = ng), and the kit's PSP cards
+set SWJUNCAP = 3: JUNCAP2 then takes the gate-edge length as WE per finger
+and the STI-edge (field oxide) length as PD/NF - WE, where
+WE = W/NF - 2*WOT (WOT = -10 nm in the kit).  So PD and PS include the gate
+edge, as the kit's own folded formulas do (ng = 1 there gives
+pd = 2*(w + z1), the whole stripe outline), and the model takes W off
+again.  Hence
+
+    PD = P_field(drain)  + W        PS = P_field(source) + W
+
+which leaves the model with the field-oxide edge P_field (less the 20 nm
+the kit's cards add to WE, the same as for the kit's folded devices) and
+a gate edge of W on each side.  Netlist a waffle with ng = 1.
+"""
+
+import argparse
+import math
+import operator
+import re
+import sys
+from pathlib import Path
+from typing import NamedTuple
+
+if __package__ in (None, ""):  # run as python3 layout/waffle.py
+    sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from layout.rules import RULES, UM  # noqa: E402
+
+
+class Waffle(NamedTuple):
+    """SI units: metres, square metres."""
+    w: float
+    ad: float
+    as_: float
+    pd: float
+    ps: float
+    n_drain: int
+    n_source: int
+
+    @property
+    def pd_field(self):
+        """Drain perimeter on field oxide (what the model keeps of pd)."""
+        return self.pd - self.w
+
+    @property
+    def ps_field(self):
+        return self.ps - self.w
+
+
+class Folded(NamedTuple):
+    """The kit's sg13_lv_nmos junction geometry for w, ng (SI units)."""
+    w: float
+    ng: int
+    ad: float
+    as_: float
+    pd: float
+    ps: float
+    wf: float       # finger width, max(w/ng, wmin)
+
+    @property
+    def pd_field(self):
+        """Drain perimeter on field oxide: pd less its gate edges, which
+        are ng*wf for either parity (every finger has one drain side)."""
+        return self.pd - self.ng * self.wf
+
+
+def _at_least(x, minimum):
+    return x >= minimum or math.isclose(x, minimum)
+
+
+def _count(hg, vg):
+    """Openings of each checkerboard colour by kind: n[colour][kind]."""
+    n = [dict(inner=0, h=0, v=0, corner=0) for _ in range(2)]
+    for i in range(vg + 1):
+        for j in range(hg + 1):
+            edge_x, edge_y = i in (0, vg), j in (0, hg)
+            kind = ("corner" if edge_x and edge_y else
+                    "v" if edge_x else "h" if edge_y else "inner")
+            n[(i + j) % 2][kind] += 1
+    return n
+
+
+def _check(hg, vg, L, rules):
+    for name, value in (("hg", hg), ("vg", vg)):
+        if isinstance(value, bool):
+            raise TypeError(f"{name} must be an integer, not {value!r}")
+        operator.index(value)  # TypeError for 2.5, "3", None
+        if value < 1:
+            raise ValueError(f"{name} = {value}: a waffle needs at least "
+                             "one gate segment each way")
+    w, s, o, p = (rules["width"], rules["space"], rules["overlap"],
+                  rules["waffle"])
+    if not (isinstance(L, (int, float)) and math.isfinite(L)):
+        raise TypeError(f"L = {L!r} is not a length")
+    if not _at_least(L, w["Gat.a"]):
+        raise ValueError(f"L = {L:g} m is below Gat.a = {w['Gat.a']:g} m")
+    q = L / rules["grid"]
+    if not math.isclose(q, round(q)):
+        raise ValueError(f"L = {L:g} m is off the {rules['grid']:g} m grid")
+    if not 0 <= p["gc"] <= 1:
+        raise ValueError(f"gc = {p['gc']!r} lies outside 0 <= gc <= 1")
+    if not _at_least(p["dg"], w["Cnt.a"] + 2 * s["Cnt.f"]):
+        raise ValueError(f"dg = {p['dg']:g} m holds no contact (Cnt.a, Cnt.f)")
+    if not _at_least(p["dg"], s["Gat.b"]):
+        raise ValueError(f"dg = {p['dg']:g} m is below Gat.b")
+    edge = max(o["Act.c"], s["Cnt.f"] + w["Cnt.a"] + o["Cnt.c"])
+    for name in ("hw", "vw"):
+        if not _at_least(p[name], edge):
+            raise ValueError(f"{name} = {p[name]:g} m holds no contact "
+                             "(Cnt.f, Cnt.a, Cnt.c, Act.c)")
+    pitch = p["dg"] + L  # contact pitch across one gate
+    if not _at_least(pitch - w["Cnt.a"], s["Cnt.b"]):
+        raise ValueError("contacts of neighbouring openings violate Cnt.b")
+    pad = max(w["M1.a"], w["Cnt.a"] + 2 * o["M1.c1"])
+    if not _at_least(pitch - pad, s["M1.b"]):
+        raise ValueError("Metal1 pads of neighbouring openings violate M1.b")
+
+
+def waffle(hg, vg, L=None, rules=RULES):
+    """W, AD, AS, PD, PS (m, m^2) and the counts of drain and source
+    openings of a waffle transistor with hg horizontal and vg vertical gate
+    segments of length L (default: Gat.a).  Width equation of section 6,
+    "Waffle shaped transistor", of "Procedural analog layout generators for
+    the Cadence Opus framework"; junction geometry and the perimeter
+    convention in this module's docstring."""
+    if L is None:
+        L = rules["width"]["Gat.a"]
+    _check(hg, vg, L, rules)
+    p = rules["waffle"]
+    gc, dg, hw, vw = p["gc"], p["dg"], p["hw"], p["vw"]
+
+    W = ((vg - 1) * hg * (dg + gc * L)
+         + (hg - 1) * vg * (dg + gc * L)
+         + vg * (2 * vw + gc * L)
+         + hg * (2 * hw + gc * L))
+
+    def area(n):
+        return (n["inner"] * dg * dg + n["h"] * dg * vw
+                + n["v"] * hw * dg + n["corner"] * hw * vw)
+
+    def field_edge(n):
+        return (n["h"] + n["v"]) * dg + n["corner"] * (hw + vw)
+
+    n = _count(hg, vg)
+    # drain: the smaller colour; on a tie the colour of opening (1, 0)
+    odd, even = n[1], n[0]
+    if (area(even), field_edge(even)) < (area(odd), field_edge(odd)):
+        drain, source = even, odd
+    else:
+        drain, source = odd, even
+
+    return Waffle(
+        w=W,
+        ad=area(drain),
+        as_=area(source),
+        pd=field_edge(drain) + W,
+        ps=field_edge(source) + W,
+        n_drain=sum(drain.values()),
+        n_source=sum(source.values()),
+    )
+
+
+def folded(W, ng, rules=RULES):
+    """Junction geometry the kit gives an sg13_lv_nmos of width W and ng
+    fingers when as is not given: the formulas of subcircuit sg13_lv_nmos
+    in the kit's model card, with its defaults z1, z2, wmin (rules["kit"]).
+    Odd ng: source and drain alike; even ng: the drain takes the inner
+    stripes, the source the two outer ones."""
+    if isinstance(ng, bool):
+        raise TypeError("ng must be an integer")
+    ng = operator.index(ng)
+    if ng < 1:
+        raise ValueError(f"ng = {ng}: at least one finger")
+    if not (isinstance(W, (int, float)) and W > 0):
+        raise ValueError(f"W = {W!r} is not a width")
+    z1, z2, wmin = rules["kit"]["z1"], rules["kit"]["z2"], rules["kit"]["wmin"]
+    wf = max(W / ng, wmin)
+    if ng % 2:
+        as_ = ad = wf * (z1 + ((ng - 1) / 2) * z2)
+        ps = pd = 2 * (wf * ((ng - 1) / 2 + 1) + z1 + (ng - 1) / 2 * z2)
+    else:
+        as_ = wf * (2 * z1 + max(0, (ng - 2) / 2) * z2)
+        ad = wf * z2 / 2 * ng
+        ps = 2 * (wf * (2 + max(ng - 2, 0) / 2) + 2 * z1
+                  + max(ng - 2, 0) / 2 * z2)
+        pd = (wf + z2) * ng
+    return Folded(w=W, ng=ng, ad=ad, as_=as_, pd=pd, ps=ps, wf=wf)
+
+
+# --- SPICE numbers and netlists -------------------------------------------
+
+_SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "mil": 25.4e-6,
+          "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+_NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)"
+                     r"(meg|mil|[tgkmunpf])?[a-z]*", re.I)
+
+
+def spice_number(text):
+    """'0.13u' -> 1.3e-7, as ngspice reads a number (suffix, then unit
+    letters ignored).  ValueError for anything else."""
+    m = _NUMBER.fullmatch(text.strip())
+    if not m:
+        raise ValueError(f"not a SPICE number: {text!r}")
+    return float(m.group(1)) * _SCALE.get((m.group(2) or "").lower(), 1)
+
+
+def spice_length(x):
+    return f"{x / UM:.6g}u"
+
+
+def spice_area(x):
+    return f"{x / (UM * UM):.6g}p"
+
+
+class WaffleLine(NamedTuple):
+    line: int       # line number of the marker comment
+    hg: int
+    vg: int
+    name: str       # instance name
+    params: dict    # w, l, as, ad, ps, pd in SI units
+
+
+_MARKER = re.compile(r"\*\s*waffle\s+hg\s*=", re.I)
+_MARKER_FULL = re.compile(r"\*\s*waffle\s+hg\s*=\s*(\d+)\s+vg\s*=\s*(\d+)\b",
+                          re.I)
+_GEOMETRY = ("w", "l", "as", "ad", "ps", "pd")
+
+
+def read_waffles(text):
+    """Every waffle device of a netlist: a comment line '* waffle hg=H vg=V'
+    followed by the device line (with its '+' continuations), which carries
+    w= l= as= ad= ps= pd= as numbers.  ValueError on a marker without a
+    device line, a missing or non-numeric parameter."""
+    logical = []  # [line number, text, is_comment]
+    for number, raw in enumerate(text.splitlines(), 1):
+        s = raw.strip()
+        if not s:
+            continue
+        if s.startswith("*"):
+            logical.append([number, s, True])
+        elif s.startswith("+"):
+            for entry in reversed(logical):
+                if not entry[2]:
+                    entry[1] += " " + s[1:]
+                    break
+            else:
+                raise ValueError(f"line {number}: continuation of nothing")
+        else:
+            logical.append([number, s, False])
+
+    found = []
+    for k, (number, s, is_comment) in enumerate(logical):
+        if not (is_comment and _MARKER.match(s)):
+            continue
+        m = _MARKER_FULL.match(s)
+        if not m:
+            raise ValueError(f"line {number}: garbled waffle marker {s!r}")
+        nxt = logical[k + 1] if k + 1 < len(logical) else None
+        if nxt is None or nxt[2]:
+            raise ValueError(f"line {number}: waffle marker not followed "
+                             "by a device line")
+        device = re.split(r"\s[$;]", " " + nxt[1])[0]  # inline comment
+        device = re.sub(r"\s*=\s*", "=", device).split()
+        params = {}
+        for token in device[1:]:
+            if "=" in token:
+                key, value = token.split("=", 1)
+                params[key.lower()] = value
+        missing = [key for key in _GEOMETRY if key not in params]
+        if missing:
+            raise ValueError(f"line {nxt[0]}: {device[0]} lacks "
+                             + ", ".join(f"{key}=" for key in missing))
+        try:
+            values = {key: spice_number(params[key]) for key in _GEOMETRY}
+        except ValueError as err:
+            raise ValueError(f"line {nxt[0]}: {device[0]}: {err}") from None
+        found.append(WaffleLine(number, int(m.group(1)), int(m.group(2)),
+                                device[0], values))
+    return found
+
+
+# --- command line -----------------------------------------------------------
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(
+        description="Waffle transistor geometry in ngspice units.")
+    ap.add_argument("--compare", action="store_true",
+                    help="waffle against an equal-W folded sg13_lv_nmos")
+    ap.add_argument("--ng", type=int,
+                    help="fingers of the folded device (default hg+vg, "
+                         "the waffle's number of gate lines)")
+    ap.add_argument("hg", type=int)
+    ap.add_argument("vg", type=int)
+    ap.add_argument("L", nargs="?", type=spice_number,
+                    help="gate length, e.g. 0.13u (default Gat.a)")
+    a = ap.parse_args(argv)
+    try:
+        t = waffle(a.hg, a.vg, a.L)
+        L = RULES["width"]["Gat.a"] if a.L is None else a.L
+        if not a.compare:
+            print(f"w={spice_length(t.w)} ad={spice_area(t.ad)} "
+                  f"as={spice_area(t.as_)} pd={spice_length(t.pd)} "
+                  f"ps={spice_length(t.ps)}")
+            return 0
+        f = folded(t.w, a.ng if a.ng else a.hg + a.vg)
+    except (TypeError, ValueError) as err:
+        ap.error(str(err))
+    print(f"hg={a.hg} vg={a.vg} l={spice_length(L)} "
+          f"gc={RULES['waffle']['gc']:g}: w={spice_length(t.w)}")
+    print(f"{'':14s} {'drain area':>12s} {'drain perim.':>13s} "
+          f"{'on field ox.':>13s}")
+    print(f"{'waffle':14s} {'ad=' + spice_area(t.ad):>12s} "
+          f"{'pd=' + spice_length(t.pd):>13s} {spice_length(t.pd_field):>13s}"
+          f"   {t.n_drain} drain, {t.n_source} source openings")
+    print(f"{f'folded ng={f.ng}':14s} {'ad=' + spice_area(f.ad):>12s} "
+          f"{'pd=' + spice_length(f.pd):>13s} {spice_length(f.pd_field):>13s}")
+    print(f"{'waffle/folded':14s} {t.ad / f.ad:12.3f} {t.pd / f.pd:13.3f} "
+          f"{t.pd_field / f.pd_field:13.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

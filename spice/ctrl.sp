@@ -1,0 +1,130 @@
+* MIYO control: clock buffer, access enables, sense-enable timing and CKD.
+*   acc   = CEL & ENL & EN            (EN raw as well: a low EN forces WLEN,
+*                                      SAE and WDEN low whatever the latches hold)
+*   WLEN  = CK & acc & !SAE           (a read's wordline ends at SAE)
+*   COLEN = the same, separate driver (the mux cuts the latch off at SAE)
+*   WDEN  = CK & acc & WEL
+*   SAE   = CK & acc & !WEL & tap     tap = FASTL ? short : long chain tap
+*   CKD   = CK | replica(CK)          rises with CK, falls once a replica
+*                                      wordline driver and load have fallen
+*   PRE_N = CKD & CEL & ENL           precharge whenever there is no access
+* The tap choice changes only through the FAST latch, and SAE is ANDed with CK,
+* so a change of FAST can never raise SAE during precharge.
+* Ports: CLK CEL WEL ENL EN FASTL CKD WLEN COLEN PRE_N WDEN SAE VDDP VSS
+.subckt ctrl CLK CEL WEL ENL EN FASTL CKD WLEN COLEN PRE_N WDEN SAE VDDP VSS
+* ---- clock buffer: CLK pin to CK (about 10 fF of gates) ----
+XB1N ckn CLK VSS  VSS  sg13_lv_nmos w=0.50u l=0.13u ng=1
+XB1P ckn CLK VDDP VDDP sg13_lv_pmos w=1.00u l=0.13u ng=1
+XB2N ck  ckn VSS  VSS  sg13_lv_nmos w=1.20u l=0.13u ng=1
+XB2P ck  ckn VDDP VDDP sg13_lv_pmos w=2.40u l=0.13u ng=2
+* ---- access enables ----
+* acclb = NAND2(CEL, ENL): latched part, also gates the precharge
+XA1NA acclb CEL a1 VSS sg13_lv_nmos w=0.60u l=0.13u ng=1
+XA1NB a1    ENL VSS VSS sg13_lv_nmos w=0.60u l=0.13u ng=1
+XA1PA acclb CEL VDDP VDDP sg13_lv_pmos w=0.50u l=0.13u ng=1
+XA1PB acclb ENL VDDP VDDP sg13_lv_pmos w=0.50u l=0.13u ng=1
+XA2N accl acclb VSS  VSS  sg13_lv_nmos w=0.40u l=0.13u ng=1
+XA2P accl acclb VDDP VDDP sg13_lv_pmos w=0.60u l=0.13u ng=1
+* acc = accl & EN (EN from the always-on sequencer)
+XA3NA accb accl a3 VSS sg13_lv_nmos w=0.60u l=0.13u ng=1
+XA3NB a3   EN   VSS VSS sg13_lv_nmos w=0.60u l=0.13u ng=1
+XA3PA accb accl VDDP VDDP sg13_lv_pmos w=0.50u l=0.13u ng=1
+XA3PB accb EN   VDDP VDDP sg13_lv_pmos w=0.50u l=0.13u ng=1
+XA4N acc accb VSS  VSS  sg13_lv_nmos w=0.60u l=0.13u ng=1
+XA4P acc accb VDDP VDDP sg13_lv_pmos w=1.00u l=0.13u ng=1
+* welb = not WEL
+XW1N welb WEL VSS  VSS  sg13_lv_nmos w=0.30u l=0.13u ng=1
+XW1P welb WEL VDDP VDDP sg13_lv_pmos w=0.45u l=0.13u ng=1
+* ---- sense-enable chain: 350 ps a stage at ss, cold; 450 ps hot ----
+* short tap after one stage (fast mode), long tap after three (low-power mode,
+* whose wordline rises on leg 1 alone); both leave hundreds of mV of split at
+* ss (spice/reduced.sp with benches/split.sp)
+XD1 ck   taps VDDP VSS dly
+XD2 taps d2   VDDP VSS dly
+XD3 d2   tapl VDDP VSS dly
+* fastlb = not FASTL
+XF1N fastlb FASTL VSS  VSS  sg13_lv_nmos w=0.30u l=0.13u ng=1
+XF1P fastlb FASTL VDDP VDDP sg13_lv_pmos w=0.45u l=0.13u ng=1
+* x = AOI22(FASTL, taps, fastlb, tapl) = not tap
+XXN1 x  FASTL  x1 VSS sg13_lv_nmos w=0.60u l=0.13u ng=1
+XXN2 x1 taps   VSS VSS sg13_lv_nmos w=0.60u l=0.13u ng=1
+XXN3 x  fastlb x3 VSS sg13_lv_nmos w=0.60u l=0.13u ng=1
+XXN4 x3 tapl   VSS VSS sg13_lv_nmos w=0.60u l=0.13u ng=1
+XXP1 xp FASTL  VDDP VDDP sg13_lv_pmos w=1.00u l=0.13u ng=1
+XXP2 xp taps   VDDP VDDP sg13_lv_pmos w=1.00u l=0.13u ng=1
+XXP3 x  fastlb xp VDDP sg13_lv_pmos w=1.00u l=0.13u ng=1
+XXP4 x  tapl   xp VDDP sg13_lv_pmos w=1.00u l=0.13u ng=1
+* y = NAND3(ck, acc, welb) = not (CK and a read)
+XYNA y  ck   y1  VSS sg13_lv_nmos w=0.90u l=0.13u ng=1
+XYNB y1 acc  y2  VSS sg13_lv_nmos w=0.90u l=0.13u ng=1
+XYNC y2 welb VSS VSS sg13_lv_nmos w=0.90u l=0.13u ng=1
+XYPA y  ck   VDDP VDDP sg13_lv_pmos w=0.60u l=0.13u ng=1
+XYPB y  acc  VDDP VDDP sg13_lv_pmos w=0.60u l=0.13u ng=1
+XYPC y  welb VDDP VDDP sg13_lv_pmos w=0.60u l=0.13u ng=1
+* saer = NOR2(x, y) = tap & CK & read
+XSNA saer x VSS VSS sg13_lv_nmos w=0.60u l=0.13u ng=1
+XSNB saer y VSS VSS sg13_lv_nmos w=0.60u l=0.13u ng=1
+XSPA s1   x VDDP VDDP sg13_lv_pmos w=1.50u l=0.13u ng=1
+XSPB saer y s1   VDDP sg13_lv_pmos w=1.50u l=0.13u ng=1
+* saeb, then SAE: four latch tails and four output latches, about 30 fF
+XS1N saeb saer VSS  VSS  sg13_lv_nmos w=0.60u l=0.13u ng=1
+XS1P saeb saer VDDP VDDP sg13_lv_pmos w=1.20u l=0.13u ng=1
+XS2N SAE  saeb VSS  VSS  sg13_lv_nmos w=1.50u l=0.13u ng=1
+XS2P SAE  saeb VDDP VDDP sg13_lv_pmos w=3.00u l=0.13u ng=2
+* ---- wordline and column enables: wb = NAND3(ck, acc, saeb) ----
+XWNA wb  ck   w1  VSS sg13_lv_nmos w=2.00u l=0.13u ng=2
+XWNB w1  acc  w2  VSS sg13_lv_nmos w=2.00u l=0.13u ng=2
+XWNC w2  saeb VSS VSS sg13_lv_nmos w=2.00u l=0.13u ng=2
+XWPA wb  ck   VDDP VDDP sg13_lv_pmos w=1.50u l=0.13u ng=1
+XWPB wb  acc  VDDP VDDP sg13_lv_pmos w=1.50u l=0.13u ng=1
+XWPC wb  saeb VDDP VDDP sg13_lv_pmos w=1.50u l=0.13u ng=1
+* WLEN drives sixteen driver NAND3 inputs (32 um of gate) and 26 um of wire
+XL1N WLEN wb VSS  VSS  sg13_lv_nmos w=2.00u l=0.13u ng=2
+XL1P WLEN wb VDDP VDDP sg13_lv_pmos w=4.00u l=0.13u ng=4
+* COLEN drives the column predecoder's four enable inputs
+XL2N COLEN wb VSS  VSS  sg13_lv_nmos w=0.60u l=0.13u ng=1
+XL2P COLEN wb VDDP VDDP sg13_lv_pmos w=1.20u l=0.13u ng=1
+* ---- write enable: wdb = NAND3(ck, acc, WEL); WDEN drives four slices ----
+XDNA wdb ck  e1  VSS sg13_lv_nmos w=0.90u l=0.13u ng=1
+XDNB e1  acc e2  VSS sg13_lv_nmos w=0.90u l=0.13u ng=1
+XDNC e2  WEL VSS VSS sg13_lv_nmos w=0.90u l=0.13u ng=1
+XDPA wdb ck  VDDP VDDP sg13_lv_pmos w=0.60u l=0.13u ng=1
+XDPB wdb acc VDDP VDDP sg13_lv_pmos w=0.60u l=0.13u ng=1
+XDPC wdb WEL VDDP VDDP sg13_lv_pmos w=0.60u l=0.13u ng=1
+XE1N WDEN wdb VSS  VSS  sg13_lv_nmos w=0.80u l=0.13u ng=1
+XE1P WDEN wdb VDDP VDDP sg13_lv_pmos w=1.60u l=0.13u ng=1
+* ---- CKD: replica of a wordline driver (NAND3 and leg 1) and its load ----
+XRNA rb ck   r1  VSS sg13_lv_nmos w=1.20u l=0.13u ng=1
+XRNB r1 VDDP r2  VSS sg13_lv_nmos w=1.20u l=0.13u ng=1
+XRNC r2 VDDP VSS VSS sg13_lv_nmos w=1.20u l=0.13u ng=1
+XRPA rb ck   VDDP VDDP sg13_lv_pmos w=0.80u l=0.13u ng=1
+* the two always-off PMOS of the NAND3, kept for the replica's node load
+XRPB rb VDDP VDDP VDDP sg13_lv_pmos w=0.80u l=0.13u ng=1
+XRPC rb VDDP VDDP VDDP sg13_lv_pmos w=0.80u l=0.13u ng=1
+XRL1N rwl rb VSS  VSS  sg13_lv_nmos w=0.80u l=0.13u ng=1
+XRL1P rwl rb VDDP VDDP sg13_lv_pmos w=1.60u l=0.13u ng=1
+* replica load: the 32 pass gates of a row as one 9.6u gate, and its wire
+XRLD VSS rwl VSS VSS sg13_lv_nmos w=9.60u l=0.13u ng=8
+CRW rwl VSS 10f
+* detect the replica's fall, then one delay stage of margin for the far end
+XRD1N rd1 rwl VSS  VSS  sg13_lv_nmos w=0.30u l=0.13u ng=1
+XRD1P rd1 rwl VDDP VDDP sg13_lv_pmos w=0.45u l=0.13u ng=1
+XRD2N rd2 rd1 VSS  VSS  sg13_lv_nmos w=0.30u l=0.13u ng=1
+XRD2P rd2 rd1 VDDP VDDP sg13_lv_pmos w=0.45u l=0.13u ng=1
+XRD3 rd2 repl VDDP VSS dly
+* ckdbr = NOR2(ck, repl) = not CKD
+XKNA ckdbr ck   VSS VSS sg13_lv_nmos w=1.00u l=0.13u ng=1
+XKNB ckdbr repl VSS VSS sg13_lv_nmos w=1.00u l=0.13u ng=1
+XKPA k1    repl VDDP VDDP sg13_lv_pmos w=2.00u l=0.13u ng=1
+XKPB ckdbr ck   k1   VDDP sg13_lv_pmos w=2.00u l=0.13u ng=1
+* CKD drives fourteen input latches (about 20 um of gate)
+XK2N CKD ckdbr VSS  VSS  sg13_lv_nmos w=1.00u l=0.13u ng=1
+XK2P CKD ckdbr VDDP VDDP sg13_lv_pmos w=2.00u l=0.13u ng=2
+* PRE_N = NOR2(ckdbr, acclb): sixteen precharges and four sense amplifiers,
+* about 50 fF; it must rise before the wordline, two gates after CK against
+* the wordline's four, so its PMOS are wide (8u each in series)
+XPNA PRE_N ckdbr VSS VSS sg13_lv_nmos w=1.50u l=0.13u ng=1
+XPNB PRE_N acclb VSS VSS sg13_lv_nmos w=1.50u l=0.13u ng=1
+XPPA p1    acclb VDDP VDDP sg13_lv_pmos w=8.00u l=0.13u ng=4
+XPPB PRE_N ckdbr p1   VDDP sg13_lv_pmos w=8.00u l=0.13u ng=4
+.ends ctrl

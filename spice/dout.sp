@@ -1,0 +1,31 @@
+* MIYO data output: a NAND set/reset latch, set by SO and reset by SOB while
+* SAE is high (transparent during the sense, holding after it, and never
+* passing the latch's precharged state), then a NOR2 on the always-on VDD
+* that forces Q low while ISO is high (sleep and wake, VDDP collapsed).
+* Ports: SO SOB SAE ISO Q VDDP VDD VSS
+.subckt dout SO SOB SAE ISO Q VDDP VDD VSS
+* set and reset gates: NAND2(SO, SAE), NAND2(SOB, SAE)
+XSNA sn SO  s1  VSS sg13_lv_nmos w=0.60u l=0.13u ng=1
+XSNB s1 SAE VSS VSS sg13_lv_nmos w=0.60u l=0.13u ng=1
+XSPA sn SO  VDDP VDDP sg13_lv_pmos w=0.50u l=0.13u ng=1
+XSPB sn SAE VDDP VDDP sg13_lv_pmos w=0.50u l=0.13u ng=1
+XRNA rn SOB r1  VSS sg13_lv_nmos w=0.60u l=0.13u ng=1
+XRNB r1 SAE VSS VSS sg13_lv_nmos w=0.60u l=0.13u ng=1
+XRPA rn SOB VDDP VDDP sg13_lv_pmos w=0.50u l=0.13u ng=1
+XRPB rn SAE VDDP VDDP sg13_lv_pmos w=0.50u l=0.13u ng=1
+* cross-coupled NAND2 pair: m = not(sn and mb), mb = not(rn and m)
+XMNA m  sn m1  VSS sg13_lv_nmos w=0.60u l=0.13u ng=1
+XMNB m1 mb VSS VSS sg13_lv_nmos w=0.60u l=0.13u ng=1
+XMPA m  sn VDDP VDDP sg13_lv_pmos w=0.50u l=0.13u ng=1
+XMPB m  mb VDDP VDDP sg13_lv_pmos w=0.50u l=0.13u ng=1
+XBNA mb rn b1  VSS sg13_lv_nmos w=0.60u l=0.13u ng=1
+XBNB b1 m  VSS VSS sg13_lv_nmos w=0.60u l=0.13u ng=1
+XBPA mb rn VDDP VDDP sg13_lv_pmos w=0.50u l=0.13u ng=1
+XBPB mb m  VDDP VDDP sg13_lv_pmos w=0.50u l=0.13u ng=1
+* output NOR2(mb, ISO) on VDD: Q = m and not ISO.  Drives a flip-flop's D and
+* 10 fF of wire; the series PMOS are 2 x 2u for a rise of about 0.15 ns
+XQNA Q mb  VSS VSS sg13_lv_nmos w=0.80u l=0.13u ng=1
+XQNB Q ISO VSS VSS sg13_lv_nmos w=0.80u l=0.13u ng=1
+XQPA q1 ISO VDD VDD sg13_lv_pmos w=2.00u l=0.13u ng=1
+XQPB Q  mb  q1  VDD sg13_lv_pmos w=2.00u l=0.13u ng=1
+.ends dout

@@ -1,0 +1,656 @@
+"""Tests of benches/measure.py on synthetic waveform tables.
+
+Each table is written in the wrdata format (wr_singlescale, wr_vecnames: a
+header `time v(vdd) ...`, then one row per time point, in seconds, volts,
+amperes) and read back through measure.Table, so the parser is under test
+too.  The signals are piecewise linear with their corners on the time grid,
+so the linear interpolation of the measurement is exact and every known
+answer is checked to within 1 ps, 1 nW, 1 nA or 1 uV.
+"""
+import bisect
+import math
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+import measure  # noqa: E402
+import stim  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+VDD = 1.08          # not 1.2, so that a rail taken from a constant is caught
+CLK_DELAY = 0.25    # CLK crosses 50% this long after its planned edge (ns)
+PS = 1e-3           # 1 ps in ns
+
+
+# ---- tables ------------------------------------------------------------------
+
+class Wave:
+    """A piecewise-linear signal, built in ns, called with t in seconds."""
+
+    def __init__(self, v0):
+        self.pts = [(0.0, v0)]
+
+    def ramp(self, t0_ns, t1_ns, v):
+        """Hold the present level until t0, then move linearly to v at t1."""
+        assert t0_ns >= self.pts[-1][0]
+        self.pts += [(t0_ns, self.pts[-1][1]), (t1_ns, v)]
+        return self
+
+    def cross(self, t_ns, v, frac=0.9, tr=0.2):
+        """Ramp to v over tr ns, at `frac` of the swing at t_ns."""
+        return self.ramp(t_ns - frac * tr, t_ns + (1 - frac) * tr, v)
+
+    def scaled(self, k):
+        w = Wave(0.0)
+        w.pts = [(t, k * v) for t, v in self.pts]
+        return w
+
+    @property
+    def last(self):
+        return self.pts[-1][1]
+
+    def __call__(self, t):
+        t_ns = t * 1e9
+        ts = [p[0] for p in self.pts]
+        k = bisect.bisect_right(ts, t_ns)
+        if k == len(ts):
+            return self.last
+        (ta, va), (tb, vb) = self.pts[k - 1], self.pts[k]
+        return vb if tb <= ta else va + (vb - va) * (t_ns - ta) / (tb - ta)
+
+
+def const(v):
+    return lambda t: v
+
+
+def grid(stop_ns, step_ns, signals):
+    """A uniform grid in whole ps, plus every corner of the signals' waves."""
+    ps = set(range(0, round(stop_ns * 1000) + 1, round(step_ns * 1000)))
+    for w in signals.values():
+        if isinstance(w, Wave):
+            ps.update(round(t * 1000) for t, _ in w.pts if t <= stop_ns)
+    return [p * 1e-12 for p in sorted(ps)]
+
+
+def write_table(path, signals, times):
+    """Write name -> callable(t) over the time grid in the wrdata format."""
+    names = list(signals)
+    rows = [" ".join(["time"] + names)]
+    for t in times:
+        rows.append(" ".join(f"{x: .12e}" for x in [t] + [signals[n](t) for n in names]))
+    path.write_text("\n".join(rows) + "\n")
+    return path
+
+
+def table(tmp_path, signals, stop_ns, step_ns, name="bench.dat"):
+    return measure.Table(write_table(tmp_path / name, signals, grid(stop_ns, step_ns, signals)))
+
+
+def clock(last_edge):
+    w = Wave(0.0)
+    for k in range(last_edge + 1):
+        t = stim.edge_ns(k) + CLK_DELAY
+        w.ramp(t - 0.05, t + 0.05, VDD).ramp(t + 4.95, t + 5.05, 0.0)
+    return w
+
+
+def levels(word):
+    """Q3..Q0 rails of a word."""
+    return [VDD * ((word >> (3 - i)) & 1) for i in range(4)]
+
+
+def q_name(i):
+    return f"v({stim.Q_PINS[i].lower()})"
+
+
+def run_main(bench, folder, capsys):
+    measure.main([bench, "--dir", str(folder)])
+    out = {}
+    for line in capsys.readouterr().out.splitlines():
+        name, eq, value = line.split()
+        assert eq == "="
+        out[name] = float(value)
+    return out
+
+
+# ---- Table -------------------------------------------------------------------
+
+def test_table_reads_columns_by_name(tmp_path):
+    p = tmp_path / "t.dat"
+    p.write_text(" time  V(VDD)  i(vdd)\n 0.0 1.0 -1e-3\n 1e-9 1.2 -2e-3\n")
+    t = measure.Table(p)
+    assert t.t == [0.0, 1e-9]
+    assert t["v(vdd)"] == [1.0, 1.2]
+    assert t.at("i(vdd)", 0.25e-9) == pytest.approx(-1.25e-3, abs=1e-15)
+    assert t.supply() == pytest.approx(1.1)
+
+
+@pytest.mark.parametrize("text, why", [
+    ("", "empty"),
+    ("0.0 1.0\n1e-9 1.0\n", "no header (wrdata without wr_vecnames)"),
+    ("v(vdd) time\n0.0 1.0\n1e-9 1.0\n", "header not starting with time"),
+    ("time v(vdd)\n0.0 1.0\n1e-9\n", "a row with too few values"),
+    ("time v(vdd)\n0.0 1.0\n1e-9 1.0 2.0\n", "a row with too many values"),
+    ("time v(vdd)\n0.0 1.0\n1e-9 1.0x\n", "a value that is not a number"),
+    ("time v(vdd)\n0.0 1.0\n", "one time point"),
+    ("time v(vdd)\n0.0 1.0\n2e-9 1.0\n1e-9 1.0\n", "time going back"),
+    ("time v(vdd)\n0.0 1.0\n1e-9 1.0\n1e-9 1.0\n", "time standing still"),
+])
+def test_table_garbled_raises(tmp_path, text, why):
+    p = tmp_path / "t.dat"
+    p.write_text(text)
+    with pytest.raises(MeasureError):
+        measure.Table(p)
+
+
+@pytest.mark.parametrize("bad", ["nan", "inf", "-inf"])
+def test_table_non_finite_value_raises(tmp_path, bad):
+    p = tmp_path / "t.dat"
+    p.write_text(f"time v(vdd)\n0.0 1.0\n1e-9 {bad}\n2e-9 1.0\n")
+    with pytest.raises(MeasureError):
+        measure.Table(p)
+
+
+def test_table_missing_file_raises(tmp_path):
+    with pytest.raises(MeasureError):
+        measure.Table(tmp_path / "none.dat")
+
+
+def test_table_missing_vector_raises(tmp_path):
+    t = table(tmp_path, {"v(vdd)": const(VDD)}, 10, 1)
+    with pytest.raises(MeasureError):
+        t["v(q3)"]
+    with pytest.raises(MeasureError):
+        measure.access(t)          # no v(clk), no Q
+
+
+def test_table_at_outside_the_run_raises(tmp_path):
+    t = table(tmp_path, {"v(vdd)": const(VDD)}, 10, 1)
+    with pytest.raises(MeasureError):
+        t.at("v(vdd)", 11e-9)
+
+
+# ---- main --------------------------------------------------------------------
+
+def test_main_without_a_folder_fails(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    with pytest.raises(MeasureError):
+        measure.main(["power"])
+
+
+def test_main_reads_the_folder_from_signoff_dir(tmp_path, monkeypatch, capsys):
+    power_table(tmp_path, name="power.dat")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    measure.main(["power"])
+    assert capsys.readouterr().out.split() == ["avg_uw", "=", "72"]
+
+
+def test_script_fails_with_a_message_on_a_missing_table(tmp_path):
+    r = subprocess.run([sys.executable, str(ROOT / "benches" / "measure.py"), "wake", "--dir", str(tmp_path)],
+                       capture_output=True, text=True, cwd=ROOT)
+    assert r.returncode == 1
+    assert r.stdout == ""
+    assert r.stderr.startswith("measure: no waveform table")
+
+
+# ---- checker -----------------------------------------------------------------
+
+def checker_signals(schedule, wrong=None):
+    """Each read drives Q to its expected word 1 ns after its edge; wrong maps
+    a read's edge to the Q3..Q0 levels (V) it returns instead."""
+    wrong = wrong or {}
+    waves = [Wave(0.0) for _ in stim.Q_PINS]
+    for a in schedule:
+        if a.op != "r":
+            continue
+        t = stim.edge_ns(a.edge) + 1.0
+        for w, v in zip(waves, wrong.get(a.edge) or levels(a.data)):
+            if v != w.last:
+                w.ramp(t, t + 0.2, v)
+    sig = {"v(vdd)": const(VDD)}
+    sig.update({q_name(i): w for i, w in enumerate(waves)})
+    return sig, stim.edge_ns(schedule[-1].edge + 1) + 1
+
+
+def checker_table(tmp_path, wrong=None, schedule=None, name="bench.dat"):
+    schedule = stim.checker_schedule() if schedule is None else schedule
+    sig, stop = checker_signals(schedule, wrong)
+    return table(tmp_path, sig, stop, 0.5, name)
+
+
+PASS = [a for a in stim.checker_schedule() if a.tag == "pass"]
+NEIGHBOUR = [a for a in stim.checker_schedule() if a.tag == "neighbour"]
+
+
+def test_checker_all_right(tmp_path):
+    assert measure.checker(checker_table(tmp_path)) == {"correct_reads": 32, "neighbour_errors": 0}
+
+
+@pytest.mark.parametrize("k", [0, 5, 20, 31])   # both passes, first and last read
+def test_checker_one_wrong_bit_costs_one_read(tmp_path, k):
+    a = PASS[k]
+    t = checker_table(tmp_path, {a.edge: levels(a.data ^ 0b0010)})
+    assert measure.checker(t) == {"correct_reads": 31, "neighbour_errors": 0}
+
+
+def test_checker_neighbour_not_background_is_one_error(tmp_path):
+    t = checker_table(tmp_path, {NEIGHBOUR[7].edge: levels(0b0100)})
+    assert measure.checker(t) == {"correct_reads": 32, "neighbour_errors": 1}
+
+
+@pytest.mark.parametrize("pin, frac, right", [
+    (1, 0.85, False), (1, 0.95, True),    # Q2 expects 1: 85% of VDD is not a 1
+    (0, 0.15, False), (0, 0.05, True),    # Q3 expects 0: 15% of VDD is not a 0
+    (1, 0.50, False),
+])
+def test_checker_level_between_rails_is_wrong(tmp_path, pin, frac, right):
+    a = next(a for a in PASS if a.data == 0b0101)
+    lv = levels(a.data)
+    lv[pin] = frac * VDD
+    t = checker_table(tmp_path, {a.edge: lv})
+    assert measure.checker(t)["correct_reads"] == (32 if right else 31)
+
+
+def test_checker_neighbour_between_rails_is_an_error(tmp_path):
+    t = checker_table(tmp_path, {NEIGHBOUR[0].edge: [0, 0, 0.5 * VDD, 0]})
+    assert measure.checker(t)["neighbour_errors"] == 1
+
+
+def test_main_checker_prints_its_figures(tmp_path, capsys):
+    checker_table(tmp_path, {PASS[3].edge: levels(PASS[3].data ^ 0b1000),
+                             NEIGHBOUR[2].edge: levels(0b0001),
+                             NEIGHBOUR[9].edge: levels(0b1000)}, name="checker.dat")
+    assert run_main("checker", tmp_path, capsys) == {"correct_reads": 31, "neighbour_errors": 2}
+
+
+def test_main_decoder_reads_all_three_neighbours(tmp_path, capsys):
+    full = stim.decoder_schedule()
+    nb = [a for a in full if a.tag == "neighbour"]
+    assert len(nb) == 48 and not [a for a in full if a.tag == "pass"]
+    default = {a.addr for a in NEIGHBOUR}
+    extra = [a for a in nb if a.addr not in default]
+    assert len(extra) == 32 and extra[-1] == full[-1]
+    checker_table(tmp_path, {extra[0].edge: levels(0b0010), extra[-1].edge: levels(0b0001)},
+                  schedule=full, name="decoder.dat")
+    assert run_main("decoder", tmp_path, capsys) == {"neighbour_errors": 2}
+
+
+# ---- access ------------------------------------------------------------------
+
+UP, DOWN = [a for a in stim.access_schedule() if a.tag == "measure"]
+HOLD = [a for a in stim.access_schedule() if a.tag == "hold"]
+ACCESS_STOP_NS = stim.edge_ns(stim.access_schedule()[-1].edge + 1) + 2
+
+
+def access_signals(rise, fall):
+    """Q bit i crosses 90% of VDD rise[i] ns after the CLK 50% crossing of the
+    0-to-1 read, and 10% of VDD fall[i] ns after that of the 1-to-0 read."""
+    assert (UP.data, DOWN.data) == (0xF, 0x0)
+    sig = {"v(vdd)": const(VDD), "v(clk)": clock(stim.access_schedule()[-1].edge + 1)}
+    for i in range(4):
+        sig[q_name(i)] = (Wave(0.0)
+                          .cross(stim.edge_ns(UP.edge) + CLK_DELAY + rise[i], VDD)
+                          .cross(stim.edge_ns(DOWN.edge) + CLK_DELAY + fall[i], 0.0))
+    return sig
+
+
+def access_table(tmp_path, sig, name="bench.dat"):
+    return table(tmp_path, sig, ACCESS_STOP_NS, 0.5, name)
+
+
+@pytest.mark.parametrize("rise, fall, want", [
+    ([1.234, 0.800, 1.100, 0.900], [0.700, 0.950, 1.000, 0.600], 1.234),   # the 0-to-1 read is slower
+    ([0.900, 0.800, 1.100, 0.700], [0.700, 0.950, 1.000, 1.567], 1.567),   # the 1-to-0 read is slower
+    ([0.900, 1.345, 1.100, 0.700], [0.700, 0.950, 1.000, 0.600], 1.345),   # the slowest bit is not Q3 or Q0
+    ([0.900, 0.800, 1.100, 0.700], [0.700, 9.200, 1.000, 0.600], 9.200),   # late in the cycle, before the sample
+])
+def test_access_known_delay(tmp_path, rise, fall, want):
+    f = measure.access(access_table(tmp_path, access_signals(rise, fall)))
+    assert f["t_access_ns"] == pytest.approx(want, abs=PS)
+    assert f["q_hold_errors"] == 0
+
+
+def test_main_access_prints_its_figures(tmp_path, capsys):
+    access_table(tmp_path, access_signals([1.0, 1.1, 1.2, 1.3], [0.5] * 4), name="access.dat")
+    out = run_main("access", tmp_path, capsys)
+    assert out["t_access_ns"] == pytest.approx(1.3, abs=PS)
+    assert out["q_hold_errors"] == 0
+
+
+def test_access_takes_the_last_entry_into_the_rail(tmp_path):
+    # Q1 reaches 90% at 0.6 ns, sags to half VDD, and is back at 90% at 1.4 ns
+    sig = access_signals([1.0, 1.0, 0.6, 1.0], [1.0] * 4)
+    t = stim.edge_ns(UP.edge) + CLK_DELAY
+    sig[q_name(2)] = (Wave(0.0).cross(t + 0.6, VDD).ramp(t + 0.8, t + 1.0, 0.5 * VDD)
+                      .cross(t + 1.4, VDD, frac=0.8)      # 0.9 VDD is 80% of the way from 0.5 VDD
+                      .cross(stim.edge_ns(DOWN.edge) + CLK_DELAY + 1.0, 0.0))
+    assert measure.access(access_table(tmp_path, sig))["t_access_ns"] == pytest.approx(1.4, abs=PS)
+
+
+def test_access_bit_crossing_the_wrong_way_raises(tmp_path):
+    sig = access_signals([1.0] * 4, [1.0] * 4)
+    # Q2 starts high and falls at the 0-to-1 read, then stays low
+    sig[q_name(1)] = Wave(VDD).cross(stim.edge_ns(UP.edge) + CLK_DELAY + 1.0, 0.0)
+    with pytest.raises(MeasureError):
+        measure.access(access_table(tmp_path, sig))
+
+
+@pytest.mark.parametrize("pin, rail", [(0, 0.0), (3, VDD)])
+def test_access_bit_that_never_switches_raises(tmp_path, pin, rail):
+    # Q3 sits low through the 0-to-1 read; Q0 sits high through the 1-to-0 read
+    sig = access_signals([1.0] * 4, [1.0] * 4)
+    w = Wave(0.0) if rail == 0.0 else Wave(0.0).cross(stim.edge_ns(UP.edge) + CLK_DELAY + 1.0, VDD)
+    sig[q_name(pin)] = w
+    with pytest.raises(MeasureError):
+        measure.access(access_table(tmp_path, sig))
+
+
+def test_access_bit_already_on_its_new_rail_raises(tmp_path):
+    # Q3 is high before the 0-to-1 read (the priming read left it there) and
+    # never switches at it: its rising access time is not measured at all
+    sig = access_signals([1.0] * 4, [1.0] * 4)
+    sig[q_name(0)] = Wave(VDD).cross(stim.edge_ns(DOWN.edge) + CLK_DELAY + 1.0, 0.0)
+    with pytest.raises(MeasureError):
+        measure.access(access_table(tmp_path, sig))
+
+
+def test_access_no_clock_edge_raises(tmp_path):
+    sig = access_signals([1.0] * 4, [1.0] * 4)
+    sig["v(clk)"] = const(0.0)
+    with pytest.raises(MeasureError):
+        measure.access(access_table(tmp_path, sig))
+
+
+@pytest.mark.parametrize("glitches, errors", [
+    ({1: 0.30}, 1),                  # Q2 leaves the low rail in the idle cycles
+    ({1: 0.15, 3: 0.50}, 2),         # two bits
+    ({1: 0.05}, 0),                  # within 10% of the rail: held
+])
+@pytest.mark.parametrize("cycle", [0, -1])     # the first and the last idle cycle
+def test_access_hold_errors(tmp_path, glitches, errors, cycle):
+    sig = access_signals([1.0] * 4, [1.0] * 4)
+    t = stim.edge_ns(HOLD[cycle].edge) + 2.0       # an idle cycle with FAST toggling
+    for pin, frac in glitches.items():
+        sig[q_name(pin)].ramp(t, t + 0.5, frac * VDD).ramp(t + 1.0, t + 1.5, 0.0)
+    f = measure.access(access_table(tmp_path, sig))
+    assert f["q_hold_errors"] == errors
+    assert f["t_access_ns"] == pytest.approx(1.0, abs=PS)
+
+
+# ---- power -------------------------------------------------------------------
+
+def power_signals(sign=1.0):
+    """-50 uA all along; -1 mA pulses over 82..88 ns and 383..389 ns, which
+    straddle the window [edge 8, edge 38] = [85, 385] ns and put 3 pC and 2 pC
+    into it; -5 mA before the window.  Charge in the window: 15 + 5 = 20 pC."""
+    sched = stim.power_schedule()
+    assert stim.edge_ns(sched[stim.POWER_SKIP_ACCESSES].edge) == 85.0
+    assert stim.edge_ns(sched[-1].edge + 1) == 385.0
+    amps = (Wave(-50e-6).ramp(10, 10.1, -5.05e-3).ramp(70, 70.1, -50e-6)
+            .ramp(81.95, 82.05, -1.05e-3).ramp(87.95, 88.05, -50e-6)
+            .ramp(382.95, 383.05, -1.05e-3).ramp(388.95, 389.05, -50e-6))
+    return {"v(vdd)": const(VDD), "i(vdd)": amps.scaled(sign)}
+
+
+def power_table(tmp_path, sign=1.0, name="bench.dat"):
+    return table(tmp_path, power_signals(sign), 400, 1, name)
+
+
+def test_power_known_charge(tmp_path):
+    # 20 pC in 300 ns at 1.08 V: 1.08 * 20e-12 / 300e-9 = 72 uW
+    assert measure.power(power_table(tmp_path))["avg_uw"] == pytest.approx(72.0, abs=1e-3)
+
+
+def test_power_sign(tmp_path):
+    # a source that sinks current is not drawing power
+    assert measure.power(power_table(tmp_path, sign=-1.0))["avg_uw"] == pytest.approx(-72.0, abs=1e-3)
+
+
+def test_main_power_prints_its_figure(tmp_path, capsys):
+    power_table(tmp_path, name="power.dat")
+    assert run_main("power", tmp_path, capsys) == {"avg_uw": pytest.approx(72.0, abs=1e-3)}
+
+
+def test_power_run_shorter_than_the_window_raises(tmp_path):
+    sig = {"v(vdd)": const(VDD), "i(vdd)": const(-50e-6)}
+    with pytest.raises(MeasureError):
+        measure.power(table(tmp_path, sig, 380, 1))
+
+
+# ---- wake --------------------------------------------------------------------
+
+RELEASES, WAKE_ACC, SLEEP_EDGE, STOP_EDGE, RESTART_EDGE = stim.wake_plan()
+REL = dict((tag, t) for t, tag in RELEASES)
+WAKE_READS = [a for a in WAKE_ACC if a.op == "r"]
+WAKE_STOP_NS = stim.edge_ns(WAKE_READS[-1].edge + 1) + 1
+SLOW_PIN = {"wake1": 2, "wake2": 3}     # Q1, Q0: the last bit of each wake
+
+
+def wake_signals(ready_up, delay, words=None):
+    """READY rises at ready_up[tag] ns and falls after the sleep edge; each
+    read drives Q to its expected word (or words[edge]), a changing bit
+    crossing 90% / 10% of VDD delay[tag] ns after CLK (0.3 ns sooner for
+    every bit but SLOW_PIN[tag])."""
+    words = words or {}
+    ready = (Wave(0.0).ramp(ready_up["wake1"], ready_up["wake1"] + 0.1, VDD)
+             .ramp(stim.edge_ns(SLEEP_EDGE + 1) + 1, stim.edge_ns(SLEEP_EDGE + 1) + 1.1, 0.0)
+             .ramp(ready_up["wake2"], ready_up["wake2"] + 0.1, VDD))
+    qs = [Wave(0.0) for _ in range(4)]
+    for a in WAKE_READS:
+        t = stim.edge_ns(a.edge) + CLK_DELAY
+        for i, (w, v) in enumerate(zip(qs, levels(words.get(a.edge, a.data)))):
+            if v != w.last:
+                w.cross(t + delay[a.tag] - (0 if i == SLOW_PIN[a.tag] else 0.3), v)
+    sig = {"v(vdd)": const(VDD), "v(clk)": clock(WAKE_READS[-1].edge + 1), "v(ready)": ready,
+           "v(xdut.vddp)": const(VDD), "i(vdd)": const(-1e-4)}
+    sig.update({q_name(i): w for i, w in enumerate(qs)})
+    return sig
+
+
+def wake_table(tmp_path, sig, name="bench.dat"):
+    return table(tmp_path, sig, WAKE_STOP_NS, 1, name)
+
+
+def first_read(tag, k):
+    """Edge of the k-th read of a wake."""
+    return [a.edge for a in WAKE_READS if a.tag == tag][k]
+
+
+@pytest.mark.parametrize("low, high", [("wake1", "wake2"), ("wake2", "wake1")])
+def test_wake_header_steps(tmp_path, low, high):
+    # VDDP reaches 80% (one wake) and 95% (the other) of VDD at the end of WEAK,
+    # and VDD sources a 3 mA (one) and a 2 mA (other) peak in WEAK or ON
+    up = {"wake1": 50.0, "wake2": stim.edge_ns(first_read("wake2", 0)) - 8}
+    sig = wake_signals(up, {"wake1": 1.0, "wake2": 1.0})
+    vddp, amps = Wave(0.0), Wave(-1e-4)
+    steps = {low: (0.80, 3e-3), high: (0.95, 2e-3)}
+    for tag in ("wake1", "wake2"):           # the waves are built in time order
+        frac, peak = steps[tag]
+        w = min(a.edge for a in WAKE_ACC if a.tag == "refused" and stim.edge_ns(a.edge) > REL[tag])
+        vddp.ramp(stim.edge_ns(w) + 0.5, stim.edge_ns(w + 1) - 0.5, frac * VDD)
+        vddp.ramp(stim.edge_ns(w + 1) + 0.5, stim.edge_ns(w + 1) + 1.0, VDD)
+        amps.ramp(stim.edge_ns(w + 1) + 0.2, stim.edge_ns(w + 1) + 0.3, -peak)
+        amps.ramp(stim.edge_ns(w + 1) + 0.4, stim.edge_ns(w + 1) + 0.5, -1e-4)
+        if tag == "wake1":
+            vddp.ramp(stim.edge_ns(SLEEP_EDGE + 2), stim.edge_ns(SLEEP_EDGE + 2) + 100, 0.0)
+    sig["v(xdut.vddp)"], sig["i(vdd)"] = vddp, amps
+    f = measure.wake(wake_table(tmp_path, sig))
+    assert f["vddp_weak_end_pct"] == pytest.approx(80.0, abs=1e-6)
+    assert f["inrush_ma"] == pytest.approx(3.0, abs=1e-9)
+
+
+def test_wake_plan_as_the_tests_assume():
+    assert [a.data for a in WAKE_READS] == [0b1010] * 3 + [0b0101] * 3
+    assert REL == {"wake1": 35.5, "wake2": stim.edge_ns(RESTART_EDGE) + 0.5}
+
+
+@pytest.mark.parametrize("d1, d2", [(2.5, 1.2), (1.0, 2.8)])   # the later wake first, then second
+def test_wake_known_times(tmp_path, d1, d2):
+    up = {"wake1": 50.0, "wake2": stim.edge_ns(first_read("wake2", 0)) - 8}
+    f = measure.wake(wake_table(tmp_path, wake_signals(up, {"wake1": d1, "wake2": d2})))
+    w1 = stim.edge_ns(first_read("wake1", 0)) + CLK_DELAY + d1 - REL["wake1"]
+    w2 = stim.edge_ns(first_read("wake2", 0)) + CLK_DELAY + d2 - REL["wake2"]
+    assert f["first_read_power_up_ns"] == pytest.approx(w1, abs=PS)
+    assert f["first_read_after_sleep_ns"] == pytest.approx(w2, abs=PS)
+    assert f["first_read_ns"] == pytest.approx(max(w1, w2), abs=PS)
+    assert abs(w1 - w2) > 1.0
+
+
+@pytest.mark.parametrize("after_ns", [0.5, 3.0])
+def test_wake_read_before_ready_is_not_counted(tmp_path, after_ns):
+    # READY rises just after the first read's edge: that read is refused (its
+    # Q is junk) and the wake is timed on the second read
+    e0, e1 = first_read("wake1", 0), first_read("wake1", 1)
+    up = {"wake1": stim.edge_ns(e0) + after_ns, "wake2": stim.edge_ns(first_read("wake2", 0)) - 8}
+    sig = wake_signals(up, {"wake1": 1.5, "wake2": 1.5}, words={e0: 0b0101})
+    f = measure.wake(wake_table(tmp_path, sig))
+    assert f["first_read_power_up_ns"] == pytest.approx(stim.edge_ns(e1) + CLK_DELAY + 1.5 - REL["wake1"], abs=PS)
+
+
+def test_main_wake_prints_its_figures(tmp_path, capsys):
+    up = {"wake1": 50.0, "wake2": stim.edge_ns(first_read("wake2", 0)) - 8}
+    wake_table(tmp_path, wake_signals(up, {"wake1": 2.0, "wake2": 1.0}), name="wake.dat")
+    out = run_main("wake", tmp_path, capsys)
+    assert out == {"first_read_ns": pytest.approx(65 + CLK_DELAY + 2.0 - 35.5, abs=PS),
+                   "first_read_power_up_ns": pytest.approx(65 + CLK_DELAY + 2.0 - 35.5, abs=PS),
+                   "first_read_after_sleep_ns": pytest.approx(
+                       stim.edge_ns(first_read("wake2", 0)) + CLK_DELAY + 1.0 - REL["wake2"], abs=PS),
+                   "vddp_weak_end_pct": pytest.approx(100.0, abs=1e-6),
+                   "inrush_ma": pytest.approx(0.1, abs=1e-9)}
+
+
+@pytest.mark.parametrize("tag, k, word", [
+    ("wake2", 0, 0b1010),   # the first accepted read after sleep shows the refused writes' data
+    ("wake1", 0, 0b1011),   # the first accepted read after power-up: one bit wrong
+    ("wake1", 2, 0b1000),   # a later accepted read: one bit wrong
+])
+def test_wake_accepted_read_with_wrong_data_raises(tmp_path, tag, k, word):
+    up = {"wake1": 50.0, "wake2": stim.edge_ns(first_read("wake2", 0)) - 8}
+    sig = wake_signals(up, {"wake1": 1.5, "wake2": 1.5}, words={first_read(tag, k): word})
+    with pytest.raises(MeasureError):
+        measure.wake(wake_table(tmp_path, sig))
+
+
+def test_wake_no_read_accepted_raises(tmp_path):
+    up = {"wake1": 50.0, "wake2": WAKE_STOP_NS + 10}        # READY never rises after the sleep
+    sig = wake_signals(up, {"wake1": 1.5, "wake2": 1.5})
+    with pytest.raises(MeasureError):
+        measure.wake(wake_table(tmp_path, sig))
+
+
+# ---- sleep -------------------------------------------------------------------
+
+T_OFF = 60.0                                          # HM_N crosses VDD/2
+W0 = T_OFF + 5 * stim.SLEEP_TAU_NS                    # the window: five time constants on
+W1 = W0 + stim.SLEEP_WINDOW_NS
+
+
+def sleep_signals(vddp=None):
+    """-1 mA until 10 ns before the window and from 10 ns after it; -3 uA
+    between, with a -0.5 mA, 2 ns pulse in mid-window (1 pC, 2 uA over the
+    500 ns window): 5 uA."""
+    assert stim.SLEEP_WINDOW_NS == 500.0
+    mid = (W0 + W1) / 2
+    hm = Wave(0.0).ramp(T_OFF - 0.05, T_OFF + 0.05, VDD)
+    amps = (Wave(-1e-3).ramp(W0 - 10, W0 - 5, -3e-6)
+            .ramp(mid - 1.05, mid - 0.95, -503e-6).ramp(mid + 0.95, mid + 1.05, -3e-6)
+            .ramp(W1 + 5, W1 + 10, -1e-3))
+    if vddp is None:
+        vddp = lambda t: 0.3 + (VDD - 0.3) * math.exp(-max(0.0, t * 1e9 - T_OFF) / stim.SLEEP_TAU_NS)
+    return {"v(vdd)": const(VDD), "v(xdut.hm_n)": hm, "v(xdut.vddp)": vddp, "i(vdd)": amps}
+
+
+def sleep_table(tmp_path, sig, stop_ns=W1 + 50):
+    return table(tmp_path, sig, stop_ns, 1, "bench.dat")
+
+
+def test_sleep_known_current(tmp_path):
+    f = measure.sleep(sleep_table(tmp_path, sleep_signals()))
+    assert f["idd_ua"] == pytest.approx(5.0, abs=1e-3)
+    v_end = 0.3 + (VDD - 0.3) * math.exp(-(W1 - T_OFF) / stim.SLEEP_TAU_NS)
+    assert f["vddp_sleep_mv"] == pytest.approx(v_end * 1e3, abs=1e-3)
+
+
+def test_sleep_sign(tmp_path):
+    sig = sleep_signals()
+    sig["i(vdd)"] = sig["i(vdd)"].scaled(-1.0)
+    assert measure.sleep(sleep_table(tmp_path, sig))["idd_ua"] == pytest.approx(-5.0, abs=1e-3)
+
+
+@pytest.mark.parametrize("moved_mv, settled", [(11.5, False), (10.0, True)])   # 1% of 1.08 V: 10.8 mV
+def test_sleep_vddp_still_moving(tmp_path, moved_mv, settled):
+    vddp = Wave(0.5).ramp(W0 - 1, W1 + 1, 0.5 - moved_mv * 1e-3 * (W1 - W0 + 2) / (W1 - W0))
+    sig = sleep_signals(vddp)
+    if settled:
+        assert measure.sleep(sleep_table(tmp_path, sig))["idd_ua"] == pytest.approx(5.0, abs=1e-3)
+    else:
+        with pytest.raises(MeasureError):
+            measure.sleep(sleep_table(tmp_path, sig))
+
+
+def test_sleep_window_follows_the_last_turn_off(tmp_path):
+    # HM_N pulses high at 20..30 ns before the header turns off for good at 60 ns
+    sig = sleep_signals()
+    sig["v(xdut.hm_n)"] = (Wave(0.0).ramp(19.95, 20.05, VDD).ramp(29.95, 30.05, 0.0)
+                           .ramp(T_OFF - 0.05, T_OFF + 0.05, VDD))
+    assert measure.sleep(sleep_table(tmp_path, sig))["idd_ua"] == pytest.approx(5.0, abs=1e-3)
+
+
+def test_sleep_header_never_off_raises(tmp_path):
+    sig = sleep_signals()
+    sig["v(xdut.hm_n)"] = const(0.0)
+    with pytest.raises(MeasureError):
+        measure.sleep(sleep_table(tmp_path, sig))
+
+
+def test_sleep_run_ends_before_the_window_raises(tmp_path):
+    with pytest.raises(MeasureError):
+        measure.sleep(sleep_table(tmp_path, sleep_signals(), stop_ns=W1 - 1))
+
+
+# ---- split -------------------------------------------------------------------
+
+def split_signals(dv0, dv1, swap0=False):
+    """Two reads: SAE crosses 10% of VDD at 12.01 ns and 32.01 ns; at read 0
+    DL falls (a stored 0), at read 1 DLB falls, each dv below DLB / DL there."""
+    sae = (Wave(0.0).ramp(12.0, 12.1, VDD).ramp(15, 15.1, 0.0)
+           .ramp(32.0, 32.1, VDD).ramp(35, 35.1, 0.0))
+    dl, dlb = Wave(VDD), Wave(VDD)
+    fall0, fall1 = (dlb, dl) if swap0 else (dl, dlb)
+    fall0.ramp(10.01, 14.01, VDD - 2 * dv0).ramp(14.01, 16, VDD)     # dv0 at 12.01 ns
+    dlb.ramp(30.01, 34.01, VDD - 2 * dv1).ramp(34.01, 36, VDD)      # dv1 at 32.01 ns
+    return {"v(vdd)": const(VDD), "v(sae)": sae, "v(dl)": dl, "v(dlb)": dlb}
+
+
+def split_table(tmp_path, sig):
+    return table(tmp_path, sig, 40, 0.5)
+
+
+@pytest.mark.parametrize("dv0, dv1", [(0.150, 0.100), (0.090, 0.160)])
+def test_split_known_differential(tmp_path, dv0, dv1):
+    f = measure.split(split_table(tmp_path, split_signals(dv0, dv1)))
+    assert f["dv_read0_mv"] == pytest.approx(dv0 * 1e3, abs=1e-3)
+    assert f["dv_read1_mv"] == pytest.approx(dv1 * 1e3, abs=1e-3)
+    assert f["dv_mv"] == pytest.approx(min(dv0, dv1) * 1e3, abs=1e-3)
+
+
+def test_split_wrong_line_falling_is_negative(tmp_path):
+    # read 0 of a stored 0 in which DLB falls: the sense amplifier sees a 1
+    f = measure.split(split_table(tmp_path, split_signals(0.150, 0.100, swap0=True)))
+    assert f["dv_read0_mv"] == pytest.approx(-150.0, abs=1e-3)
+    assert f["dv_mv"] == pytest.approx(-150.0, abs=1e-3)
+
+
+@pytest.mark.parametrize("rises", [1, 3])
+def test_split_sae_count_raises(tmp_path, rises):
+    sig = split_signals(0.15, 0.10)
+    sae = Wave(0.0)
+    for k in range(rises):
+        sae.ramp(12.0 + 8 * k, 12.1 + 8 * k, VDD).ramp(15 + 8 * k, 15.1 + 8 * k, 0.0)
+    sig["v(sae)"] = sae
+    with pytest.raises(MeasureError):
+        measure.split(split_table(tmp_path, sig))

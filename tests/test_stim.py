@@ -1,0 +1,146 @@
+"""Tests of benches/stim.py: the schedules the benches are typed from."""
+import sys
+from collections import Counter
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import stim  # noqa: E402
+
+
+def reads(acc, tag=None):
+    return [a for a in acc if a.op == "r" and (tag is None or a.tag == tag)]
+
+
+def test_edges():
+    assert [stim.edge_ns(k) for k in (0, 1, 7)] == [5.0, 15.0, 75.0]
+
+
+def test_pattern_word_by_hand():
+    # row 15, mux 3: bits 0..3 on columns 3, 7, 11, 15 -> (15 + col + col div 4) mod 2 = 0, 1, 0, 1
+    assert stim.pattern_word(stim.word_addr(15, 3)) == 0b1010
+
+
+# ---- checker -----------------------------------------------------------------
+
+def test_checker_words_cover_every_row_once_and_every_mux_four_times():
+    w = stim.checker_words()
+    assert len(w) == len(set(w)) == 16
+    assert sorted(a >> 2 for a in w) == list(range(16))
+    assert Counter(a & 3 for a in w) == {0: 4, 1: 4, 2: 4, 3: 4}
+
+
+def test_checker_words_tie_no_row_address_bits_to_the_mux():
+    # each (row mod 4, mux) and each (row div 4, mux) pair once: a row address
+    # line shorted to a mux line cannot read back right
+    w = stim.checker_words()
+    assert len({((a >> 2) % 4, a & 3) for a in w}) == 16
+    assert len({((a >> 2) // 4, a & 3) for a in w}) == 16
+
+
+@pytest.mark.parametrize("all_neighbours", [False, True])
+def test_checker_schedule_one_access_an_edge(all_neighbours):
+    acc = stim.checker_schedule(all_neighbours=all_neighbours)
+    assert [a.edge for a in acc] == list(range(stim.FIRST_ACCESS_EDGE, stim.FIRST_ACCESS_EDGE + len(acc)))
+    assert len(reads(acc, "pass")) == 32
+    assert len(reads(acc, "neighbour")) == (48 if all_neighbours else 16)
+
+
+@pytest.mark.parametrize("all_neighbours", [False, True])
+def test_checker_reads_expect_what_was_written(all_neighbours):
+    mem = {}
+    for a in stim.checker_schedule(all_neighbours=all_neighbours):
+        if a.op == "w":
+            mem[a.addr] = a.data
+        elif a.tag == "pass":
+            assert a.data == mem[a.addr]
+        else:
+            assert a.tag == "neighbour" and a.addr not in mem and a.data == 0   # the background
+
+
+def test_checker_every_pass_read_differs_from_the_read_before():
+    r = reads(stim.checker_schedule())
+    for prev, a in zip(r, r[1:]):
+        if a.tag == "pass" or prev.tag == "pass":
+            assert a.data != prev.data, (prev, a)
+
+
+def test_checker_neighbours_are_other_words_of_the_row():
+    words = stim.checker_words()
+    nb = reads(stim.checker_schedule(), "neighbour")
+    assert len(nb) == 16
+    offsets = []
+    for k, a in enumerate(nb):
+        assert a.addr >> 2 == words[k] >> 2 and a.addr != words[k]
+        offsets.append(((a.addr & 3) - (words[k] & 3)) % 4)
+    assert offsets == [1, 2, 3] * 5 + [1]      # no fixed offset hides a dead address bit
+
+
+def test_checker_all_neighbours_reads_every_other_word_of_every_row():
+    words = stim.checker_words()
+    nb = reads(stim.checker_schedule(all_neighbours=True), "neighbour")
+    by_row = {}
+    for a in nb:
+        by_row.setdefault(a.addr >> 2, []).append(a.addr)
+    for w in words:
+        row = w >> 2
+        assert sorted(by_row[row]) == sorted(stim.word_addr(row, m) for m in range(4) if m != (w & 3))
+
+
+# ---- access ------------------------------------------------------------------
+
+def test_access_measured_reads_switch_every_bit_both_ways():
+    acc = stim.access_schedule()
+    mem, q, seen = {}, None, []
+    for a in acc:
+        if a.op == "w":
+            mem[a.addr] = a.data
+        elif a.op == "r":
+            assert a.data == mem[a.addr]
+            if a.tag == "measure":
+                seen.append((q, a.data))
+            q = a.data
+    assert len(seen) == 2
+    for b in range(4):
+        assert [((old >> b) & 1, (new >> b) & 1) for old, new in seen] == [(0, 1), (1, 0)]
+
+
+def test_access_idle_cycles_toggle_fast_both_ways():
+    acc = stim.access_schedule()
+    hold = [a for a in acc if a.tag == "hold"]
+    assert hold and all(a.op == "n" for a in hold)
+    assert hold[0].edge == reads(acc, "measure")[-1].edge + 1 and acc[-1] == hold[-1]
+    f = [1] + [a.fast for a in hold]
+    assert (1, 0) in zip(f, f[1:]) and (0, 1) in zip(f, f[1:]) and f[-1] == 1
+
+
+# ---- wake --------------------------------------------------------------------
+
+RELEASES, WAKE_ACC, SLEEP_EDGE, STOP_EDGE, RESTART_EDGE = stim.wake_plan()
+
+
+@pytest.mark.parametrize("n", [0, 1])
+def test_wake_refused_writes_of_other_data_come_before_the_reads(n):
+    t_rel, tag = RELEASES[n]
+    wake_reads = reads(WAKE_ACC, tag)
+    assert len(wake_reads) >= 2
+    assert {a.addr for a in wake_reads} == {stim.WAKE_WORD}
+    assert len({a.data for a in wake_reads}) == 1
+    want = wake_reads[0].data
+    after = [a for a in WAKE_ACC if t_rel < stim.edge_ns(a.edge) < stim.edge_ns(wake_reads[0].edge)]
+    assert after and all(a.tag == "refused" and a.op == "w" and a.addr == stim.WAKE_WORD for a in after)
+    assert all(a.data ^ want == 0xF for a in after)    # every bit differs: a write let through shows
+    assert stim.edge_ns(after[0].edge) - t_rel < stim.PERIOD_NS   # presented from the first edge on
+
+
+def test_wake_reads_expect_the_data_from_before_the_sleep():
+    (t1, tag1), (t2, tag2) = RELEASES
+    assert {a.data for a in reads(WAKE_ACC, tag1)} == {stim.pattern_word(stim.WAKE_WORD)}
+    before = [a for a in WAKE_ACC if a.op == "w" and a.tag != "refused" and a.edge < SLEEP_EDGE]
+    assert {a.data for a in reads(WAKE_ACC, tag2)} == {before[-1].data}
+    assert before[-1].data != stim.pattern_word(stim.WAKE_WORD)
+    assert max(a.edge for a in reads(WAKE_ACC, tag1)) < SLEEP_EDGE < STOP_EDGE < RESTART_EDGE
+    assert stim.edge_ns(RESTART_EDGE) < t2 < stim.edge_ns(RESTART_EDGE + 1)
+    sleeping = (STOP_EDGE, RESTART_EDGE)
+    assert not [a for a in WAKE_ACC if sleeping[0] < a.edge <= sleeping[1]]

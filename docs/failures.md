@@ -1,0 +1,58 @@
+# MIYO design failures
+
+Each failure met while building MIYO, with its cause and its fix. The run named is the one that
+showed it; all are schematic runs (no layout is drawn yet).
+
+## 1. A whole-macro run took 32 s of CPU a cycle
+- Seen: the first whole-macro run (14 cycles at tt, `signoff sim`) took 7.5 minutes; at that rate the
+  checker's 87 cycles would take 47 minutes a corner.
+- Cause: about 3,000 PSP devices cost about 20-30 ms an iteration to load, and the deck ran at
+  reltol=1e-4 with the default sparse solver and a 0.2 ns TMAX.
+- Fix: gear with the default reltol, KLU, and TMAX 0.5 ns (1 ns and 2 ns in the wake and sleep
+  decks, whose clock stops), set once in signoff/miyo.toml. An 80 ns run at tt went from
+  above 150 s to 92 s; reltol=1e-4 alone took 1.4 times as long.
+
+## 2. The operating point failed at ss, -40 C and a run stopped with 'timestep too small'
+- Seen: access at ss, -40 C, low-power mode (`signoff sim signoff/miyo.toml access --corner ss`):
+  dynamic gmin, true gmin and source stepping all failed, ngspice fell back to a transient
+  operating point, and the run stopped at 25.5 ns in the bench's clock buffer.
+- Cause: the periphery's supply VDDP floats while the header is off in reset, held only by
+  leakage, and the Q pins' load flip-flops had no defined state: the operating point had
+  near-singular nodes to search for.
+- Fix: every whole-macro bench starts with VDDP at 0 (`.ic`, the state after power-up with the
+  header off) and holds the load flip-flops in reset with the macro (benches/stim.py). The same
+  run then converged after dynamic gmin stepping and finished. (RESULT_F2)
+
+## 3. Precharge was still on as the wordline rose
+- Seen: reduced circuit (spice/reduced.sp, benches/split.sp) at tt, ss, sf, fs and ff: PRE_N reached
+  90% of VDD 26 to 94 ps after the accessed wordline passed 10%.
+- Cause: PRE_N, two gates after CK, drove about 50 fF through 5 um series PMOS and lost the race
+  to the wordline's four gates.
+- Fix: PRE_N's NOR2 widened to 8 um series PMOS and 1.5 um NMOS, and the CKD NOR2 before it
+  to 1 um NMOS (spice/ctrl.sp). Now PRE_N reaches 90% 11 to 79 ps before the wordline's 10% at
+  tt, ss (-40 C, fast mode; 85 C, low-power mode) and ff (-40 C, fast mode), reduced circuit.
+
+## 4. The sense-enable taps were far slower than the plan's budget
+- Seen: reduced circuit at ss, 1.08 V: CLK to SAE 1.38-1.57 ns in fast mode and 2.73-3.32 ns in
+  low-power mode, against 1.10 and 2.25 ns budgeted; the split was 490 mV and 1,060 mV.
+- Cause: the delay stage (two inverters at L = 0.5 um, spice/dly.sp) is 350 ps at ss, -40 C and
+  450 ps at 85 C, and the taps sat after two and six stages.
+- Fix: taps after one stage (fast) and three (low-power). At ss, 1.08 V the split is then 237 mV
+  (fast, -40 C) and 780 mV (low-power, 85 C), reduced circuit, nominal devices.
+
+## 5. The slice level hid the sense amplifier's inputs
+- Seen: the split bench could not name DL/DLB through a slice instance, so the reduced circuit
+  instanced the slice's blocks one by one, and the extracted slice, once drawn, would not have
+  entered the split.
+- Cause: DL and DLB were internal nodes of spice/slice.sp.
+- Fix: DL and DLB are ports of the slice; the macro and the reduced circuit instance the slice.
+
+## 6. The sleep bench's window ran past the end of the run
+- Seen: sleep at ff (`signoff sim signoff/miyo.toml sleep --corner ff`): "the run ends before the
+  averaging window does"; VDDP was still falling 0.35 V a microsecond at the end.
+- Cause: the deck's length was sized from a guessed 200 ns time constant and from the planned
+  edge, while the header turns off a gate delay after it; VDDP decays by leakage and settles to
+  46 mV only after about 3 us.
+- Fix: a 30 us run at ff gave the time constant, about 800 ns from 1.32 V to 1/e of the way to
+  46 mV; the deck now runs five of them plus a 500 ns window and a 20 ns margin
+  (benches/stim.py, SLEEP_TAU_NS).
