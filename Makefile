@@ -11,11 +11,12 @@ spice/array.sp spice/array_ic.sp: scripts/gen_array.py
 
 BENCH_DECKS = benches/checker.sp benches/decoder.sp benches/access.sp \
               benches/power.sp benches/wake.sp benches/sleep.sp
-benches: $(BENCH_DECKS) benches/split.sp
+REDUCED_DECKS = benches/split.sp benches/order.sp
+benches: $(BENCH_DECKS) $(REDUCED_DECKS)
 $(BENCH_DECKS): benches/gen_benches.py benches/stim.py scripts/gen_array.py
 	python3 benches/gen_benches.py
-benches/split.sp: benches/gen_split.py benches/stim.py
-	python3 benches/gen_split.py
+$(REDUCED_DECKS): benches/gen_reduced.py benches/stim.py
+	python3 benches/gen_reduced.py
 
 # ---- seq: wake-up sequencer, RTL -> kit cells -> SPICE subcircuit ----------
 SEQ_KIT   = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell

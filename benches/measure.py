@@ -323,7 +323,68 @@ def decoder(table, schedule=None):
     return {"neighbour_errors": checker(table, schedule)["neighbour_errors"]}
 
 
+def crossings(table, name, level_v, rising, t0, t1):
+    """Times in [t0, t1] at which vector `name` crosses level_v in the given
+    direction (linear interpolation between time points)."""
+    t, v = table.t, table[name]
+    out = []
+    for i in range(1, len(t)):
+        a, b = v[i - 1], v[i]
+        if (a < level_v <= b) if rising else (a > level_v >= b):
+            tc = t[i - 1] + (level_v - a) * (t[i] - t[i - 1]) / (b - a)
+            if t0 <= tc <= t1:
+                out.append(tc)
+    return out
+
+
+def one_crossing(table, name, frac, rising, t0, t1, vdd):
+    """The single crossing of frac * VDD in [t0, t1]; none or more raises."""
+    c = crossings(table, name, frac * vdd, rising, t0, t1)
+    if len(c) != 1:
+        raise MeasureError(
+            f"{name} crosses {frac * 100:.0f}% of VDD {'rising' if rising else 'falling'} "
+            f"{len(c)} times in {t0 * 1e9:.2f}-{t1 * 1e9:.2f} ns; the bench expects once")
+    return c[0]
+
+
+ORDER_WINDOW_BEFORE_NS = 0.5   # a cycle's events are sought from this long before its edge
+
+
+def order(table, accesses=None):
+    """The control edges' order on the reduced circuit, each as a margin in ps
+    (positive = in order), the smallest over the bench's cycles:
+    pre_before_wl_ps: PRE_N above 90% (precharge off) to the wordline's rise
+    through 10%; ckd_after_wl_ps: the wordline's fall through 10% to CKD's fall
+    through 90% (input latches start to open); pre_after_wden_ps (writes):
+    WDEN's fall through 10% to PRE_N's fall through 90% (precharge starts);
+    pre_after_sae_ps (reads): SAE's fall through 10%, which closes dout, to
+    PRE_N's fall through 90%."""
+    accesses = stim.REDUCED_ORDER if accesses is None else accesses
+    vdd = table.supply()
+    wl, pre, ckd = "v(xdut.wl15)", "v(xdut.pre_n)", "v(xdut.ckd)"
+    margins = {"pre_before_wl_ps": [], "ckd_after_wl_ps": [],
+               "pre_after_wden_ps": [], "pre_after_sae_ps": []}
+    for edge, op, _col, _value in accesses:
+        t0 = (stim.edge_ns(edge) - ORDER_WINDOW_BEFORE_NS) * 1e-9
+        t1 = t0 + stim.PERIOD_NS * 1e-9
+
+        def at(name, frac, rising):
+            return one_crossing(table, name, frac, rising, t0, t1, vdd)
+        pre_on = at(pre, 0.9, False)
+        margins["pre_before_wl_ps"].append(at(wl, 0.1, True) - at(pre, 0.9, True))
+        margins["ckd_after_wl_ps"].append(at(ckd, 0.9, False) - at(wl, 0.1, False))
+        if op == "w":
+            margins["pre_after_wden_ps"].append(pre_on - at("v(xdut.wden)", 0.1, False))
+        else:
+            margins["pre_after_sae_ps"].append(pre_on - at("v(sae)", 0.1, False))
+    for name, m in margins.items():
+        if not m:
+            raise MeasureError(f"{name}: the bench has no cycle that shows it")
+    return {name: min(m) * 1e12 for name, m in margins.items()}
+
+
 BENCHES = {
+    "order": ("order.dat", order),
     "split": ("split.dat", split),
     "checker": ("checker.dat", checker),
     "decoder": ("decoder.dat", decoder),

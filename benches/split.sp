@@ -1,14 +1,14 @@
-* MIYO split: bitline split at sense enable, on the reduced circuit
-* Typed out by benches/gen_split.py: do not edit.
+* MIYO split: bitline split at sense enable, on the reduced circuit.
 * Reads row 15, column 0 (holding 0) at the first CLK edge, then row 15,
 * column 3 (holding 1) at the second: the first SAE rise reads a 0 (DLB
 * expected high), the second a 1 (DL expected high).  The split is the
 * expected-high minus the expected-low of DL/DLB when SAE crosses 10% of
 * VDD.  Bit 0's other rows hold the complement of row 15, so they leak
 * from the line each read expects high.
+* Typed out by benches/gen_reduced.py: do not edit.
 * Inputs: a source with 0.1 ns edges into a kit buffer on the bench supply;
 * the latched levels (CEL, WEL, ENL, FASTL, A[1:0], D) and EN are driven
-* here, since the input latches are not on the split's path.
+* here, since the input latches are not on this path.
 .include spice/slice.sp
 .include spice/reduced.sp
 VDD vdd 0 {vdd}
@@ -52,7 +52,7 @@ XDUT clk cel wel enl en fastl al0 al1 d sae dl dlb so sob vdd 0 reduced
 .ic v(xdut.xc15_4.q)=0 v(xdut.xc15_4.qb)={vdd} v(xdut.xc15_5.q)={vdd} v(xdut.xc15_5.qb)=0 v(xdut.xc15_6.q)=0 v(xdut.xc15_6.qb)={vdd} v(xdut.xc15_7.q)={vdd} v(xdut.xc15_7.qb)=0
 .ic v(xdut.xc15_8.q)=0 v(xdut.xc15_8.qb)={vdd} v(xdut.xc15_9.q)={vdd} v(xdut.xc15_9.qb)=0 v(xdut.xc15_10.q)=0 v(xdut.xc15_10.qb)={vdd} v(xdut.xc15_11.q)={vdd} v(xdut.xc15_11.qb)=0
 .ic v(xdut.xc15_12.q)=0 v(xdut.xc15_12.qb)={vdd} v(xdut.xc15_13.q)={vdd} v(xdut.xc15_13.qb)=0 v(xdut.xc15_14.q)=0 v(xdut.xc15_14.qb)={vdd} v(xdut.xc15_15.q)={vdd} v(xdut.xc15_15.qb)=0
-.tran 50p 20.0n 0 0.2n
+.tran 50p 25.0n 0 0.2n
 .options method=gear reltol=1e-3 klu
 .control
 set wr_singlescale

@@ -276,3 +276,9 @@ SLEEP_STOP_EDGE = SLEEP_EDGE + 2       # last edge before CLK stops
 SLEEP_TAU_NS = 800.0
 SLEEP_WINDOW_NS = 500.0                # averaging window, after five time constants
 SLEEP_MARGIN_NS = 20.0                 # the header turns off a little after its edge
+
+
+# ---- the reduced circuit's decks (benches/gen_reduced.py) ---------------------
+# Accesses to row 15: (edge, op, mux position = column of bit 0, data).
+REDUCED_SPLIT = [(0, "r", 0, 0), (1, "r", 3, 1)]   # reads of a stored 0, then a stored 1
+REDUCED_ORDER = [(0, "w", 0, 1), (1, "r", 3, 1)]   # a write, then a read

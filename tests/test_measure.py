@@ -654,3 +654,82 @@ def test_split_sae_count_raises(tmp_path, rises):
     sig["v(sae)"] = sae
     with pytest.raises(MeasureError):
         measure.split(split_table(tmp_path, sig))
+
+
+# ---- order -------------------------------------------------------------------
+
+def order_signals(pre_wl=(0.050, 0.020), ckd=(0.400, 3.900), pre_end=(0.700, 0.800)):
+    """The order bench's two cycles: a write at edge 0 (5 ns), a read at edge 1
+    (15 ns).  Each margin (ns) is placed exactly: pre_wl between PRE_N's rise
+    through 90% and the wordline's rise through 10%; ckd between the wordline's
+    fall through 10% and CKD's fall through 90%; pre_end between WDEN's (write)
+    or SAE's (read) fall through 10% and PRE_N's fall through 90%."""
+    pre, wl, ckd_w = Wave(0.0), Wave(0.0), Wave(0.0)
+    wden, sae = Wave(0.0), Wave(0.0)
+    wl_fall = (10.40, 17.00)          # the write's wordline falls with CK, the read's at SAE
+    end = (10.30, 20.20)              # WDEN falls with CK; SAE falls with CK
+    for k, edge in enumerate((5.0, 15.0)):
+        pre.cross(edge + 0.40, VDD, 0.9)                      # 90% rising at +0.40
+        wl.cross(edge + 0.40 + pre_wl[k], VDD, 0.1)           # 10% rising
+        ckd_w.cross(edge + 0.30, VDD, 0.5)
+        (wden if k == 0 else sae).cross(edge + 1.0, VDD, 0.5)
+        (wden if k == 0 else sae).cross(end[k], 0.0, 0.9)    # 10% falling
+        wl.cross(wl_fall[k], 0.0, 0.9)                        # 10% falling
+        ckd_w.cross(wl_fall[k] + ckd[k], 0.0, 0.1)            # 90% falling
+        pre.cross(end[k] + pre_end[k], 0.0, 0.1)              # 90% falling
+    return {"v(vdd)": const(VDD), "v(sae)": sae, "v(xdut.wden)": wden,
+            "v(xdut.wl15)": wl, "v(xdut.ckd)": ckd_w, "v(xdut.pre_n)": pre}
+
+
+def order_table(tmp_path, sig, name="bench.dat"):
+    return table(tmp_path, sig, 25, 0.05, name)
+
+
+def test_order_schedule_as_the_tests_assume():
+    assert [(e, op) for e, op, _c, _d in stim.REDUCED_ORDER] == [(0, "w"), (1, "r")]
+    assert stim.edge_ns(0) == 5.0 and stim.edge_ns(1) == 15.0
+
+
+@pytest.mark.parametrize("pre_wl, ckd", [((0.050, 0.020), (0.400, 3.900)),
+                                         ((0.020, 0.050), (3.900, 0.400))])
+def test_order_known_margins_smallest_of_both_cycles(tmp_path, pre_wl, ckd):
+    f = measure.order(order_table(tmp_path, order_signals(pre_wl, ckd)))
+    assert f["pre_before_wl_ps"] == pytest.approx(20.0, abs=1)
+    assert f["ckd_after_wl_ps"] == pytest.approx(400.0, abs=1)
+    assert f["pre_after_wden_ps"] == pytest.approx(700.0, abs=1)
+    assert f["pre_after_sae_ps"] == pytest.approx(800.0, abs=1)
+
+
+def test_order_swapped_edges_are_negative(tmp_path):
+    # precharge still on 50 ps after the read's wordline rose; CKD falls
+    # 100 ps before the write's wordline
+    f = measure.order(order_table(tmp_path, order_signals((0.050, -0.050), (-0.100, 3.900))))
+    assert f["pre_before_wl_ps"] == pytest.approx(-50.0, abs=1)
+    assert f["ckd_after_wl_ps"] == pytest.approx(-100.0, abs=1)
+
+
+def test_main_order_prints_its_figures(tmp_path, capsys):
+    write_table(tmp_path / "order.dat", order_signals(), grid(25, 0.05, order_signals()))
+    out = run_main("order", tmp_path, capsys)
+    assert set(out) == {"pre_before_wl_ps", "ckd_after_wl_ps", "pre_after_wden_ps", "pre_after_sae_ps"}
+    assert out["pre_before_wl_ps"] == pytest.approx(20.0, abs=1)
+
+
+def test_order_missing_edge_raises(tmp_path):
+    sig = order_signals()
+    sig["v(xdut.wden)"] = const(0.0)          # WDEN never rises or falls
+    with pytest.raises(MeasureError):
+        measure.order(order_table(tmp_path, sig))
+
+
+def test_order_glitch_raises(tmp_path):
+    sig = order_signals()
+    pre = sig["v(xdut.pre_n)"]
+    # precharge turns on and off again within the write cycle
+    glitch = Wave(0.0)
+    glitch.pts = [p for p in pre.pts if p[0] < 6.0]
+    glitch.ramp(7.0, 7.1, 0.0).ramp(7.2, 7.3, VDD)
+    glitch.pts += [p for p in pre.pts if p[0] > 7.3]
+    sig["v(xdut.pre_n)"] = glitch
+    with pytest.raises(MeasureError):
+        measure.order(order_table(tmp_path, sig))

@@ -1,0 +1,129 @@
+#!/usr/bin/env python3
+"""Type out MIYO's decks on the reduced circuit (spice/reduced.sp).
+
+Run from the project root: python3 benches/gen_reduced.py
+Writes benches/split.sp and benches/order.sp.  Signoff supplies the models,
+the corner, .temp, .param vdd and fast, the leaf blocks and the kit's cells.
+
+split: reads, from .ic, the cell of row 15 at column 0 (holding 0) at the
+first edge and the cell of row 15 at column 3 (holding 1) at the second, so
+the first SAE rise is the read of a 0 (expected-high line DLB) and the second
+the read of a 1 (expected-high line DL).
+order: a write of 1 to row 15, column 0, then a read of row 15, column 3:
+the falling edge's order (SAE and WDEN with CK, the wordline, then CKD and
+precharge) and the rising edge's (precharge off before the wordline rises).
+"""
+import pathlib
+import sys
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import stim  # noqa: E402
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+DUT = "xdut"              # the reduced circuit's instance in the deck
+ROW = 15                  # the accessed row: the one with a driver
+SLICE_COLS = range(4)     # bit 0's columns, all 16 rows present
+ROW_COLS = range(16)      # the accessed row, all 16 cells present
+# Accesses: (edge, op, mux position = column, data written or held).
+SPLIT = stim.REDUCED_SPLIT
+ORDER = stim.REDUCED_ORDER
+ORDER_SAVE = ["v(vdd)", "v(clk)", "v(sae)", "v(xdut.wden)", "v(xdut.wlen)", "v(xdut.wl15)",
+              "v(xdut.ckd)", "v(xdut.pre_n)"]
+
+
+def stored(r, c):
+    """The .ic pattern.  Row 15 holds c mod 2 at column c (0 at column 0, 1 at
+    column 3).  In bit 0's columns every other row holds the complement of
+    row 15: their pass gates then leak from the line that the read expects
+    high, the worst background for the split."""
+    v = c % 2
+    return v if r == ROW else 1 - v
+
+
+def cells():
+    out = [(r, c) for r in range(16) for c in SLICE_COLS if r != ROW]
+    return out + [(ROW, c) for c in ROW_COLS]
+
+
+def ic_lines():
+    lines, parts = [], []
+    for r, c in cells():
+        q, qb = ("{vdd}", "0") if stored(r, c) else ("0", "{vdd}")
+        parts.append(f"v({DUT}.xc{r}_{c}.q)={q} v({DUT}.xc{r}_{c}.qb)={qb}")
+        if len(parts) == 4:
+            lines.append(".ic " + " ".join(parts))
+            parts = []
+    if parts:
+        lines.append(".ic " + " ".join(parts))
+    return lines
+
+
+def deck(title, accesses, save, datafile):
+    for edge, op, col, value in accesses:
+        assert op == "w" or stored(ROW, col) == value
+    last = accesses[-1][0]
+    tstop = stim.edge_ns(last) + stim.PERIOD_NS   # the whole last cycle, its falling edge too
+    clock = stim.Bench("", tstop)
+    clock.run_clock(accesses[0][0], last)
+    # latched levels, each through a kit buffer
+    first = accesses[0]
+    pins = {p: stim.Pwl(v) for p, v in [("CEL", 1), ("ENL", 1), ("EN", 1)]}
+    pins["WEL"] = stim.Pwl(1 if first[1] == "w" else 0)
+    pins["D"] = stim.Pwl(first[3] if first[1] == "w" else 0)
+    pins["AL0"] = stim.Pwl(first[2] & 1)
+    pins["AL1"] = stim.Pwl(first[2] >> 1 & 1)
+    for edge, op, col, value in accesses[1:]:
+        t = stim.edge_ns(edge) - stim.SETUP_NS
+        pins["WEL"].set(t, 1 if op == "w" else 0)
+        if op == "w":
+            pins["D"].set(t, value)
+        pins["AL0"].set(t, col & 1)
+        pins["AL1"].set(t, col >> 1 & 1)
+    L = [f"* MIYO {title}",
+         "* Typed out by benches/gen_reduced.py: do not edit.",
+         "* Inputs: a source with 0.1 ns edges into a kit buffer on the bench supply;",
+         "* the latched levels (CEL, WEL, ENL, FASTL, A[1:0], D) and EN are driven",
+         "* here, since the input latches are not on this path.",
+         ".include spice/slice.sp",
+         ".include spice/reduced.sp",
+         "VDD vdd 0 {vdd}",
+         "VBUF vbuf 0 {vdd}",
+         clock.clock_source(),
+         "XBCLK clk clk_s vbuf 0 sg13g2_buf_1"]
+    for p in ["CEL", "WEL", "ENL", "EN", "AL0", "AL1", "D"]:
+        n = p.lower()
+        L.append(pins[p].spice(p, f"{n}_s"))
+        L.append(f"XB{p} {n} {n}_s vbuf 0 sg13g2_buf_1")
+    L.append("VFASTL fastl_s 0 {fast*vdd}")
+    L.append("XBFASTL fastl fastl_s vbuf 0 sg13g2_buf_1")
+    L.append(f"{DUT.upper()} clk cel wel enl en fastl al0 al1 d sae dl dlb so sob vdd 0 reduced")
+    L.append("* every cell of the reduced circuit from a defined state")
+    L += ic_lines()
+    L.append(f".tran 50p {tstop:.1f}n 0 0.2n")
+    # The reduced circuit (754 devices) runs through at the default reltol,
+    # which the whole-macro decks could not (docs/failures.md); this line
+    # follows signoff's options and so takes their place in this deck.
+    L.append(".options method=gear reltol=1e-3 klu")
+    L += [".control", "set wr_singlescale", "set wr_vecnames", "run",
+          f"wrdata {datafile} " + " ".join(save), ".endc", ".end"]
+    return "\n".join(L) + "\n"
+
+
+def main():
+    (ROOT / "benches" / "split.sp").write_text(deck(
+        "split: bitline split at sense enable, on the reduced circuit.\n"
+        "* Reads row 15, column 0 (holding 0) at the first CLK edge, then row 15,\n"
+        "* column 3 (holding 1) at the second: the first SAE rise reads a 0 (DLB\n"
+        "* expected high), the second a 1 (DL expected high).  The split is the\n"
+        "* expected-high minus the expected-low of DL/DLB when SAE crosses 10% of\n"
+        "* VDD.  Bit 0's other rows hold the complement of row 15, so they leak\n"
+        "* from the line each read expects high.",
+        SPLIT, ["v(vdd)", "v(sae)", "v(dl)", "v(dlb)"], "split.dat"))
+    (ROOT / "benches" / "order.sp").write_text(deck(
+        "order: the order of the control edges, on the reduced circuit.\n"
+        "* A write of 1 to row 15, column 0, then a read of row 15, column 3.",
+        ORDER, ORDER_SAVE, "order.dat"))
+
+
+if __name__ == "__main__":
+    main()

@@ -59,7 +59,7 @@ background, and the bench decks. While designing, run one bench at one corner:
 | spice/array.sp, spice/array_ic.sp | typed out by scripts/gen_array.py: 256 bitcells with wire-load estimates, and the all-zero .ic background |
 | rtl/miyo_wake.sv | the wake-up sequencer; scripts/synth_wake.tcl and scripts/netlist_spice.py make its kit-cell SPICE |
 | layout/rules.py, layout/waffle.py | the rule table (width, space, overlap) and the waffle geometry function |
-| benches/ | the decks (typed out by benches/gen_benches.py and benches/gen_split.py from benches/stim.py) and benches/measure.py, which turns each deck's waveform table into its figures |
+| benches/ | the decks (typed out by benches/gen_benches.py and benches/gen_reduced.py from benches/stim.py) and benches/measure.py, which turns each deck's waveform table into its figures |
 | signoff/ | miyo.toml (cells, benches, own rows), miyo.limits.toml (the locked limits, an unchanged copy), pending |
 | tests/ | pytest: the waffle function and the writer's numbers, the measurements, the schedules |
 | docs/ | review.md (the review table), failures.md (each design failure, cause and fix) |
