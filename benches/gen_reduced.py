@@ -100,10 +100,9 @@ def deck(title, accesses, save, datafile):
     L.append("* every cell of the reduced circuit from a defined state")
     L += ic_lines()
     L.append(f".tran 50p {tstop:.1f}n 0 0.2n")
-    # The reduced circuit (754 devices) runs through at the default reltol,
-    # which the whole-macro decks could not (docs/failures.md); this line
-    # follows signoff's options and so takes their place in this deck.
-    L.append(".options method=gear reltol=1e-3 klu")
+    # signoff's options (gear, reltol 1e-4, KLU) hold here too: at the default
+    # reltol 2 of 60 split samples at ss stopped with 'timestep too small'
+    # in the bench's clock buffer (docs/failures.md)
     L += [".control", "set wr_singlescale", "set wr_vecnames", "run",
           f"wrdata {datafile} " + " ".join(save), ".endc", ".end"]
     return "\n".join(L) + "\n"
