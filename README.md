@@ -31,7 +31,44 @@ the row, A[1:0] the mux position; bit b sits on columns 4b..4b+3.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic (no block is drawn yet, so none is from an extracted
+layout), made by one whole sign-off run, `signoff run signoff/miyo.toml` at commit b48a906
+(2026-12-25, 8 cores, 61 minutes), which ended SIGNOFF FAIL only because signoff/pending was not
+yet written; the rows it failed are exactly those listed there. "Worst" is the worst value over
+the row's corners and conditions; the corners are tt (1.20 V, 25 C), ss (1.08 V, -40 C), ff
+(1.32 V, 85 C), sf (1.08 V, -40 C) and fs (1.08 V, 85 C), and the access and split rows also run
+ss at 85 C.
+
+| row | limit | worst figure | where | status | from |
+|---|---|---|---|---|---|
+| access_fast | at most 4 ns | 1.936 ns (1.837 at -40 C) | ss, 85 C, fast mode | met | schematic |
+| access_fast_stretch (stretch) | at most 2.5 ns | 1.936 ns | ss, 85 C, fast mode | met | schematic |
+| access_lp | at most 8 ns | 2.609 ns (2.339 at -40 C) | ss, 85 C, low-power mode | met | schematic |
+| function_typical | at least 32 reads | 32 reads | tt, fast mode | met | schematic |
+| checker | at least 32 reads | 32 reads at all 10 points | every corner, both modes | met | schematic |
+| split_lp | at least 100 mV | 501.0 mV (60 samples, 501 to 854 mV) | ss, -40 C, low-power mode | met | schematic (reduced circuit) |
+| wake | at most 50 ns | 31.98 ns (30.97 to 31.98) | ss, low-power mode | met | schematic |
+| sleep_current | at most 2 uA | 0.817 uA | ff | met | schematic |
+| sleep_current_stretch (stretch) | at most 0.5 uA | 0.817 uA | ff | missed (a stretch row gates nothing) | schematic |
+| power | at most 400 uW | 179.1 uW | tt, fast mode | met | schematic |
+| model_fast, model_lp | within 10% | none: the model is not built | | pending | |
+| seq_bench, seq_bench_scenarios, seq_reset | 0 failures, 6 scenarios, 0 unknown outputs | none: the sequencer's bench and reset test are not built | | pending | |
+| seq_route, seq_setup_slow, seq_hold_slow, seq_setup_fast, seq_hold_fast | 0 violations, no negative slack | none: the sequencer's flow is not built | | pending | |
+
+The project's own rows (signoff/miyo.toml), from the same run:
+
+| row | limit | worst figure | where | status |
+|---|---|---|---|---|
+| neighbours | 0 errors | 0 at all 10 points | every corner, both modes | met |
+| decoder | 0 errors | 0 (48 reads of the unwritten words) | tt, fast mode | met |
+| q_hold | 0 bits | 0 at all 4 points | ss, -40 and 85 C, both modes | met |
+| order_precharge_off | at least 0 ps | 13.4 ps | ff, fast mode | met |
+| order_ckd | at least 0 ps | 208.2 ps | ff, low-power mode | met |
+| order_write_end | at least 0 ps | 487.2 ps | ff, low-power mode | met |
+| order_sense_end | at least 0 ps | 356.7 ps | ff, low-power mode | met |
+
+Rows still to come (the fast-mode split, stability) and every part not built yet are in
+`signoff/pending`, which CI prints.
 
 ## Sign-off, and the tools this project needs
 
@@ -95,4 +132,21 @@ The drain capacitance against a folded device comes with the drawn slice, in the
 
 ## Run times
 
-RUNTIME_TEXT
+Each bench's time at tt, one ngspice thread a run (schematic, gear, reltol 1e-4, KLU):
+
+| bench | circuit | time of one run at tt | runs in a whole sign-off run |
+|---|---|---|---|
+| checker | whole macro, 87 cycles | 26 min (1555 s, fast mode; ss: 27-28 min) | 10 |
+| decoder | whole macro | 22 min (1337 s) | 1 |
+| access | whole macro | 5 min (about 300 s; tt by `signoff sim`, four runs side by side) | 4 (at ss) |
+| power | whole macro | 12 min (739 s) | 1 |
+| wake | whole macro, 2 us asleep | 6.5 min (393 s) | 5 |
+| sleep | whole macro, asleep | 4.3 min (259 s by `signoff sim`; 220 s at ff) | 1 (at ff) |
+| split | reduced circuit (754 devices) | 16 s (`signoff sim`, nominal) | 60 (at ss) |
+| order | reduced circuit | 10-13 s | 10 |
+
+The tt times come from the whole sign-off run at commit b48a906, except where `signoff sim` is
+named (the access, sleep and split rows do not run at tt in sign-off; access and sleep ran by
+`signoff sim` at commit b168bda, the same circuit, and split at b48a906). That whole run took 61
+minutes on 8 cores, against the plan's aim of 30: the ten checker runs alone take about 27 minutes
+each. This is listed in signoff/pending (ci-time).

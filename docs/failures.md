@@ -8,9 +8,14 @@ showed it; all are schematic runs (no layout is drawn yet).
   checker's 87 cycles would take 47 minutes a corner.
 - Cause: about 3,000 PSP devices cost about 20-30 ms an iteration to load, and the deck ran at
   reltol=1e-4 with the default sparse solver and a 0.2 ns TMAX.
-- Fix: gear with the default reltol, KLU, and TMAX 0.5 ns (1 ns and 2 ns in the wake and sleep
-  decks, whose clock stops), set once in signoff/miyo.toml. An 80 ns run at tt went from
-  above 150 s to 92 s; reltol=1e-4 alone took 1.4 times as long.
+- First fix: gear with the default reltol (1e-3), KLU, and TMAX 0.5 ns (1 ns and 2 ns in the wake
+  and sleep decks, whose clock stops). An 80 ns run at tt went from above 150 s to 92 s.
+- That fix failed: at reltol 1e-3 the checker at tt stopped with 'timestep too small' at 265.9 ns
+  (in a sense), and the access bench at ss, -40 C stopped at 38.1 ns (in the wake), with Sparse or
+  KLU, gear or trap, and a smaller gmin alike.
+- Final fix: gear, reltol 1e-4 and KLU, set once in signoff/miyo.toml, with the TMAX values above.
+  Both runs then went through, at about 2.2 times the CPU time; the checker at tt took 26 minutes
+  (whole sign-off run at commit b168bda). The CI budget this leaves is in signoff/pending (ci-time).
 
 ## 2. The operating point failed at ss, -40 C and a run stopped with 'timestep too small'
 - Seen: access at ss, -40 C, low-power mode (`signoff sim signoff/miyo.toml access --corner ss`):
@@ -21,7 +26,8 @@ showed it; all are schematic runs (no layout is drawn yet).
   near-singular nodes to search for.
 - Fix: every whole-macro bench starts with VDDP at 0 (`.ic`, the state after power-up with the
   header off) and holds the load flip-flops in reset with the macro (benches/stim.py). The same
-  run then converged after dynamic gmin stepping and finished. (RESULT_F2)
+  run then converged after dynamic gmin stepping and finished; in the whole sign-off run at commit
+  b168bda it gave 2.34 ns (low-power mode, ss, -40 C, schematic).
 
 ## 3. Precharge was still on as the wordline rose
 - Seen: reduced circuit (spice/reduced.sp, benches/split.sp) at tt, ss, sf, fs and ff: PRE_N reached
@@ -56,3 +62,20 @@ showed it; all are schematic runs (no layout is drawn yet).
 - Fix: a 30 us run at ff gave the time constant, about 800 ns from 1.32 V to 1/e of the way to
   46 mV; the deck now runs five of them plus a 500 ns window and a 20 ns margin
   (benches/stim.py, SLEEP_TAU_NS).
+
+## 7. Two of 60 split samples stopped with 'timestep too small'
+- Seen: the whole sign-off run at commit b168bda, split at ss, -40 C, low-power mode, sample 9 and
+  one other: ngspice stopped at 6.77 ns on a node of the bench's clock buffer, so the split row had
+  no value.
+- Cause: the reduced decks had been put back on the default reltol (1e-3) to save time; at that
+  reltol SG13G2's MOS models stall on some mismatch draws, as in failure 1.
+- Fix: the reduced decks (benches/gen_reduced.py) keep the project's gear, reltol 1e-4 and KLU. A
+  nominal split at ss then takes about 12 s a run.
+
+## 8. The sequencer's netlist kept the every-corner rows from running
+- Seen: the same run: the checker, wake and neighbours rows (every corner, no reason) ended in
+  "miyo_wake has no schematic: set it in [library] or its [[cell]]" and none of their runs started.
+- Cause: signoff/miyo.toml gave the sequencer as `netlist`, a key meant for an extracted netlist;
+  the check of a bench's supplies across corners reads each cell's schematic ports.
+- Fix: the sequencer's kit-cell netlist, build/miyo_wake.sp, is its `schematic`, which is what it
+  is (synthesised kit cells, simulated through the kit's cell SPICE).
