@@ -125,6 +125,20 @@ def checker(table, schedule=None):
     return {"correct_reads": correct, "neighbour_errors": errors}
 
 
+def crossings(table, name, level_v, rising, t0, t1):
+    """Times in [t0, t1] at which vector `name` crosses level_v in the given
+    direction (linear interpolation between time points)."""
+    t, v = table.t, table[name]
+    out = []
+    for i in range(1, len(t)):
+        a, b = v[i - 1], v[i]
+        if (a < level_v <= b) if rising else (a > level_v >= b):
+            tc = t[i - 1] + (level_v - a) * (t[i] - t[i - 1]) / (b - a)
+            if t0 <= tc <= t1:
+                out.append(tc)
+    return out
+
+
 def crossing_into(table, name, t_from, t_to, want, vdd):
     """Last time in [t_from, t_to] at which vector `name` enters the band of
     rail `want` (rising through 90% for 1, falling through 10% for 0); t_from
@@ -149,11 +163,9 @@ def clock_edge(table, edge, vdd):
     """Time at which v(clk) crosses 50% rising for edge `edge` (within 1 ns of its plan)."""
     t0 = (stim.edge_ns(edge) - 1.0) * 1e-9
     t1 = (stim.edge_ns(edge) + 1.0) * 1e-9
-    t, v = table.t, table["v(clk)"]
-    half = vdd / 2
-    for i in range(1, len(t)):
-        if t0 <= t[i] <= t1 and v[i - 1] < half <= v[i]:
-            return t[i - 1] + (half - v[i - 1]) * (t[i] - t[i - 1]) / (v[i] - v[i - 1])
+    found = crossings(table, "v(clk)", vdd / 2, True, t0, t1)
+    if found:
+        return found[0]
     raise MeasureError(f"no rising CLK edge near {stim.edge_ns(edge):.1f} ns")
 
 
@@ -303,16 +315,11 @@ def split(table):
     stored 0 (DLB expected high), the second of a stored 1 (DL expected high);
     the smaller of the two, in mV."""
     vdd = table.supply()
-    t, sae = table.t, table["v(sae)"]
-    th = RAIL_FRACTION * vdd
-    crossings = []
-    for i in range(1, len(t)):
-        if sae[i - 1] < th <= sae[i]:
-            crossings.append(t[i - 1] + (th - sae[i - 1]) * (t[i] - t[i - 1]) / (sae[i] - sae[i - 1]))
-    if len(crossings) != 2:
-        raise MeasureError(f"SAE rose {len(crossings)} times; the bench reads twice")
-    dv0 = table.at("v(dlb)", crossings[0]) - table.at("v(dl)", crossings[0])
-    dv1 = table.at("v(dl)", crossings[1]) - table.at("v(dlb)", crossings[1])
+    rises = crossings(table, "v(sae)", RAIL_FRACTION * vdd, True, table.t[0], table.t[-1])
+    if len(rises) != 2:
+        raise MeasureError(f"SAE rose {len(rises)} times; the bench reads twice")
+    dv0 = table.at("v(dlb)", rises[0]) - table.at("v(dl)", rises[0])
+    dv1 = table.at("v(dl)", rises[1]) - table.at("v(dlb)", rises[1])
     return {"dv_mv": min(dv0, dv1) * 1e3, "dv_read0_mv": dv0 * 1e3, "dv_read1_mv": dv1 * 1e3}
 
 
@@ -321,20 +328,6 @@ def decoder(table, schedule=None):
     not write, those that do not return the background (0)."""
     schedule = stim.decoder_schedule() if schedule is None else schedule
     return {"neighbour_errors": checker(table, schedule)["neighbour_errors"]}
-
-
-def crossings(table, name, level_v, rising, t0, t1):
-    """Times in [t0, t1] at which vector `name` crosses level_v in the given
-    direction (linear interpolation between time points)."""
-    t, v = table.t, table[name]
-    out = []
-    for i in range(1, len(t)):
-        a, b = v[i - 1], v[i]
-        if (a < level_v <= b) if rising else (a > level_v >= b):
-            tc = t[i - 1] + (level_v - a) * (t[i] - t[i - 1]) / (b - a)
-            if t0 <= tc <= t1:
-                out.append(tc)
-    return out
 
 
 def one_crossing(table, name, frac, rising, t0, t1, vdd):
