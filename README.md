@@ -57,15 +57,15 @@ ss at 85 C.
 
 The project's own rows (signoff/miyo.toml), from the same run:
 
-| row | limit | worst figure | where | status |
-|---|---|---|---|---|
-| neighbours | 0 errors | 0 at all 10 points | every corner, both modes | met |
-| decoder | 0 errors | 0 (48 reads of the unwritten words) | tt, fast mode | met |
-| q_hold | 0 bits | 0 at all 4 points | ss, -40 and 85 C, both modes | met |
-| order_precharge_off | at least 0 ps | 13.4 ps | ff, fast mode | met |
-| order_ckd | at least 0 ps | 208.2 ps | ff, low-power mode | met |
-| order_write_end | at least 0 ps | 487.2 ps | ff, low-power mode | met |
-| order_sense_end | at least 0 ps | 356.7 ps | ff, low-power mode | met |
+| row | limit | worst figure | where | status | from |
+|---|---|---|---|---|---|
+| neighbours | 0 errors | 0 at all 10 points | every corner, both modes | met | schematic |
+| decoder | 0 errors | 0 (48 reads of the unwritten words) | tt, fast mode | met | schematic |
+| q_hold | 0 bits | 0 at all 4 points | ss, -40 and 85 C, both modes | met | schematic |
+| order_precharge_off | at least 0 ps | 13.4 ps | ff, fast mode | met | schematic (reduced circuit) |
+| order_ckd | at least 0 ps | 208.2 ps | ff, low-power mode | met | schematic (reduced circuit) |
+| order_write_end | at least 0 ps | 487.2 ps | ff, low-power mode | met | schematic (reduced circuit) |
+| order_sense_end | at least 0 ps | 356.7 ps | ff, low-power mode | met | schematic (reduced circuit) |
 
 Rows still to come (the fast-mode split, stability) and every part not built yet are in
 `signoff/pending`, which CI prints.
