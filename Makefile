@@ -2,7 +2,11 @@
 # read_slang, and python3.
 
 .PHONY: all netlists benches
-all: seq netlists benches
+all: seq netlists benches slice
+
+# klayout's Python module: the machine's $PYTHON_EXE where it is set
+PYTHON_EXE ?= python3
+export KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 # ---- generated netlists and bench decks (committed beside their generators) --
 netlists: spice/array.sp spice/array_ic.sp
@@ -10,13 +14,31 @@ spice/array.sp spice/array_ic.sp: scripts/gen_array.py
 	python3 scripts/gen_array.py
 
 BENCH_DECKS = benches/checker.sp benches/decoder.sp benches/access.sp \
-              benches/power.sp benches/wake.sp benches/sleep.sp
+              benches/power.sp benches/wake.sp benches/sleep.sp benches/random.sp
 REDUCED_DECKS = benches/split.sp benches/order.sp
 benches: $(BENCH_DECKS) $(REDUCED_DECKS)
 $(BENCH_DECKS): benches/gen_benches.py benches/stim.py scripts/gen_array.py
 	python3 benches/gen_benches.py
 $(REDUCED_DECKS): benches/gen_reduced.py benches/stim.py
 	python3 benches/gen_reduced.py
+
+# ---- slice: the drawn column slice, its own LVS and rule check -------------
+LAYOUT_SRC = layout/slice.py layout/rules.py layout/waffle.py layout/waffle_cell.py
+SLICE_SCHEMATIC = spice/slice.sp spice/precharge.sp spice/colmux4.sp spice/writedrv.sp spice/senseamp.sp
+.PHONY: slice slice-check slice-png
+slice: build/slice.gds
+build/slice.gds: $(LAYOUT_SRC) $(SLICE_SCHEMATIC)
+	@mkdir -p build
+	$(PYTHON_EXE) layout/slice.py
+
+# the project's own KLayout LVS (waffle device rule) and LU.b / wide-metal script
+slice-check: build/slice.gds
+	$(PYTHON_EXE) layout/lvs.py build/slice.gds $(SLICE_SCHEMATIC)
+	$(PYTHON_EXE) layout/rulecheck.py build/slice.gds
+
+# the datasheet's picture of the slice
+slice-png: build/slice.gds
+	$(PYTHON_EXE) layout/slice_png.py
 
 # ---- seq: wake-up sequencer, RTL -> kit cells -> SPICE subcircuit ----------
 SEQ_KIT   = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
@@ -44,6 +66,31 @@ build/miyo_wake.sp: build/miyo_wake.json scripts/netlist_spice.py $(SEQ_CELLS)
 seq-clean:
 	rm -f build/miyo_wake.json build/miyo_wake.sp build/miyo_wake_synth.log
 
+# ---- sweeps outside CI: results in build/sweeps/, recorded in the README ----
+SWEEPS = benches/sweeps.toml
+.PHONY: random setuphold crossings
+# seeded random writes and reads through the whole macro, every corner, both modes
+random: all
+	@mkdir -p build/sweeps
+	signoff sim $(SWEEPS) random --corner tt,ss,ff,sf,fs --at fast=1,0 -j 5 \
+	  --out build/sweeps/random | tee build/sweeps/random.log
+
+# setup and hold of each input class at the pins, on the core (no sequencer or header)
+setuphold: all
+	@mkdir -p build/sweeps
+	signoff sim $(SWEEPS) setuphold --corner ss --at temp=-40,85 -j 1 \
+	  --out build/sweeps/setuphold_ss | tee build/sweeps/setuphold_ss.log
+	signoff sim $(SWEEPS) setuphold --corner ff,sf,fs -j 1 \
+	  --out build/sweeps/setuphold_fx | tee build/sweeps/setuphold_fx.log
+
+# each block's shortest bench at slow and cold, and at fast and hot at 1.08 V
+crossings: all
+	@mkdir -p build/sweeps
+	signoff sim signoff/miyo.toml order split access --corner ss --at temp=-40 --samples 0 \
+	  --out build/sweeps/crossings_slow_cold | tee build/sweeps/crossings_slow_cold.log
+	signoff sim signoff/miyo.toml order split access --corner ff --at vdd=1.08 --samples 0 \
+	  --out build/sweeps/crossings_fast_hot | tee build/sweeps/crossings_fast_hot.log
+
 # ---- the two commands of the README ----------------------------------------
 .PHONY: setup checker test
 # pytest, the tests' runner, from PyPI; everything else is on the machine.
@@ -59,6 +106,8 @@ checker: all
 # The tests: pytest, then the whole sign-off run, then the pending list.
 test: setup all
 	python3 -m pytest -q tests
+	$(MAKE) slice-check
+	signoff run signoff/miyo_slice.toml
 	signoff run signoff/miyo.toml
 	@echo "---- signoff/pending ----"
 	@cat signoff/pending

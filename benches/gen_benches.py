@@ -65,10 +65,10 @@ def wake():
     ic = ["* the state after a long sleep: the array holds its pattern, VDDP and the",
           "* bitlines and data lines have discharged"]
     ic += gen_array.ic_lines(bits)
-    nodes = [f"xdut.bl{c}" for c in range(16)] + [f"xdut.blb{c}" for c in range(16)]
-    nodes += [f"xdut.{n}{b}" for b in range(4) for n in ("dl", "dlb")]
+    nodes = [f"xdut.xcore.bl{c}" for c in range(16)] + [f"xdut.xcore.blb{c}" for c in range(16)]
+    nodes += [f"xdut.xcore.{n}{b}" for b in range(4) for n in ("dl", "dlb")]
     ic.append(".ic " + " ".join(f"v({n})=0" for n in nodes))
-    save = Q_SAVE + ["v(sleep)", "v(xdut.vddp)", "v(xdut.hm_n)", "i(vdd)"]
+    save = Q_SAVE + ["v(sleep)", "v(xdut.vddp)", "v(xdut.hm_n)", "i(vdd)"] + stim.POWERUP_NODES
     return b.deck(ic, [], ["wake.dat"] + save, tmax_ns=1.0, includes=())
 
 
@@ -85,8 +85,19 @@ def sleep():
     return b.deck([], [], ["sleep.dat"] + save, tmax_ns=2.0)
 
 
+def random_deck():
+    bits, acc = stim.random_plan()
+    last = acc[-1].edge + 1
+    b = stim.Bench("MIYO random: seeded background, addresses, data and modes; inputs change just after the hold",
+                   tstop_ns=stim.edge_ns(last) + 1.0)
+    b.run_clock(0, last)
+    b.apply(acc + [stim.Access(last, "n", fast=1)], change_after_ns=stim.RANDOM_CHANGE_AFTER_NS)
+    ic = [f"* seeded random background (seed {stim.RANDOM_SEED})"] + gen_array.ic_lines(bits)
+    return b.deck(ic, [], ["random.dat"] + Q_SAVE, includes=())
+
+
 DECKS = {"checker": checker, "decoder": decoder, "access": access, "power": power,
-         "wake": wake, "sleep": sleep}
+         "wake": wake, "sleep": sleep, "random": random_deck}
 
 
 def main():

@@ -2,8 +2,9 @@
 """Type out MIYO's decks on the reduced circuit (spice/reduced.sp).
 
 Run from the project root: python3 benches/gen_reduced.py
-Writes benches/split.sp and benches/order.sp.  Signoff supplies the models,
-the corner, .temp, .param vdd and fast, the leaf blocks and the kit's cells.
+Writes benches/split.sp, order.sp, disturb.sp and write.sp.  Signoff supplies
+the models, the corner, .temp, .param vdd and fast, the leaf blocks and the
+kit's cells.
 
 split: reads, from .ic, the cell of row 15 at column 0 (holding 0) at the
 first edge and the cell of row 15 at column 3 (holding 1) at the second, so
@@ -12,6 +13,9 @@ the read of a 1 (expected-high line DL).
 order: a write of 1 to row 15, column 0, then a read of row 15, column 3:
 the falling edge's order (SAE and WDEN with CK, the wordline, then CKD and
 precharge) and the rising edge's (precharge off before the wordline rises).
+disturb: eight accesses to row 15, column 3, alternating writes and reads,
+then reads of columns 0, 1, 2 and 3 again; every cell of row 15 is saved.
+write: row 15, column 3 written to 0 and read, then written to 1 and read.
 """
 import pathlib
 import sys
@@ -28,7 +32,19 @@ ROW_COLS = range(16)      # the accessed row, all 16 cells present
 SPLIT = stim.REDUCED_SPLIT
 ORDER = stim.REDUCED_ORDER
 ORDER_SAVE = ["v(vdd)", "v(clk)", "v(sae)", "v(xdut.wden)", "v(xdut.wlen)", "v(xdut.wl15)",
-              "v(xdut.ckd)", "v(xdut.pre_n)"]
+              "v(xdut.lck)", "v(xdut.pre_n)"]
+# Stability decks: the word on bit 0's far-end column (stored 1) takes writes
+# of 0 and 1 between its reads, then its three row-mates are read and it again.
+FAR_COL = 3
+DISTURB = ([(0, "w", 3, 0), (1, "r", 3, 0), (2, "w", 3, 1), (3, "r", 3, 1),
+            (4, "w", 3, 0), (5, "r", 3, 0), (6, "w", 3, 1), (7, "r", 3, 1)]
+           + [(8, "r", 0, 0), (9, "r", 1, 1), (10, "r", 2, 0), (11, "r", 3, 1)])
+WRITE = [(0, "w", 3, 0), (1, "r", 3, 0), (2, "w", 3, 1), (3, "r", 3, 1)]
+SENSE_SAVE = ["v(vdd)", "v(clk)", "v(sae)", "v(so)", "v(sob)", "v(xdut.wl15)"]
+
+
+def cell_save(cols):
+    return [f"v({DUT}.xc{ROW}_{c}.{n})" for c in cols for n in ("q", "qb")]
 
 
 def stored(r, c):
@@ -59,8 +75,11 @@ def ic_lines():
 
 
 def deck(title, accesses, save, datafile):
+    held = {}
     for edge, op, col, value in accesses:
-        assert op == "w" or stored(ROW, col) == value
+        if op == "w":
+            held[col] = value
+        assert held.get(col, stored(ROW, col)) == value
     last = accesses[-1][0]
     tstop = stim.edge_ns(last) + stim.PERIOD_NS   # the whole last cycle, its falling edge too
     clock = stim.Bench("", tstop)
@@ -85,6 +104,8 @@ def deck(title, accesses, save, datafile):
          "* the latched levels (CEL, WEL, ENL, FASTL, A[1:0], D) and EN are driven",
          "* here, since the input latches are not on this path.",
          ".include spice/slice.sp",
+         "* the lone precharges of columns 4..15 (the drawn slice holds bit 0's)",
+         ".include spice/precharge.sp",
          ".include spice/reduced.sp",
          "VDD vdd 0 {vdd}",
          "VBUF vbuf 0 {vdd}",
@@ -102,7 +123,7 @@ def deck(title, accesses, save, datafile):
     L.append(f".tran 50p {tstop:.1f}n 0 0.2n")
     # signoff's options (gear, reltol 1e-4, KLU) hold here too: at the default
     # reltol 2 of 60 split samples at ss stopped with 'timestep too small'
-    # in the bench's clock buffer (docs/failures.md)
+    # in the bench's clock buffer (doc/failures.md)
     L += [".control", "set wr_singlescale", "set wr_vecnames", "run",
           f"wrdata {datafile} " + " ".join(save), ".endc", ".end"]
     return "\n".join(L) + "\n"
@@ -122,6 +143,18 @@ def main():
         "order: the order of the control edges, on the reduced circuit.\n"
         "* A write of 1 to row 15, column 0, then a read of row 15, column 3.",
         ORDER, ORDER_SAVE, "order.dat"))
+    (ROOT / "benches" / "disturb.sp").write_text(deck(
+        "disturb: read stability of row 15's half-selected cells, on the reduced circuit.\n"
+        "* Row 15, column 3 is written 0, read, written 1, read, twice over, then\n"
+        "* columns 0, 1 and 2 of row 15 are read and column 3 again.  Each write\n"
+        "* holds the wordline for the whole CLK-high phase over the other 15 cells\n"
+        "* of the row, whose storage nodes are saved for the measurement.",
+        DISTURB, SENSE_SAVE + cell_save(ROW_COLS), "disturb.dat"))
+    (ROOT / "benches" / "write.sp").write_text(deck(
+        "write: writeability of the far-end cell, on the reduced circuit.\n"
+        "* Row 15, column 3 (holding 1) is written 0 and read back, then written 1\n"
+        "* and read back.",
+        WRITE, SENSE_SAVE + cell_save([FAR_COL]), "write.dat"))
 
 
 if __name__ == "__main__":

@@ -17,6 +17,7 @@ import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import stim  # noqa: E402
+import gen_reduced  # noqa: E402
 
 SAMPLE_BEFORE_EDGE_NS = 0.3   # Q is read just before the next rising edge
 RAIL_FRACTION = 0.1           # a logic level must lie within 10% of its rail
@@ -123,6 +124,16 @@ def checker(table, schedule=None):
         elif a.tag == "neighbour":
             errors += not ok
     return {"correct_reads": correct, "neighbour_errors": errors}
+
+
+def random_reads(table, plan=None):
+    """reads and wrong_reads of the seeded random run: every read compared
+    on all four bits with the word the plan expects."""
+    _, schedule = stim.random_plan() if plan is None else plan
+    vdd = table.supply()
+    reads = [a for a in schedule if a.op == "r"]
+    wrong = sum(read_word(table, a.edge, vdd) != a.data for a in reads)
+    return {"reads": len(reads), "wrong_reads": wrong}
 
 
 def crossings(table, name, level_v, rising, t0, t1):
@@ -257,11 +268,14 @@ def wake(table, plan=None):
     read accepted after it (READY high before its edge), the later of the two
     wakes.  Every accepted read must return the data written before the sleep,
     and every write presented before READY must be refused (the reads show it).
-    Also: VDDP at the end of WEAK, in % of VDD (the lower of the two wakes), and
-    the peak current from VDD over WEAK and the first ON period (the higher)."""
+    Also: VDDP at the end of WEAK, in % of VDD (the lower of the two wakes); the
+    worst distance of a latched periphery node (stim.POWERUP_NODES) from the nearer
+    of its rails, 0 and VDDP, at the end of WEAK, in % of VDD (the higher of the
+    two wakes); and the peak current from VDD over WEAK and the first ON
+    period (the higher)."""
     releases, acc, *_ = stim.wake_plan() if plan is None else plan
     vdd = table.supply()
-    figures, weak_end, inrush = {}, {}, {}
+    figures, weak_end, inrush, unresolved = {}, {}, {}, {}
     for t_rel_ns, tag in releases:
         reads = [a for a in acc if a.tag == tag]
         first = None
@@ -277,12 +291,17 @@ def wake(table, plan=None):
         figures[tag] = (first - t_rel_ns * 1e-9) * 1e9
         # the header's two steps: WEAK from edge w, the main leg from w + 1
         w = min(a.edge for a in acc if a.tag == "refused" and stim.edge_ns(a.edge) > t_rel_ns)
-        weak_end[tag] = table.at("v(xdut.vddp)", (stim.edge_ns(w + 1) - 0.1) * 1e-9) / vdd * 100
+        t_end = (stim.edge_ns(w + 1) - 0.1) * 1e-9
+        vddp = table.at("v(xdut.vddp)", t_end)
+        weak_end[tag] = vddp / vdd * 100
+        unresolved[tag] = max(min(abs(table.at(n, t_end)), abs(vddp - table.at(n, t_end)))
+                              for n in stim.POWERUP_NODES) / vdd * 100
         t0, t1 = stim.edge_ns(w) * 1e-9, stim.edge_ns(w + 2) * 1e-9
         inrush[tag] = max(-i for tk, i in zip(table.t, table["i(vdd)"]) if t0 <= tk <= t1) * 1e3
     return {"first_read_ns": max(figures.values()),
             "first_read_power_up_ns": figures["wake1"], "first_read_after_sleep_ns": figures["wake2"],
-            "vddp_weak_end_pct": min(weak_end.values()), "inrush_ma": max(inrush.values())}
+            "vddp_weak_end_pct": min(weak_end.values()), "powerup_node_pct": max(unresolved.values()),
+            "inrush_ma": max(inrush.values())}
 
 
 def sleep(table):
@@ -347,15 +366,15 @@ def order(table, accesses=None):
     """The control edges' order on the reduced circuit, each as a margin in ps
     (positive = in order), the smallest over the bench's cycles:
     pre_before_wl_ps: PRE_N above 90% (precharge off) to the wordline's rise
-    through 10%; ckd_after_wl_ps: the wordline's fall through 10% to CKD's fall
-    through 90% (input latches start to open); pre_after_wden_ps (writes):
+    through 10%; latch_open_after_wl_ps: the wordline's fall through 10% to LCK's
+    fall through 90% (input latches start to open, with CKD); pre_after_wden_ps (writes):
     WDEN's fall through 10% to PRE_N's fall through 90% (precharge starts);
     pre_after_sae_ps (reads): SAE's fall through 10%, which closes dout, to
     PRE_N's fall through 90%."""
     accesses = stim.REDUCED_ORDER if accesses is None else accesses
     vdd = table.supply()
-    wl, pre, ckd = "v(xdut.wl15)", "v(xdut.pre_n)", "v(xdut.ckd)"
-    margins = {"pre_before_wl_ps": [], "ckd_after_wl_ps": [],
+    wl, pre, lck = "v(xdut.wl15)", "v(xdut.pre_n)", "v(xdut.lck)"
+    margins = {"pre_before_wl_ps": [], "latch_open_after_wl_ps": [],
                "pre_after_wden_ps": [], "pre_after_sae_ps": []}
     for edge, op, _col, _value in accesses:
         t0 = (stim.edge_ns(edge) - ORDER_WINDOW_BEFORE_NS) * 1e-9
@@ -365,7 +384,7 @@ def order(table, accesses=None):
             return one_crossing(table, name, frac, rising, t0, t1, vdd)
         pre_on = at(pre, 0.9, False)
         margins["pre_before_wl_ps"].append(at(wl, 0.1, True) - at(pre, 0.9, True))
-        margins["ckd_after_wl_ps"].append(at(ckd, 0.9, False) - at(wl, 0.1, False))
+        margins["latch_open_after_wl_ps"].append(at(lck, 0.9, False) - at(wl, 0.1, False))
         if op == "w":
             margins["pre_after_wden_ps"].append(pre_on - at("v(xdut.wden)", 0.1, False))
         else:
@@ -376,7 +395,103 @@ def order(table, accesses=None):
     return {name: min(m) * 1e12 for name, m in margins.items()}
 
 
+def sensed_bit(table, t0, t1, vdd):
+    """The bit that the sense amplifier resolved in [t0, t1]: SO and SOB where
+    SAE falls through 90%, 1 for SO high and SOB low, 0 for the reverse, None
+    for anything else."""
+    t = one_crossing(table, "v(sae)", 0.9, False, t0, t1, vdd)
+    so, sob = (level(table.at(f"v({n})", t), vdd) for n in ("so", "sob"))
+    return {(1, 0): 1, (0, 1): 0}.get((so, sob))
+
+
+def cell_nodes(table, col):
+    return (table[f"v(xdut.xc{gen_reduced.ROW}_{col}.q)"],
+            table[f"v(xdut.xc{gen_reduced.ROW}_{col}.qb)"])
+
+
+def cell_state(table, col, t, vdd):
+    """1 or 0 once Q and QB stand more than VDD/2 apart, None nearer."""
+    q, qb = (table.at(f"v(xdut.xc{gen_reduced.ROW}_{col}.{n})", t) for n in ("q", "qb"))
+    if abs(q - qb) <= vdd / 2:
+        return None
+    return int(q > qb)
+
+
+def cycle(edge):
+    """The access window of edge `edge`, in s: from just before the edge to
+    just before the next one."""
+    t0 = (stim.edge_ns(edge) - ORDER_WINDOW_BEFORE_NS) * 1e-9
+    return t0, t0 + stim.PERIOD_NS * 1e-9
+
+
+def disturb(table, accesses=None):
+    """disturb_errors: wrong reads plus cells of row 15 found not holding
+    their data just before the next edge (a half-selected cell that flipped,
+    or a written cell that did not take its data), each cell counted once;
+    read_margin_mv: the smallest separation of a half-selected cell's storage
+    nodes, in the direction of its data, over every access (zero = flipped)."""
+    accesses = gen_reduced.DISTURB if accesses is None else accesses
+    vdd = table.supply()
+    held = {c: gen_reduced.stored(gen_reduced.ROW, c) for c in gen_reduced.ROW_COLS}
+    wrong, bad_cells, margin = 0, set(), None
+    for edge, op, col, value in accesses:
+        t0, t1 = cycle(edge)
+        window = [k for k, tk in enumerate(table.t) if t0 <= tk <= t1]
+        if not window or table.t[-1] < t1:
+            raise MeasureError(f"the run does not cover the access at edge {edge}")
+
+        # half-selected cells, in the direction of their data
+        for c in gen_reduced.ROW_COLS:
+            if c == col:
+                continue
+            q, qb = cell_nodes(table, c)
+            sign = 1 if held[c] else -1
+            m = min(sign * (q[k] - qb[k]) for k in window)
+            margin = m if margin is None else min(margin, m)
+
+        if op == "w":
+            held[col] = value
+        else:
+            wrong += sensed_bit(table, t0, t1, vdd) != value
+
+        # every cell of the row just before the next edge
+        t_check = (stim.edge_ns(edge + 1) - SAMPLE_BEFORE_EDGE_NS) * 1e-9
+        for c in gen_reduced.ROW_COLS:
+            if cell_state(table, c, t_check, vdd) != held[c]:
+                bad_cells.add(c)
+    if margin is None:
+        raise MeasureError("the bench has no access")
+    return {"disturb_errors": wrong + len(bad_cells), "wrong_reads": wrong,
+            "cell_errors": len(bad_cells), "read_margin_mv": margin * 1e3}
+
+
+def write(table, accesses=None):
+    """write_errors: wrong reads plus writes after which the cell does not
+    hold the new data just before the next edge; write_margin_mv: the written
+    cell's Q - QB in the direction of the new data where the wordline falls
+    through 50% (positive = written), the smaller of the write of 0 and of 1."""
+    accesses = gen_reduced.WRITE if accesses is None else accesses
+    vdd = table.supply()
+    errors, margins = 0, {}
+    for edge, op, col, value in accesses:
+        t0, t1 = cycle(edge)
+        if op == "r":
+            errors += sensed_bit(table, t0, t1, vdd) != value
+            continue
+        t_fall = one_crossing(table, "v(xdut.wl15)", 0.5, False, t0, t1, vdd)
+        q, qb = (table.at(f"v(xdut.xc{gen_reduced.ROW}_{col}.{n})", t_fall) for n in ("q", "qb"))
+        margins[value] = min(margins.get(value, math.inf), (q - qb) if value else (qb - q))
+        t_check = (stim.edge_ns(edge + 1) - SAMPLE_BEFORE_EDGE_NS) * 1e-9
+        errors += cell_state(table, col, t_check, vdd) != value
+    if set(margins) != {0, 1}:
+        raise MeasureError("the bench must write the cell both ways")
+    return {"write_errors": errors, "write_margin_mv": min(margins.values()) * 1e3,
+            "write0_margin_mv": margins[0] * 1e3, "write1_margin_mv": margins[1] * 1e3}
+
+
 BENCHES = {
+    "disturb": ("disturb.dat", disturb),
+    "write": ("write.dat", write),
     "order": ("order.dat", order),
     "split": ("split.dat", split),
     "checker": ("checker.dat", checker),
@@ -385,6 +500,7 @@ BENCHES = {
     "power": ("power.dat", power),
     "wake": ("wake.dat", wake),
     "sleep": ("sleep.dat", sleep),
+    "random": ("random.dat", random_reads),
 }
 
 

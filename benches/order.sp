@@ -5,6 +5,8 @@
 * the latched levels (CEL, WEL, ENL, FASTL, A[1:0], D) and EN are driven
 * here, since the input latches are not on this path.
 .include spice/slice.sp
+* the lone precharges of columns 4..15 (the drawn slice holds bit 0's)
+.include spice/precharge.sp
 .include spice/reduced.sp
 VDD vdd 0 {vdd}
 VBUF vbuf 0 {vdd}
@@ -52,6 +54,6 @@ XDUT clk cel wel enl en fastl al0 al1 d sae dl dlb so sob vdd 0 reduced
 set wr_singlescale
 set wr_vecnames
 run
-wrdata order.dat v(vdd) v(clk) v(sae) v(xdut.wden) v(xdut.wlen) v(xdut.wl15) v(xdut.ckd) v(xdut.pre_n)
+wrdata order.dat v(vdd) v(clk) v(sae) v(xdut.wden) v(xdut.wlen) v(xdut.wl15) v(xdut.lck) v(xdut.pre_n)
 .endc
 .end

@@ -10,6 +10,8 @@
 * the latched levels (CEL, WEL, ENL, FASTL, A[1:0], D) and EN are driven
 * here, since the input latches are not on this path.
 .include spice/slice.sp
+* the lone precharges of columns 4..15 (the drawn slice holds bit 0's)
+.include spice/precharge.sp
 .include spice/reduced.sp
 VDD vdd 0 {vdd}
 VBUF vbuf 0 {vdd}

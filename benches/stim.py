@@ -125,9 +125,14 @@ class Bench:
     def run_clock(self, first_edge, last_edge):
         self.clk.append((first_edge, last_edge))
 
-    def apply(self, accesses):
+    def apply(self, accesses, change_after_ns=None):
+        """Inputs change SETUP_NS before each access's edge, or with
+        change_after_ns, that long after the edge before it."""
         for a in accesses:
-            t = edge_ns(a.edge) - SETUP_NS
+            if change_after_ns is None:
+                t = edge_ns(a.edge) - SETUP_NS
+            else:
+                t = edge_ns(a.edge - 1) + change_after_ns - EDGE_NS / 2
             self.pins["CE"].set(t, 0 if a.op == "n" else 1)
             self.pins["WE"].set(t, 1 if a.op == "w" else 0)
             for i, p in enumerate(ADDR_PINS):
@@ -227,6 +232,10 @@ WAKE_WORD = word_addr(15, 3)
 WAKE_RST_EDGE = 3          # SLEEP released 0.5 ns after this edge (reset long done)
 WAKE_RELEASE_AFTER_NS = 0.5
 WAKE_SLEEP_US = 2.0        # clock stopped this long in the second sleep
+# latched state at the end of WEAK: input latches, precharge, sense and output latches
+POWERUP_NODES = (["v(xdut.xcore.enl)", "v(xdut.xcore.cel)", "v(xdut.xcore.pre_n)"]
+                 + [f"v(xdut.xcore.{n}{b})" for b in range(4) for n in ("dl", "dlb")]
+                 + [f"v(xdut.xcore.xq{b}.{n})" for b in range(4) for n in ("m", "mb")])
 
 
 def pattern_bit(row, col):
@@ -272,10 +281,41 @@ SLEEP_STOP_EDGE = SLEEP_EDGE + 2       # last edge before CLK stops
 # VDDP's decay time constant at ff, 1.32 V, 85 C after the header turns off:
 # VDDP fell from 1.32 V to 1/e of the way to where it settles (46 mV) in about
 # 800 ns, in a 30 us run of benches/sleep.sp at ff on the schematic (first cut;
-# docs/failures.md).  It settles through leakage, not as one exponential.
+# doc/failures.md).  It settles through leakage, not as one exponential.
 SLEEP_TAU_NS = 800.0
 SLEEP_WINDOW_NS = 500.0                # averaging window, after five time constants
 SLEEP_MARGIN_NS = 20.0                 # the header turns off a little after its edge
+
+
+# ---- random: seeded background, addresses, data and modes ----
+RANDOM_SEED = 2027
+RANDOM_ACCESSES = 44
+# Inputs change this long after the CLK rise before their own: the largest hold
+# of the setup and hold search (make setuphold), plus 50 ps.
+RANDOM_HOLD_NS = 0.20
+RANDOM_CHANGE_AFTER_NS = RANDOM_HOLD_NS + 0.05
+
+
+def random_plan(seed=RANDOM_SEED, count=RANDOM_ACCESSES, start=FIRST_ACCESS_EDGE):
+    """(background bits[row][col], accesses): random writes and reads, each
+    with a random FAST level (1 = the bench's mode); half of the writes are
+    read back at the very next edge.  Every read carries the word it expects."""
+    import random
+    rng = random.Random(seed)
+    bits = [[rng.getrandbits(1) for _ in range(16)] for _ in range(16)]
+    memory = [sum(bits[a >> 2][4 * b + (a & 3)] << b for b in range(4)) for a in range(64)]
+    acc, e = [], start
+    while len(acc) < count:
+        addr, fast = rng.randrange(64), rng.getrandbits(1)
+        if rng.random() < 0.5:
+            data = rng.randrange(16)
+            memory[addr] = data
+            acc.append(Access(e, "w", addr, data, fast=fast)); e += 1
+            if rng.random() < 0.5:
+                acc.append(Access(e, "r", addr, data, fast=rng.getrandbits(1), tag="random")); e += 1
+        else:
+            acc.append(Access(e, "r", addr, memory[addr], fast=fast, tag="random")); e += 1
+    return bits, acc
 
 
 # ---- the reduced circuit's decks (benches/gen_reduced.py) ---------------------

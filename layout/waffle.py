@@ -1,63 +1,49 @@
-"""Waffle-shaped MOS transistor: channel width and junction geometry.
+"""Waffle transistor geometry.
 
-The geometry of "Procedural analog layout generators for the Cadence Opus
+The layout of "Procedural analog layout generators for the Cadence Opus
 framework", section 6, "Waffle shaped transistor": hg horizontal and vg
-vertical gate segments cross over one Activ rectangle and cut it into a
+vertical gate lines cross over one Activ rectangle and cut it into a
 (vg+1) x (hg+1) grid of diffusion openings, contacted alternately as source
 and drain like a checkerboard.  The generator holds no number of its own
-(same paper, section 4.3): L, dg, hw, vw and gc come from layout/rules.py.
+(same paper, section 4.3): everything comes from layout/rules.py.
 
-Plan view (hg = vg = 2; | and - are gates, D/S the openings):
+The kit forbids a non-rectangular gate over Activ (Gat.f), so every
+crossing sits over field oxide in a square Activ hole (Act.e).  The holes
+notch the corners of the four openings around each crossing, and each gate
+line falls apart into rectangular pieces:
 
-        vw  +-----+---+-----+---+-----+   hw: horizontal external width
-            |  S  |   |  D  |   |  S  |   vw: vertical external width
-            +-----+---+-----+---+-----+   dg: inner opening, one contact
-            |  D  |   |  S  |   |  D  |   L : gate length
-            +-----+---+-----+---+-----+
-            |  S  |   |  D  |   |  S  |
-            +-----+---+-----+---+-----+
-              hw        dg        hw
+        +-------+---+-------+---+-------+
+        |  S    |   |  D    |   |  S    |    vw: end piece of a vertical
+        +----+ +-+ +-+ +---+ +-+ +------+        gate, hole to outline
+        |  D | |  #  | | S | |  #  | D  |    dg: inner piece, hole to hole
+        +----+ +-+ +-+ +---+ +-+ +------+    hw: end piece of a horizontal
+        |  S    |   |  D    |   |  S    |        gate, hole to outline
+        +-------+---+-------+---+-------+    #: crossing in its Activ hole
 
-Width (section 6):
+W is the equation of section 6 with the crossings counted as nothing
+(gc = 0) and dg, hw, vw the lengths of the drawn pieces:
 
-    W = (vg-1)*hg*(dg+gc*L)      inner pieces of the hg horizontal gates
-      + (hg-1)*vg*(dg+gc*L)      inner pieces of the vg vertical gates
-      + vg*(2*vw+gc*L)           two end pieces of each vertical gate
-      + hg*(2*hw+gc*L)           two end pieces of each horizontal gate
+    W = (vg-1)*hg*(dg+gc*L) + (hg-1)*vg*(dg+gc*L)
+      + vg*(2*vw+gc*L) + hg*(2*hw+gc*L)
 
-The equation counts every gate piece as channel, so every piece must have
-source on one side and drain on the other: the openings form a full
-checkerboard, edge openings included.  A drain made of inner openings only
-is therefore not possible; each colour of the checkerboard holds inner,
-edge and (for odd hg or vg) corner openings.  The drain is the colour with
-the smaller junction area (then the smaller perimeter; on a full tie, as
-for odd hg = vg, the colour of opening (1, 0)).  For even hg and vg that
-colour holds no corner.  In the write driver the drain is the data line DL.
+which is exactly the sum of the rectangles that an extractor finds.
 
-Openings, column i = 0..vg, row j = 0..hg, colour (i + j) mod 2:
+Every gate piece must have source on one side and drain on the other, so
+the openings form a full checkerboard.  The drain is the colour with the
+smaller junction area (then the smaller perimeter; on a tie the colour of
+opening (1, 0)).  Every hole notches two openings of each colour, so each
+colour loses 2*n^2 of area and gains 4*n of field-oxide edge per crossing,
+where n = (hole - L)/2 is the notch.
 
-    inner   (hg-1)*(vg-1)    dg x dg     no edge on field oxide
-    h-edge  top/bottom row   dg x vw     one edge dg on field oxide
-    v-edge  left/right col   hw x dg     one edge dg on field oxide
-    corner  4                hw x vw     edges hw + vw on field oxide
+Perimeters are given as the kit's model wants them.  sg13_lv_nmos hands
+as/ad/ps/pd to PSP 103 unchanged (nf = ng), and the kit's cards set
+SWJUNCAP = 3: JUNCAP2 then takes W/NF - 2*WOT as the gate edge and
+PD/NF - WE as the field-oxide edge (WOT = -10 nm in the kit).  PD and PS
+therefore include the gate edge, as the kit's own folded formulas do:
 
-    A = n_inner*dg^2 + n_h*dg*vw + n_v*hw*dg + n_corner*hw*vw
-    P_field = (n_h + n_v)*dg + n_corner*(hw + vw)
+    PD = P_field(drain) + W        PS = P_field(source) + W
 
-Perimeters as the kit's model wants them.  sg13_lv_nmos hands given
-as/ad/ps/pd unchanged to PSP 103 (with nf = ng), and the kit's PSP cards
-set SWJUNCAP = 3: JUNCAP2 then takes the gate-edge length as WE per finger
-and the STI-edge (field oxide) length as PD/NF - WE, where
-WE = W/NF - 2*WOT (WOT = -10 nm in the kit).  So PD and PS include the gate
-edge, as the kit's own folded formulas do (ng = 1 there gives
-pd = 2*(w + z1), the whole stripe outline), and the model takes W off
-again.  Hence
-
-    PD = P_field(drain)  + W        PS = P_field(source) + W
-
-which leaves the model with the field-oxide edge P_field (less the 20 nm
-the kit's cards add to WE, the same as for the kit's folded devices) and
-a gate edge of W on each side.  Netlist a waffle with ng = 1.
+Netlist a waffle with ng = 1.
 """
 
 import argparse
@@ -73,6 +59,28 @@ if __package__ in (None, ""):  # run as python3 layout/waffle.py
 from layout.rules import RULES, UM  # noqa: E402
 
 
+class Geometry(NamedTuple):
+    """Drawn sizes of one waffle (metres).  Columns of openings are
+    hw_open, then vg-1 of opening, then hw_open wide; rows likewise with
+    vw_open.  Gate k starts at k*pitch after the first edge opening."""
+    hg: int
+    vg: int
+    L: float
+    hole: float         # side of the square Activ hole at a crossing
+    notch: float        # (hole - L)/2, the notch cut into each opening corner
+    pitch: float        # gate pitch, dg + hole
+    opening: float      # inner opening between two parallel gates
+    hw_open: float      # left and right columns of openings
+    vw_open: float      # bottom and top rows of openings
+    clearance: float    # contact to gate edge
+    width: float        # Activ outline
+    height: float
+    dg: float           # gate pieces over Activ
+    hw: float
+    vw: float
+    gc: float
+
+
 class Waffle(NamedTuple):
     """SI units: metres, square metres."""
     w: float
@@ -82,6 +90,7 @@ class Waffle(NamedTuple):
     ps: float
     n_drain: int
     n_source: int
+    drain_colour: int   # (i + j) mod 2 of the drain openings
 
     @property
     def pd_field(self):
@@ -114,6 +123,11 @@ def _at_least(x, minimum):
     return x >= minimum or math.isclose(x, minimum)
 
 
+def _on_grid(x, grid):
+    q = x / grid
+    return math.isclose(q, round(q), abs_tol=1e-6)
+
+
 def _count(hg, vg):
     """Openings of each checkerboard colour by kind: n[colour][kind]."""
     n = [dict(inner=0, h=0, v=0, corner=0) for _ in range(2)]
@@ -126,7 +140,9 @@ def _count(hg, vg):
     return n
 
 
-def _check(hg, vg, L, rules):
+def geometry(hg, vg, L=None, rules=RULES):
+    """Drawn sizes of a waffle with hg horizontal and vg vertical gates of
+    length L (default Gat.a); ValueError where a rule would be broken."""
     for name, value in (("hg", hg), ("vg", vg)):
         if isinstance(value, bool):
             raise TypeError(f"{name} must be an integer, not {value!r}")
@@ -136,30 +152,80 @@ def _check(hg, vg, L, rules):
                              "one gate segment each way")
     w, s, o, p = (rules["width"], rules["space"], rules["overlap"],
                   rules["waffle"])
+    grid = rules["grid"]
+    if L is None:
+        L = w["Gat.a"]
     if not (isinstance(L, (int, float)) and math.isfinite(L)):
         raise TypeError(f"L = {L!r} is not a length")
     if not _at_least(L, w["Gat.a"]):
         raise ValueError(f"L = {L:g} m is below Gat.a = {w['Gat.a']:g} m")
-    q = L / rules["grid"]
-    if not math.isclose(q, round(q)):
-        raise ValueError(f"L = {L:g} m is off the {rules['grid']:g} m grid")
+    if not _on_grid(L, grid):
+        raise ValueError(f"L = {L:g} m is off the {grid:g} m grid")
     if not 0 <= p["gc"] <= 1:
         raise ValueError(f"gc = {p['gc']!r} lies outside 0 <= gc <= 1")
-    if not _at_least(p["dg"], w["Cnt.a"] + 2 * s["Cnt.f"]):
-        raise ValueError(f"dg = {p['dg']:g} m holds no contact (Cnt.a, Cnt.f)")
-    if not _at_least(p["dg"], s["Gat.b"]):
-        raise ValueError(f"dg = {p['dg']:g} m is below Gat.b")
-    edge = max(o["Act.c"], s["Cnt.f"] + w["Cnt.a"] + o["Cnt.c"])
+    for name in ("dg", "hw", "vw", "hole"):
+        if not _on_grid(p[name], grid):
+            raise ValueError(f"{name} = {p[name]:g} m is off the grid")
+
+    # centre the hole on the crossing: grow it by one grid step if needed
+    hole = p["hole"]
+    if not _on_grid((hole - L) / 2, grid):
+        hole += grid
+    notch = (hole - L) / 2
+    pitch = p["dg"] + hole
+    opening = pitch - L
+    clearance = (opening - w["Cnt.a"]) / 2
+
+    # the hole
+    if not _at_least(hole * hole, s["Act.e"]):
+        raise ValueError(f"hole {hole:g} m is below Act.e")
+    if not _at_least(hole, s["Act.b"]):
+        raise ValueError(f"hole {hole:g} m is below Act.b")
+    if not _at_least(notch, s["Gat.d"]):
+        raise ValueError(f"L = {L:g} m leaves the hole edge closer than "
+                         "Gat.d to the gate")
+
+    # gate pieces, and Activ between holes
+    for name in ("dg", "hw", "vw"):
+        if not _at_least(p[name], w["Act.a"]):
+            raise ValueError(f"{name} = {p[name]:g} m is below Act.a")
+
+    # contacts: Cnt.f to the gate, Cnt.c to the notch corner (diagonally)
+    if not _on_grid(clearance, grid):
+        raise ValueError("the contact does not centre on the grid")
+    if not _at_least(clearance, s["Cnt.f"]):
+        raise ValueError(f"dg = {p['dg']:g} m leaves no Cnt.f to the gate")
+    if not _at_least(math.sqrt(2) * (clearance - notch), o["Cnt.c"]):
+        raise ValueError(f"dg = {p['dg']:g} m: the contact clips the notch "
+                         "(Cnt.c)")
+    edge = (p["dg"] + w["Cnt.a"]) / 2 + o["Cnt.c"]
     for name in ("hw", "vw"):
         if not _at_least(p[name], edge):
             raise ValueError(f"{name} = {p[name]:g} m holds no contact "
-                             "(Cnt.f, Cnt.a, Cnt.c, Act.c)")
-    pitch = p["dg"] + L  # contact pitch across one gate
-    if not _at_least(pitch - w["Cnt.a"], s["Cnt.b"]):
-        raise ValueError("contacts of neighbouring openings violate Cnt.b")
-    pad = max(w["M1.a"], w["Cnt.a"] + 2 * o["M1.c1"])
-    if not _at_least(pitch - pad, s["M1.b"]):
+                             "(Cnt.f, Cnt.a, Cnt.c)")
+
+    # Metal1: a 45-degree drain line passes between two source pads
+    line = p["line_offset"]
+    if not _at_least(math.sqrt(2) * line, max(w["M1.a"], w["M1.g"])):
+        raise ValueError("the drain line is below M1.a or M1.g")
+    if not _at_least((pitch - line - p["pad_source"]) / math.sqrt(2),
+                     s["M1.i"]):
+        raise ValueError(f"dg = {p['dg']:g} m: the drain line comes closer "
+                         "than M1.i to a source pad")
+    if not _at_least(p["pad_source"] ** 2, w["M1.d"]):
+        raise ValueError("the source pad is below M1.d")
+    if not _at_least(pitch - (p["pad_source"] + p["pad_drain"]) / 2,
+                     s["M1.b"]):
         raise ValueError("Metal1 pads of neighbouring openings violate M1.b")
+
+    hw_open, vw_open = p["hw"] + notch, p["vw"] + notch
+    return Geometry(
+        hg=hg, vg=vg, L=L, hole=hole, notch=notch, pitch=pitch,
+        opening=opening, hw_open=hw_open, vw_open=vw_open,
+        clearance=clearance,
+        width=2 * hw_open + (vg - 1) * opening + vg * L,
+        height=2 * vw_open + (hg - 1) * opening + hg * L,
+        dg=p["dg"], hw=p["hw"], vw=p["vw"], gc=p["gc"])
 
 
 def waffle(hg, vg, L=None, rules=RULES):
@@ -167,33 +233,34 @@ def waffle(hg, vg, L=None, rules=RULES):
     openings of a waffle transistor with hg horizontal and vg vertical gate
     segments of length L (default: Gat.a).  Width equation of section 6,
     "Waffle shaped transistor", of "Procedural analog layout generators for
-    the Cadence Opus framework"; junction geometry and the perimeter
-    convention in this module's docstring."""
-    if L is None:
-        L = rules["width"]["Gat.a"]
-    _check(hg, vg, L, rules)
-    p = rules["waffle"]
-    gc, dg, hw, vw = p["gc"], p["dg"], p["hw"], p["vw"]
+    the Cadence Opus framework", with the drawn gate pieces; junction
+    geometry and the perimeter convention in this module's docstring."""
+    g = geometry(hg, vg, L, rules)
+    L, gc, dg, hw, vw = g.L, g.gc, g.dg, g.hw, g.vw
 
     W = ((vg - 1) * hg * (dg + gc * L)
          + (hg - 1) * vg * (dg + gc * L)
          + vg * (2 * vw + gc * L)
          + hg * (2 * hw + gc * L))
 
-    def area(n):
-        return (n["inner"] * dg * dg + n["h"] * dg * vw
-                + n["v"] * hw * dg + n["corner"] * hw * vw)
+    d, n = g.opening, g.notch
+    crossings = hg * vg
 
-    def field_edge(n):
-        return (n["h"] + n["v"]) * dg + n["corner"] * (hw + vw)
+    def area(k):
+        return (k["inner"] * d * d + k["h"] * d * g.vw_open
+                + k["v"] * g.hw_open * d + k["corner"] * g.hw_open * g.vw_open
+                - crossings * 2 * n * n)
 
-    n = _count(hg, vg)
-    # drain: the smaller colour; on a tie the colour of opening (1, 0)
-    odd, even = n[1], n[0]
+    def field_edge(k):
+        return ((k["h"] + k["v"]) * d + k["corner"] * (g.hw_open + g.vw_open)
+                + crossings * 4 * n)
+
+    count = _count(hg, vg)
+    odd, even = count[1], count[0]
     if (area(even), field_edge(even)) < (area(odd), field_edge(odd)):
-        drain, source = even, odd
+        drain, source, colour = even, odd, 0
     else:
-        drain, source = odd, even
+        drain, source, colour = odd, even, 1
 
     return Waffle(
         w=W,
@@ -203,6 +270,7 @@ def waffle(hg, vg, L=None, rules=RULES):
         ps=field_edge(source) + W,
         n_drain=sum(drain.values()),
         n_source=sum(source.values()),
+        drain_colour=colour,
     )
 
 

@@ -14,8 +14,8 @@ ROWS, COLS = 16, 16
 # both at about 0.2 fF/um.
 BL_FF = 0.2 * ROWS * 1.6
 WL_FF = 0.2 * COLS * 3.1
-# Hierarchical path of the array in a bench: the macro is xdut, its array xarr.
-IC_PATH = "xdut.xarr"
+# Hierarchical path of the array in a bench: the macro is xdut, its core xcore.
+IC_PATH = "xdut.xcore.xarr"
 
 def cell(r, c):
     return f"xc{r}_{c}"

@@ -1,22 +1,37 @@
 * MIYO control: clock buffer, access enables, sense-enable timing and CKD.
 *   acc   = CEL & ENL & EN            (EN raw as well: a low EN forces WLEN,
 *                                      SAE and WDEN low whatever the latches hold)
-*   WLEN  = CK & acc & !SAE           (a read's wordline ends at SAE)
+*   WLEN  = CKW & acc & !SAE          (a read's wordline ends at SAE)
 *   COLEN = the same, separate driver (the mux cuts the latch off at SAE)
-*   WDEN  = CK & acc & WEL
-*   SAE   = CK & acc & !WEL & tap     tap = FASTL ? short : long chain tap
-*   CKD   = CK | replica(CK)          rises with CK, falls once a replica
-*                                      wordline driver and load have fallen
+*   WDEN  = CKW & acc & WEL
+*   SAE   = CKW & acc & !WEL & tap    tap = FASTL ? short : long chain tap
+*   CKD   = (CK | replica(CKW)) & !CLAMP   (internal, as its complement ckdbr)
+*   LCK   = (CLK | CKD) & !CLAMP      input latches closed while high
 *   PRE_N = CKD & CEL & ENL           precharge whenever there is no access
-* The tap choice changes only through the FAST latch, and SAE is ANDed with CK,
+* CKW is CK two inverters later: the wordline, sense and write timing start
+* there, so precharge (from CK) is off well before any wordline rises.
+* LCK closes the input latches one gate after the CLK pin, which keeps the
+* hold time short, and reopens them only as CKD falls.
+* While CLAMP is high (header off or in its weak step) CKD and LCK are held
+* low whatever CLK does, so the input latches are transparent and precharge is
+* on through the whole power-up.
+* The tap choice changes only through the FAST latch, and SAE is ANDed with CKW,
 * so a change of FAST can never raise SAE during precharge.
-* Ports: CLK CEL WEL ENL EN FASTL CKD WLEN COLEN PRE_N WDEN SAE VDDP VSS
-.subckt ctrl CLK CEL WEL ENL EN FASTL CKD WLEN COLEN PRE_N WDEN SAE VDDP VSS
-* ---- clock buffer: CLK pin to CK (about 10 fF of gates) ----
-XB1N ckn CLK VSS  VSS  sg13_lv_nmos w=0.50u l=0.13u ng=1
-XB1P ckn CLK VDDP VDDP sg13_lv_pmos w=1.00u l=0.13u ng=1
+* Ports: CLK CEL WEL ENL EN FASTL CLAMP LCK WLEN COLEN PRE_N WDEN SAE VDDP VSS
+.subckt ctrl CLK CEL WEL ENL EN FASTL CLAMP LCK WLEN COLEN PRE_N WDEN SAE VDDP VSS
+* ---- clock buffer: CLK pin to CK, and on to CKW ----
+* ckn also drives LCK's gate, so it is twice the size of a plain first stage
+XB1N ckn CLK VSS  VSS  sg13_lv_nmos w=1.00u l=0.13u ng=1
+XB1P ckn CLK VDDP VDDP sg13_lv_pmos w=2.00u l=0.13u ng=1
 XB2N ck  ckn VSS  VSS  sg13_lv_nmos w=1.20u l=0.13u ng=1
 XB2P ck  ckn VDDP VDDP sg13_lv_pmos w=2.40u l=0.13u ng=2
+XB3N ckwn ck  VSS  VSS  sg13_lv_nmos w=0.80u l=0.13u ng=1
+XB3P ckwn ck  VDDP VDDP sg13_lv_pmos w=1.60u l=0.13u ng=1
+XB4N ckw  ckwn VSS  VSS  sg13_lv_nmos w=1.60u l=0.13u ng=1
+XB4P ckw  ckwn VDDP VDDP sg13_lv_pmos w=3.20u l=0.13u ng=2
+* clampb = not CLAMP; CLAMP comes from VDD, above VDDP while it charges
+XC1N clampb CLAMP VSS  VSS  sg13_lv_nmos w=0.30u l=0.13u ng=1
+XC1P clampb CLAMP VDDP VDDP sg13_lv_pmos w=0.45u l=0.13u ng=1
 * ---- access enables ----
 * acclb = NAND2(CEL, ENL): latched part, also gates the precharge
 XA1NA acclb CEL a1 VSS sg13_lv_nmos w=0.60u l=0.13u ng=1
@@ -39,7 +54,7 @@ XW1P welb WEL VDDP VDDP sg13_lv_pmos w=0.45u l=0.13u ng=1
 * short tap after one stage (fast mode), long tap after three (low-power mode,
 * whose wordline rises on leg 1 alone); both leave hundreds of mV of split at
 * ss (spice/reduced.sp with benches/split.sp)
-XD1 ck   taps VDDP VSS dly
+XD1 ckw  taps VDDP VSS dly
 XD2 taps d2   VDDP VSS dly
 XD3 d2   tapl VDDP VSS dly
 * fastlb = not FASTL
@@ -54,11 +69,11 @@ XXP1 xp FASTL  VDDP VDDP sg13_lv_pmos w=1.00u l=0.13u ng=1
 XXP2 xp taps   VDDP VDDP sg13_lv_pmos w=1.00u l=0.13u ng=1
 XXP3 x  fastlb xp VDDP sg13_lv_pmos w=1.00u l=0.13u ng=1
 XXP4 x  tapl   xp VDDP sg13_lv_pmos w=1.00u l=0.13u ng=1
-* y = NAND3(ck, acc, welb) = not (CK and a read)
-XYNA y  ck   y1  VSS sg13_lv_nmos w=0.90u l=0.13u ng=1
+* y = NAND3(ckw, acc, welb) = not (CKW and a read)
+XYNA y  ckw  y1  VSS sg13_lv_nmos w=0.90u l=0.13u ng=1
 XYNB y1 acc  y2  VSS sg13_lv_nmos w=0.90u l=0.13u ng=1
 XYNC y2 welb VSS VSS sg13_lv_nmos w=0.90u l=0.13u ng=1
-XYPA y  ck   VDDP VDDP sg13_lv_pmos w=0.60u l=0.13u ng=1
+XYPA y  ckw  VDDP VDDP sg13_lv_pmos w=0.60u l=0.13u ng=1
 XYPB y  acc  VDDP VDDP sg13_lv_pmos w=0.60u l=0.13u ng=1
 XYPC y  welb VDDP VDDP sg13_lv_pmos w=0.60u l=0.13u ng=1
 * saer = NOR2(x, y) = tap & CK & read
@@ -71,11 +86,11 @@ XS1N saeb saer VSS  VSS  sg13_lv_nmos w=0.60u l=0.13u ng=1
 XS1P saeb saer VDDP VDDP sg13_lv_pmos w=1.20u l=0.13u ng=1
 XS2N SAE  saeb VSS  VSS  sg13_lv_nmos w=1.50u l=0.13u ng=1
 XS2P SAE  saeb VDDP VDDP sg13_lv_pmos w=3.00u l=0.13u ng=2
-* ---- wordline and column enables: wb = NAND3(ck, acc, saeb) ----
-XWNA wb  ck   w1  VSS sg13_lv_nmos w=2.00u l=0.13u ng=2
+* ---- wordline and column enables: wb = NAND3(ckw, acc, saeb) ----
+XWNA wb  ckw  w1  VSS sg13_lv_nmos w=2.00u l=0.13u ng=2
 XWNB w1  acc  w2  VSS sg13_lv_nmos w=2.00u l=0.13u ng=2
 XWNC w2  saeb VSS VSS sg13_lv_nmos w=2.00u l=0.13u ng=2
-XWPA wb  ck   VDDP VDDP sg13_lv_pmos w=1.50u l=0.13u ng=1
+XWPA wb  ckw  VDDP VDDP sg13_lv_pmos w=1.50u l=0.13u ng=1
 XWPB wb  acc  VDDP VDDP sg13_lv_pmos w=1.50u l=0.13u ng=1
 XWPC wb  saeb VDDP VDDP sg13_lv_pmos w=1.50u l=0.13u ng=1
 * WLEN drives sixteen driver NAND3 inputs (32 um of gate) and 26 um of wire
@@ -84,20 +99,20 @@ XL1P WLEN wb VDDP VDDP sg13_lv_pmos w=4.00u l=0.13u ng=4
 * COLEN drives the column predecoder's four enable inputs
 XL2N COLEN wb VSS  VSS  sg13_lv_nmos w=0.60u l=0.13u ng=1
 XL2P COLEN wb VDDP VDDP sg13_lv_pmos w=1.20u l=0.13u ng=1
-* ---- write enable: wdb = NAND3(ck, acc, WEL); WDEN drives four slices ----
-XDNA wdb ck  e1  VSS sg13_lv_nmos w=0.90u l=0.13u ng=1
+* ---- write enable: wdb = NAND3(ckw, acc, WEL); WDEN drives four slices ----
+XDNA wdb ckw e1  VSS sg13_lv_nmos w=0.90u l=0.13u ng=1
 XDNB e1  acc e2  VSS sg13_lv_nmos w=0.90u l=0.13u ng=1
 XDNC e2  WEL VSS VSS sg13_lv_nmos w=0.90u l=0.13u ng=1
-XDPA wdb ck  VDDP VDDP sg13_lv_pmos w=0.60u l=0.13u ng=1
+XDPA wdb ckw VDDP VDDP sg13_lv_pmos w=0.60u l=0.13u ng=1
 XDPB wdb acc VDDP VDDP sg13_lv_pmos w=0.60u l=0.13u ng=1
 XDPC wdb WEL VDDP VDDP sg13_lv_pmos w=0.60u l=0.13u ng=1
 XE1N WDEN wdb VSS  VSS  sg13_lv_nmos w=0.80u l=0.13u ng=1
 XE1P WDEN wdb VDDP VDDP sg13_lv_pmos w=1.60u l=0.13u ng=1
 * ---- CKD: replica of a wordline driver (NAND3 and leg 1) and its load ----
-XRNA rb ck   r1  VSS sg13_lv_nmos w=1.20u l=0.13u ng=1
+XRNA rb ckw  r1  VSS sg13_lv_nmos w=1.20u l=0.13u ng=1
 XRNB r1 VDDP r2  VSS sg13_lv_nmos w=1.20u l=0.13u ng=1
 XRNC r2 VDDP VSS VSS sg13_lv_nmos w=1.20u l=0.13u ng=1
-XRPA rb ck   VDDP VDDP sg13_lv_pmos w=0.80u l=0.13u ng=1
+XRPA rb ckw  VDDP VDDP sg13_lv_pmos w=0.80u l=0.13u ng=1
 * the two always-off PMOS of the NAND3, kept for the replica's node load
 XRPB rb VDDP VDDP VDDP sg13_lv_pmos w=0.80u l=0.13u ng=1
 XRPC rb VDDP VDDP VDDP sg13_lv_pmos w=0.80u l=0.13u ng=1
@@ -112,14 +127,14 @@ XRD1P rd1 rwl VDDP VDDP sg13_lv_pmos w=0.45u l=0.13u ng=1
 XRD2N rd2 rd1 VSS  VSS  sg13_lv_nmos w=0.30u l=0.13u ng=1
 XRD2P rd2 rd1 VDDP VDDP sg13_lv_pmos w=0.45u l=0.13u ng=1
 XRD3 rd2 repl VDDP VSS dly
-* ckdbr = NOR2(ck, repl) = not CKD
-XKNA ckdbr ck   VSS VSS sg13_lv_nmos w=1.00u l=0.13u ng=1
-XKNB ckdbr repl VSS VSS sg13_lv_nmos w=1.00u l=0.13u ng=1
-XKPA k1    repl VDDP VDDP sg13_lv_pmos w=2.00u l=0.13u ng=1
-XKPB ckdbr ck   k1   VDDP sg13_lv_pmos w=2.00u l=0.13u ng=1
-* CKD drives fourteen input latches (about 20 um of gate)
-XK2N CKD ckdbr VSS  VSS  sg13_lv_nmos w=1.00u l=0.13u ng=1
-XK2P CKD ckdbr VDDP VDDP sg13_lv_pmos w=2.00u l=0.13u ng=2
+* ckdbr = OAI21(ck, repl, clampb) = not CKD; the NMOS stack is wide because
+* its fall starts PRE_N's rise, which must beat every wordline
+XKNA ckdbr ck     k2  VSS sg13_lv_nmos w=2.00u l=0.13u ng=2
+XKNB ckdbr repl   k2  VSS sg13_lv_nmos w=2.00u l=0.13u ng=2
+XKNC k2    clampb VSS VSS sg13_lv_nmos w=2.00u l=0.13u ng=2
+XKPA k1    repl   VDDP VDDP sg13_lv_pmos w=2.00u l=0.13u ng=1
+XKPB ckdbr ck     k1   VDDP sg13_lv_pmos w=2.00u l=0.13u ng=1
+XKPC ckdbr clampb VDDP VDDP sg13_lv_pmos w=1.00u l=0.13u ng=1
 * PRE_N = NOR2(ckdbr, acclb): sixteen precharges and four sense amplifiers,
 * about 50 fF; it must rise before the wordline, two gates after CK against
 * the wordline's four, so its PMOS are wide (8u each in series)
@@ -127,4 +142,11 @@ XPNA PRE_N ckdbr VSS VSS sg13_lv_nmos w=1.50u l=0.13u ng=1
 XPNB PRE_N acclb VSS VSS sg13_lv_nmos w=1.50u l=0.13u ng=1
 XPPA p1    acclb VDDP VDDP sg13_lv_pmos w=8.00u l=0.13u ng=4
 XPPB PRE_N ckdbr p1   VDDP sg13_lv_pmos w=8.00u l=0.13u ng=4
+* LCK = AOI21(ckn, ckdbr, CLAMP): fourteen latches and 20 fF of wire
+XLKNA LCK  ckn   lk1 VSS sg13_lv_nmos w=2.00u l=0.13u ng=2
+XLKNB lk1  ckdbr VSS VSS sg13_lv_nmos w=2.00u l=0.13u ng=2
+XLKNC LCK  CLAMP VSS VSS sg13_lv_nmos w=1.00u l=0.13u ng=1
+XLKPA lk2  ckn   VDDP VDDP sg13_lv_pmos w=3.00u l=0.13u ng=2
+XLKPB lk2  ckdbr VDDP VDDP sg13_lv_pmos w=3.00u l=0.13u ng=2
+XLKPC LCK  CLAMP lk2 VDDP sg13_lv_pmos w=3.00u l=0.13u ng=2
 .ends ctrl

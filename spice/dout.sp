@@ -2,6 +2,8 @@
 * SAE is high (transparent during the sense, holding after it, and never
 * passing the latch's precharged state), then a NOR2 on the always-on VDD
 * that forces Q low while ISO is high (sleep and wake, VDDP collapsed).
+* While ISO is high the latch is also reset (m low), so it leaves power-up
+* resolved and Q stays low until the first read.
 * Ports: SO SOB SAE ISO Q VDDP VDD VSS
 .subckt dout SO SOB SAE ISO Q VDDP VDD VSS
 * set and reset gates: NAND2(SO, SAE), NAND2(SOB, SAE)
@@ -13,15 +15,20 @@ XRNA rn SOB r1  VSS sg13_lv_nmos w=0.60u l=0.13u ng=1
 XRNB r1 SAE VSS VSS sg13_lv_nmos w=0.60u l=0.13u ng=1
 XRPA rn SOB VDDP VDDP sg13_lv_pmos w=0.50u l=0.13u ng=1
 XRPB rn SAE VDDP VDDP sg13_lv_pmos w=0.50u l=0.13u ng=1
-* cross-coupled NAND2 pair: m = not(sn and mb), mb = not(rn and m)
+* isob = not ISO, on VDDP
+XIN isob ISO VSS  VSS  sg13_lv_nmos w=0.30u l=0.13u ng=1
+XIP isob ISO VDDP VDDP sg13_lv_pmos w=0.45u l=0.13u ng=1
+* cross-coupled pair: m = NAND2(sn, mb), mb = NAND3(rn, m, isob)
 XMNA m  sn m1  VSS sg13_lv_nmos w=0.60u l=0.13u ng=1
 XMNB m1 mb VSS VSS sg13_lv_nmos w=0.60u l=0.13u ng=1
 XMPA m  sn VDDP VDDP sg13_lv_pmos w=0.50u l=0.13u ng=1
 XMPB m  mb VDDP VDDP sg13_lv_pmos w=0.50u l=0.13u ng=1
-XBNA mb rn b1  VSS sg13_lv_nmos w=0.60u l=0.13u ng=1
-XBNB b1 m  VSS VSS sg13_lv_nmos w=0.60u l=0.13u ng=1
-XBPA mb rn VDDP VDDP sg13_lv_pmos w=0.50u l=0.13u ng=1
-XBPB mb m  VDDP VDDP sg13_lv_pmos w=0.50u l=0.13u ng=1
+XBNA mb rn   b1  VSS sg13_lv_nmos w=0.90u l=0.13u ng=1
+XBNB b1 m    b2  VSS sg13_lv_nmos w=0.90u l=0.13u ng=1
+XBNC b2 isob VSS VSS sg13_lv_nmos w=0.90u l=0.13u ng=1
+XBPA mb rn   VDDP VDDP sg13_lv_pmos w=0.50u l=0.13u ng=1
+XBPB mb m    VDDP VDDP sg13_lv_pmos w=0.50u l=0.13u ng=1
+XBPC mb isob VDDP VDDP sg13_lv_pmos w=0.50u l=0.13u ng=1
 * output NOR2(mb, ISO) on VDD: Q = m and not ISO.  Drives a flip-flop's D and
 * 10 fF of wire; the series PMOS are 2 x 2u for a rise of about 0.15 ns
 XQNA Q mb  VSS VSS sg13_lv_nmos w=0.80u l=0.13u ng=1

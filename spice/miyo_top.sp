@@ -5,5 +5,6 @@
 .include spice/rowdec.sp
 .include spice/slice.sp
 .include spice/array.sp
+.include spice/core.sp
 .include spice/miyo.sp
 .include build/miyo_wake.sp

@@ -2,7 +2,7 @@
 * sense enable, for the split and stability benches, at about 750 devices
 * instead of the whole macro's several thousand.  It keeps:
 *   - the control block whole: clock buffer, SAE chain and taps, the CKD
-*     replica, WLEN, COLEN, PRE_N, WDEN;
+*     replica, LCK, WLEN, COLEN, PRE_N, WDEN;
 *   - one wordline driver on row 15 with its full row of 16 cells and the
 *     array's wordline estimate;
 *   - bit 0's column slice (precharge x4, colmux4, writedrv, senseamp and the
@@ -30,7 +30,8 @@
 * Ports: CLK CEL WEL ENL EN FASTL AL0 AL1 D SAE DL DLB SO SOB VDDP VSS
 .subckt reduced CLK CEL WEL ENL EN FASTL AL0 AL1 D SAE DL DLB SO SOB VDDP VSS
 * ---- control: the real timing chain, replica and enables ----
-XCTL CLK CEL WEL ENL EN FASTL CKD WLEN COLEN PRE_N WDEN SAE VDDP VSS ctrl
+* CLAMP low: the macro is on (ON state) throughout
+XCTL CLK CEL WEL ENL EN FASTL VSS LCK WLEN COLEN PRE_N WDEN SAE VDDP VSS ctrl
 * ---- row 15's driver; PA, PB at the level the latched address holds ----
 XWD VDDP VDDP WLEN FASTL WL15 VDDP VSS wldrv
 * the accessed row's clamp is off (CLAMP low in ON) but hangs its drain on WL15
@@ -202,20 +203,22 @@ XLYB0 VDDP YB0 VDDP VDDP sg13_lv_pmos w=6.00u l=0.13u ng=3
 XLYB1 VDDP YB1 VDDP VDDP sg13_lv_pmos w=6.00u l=0.13u ng=3
 XLYB2 VDDP YB2 VDDP VDDP sg13_lv_pmos w=6.00u l=0.13u ng=3
 XLYB3 VDDP YB3 VDDP VDDP sg13_lv_pmos w=6.00u l=0.13u ng=3
-* CKD: the fourteen input latches, 14 x (0.45u N + 0.9u P)
-XLCKN VSS  CKD VSS  VSS  sg13_lv_nmos w=6.30u l=0.13u ng=3
-XLCKP VDDP CKD VDDP VDDP sg13_lv_pmos w=12.6u l=0.13u ng=6
-* ---- the macro's global wire estimates at 0.2 fF/um, as in the macro level ----
-CWPRE PRE_N VSS 12f
-CWSAE SAE   VSS 10f
+* LCK: the fourteen input latches, 14 x (0.3u N + 0.9u P)
+XLCKN VSS  LCK VSS  VSS  sg13_lv_nmos w=4.20u l=0.13u ng=2
+XLCKP VDDP LCK VDDP VDDP sg13_lv_pmos w=12.6u l=0.13u ng=6
+* ---- the macro's global wire estimates at 0.2 fF/um ----
+* the drawn slice here carries its own 12.4 um of PRE_N, SAE and Y/YB; the
+* other three slices' 37 um stand in as capacitance
+CWPRE PRE_N VSS 9f
+CWSAE SAE   VSS 7.5f
 CWWLE WLEN  VSS 5f
-CWCKD CKD   VSS 20f
-CWY0 Y0 VSS 10f
-CWY1 Y1 VSS 10f
-CWY2 Y2 VSS 10f
-CWY3 Y3 VSS 10f
-CWYB0 YB0 VSS 10f
-CWYB1 YB1 VSS 10f
-CWYB2 YB2 VSS 10f
-CWYB3 YB3 VSS 10f
+CWLCK LCK   VSS 20f
+CWY0 Y0 VSS 7.5f
+CWY1 Y1 VSS 7.5f
+CWY2 Y2 VSS 7.5f
+CWY3 Y3 VSS 7.5f
+CWYB0 YB0 VSS 7.5f
+CWYB1 YB1 VSS 7.5f
+CWYB2 YB2 VSS 7.5f
+CWYB3 YB3 VSS 7.5f
 .ends reduced

@@ -40,15 +40,17 @@ XH0NC g0f fastb VSS VSS sg13_lv_nmos w=0.40u l=0.13u ng=1
 XH0PA h0a wdenb VDDP VDDP sg13_lv_pmos w=1.50u l=0.13u ng=1
 XH0PB h0b D     h0a  VDDP sg13_lv_pmos w=1.50u l=0.13u ng=1
 XH0PC g0f fastb h0b  VDDP sg13_lv_pmos w=1.50u l=0.13u ng=1
-* waffle pull-downs, 2 x 2 gate segments each: W = 4.76u, the smallest true
-* waffle; it pulls a data line and its bitline (about 40 fF) to ground in about
-* 0.1 ns at ss, and its drain junction is 0.57 of a folded device's of equal W.
+* waffle pull-downs, 2 x 2 gate segments each: W = 4.16u, the smallest true
+* waffle, enough to pull a data line and its bitline (about 40 fF) low well
+* inside a write at ss.  Each gate crossing sits in an Activ hole (no bent gate
+* over active), which makes the drain junction larger than a folded device's
+* of equal W (1.3 times the area of ng = 4).
 * waffle hg=2 vg=2
-XW1  DLB g1  VSS VSS sg13_lv_nmos w=4.76u l=0.13u ng=1 as=0.6068p ad=0.5168p ps=7.48u pd=6.28u
+XW1  DLB g1  VSS VSS sg13_lv_nmos w=4.16u l=0.13u ng=1 as=1.1266p ad=1.0366p ps=9.96u pd=8.76u
 * waffle hg=2 vg=2
-XW0  DL  g0  VSS VSS sg13_lv_nmos w=4.76u l=0.13u ng=1 as=0.6068p ad=0.5168p ps=7.48u pd=6.28u
+XW0  DL  g0  VSS VSS sg13_lv_nmos w=4.16u l=0.13u ng=1 as=1.1266p ad=1.0366p ps=9.96u pd=8.76u
 * waffle hg=2 vg=2
-XW1F DLB g1f VSS VSS sg13_lv_nmos w=4.76u l=0.13u ng=1 as=0.6068p ad=0.5168p ps=7.48u pd=6.28u
+XW1F DLB g1f VSS VSS sg13_lv_nmos w=4.16u l=0.13u ng=1 as=1.1266p ad=1.0366p ps=9.96u pd=8.76u
 * waffle hg=2 vg=2
-XW0F DL  g0f VSS VSS sg13_lv_nmos w=4.76u l=0.13u ng=1 as=0.6068p ad=0.5168p ps=7.48u pd=6.28u
+XW0F DL  g0f VSS VSS sg13_lv_nmos w=4.16u l=0.13u ng=1 as=1.1266p ad=1.0366p ps=9.96u pd=8.76u
 .ends writedrv

@@ -19,6 +19,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 import measure  # noqa: E402
 import stim  # noqa: E402
+import gen_reduced  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
 VDD = 1.08          # not 1.2, so that a rail taken from a constant is caught
@@ -448,6 +449,8 @@ def wake_signals(ready_up, delay, words=None):
     sig = {"v(vdd)": const(VDD), "v(clk)": clock(WAKE_READS[-1].edge + 1), "v(ready)": ready,
            "v(xdut.vddp)": const(VDD), "i(vdd)": const(-1e-4)}
     sig.update({q_name(i): w for i, w in enumerate(qs)})
+    # resolved power-up: every latched node on one rail or the other
+    sig.update({n: const(VDD * (i % 2)) for i, n in enumerate(stim.POWERUP_NODES)})
     return sig
 
 
@@ -481,6 +484,40 @@ def test_wake_header_steps(tmp_path, low, high):
     f = measure.wake(wake_table(tmp_path, sig))
     assert f["vddp_weak_end_pct"] == pytest.approx(80.0, abs=1e-6)
     assert f["inrush_ma"] == pytest.approx(3.0, abs=1e-9)
+
+
+def weak_end_ns(tag):
+    w = min(a.edge for a in WAKE_ACC if a.tag == "refused" and stim.edge_ns(a.edge) > REL[tag])
+    return stim.edge_ns(w + 1) - 0.1
+
+
+@pytest.mark.parametrize("worse, better", [("wake1", "wake2"), ("wake2", "wake1")])
+def test_wake_unresolved_node_at_the_end_of_weak(tmp_path, worse, better):
+    # ENL sits 0.27 V above ground in one wake, PRE_N 0.108 V below VDDP in
+    # the other (VDDP at 0.972 V there): the worst is 0.27 V, 25% of 1.08 V
+    up = {"wake1": 50.0, "wake2": stim.edge_ns(first_read("wake2", 0)) - 8}
+    sig = wake_signals(up, {"wake1": 1.0, "wake2": 1.0})
+    assert VDD == pytest.approx(1.08)
+    enl, pre, vddp = Wave(0.0), Wave(VDD), Wave(VDD)
+    for tag in ("wake1", "wake2"):
+        t = weak_end_ns(tag)
+        if tag == worse:
+            enl.ramp(t - 2.0, t - 1.9, 0.27).ramp(t + 1.0, t + 1.1, 0.0)
+        else:
+            vddp.ramp(t - 2.0, t - 1.9, 0.972).ramp(t + 1.0, t + 1.1, VDD)
+            pre.ramp(t - 2.0, t - 1.9, 0.864).ramp(t + 1.0, t + 1.1, VDD)
+    sig["v(xdut.xcore.enl)"], sig["v(xdut.xcore.pre_n)"], sig["v(xdut.vddp)"] = enl, pre, vddp
+    f = measure.wake(wake_table(tmp_path, sig))
+    assert f["powerup_node_pct"] == pytest.approx(25.0, abs=1e-6)
+    assert f["vddp_weak_end_pct"] == pytest.approx(90.0, abs=1e-6)
+
+
+def test_wake_missing_powerup_node_raises(tmp_path):
+    up = {"wake1": 50.0, "wake2": stim.edge_ns(first_read("wake2", 0)) - 8}
+    sig = wake_signals(up, {"wake1": 1.0, "wake2": 1.0})
+    del sig["v(xdut.xcore.xq2.mb)"]
+    with pytest.raises(MeasureError):
+        measure.wake(wake_table(tmp_path, sig))
 
 
 def test_wake_plan_as_the_tests_assume():
@@ -520,6 +557,7 @@ def test_main_wake_prints_its_figures(tmp_path, capsys):
                    "first_read_after_sleep_ns": pytest.approx(
                        stim.edge_ns(first_read("wake2", 0)) + CLK_DELAY + 1.0 - REL["wake2"], abs=PS),
                    "vddp_weak_end_pct": pytest.approx(100.0, abs=1e-6),
+                   "powerup_node_pct": pytest.approx(0.0, abs=1e-6),
                    "inrush_ma": pytest.approx(0.1, abs=1e-9)}
 
 
@@ -678,7 +716,7 @@ def order_signals(pre_wl=(0.050, 0.020), ckd=(0.400, 3.900), pre_end=(0.700, 0.8
         ckd_w.cross(wl_fall[k] + ckd[k], 0.0, 0.1)            # 90% falling
         pre.cross(end[k] + pre_end[k], 0.0, 0.1)              # 90% falling
     return {"v(vdd)": const(VDD), "v(sae)": sae, "v(xdut.wden)": wden,
-            "v(xdut.wl15)": wl, "v(xdut.ckd)": ckd_w, "v(xdut.pre_n)": pre}
+            "v(xdut.wl15)": wl, "v(xdut.lck)": ckd_w, "v(xdut.pre_n)": pre}
 
 
 def order_table(tmp_path, sig, name="bench.dat"):
@@ -695,7 +733,7 @@ def test_order_schedule_as_the_tests_assume():
 def test_order_known_margins_smallest_of_both_cycles(tmp_path, pre_wl, ckd):
     f = measure.order(order_table(tmp_path, order_signals(pre_wl, ckd)))
     assert f["pre_before_wl_ps"] == pytest.approx(20.0, abs=1)
-    assert f["ckd_after_wl_ps"] == pytest.approx(400.0, abs=1)
+    assert f["latch_open_after_wl_ps"] == pytest.approx(400.0, abs=1)
     assert f["pre_after_wden_ps"] == pytest.approx(700.0, abs=1)
     assert f["pre_after_sae_ps"] == pytest.approx(800.0, abs=1)
 
@@ -705,13 +743,13 @@ def test_order_swapped_edges_are_negative(tmp_path):
     # 100 ps before the write's wordline
     f = measure.order(order_table(tmp_path, order_signals((0.050, -0.050), (-0.100, 3.900))))
     assert f["pre_before_wl_ps"] == pytest.approx(-50.0, abs=1)
-    assert f["ckd_after_wl_ps"] == pytest.approx(-100.0, abs=1)
+    assert f["latch_open_after_wl_ps"] == pytest.approx(-100.0, abs=1)
 
 
 def test_main_order_prints_its_figures(tmp_path, capsys):
     write_table(tmp_path / "order.dat", order_signals(), grid(25, 0.05, order_signals()))
     out = run_main("order", tmp_path, capsys)
-    assert set(out) == {"pre_before_wl_ps", "ckd_after_wl_ps", "pre_after_wden_ps", "pre_after_sae_ps"}
+    assert set(out) == {"pre_before_wl_ps", "latch_open_after_wl_ps", "pre_after_wden_ps", "pre_after_sae_ps"}
     assert out["pre_before_wl_ps"] == pytest.approx(20.0, abs=1)
 
 
@@ -733,3 +771,254 @@ def test_order_glitch_raises(tmp_path):
     sig["v(xdut.pre_n)"] = glitch
     with pytest.raises(MeasureError):
         measure.order(order_table(tmp_path, sig))
+
+
+# ---- random ------------------------------------------------------------------
+
+RANDOM_BITS, RANDOM_ACC = stim.random_plan()
+RANDOM_READS = [a for a in RANDOM_ACC if a.op == "r"]
+
+
+def test_random_plan_as_promised():
+    assert len(RANDOM_ACC) >= 40
+    assert {a.fast for a in RANDOM_ACC} == {0, 1}
+    assert any(a.op == "w" and b.op == "r" and b.addr == a.addr and b.edge == a.edge + 1
+               for a, b in zip(RANDOM_ACC, RANDOM_ACC[1:]))
+    assert stim.random_plan() == (RANDOM_BITS, RANDOM_ACC)    # seeded
+
+
+def test_random_plan_expects_what_a_memory_holds():
+    # replay the plan on a plain memory, word by word from the background
+    memory = {}
+    for a in RANDOM_ACC:
+        if a.op == "w":
+            memory[a.addr] = a.data
+        else:
+            row, mux = a.addr >> 2, a.addr & 3
+            held = sum(RANDOM_BITS[row][4 * b + mux] << b for b in range(4))
+            assert a.data == memory.get(a.addr, held)
+
+
+def random_table(tmp_path, wrong=None, name="bench.dat"):
+    sig, stop = checker_signals(RANDOM_ACC, wrong)
+    return table(tmp_path, sig, stop, 0.5, name)
+
+
+def test_random_all_right(tmp_path):
+    assert measure.random_reads(random_table(tmp_path)) == {"reads": len(RANDOM_READS), "wrong_reads": 0}
+
+
+@pytest.mark.parametrize("k", [0, -1])
+def test_random_one_wrong_bit_is_one_wrong_read(tmp_path, k):
+    a = RANDOM_READS[k]
+    f = measure.random_reads(random_table(tmp_path, {a.edge: levels(a.data ^ 0b1000)}))
+    assert f == {"reads": len(RANDOM_READS), "wrong_reads": 1}
+
+
+def test_random_missing_q_raises(tmp_path):
+    t = random_table(tmp_path)
+    del t.cols["v(q1)"]
+    with pytest.raises(MeasureError):
+        measure.random_reads(t)
+
+
+# ---- disturb and write -------------------------------------------------------
+
+def cell_node(col, node):
+    return f"v(xdut.xc15_{col}.{node})"
+
+
+def stability_signals(accesses, cols, bumps=None, flips=(), misread=(), at_fall=None):
+    """Row 15 under the accesses: WL15 high from +0.5 ns of each edge to its
+    50% fall at +5.3; a read's SAE up at +1.5 and through 90% falling at +5.2,
+    with SO/SOB on the read's data from +1.7 to +6.0; a written cell's nodes
+    cross at +1.0.  bumps {(edge, col): volts}: the low node of that cell
+    rises by so much, peaking at +0.7; flips {(edge, col)}: that cell flips at
+    +2.0; misread {edge}: SO/SOB show the other bit; at_fall {edge: volts}: the
+    written cell's Q - QB in the new direction at the wordline's fall (then the
+    rails), or None for a cell that keeps its old data."""
+    bumps, at_fall = bumps or {}, at_fall or {}
+    held = {c: gen_reduced.stored(15, c) for c in cols}
+    q = {c: Wave(VDD * held[c]) for c in cols}
+    qb = {c: Wave(VDD * (1 - held[c])) for c in cols}
+    wl, sae, so, sob = Wave(0.0), Wave(0.0), Wave(0.0), Wave(0.0)
+    for edge, op, col, value in accesses:
+        t = stim.edge_ns(edge)
+        wl.ramp(t + 0.4, t + 0.5, VDD).cross(t + 5.3, 0.0, 0.5)
+        if op == "r":
+            bit = value ^ (edge in misread)
+            sae.ramp(t + 1.4, t + 1.5, VDD).cross(t + 5.2, 0.0, 0.1)
+            so.ramp(t + 1.6, t + 1.7, VDD * bit).ramp(t + 6.0, t + 6.1, 0.0)
+            sob.ramp(t + 1.6, t + 1.7, VDD * (1 - bit)).ramp(t + 6.0, t + 6.1, 0.0)
+        for c in cols:
+            if (edge, c) in bumps:
+                low = q[c] if held[c] == 0 else qb[c]
+                low.ramp(t + 0.6, t + 0.7, bumps[edge, c]).ramp(t + 0.7, t + 1.0, 0.0)
+            if op == "w" and c == col:
+                sep = at_fall.get(edge, VDD)
+                if sep is not None:
+                    d = sep if value else -sep
+                    q[c].ramp(t + 0.9, t + 1.1, (VDD + d) / 2).ramp(t + 5.3, t + 5.8, VDD * value)
+                    qb[c].ramp(t + 0.9, t + 1.1, (VDD - d) / 2).ramp(t + 5.3, t + 5.8, VDD * (1 - value))
+                    held[c] = value
+            if (edge, c) in flips:
+                held[c] ^= 1
+                q[c].ramp(t + 2.0, t + 2.2, VDD * held[c])
+                qb[c].ramp(t + 2.0, t + 2.2, VDD * (1 - held[c]))
+    sig = {"v(vdd)": const(VDD), "v(clk)": clock(accesses[-1][0]), "v(sae)": sae,
+           "v(so)": so, "v(sob)": sob, "v(xdut.wl15)": wl}
+    for c in cols:
+        sig[cell_node(c, "q")], sig[cell_node(c, "qb")] = q[c], qb[c]
+    return sig
+
+
+def stability_table(tmp_path, sig, accesses, name="bench.dat", short_ns=0.0):
+    stop = stim.edge_ns(accesses[-1][0]) + stim.PERIOD_NS - short_ns
+    return table(tmp_path, sig, stop, 0.1, name)
+
+
+def disturb_table(tmp_path, **kw):
+    sig = stability_signals(gen_reduced.DISTURB, range(16), **kw)
+    return stability_table(tmp_path, sig, gen_reduced.DISTURB)
+
+
+def write_signals(**kw):
+    return stability_signals(gen_reduced.WRITE, [gen_reduced.FAR_COL], **kw)
+
+
+def write_bench_table(tmp_path, sig, name="bench.dat"):
+    return stability_table(tmp_path, sig, gen_reduced.WRITE, name)
+
+
+def test_stability_schedules_as_the_tests_assume():
+    d = gen_reduced.DISTURB
+    assert [c for _e, _op, c, _v in d] == [3] * 8 + [0, 1, 2, 3]
+    assert [op for _e, op, _c, _v in d[:8]] == ["w", "r"] * 4
+    assert [v for _e, op, _c, v in d[:8] if op == "w"] == [0, 1, 0, 1]
+    assert [(op, c, v) for _e, op, c, v in gen_reduced.WRITE] == [
+        ("w", 3, 0), ("r", 3, 0), ("w", 3, 1), ("r", 3, 1)]
+    assert gen_reduced.stored(15, 3) == 1
+
+
+def test_stability_decks_match_their_generator(tmp_path, monkeypatch):
+    (tmp_path / "benches").mkdir()
+    monkeypatch.setattr(gen_reduced, "ROOT", tmp_path)
+    gen_reduced.main()
+    for name in ("disturb.sp", "write.sp"):
+        deck = (tmp_path / "benches" / name).read_text()
+        assert deck == (ROOT / "benches" / name).read_text(), name
+        assert "{fast*vdd}" in deck and "VDD vdd 0 {vdd}" in deck
+
+
+@pytest.mark.parametrize("a, b", [(0.300, 0.200), (0.200, 0.300)])
+def test_disturb_margin_is_the_worst_half_selected_cell(tmp_path, a, b):
+    # column 8 holds 0 (its Q rises), column 1 holds 1 (its QB rises)
+    f = measure.disturb(disturb_table(tmp_path, bumps={(4, 8): a, (8, 1): b}))
+    assert f["read_margin_mv"] == pytest.approx((VDD - 0.300) * 1e3, abs=1e-3)
+    assert f["disturb_errors"] == 0
+
+
+def test_disturb_margin_leaves_out_the_selected_cell(tmp_path):
+    # column 3 is selected at edge 5 and half-selected at edge 8
+    f = measure.disturb(disturb_table(tmp_path, bumps={(5, 3): 0.600, (8, 3): 0.250}))
+    assert f["read_margin_mv"] == pytest.approx((VDD - 0.250) * 1e3, abs=1e-3)
+
+
+def test_disturb_flipped_cell_counts_once(tmp_path):
+    f = measure.disturb(disturb_table(tmp_path, flips={(2, 12)}))
+    assert f["cell_errors"] == 1 and f["wrong_reads"] == 0
+    assert f["disturb_errors"] == 1
+    assert f["read_margin_mv"] == pytest.approx(-VDD * 1e3, abs=1e-3)
+
+
+def test_disturb_wrong_read(tmp_path):
+    f = measure.disturb(disturb_table(tmp_path, misread={7, 10}))
+    assert f["wrong_reads"] == 2 and f["cell_errors"] == 0
+    assert f["disturb_errors"] == 2
+
+
+def test_main_disturb_prints_its_figures(tmp_path, capsys):
+    sig = stability_signals(gen_reduced.DISTURB, range(16))
+    stop = stim.edge_ns(gen_reduced.DISTURB[-1][0]) + stim.PERIOD_NS
+    write_table(tmp_path / "disturb.dat", sig, grid(stop, 0.1, sig))
+    out = run_main("disturb", tmp_path, capsys)
+    assert set(out) == {"disturb_errors", "wrong_reads", "cell_errors", "read_margin_mv"}
+    assert out["disturb_errors"] == 0
+
+
+def test_disturb_missing_cell_node_raises(tmp_path):
+    t = disturb_table(tmp_path)
+    del t.cols[cell_node(7, "qb")]
+    with pytest.raises(MeasureError):
+        measure.disturb(t)
+
+
+def test_disturb_read_without_sense_enable_raises(tmp_path):
+    sig = stability_signals(gen_reduced.DISTURB, range(16))
+    sig["v(sae)"] = const(0.0)
+    with pytest.raises(MeasureError):
+        measure.disturb(stability_table(tmp_path, sig, gen_reduced.DISTURB))
+
+
+def test_disturb_run_shorter_than_the_schedule_raises(tmp_path):
+    sig = stability_signals(gen_reduced.DISTURB, range(16))
+    with pytest.raises(MeasureError):
+        measure.disturb(stability_table(tmp_path, sig, gen_reduced.DISTURB, short_ns=3.0))
+
+
+def test_script_fails_on_a_garbled_disturb_table(tmp_path):
+    (tmp_path / "disturb.dat").write_text("time v(vdd)\n0 1.08\n1e-9 garbled\n")
+    r = subprocess.run([sys.executable, str(ROOT / "benches" / "measure.py"), "disturb",
+                        "--dir", str(tmp_path)], capture_output=True, text=True)
+    assert r.returncode != 0 and "measure:" in r.stderr and r.stdout == ""
+
+
+@pytest.mark.parametrize("m0, m1", [(0.800, 0.700), (0.700, 0.800)])
+def test_write_known_margins(tmp_path, m0, m1):
+    f = measure.write(write_bench_table(tmp_path, write_signals(at_fall={0: m0, 2: m1})))
+    assert f["write0_margin_mv"] == pytest.approx(m0 * 1e3, abs=1e-3)
+    assert f["write1_margin_mv"] == pytest.approx(m1 * 1e3, abs=1e-3)
+    assert f["write_margin_mv"] == pytest.approx(700.0, abs=1e-3)
+    assert f["write_errors"] == 0
+
+
+def test_write_cell_that_flips_after_the_wordline_is_negative(tmp_path):
+    # still 300 mV the old way when the wordline falls, then the cell flips
+    f = measure.write(write_bench_table(tmp_path, write_signals(at_fall={2: -0.300})))
+    assert f["write1_margin_mv"] == pytest.approx(-300.0, abs=1e-3)
+    assert f["write_errors"] == 0
+
+
+def test_write_cell_that_keeps_its_data(tmp_path):
+    # the write of 1 fails and the read after it sees the old 0
+    f = measure.write(write_bench_table(tmp_path, write_signals(at_fall={2: None}, misread={3})))
+    assert f["write_errors"] == 2
+    assert f["write1_margin_mv"] == pytest.approx(-VDD * 1e3, abs=1e-3)
+
+
+def test_write_wrong_read(tmp_path):
+    f = measure.write(write_bench_table(tmp_path, write_signals(misread={1})))
+    assert f["write_errors"] == 1
+
+
+def test_main_write_prints_its_figures(tmp_path, capsys):
+    sig = write_signals()
+    stop = stim.edge_ns(gen_reduced.WRITE[-1][0]) + stim.PERIOD_NS
+    write_table(tmp_path / "write.dat", sig, grid(stop, 0.1, sig))
+    out = run_main("write", tmp_path, capsys)
+    assert set(out) == {"write_errors", "write_margin_mv", "write0_margin_mv", "write1_margin_mv"}
+    assert out["write_margin_mv"] == pytest.approx(VDD * 1e3, abs=1e-3)
+
+
+def test_write_wordline_that_never_falls_raises(tmp_path):
+    sig = write_signals()
+    sig["v(xdut.wl15)"] = const(VDD)
+    with pytest.raises(MeasureError):
+        measure.write(write_bench_table(tmp_path, sig))
+
+
+def test_write_missing_cell_node_raises(tmp_path):
+    t = write_bench_table(tmp_path, write_signals())
+    del t.cols[cell_node(3, "q")]
+    with pytest.raises(MeasureError):
+        measure.write(t)

@@ -16,10 +16,10 @@ from pathlib import Path
 import pytest
 
 from layout.rules import RULES, UM, table
-from layout.waffle import folded, read_waffles, spice_number, waffle
+from layout.waffle import folded, geometry, read_waffles, spice_number, waffle
 
 ROOT = Path(__file__).resolve().parent.parent
-SAMPLE = ROOT / "tests" / "cases" / "writedrv_sample.sp"
+SAMPLE = ROOT / "tests" / "cases" / "waffle_sample.sp"
 WRITEDRV = ROOT / "spice" / "writedrv.sp"
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 
@@ -30,87 +30,127 @@ def close(x, y, rel=1e-12):
     return math.isclose(x, y, rel_tol=rel)
 
 
+# --- the table's waffle entries, worked from the kit rules ------------------
+#
+# hole  = sqrt(Act.e) = sqrt(0.15) = 0.3873, up to the 5 nm grid    = 0.39
+#         (above Act.b = 0.21, the notch rule)
+# source pad = max(Cnt.a + 2*M1.c1, V1.a + 2*V1.c1, sqrt(M1.d))
+#            = max(0.26, 0.29, 0.30)                                 = 0.30
+# line_offset = M1.g*sqrt(2)/2 = 0.1414, up to the grid              = 0.145
+# drain pad  = max(Cnt.a + 2*M1.c1, 2*line_offset) = max(0.26, 0.29) = 0.29
+# pitch = max(pad + line_offset + sqrt(2)*M1.i = 0.30 + 0.145 + 0.3111,
+#             hole + Cnt.a + sqrt(2)*Cnt.c     = 0.39 + 0.16 + 0.0990,
+#             hole + Act.a                     = 0.39 + 0.15)
+#       = max(0.7561, 0.6490, 0.54), up to the grid                  = 0.76
+# dg = pitch - hole = 0.37
+# hw = vw = (dg + Cnt.a)/2 + Cnt.c = 0.265 + 0.07 = 0.335
+def test_table_entries():
+    p = RULES["waffle"]
+    for key, value in [("hole", 0.39), ("pad_source", 0.30), ("pad_drain", 0.29),
+                       ("line_offset", 0.145), ("dg", 0.37), ("hw", 0.335),
+                       ("vw", 0.335)]:
+        assert close(p[key], value * U, 1e-9), key
+    assert p["gc"] == 0
+
+
 # --- (a) hand-worked case: hg = vg = 3, the table's numbers -------------------
 #
-# Table: L = Gat.a = 0.13, gc = 0.5,
-#        dg = Cnt.a + 2*Cnt.f = 0.16 + 2*0.11 = 0.38,
-#        hw = vw = Cnt.f + Cnt.a + Cnt.c = 0.11 + 0.16 + 0.07 = 0.34 (> Act.c 0.23)
-# gc*L = 0.065, dg + gc*L = 0.445, 2*hw + gc*L = 2*vw + gc*L = 0.745
+# L = 0.13, gc = 0, dg = 0.37, hw = vw = 0.335, hole = 0.39
+# W = (vg-1)*hg*dg = 2*3*0.37 = 2.22
+#   + (hg-1)*vg*dg = 2*3*0.37 = 2.22
+#   + vg*2*vw      = 3*0.67   = 2.01
+#   + hg*2*hw      = 3*0.67   = 2.01
+#   = 8.46 um
 #
-# W = (vg-1)*hg*(dg+gc*L) = 2*3*0.445 = 2.670
-#   + (hg-1)*vg*(dg+gc*L) = 2*3*0.445 = 2.670
-#   + vg*(2*vw+gc*L)      = 3*0.745   = 2.235
-#   + hg*(2*hw+gc*L)      = 3*0.745   = 2.235
-#   = 9.810 um
-#
-# Openings: 4 x 4, colour (i+j) mod 2.  Each colour holds 2 corners,
-# 2 inner, 2 in the top/bottom rows, 2 in the left/right columns: a tie, so
-# the drain is the colour of opening (1,0) and AD = AS.
-# AD = 2*dg*dg + 2*dg*vw + 2*hw*dg + 2*hw*vw
-#    = 2*0.1444 + 2*0.1292 + 2*0.1292 + 2*0.1156
-#    = 0.2888 + 0.2584 + 0.2584 + 0.2312 = 1.0368 um^2
-# (both colours: 2.0736 = (2*0.34 + 2*0.38)^2 = 1.44^2, the openings' total)
-# field-oxide edge = (2 + 2)*dg + 2*(hw + vw) = 1.52 + 1.36 = 2.88 um
-# PD = field edge + W = 2.88 + 9.81 = 12.69 um  (the model takes W off again)
-# counts: 8 drain, 8 source openings
+# Drawn openings: notch n = (hole - L)/2 = 0.13, inner opening
+# pitch - L = 0.76 - 0.13 = 0.63, edge openings hw + n = vw + n = 0.465.
+# 4 x 4 openings, colour (i+j) mod 2; each colour holds 2 corners, 2 inner,
+# 2 in the top/bottom rows, 2 in the left/right columns: a tie, so the drain
+# is the colour of opening (1,0) and AD = AS.
+# Before the notches: 2*0.63^2 + 2*0.63*0.465 + 2*0.465*0.63 + 2*0.465^2
+#                   = 0.7938 + 0.5859 + 0.5859 + 0.43245 = 2.39805 um^2
+# Each of the 9 holes notches two openings of each colour by n^2:
+# AD = 2.39805 - 9*2*0.0169 = 2.39805 - 0.3042 = 2.09385 um^2
+# field-oxide edge = (2 + 2)*0.63 + 2*(0.465 + 0.465) + 9*4*0.13
+#                  = 2.52 + 1.86 + 4.68 = 9.06 um
+# PD = 9.06 + W = 17.52 um  (the model takes W off again)
+# Check: Activ 2.58 x 2.58 = 6.6564, less 9 holes of 0.1521 (1.3689) and
+# the gates W*L = 1.0998, leaves 4.1877 = 2*AD.
 def test_hand_worked_3x3():
     t = waffle(3, 3, 0.13 * U)
-    assert close(t.w, 9.81 * U)
-    assert close(t.ad, 1.0368 * P)
-    assert close(t.as_, 1.0368 * P)
-    assert close(t.pd, 12.69 * U)
-    assert close(t.ps, 12.69 * U)
-    assert close(t.pd_field, 2.88 * U)
+    assert close(t.w, 8.46 * U)
+    assert close(t.ad, 2.09385 * P)
+    assert close(t.as_, 2.09385 * P)
+    assert close(t.pd, 17.52 * U)
+    assert close(t.ps, 17.52 * U)
+    assert close(t.pd_field, 9.06 * U)
     assert (t.n_drain, t.n_source) == (8, 8)
     assert waffle(3, 3) == t  # L defaults to Gat.a
 
 
-# hg = vg = 2: W = 1*2*0.445 + 1*2*0.445 + 2*0.745 + 2*0.745 = 4.76 um.
+# --- (a) the holed geometry: hg = vg = 2, the write driver's pull-down ---------
+#
+# Gate pieces, each a rectangle over Activ between a hole and a hole or the
+# outline: 4 inner pieces of dg = 0.37 (one on each gate line), 8 end pieces
+# of hw = vw = 0.335 (two on each gate line).
+# W = 1*2*0.37 + 1*2*0.37 + 2*2*0.335 + 2*2*0.335 = 1.48 + 2.68 = 4.16 um
 # Openings 3 x 3: colour 0 = 4 corners + the centre, colour 1 = the 4 edge
-# middles.  AD(colour 1) = 4*dg*vw = 4*0.38*0.34 = 0.5168 um^2, smaller than
-# 4*hw*vw + dg*dg = 0.4624 + 0.1444 = 0.6068 um^2, so it is the drain;
-# PD = 4*dg + W = 1.52 + 4.76 = 6.28 um, PS = 4*(hw+vw) + W = 2.72 + 4.76.
-def test_hand_worked_2x2_drain_has_no_corner():
+# middles.  Every opening next to a hole loses a notch n^2 = 0.0169 and
+# gains 2n = 0.26 of field-oxide edge; 4 holes, 2 notches per colour each.
+# colour 1: 4*0.63*0.465 - 8*0.0169 = 1.1718 - 0.1352 = 1.0366 um^2
+# colour 0: 4*0.465^2 + 0.63^2 - 0.1352 = 0.8649 + 0.3969 - 0.1352
+#         = 1.1266 um^2
+# drain = colour 1, with no corner:
+# PD = 4*0.63 + 8*0.26 + W = 2.52 + 2.08 + 4.16 = 8.76 um
+# PS = 4*(0.465 + 0.465) + 8*0.26 + W = 3.72 + 2.08 + 4.16 = 9.96 um
+def test_hand_worked_2x2_holes():
     t = waffle(2, 2, 0.13 * U)
-    assert close(t.w, 4.76 * U)
-    assert close(t.ad, 0.5168 * P) and close(t.as_, 0.6068 * P)
-    assert close(t.pd, 6.28 * U) and close(t.ps, 7.48 * U)
+    assert close(t.w, 4.16 * U)
+    assert close(t.ad, 1.0366 * P) and close(t.as_, 1.1266 * P)
+    assert close(t.pd, 8.76 * U) and close(t.ps, 9.96 * U)
     assert (t.n_drain, t.n_source) == (4, 5)
+    g = geometry(2, 2, 0.13 * U)
+    assert close(g.notch, 0.13 * U) and close(g.hole, 0.39 * U)
+    assert close(g.opening, 0.63 * U) and close(g.hw_open, 0.465 * U)
+    assert close(g.width, 1.82 * U) and close(g.height, 1.82 * U)
 
 
 # --- (b) hg != vg, gc != 0, hw != vw -------------------------------------------
 #
 # With hw = vw the waffle is symmetric in hg and vg (the drawing turned by
-# 90 degrees), so a swap shows only with hw != vw: take vw = 0.50 um.
-# hg = 2, vg = 4, L = 0.13, gc = 0.5, dg = 0.38, hw = 0.34, vw = 0.50:
-# W = (vg-1)*hg*(dg+gc*L) = 3*2*0.445   = 2.67
-#   + (hg-1)*vg*(dg+gc*L) = 1*4*0.445   = 1.78
-#   + vg*(2*vw+gc*L)      = 4*1.065     = 4.26
-#   + hg*(2*hw+gc*L)      = 2*0.745     = 1.49
-#   = 10.20 um
-# hg, vg swapped: 1.78 + 2.67 + 2*1.065 + 4*0.745 = 9.56 um
-# gc dropped:     2.28 + 1.52 + 4*1.00 + 2*0.68   = 9.16 um
-#                 (= 10.20 - 2*hg*vg*gc*L = 10.20 - 16*0.065)
-# Openings, columns hw dg dg dg hw, rows vw dg vw:
+# 90 degrees), so a swap shows only with hw != vw: take vw = 0.55 um.
+# hg = 2, vg = 4, L = 0.13, gc = 0, dg = 0.37, hw = 0.335, vw = 0.55:
+# W = (vg-1)*hg*dg = 3*2*0.37 = 2.22
+#   + (hg-1)*vg*dg = 1*4*0.37 = 1.48
+#   + vg*2*vw      = 4*1.10   = 4.40
+#   + hg*2*hw      = 2*0.67   = 1.34
+#   = 9.44 um
+# hg, vg swapped: 1.48 + 2.22 + 2*1.10 + 4*0.67 = 8.58 um
+# gc = 0.5 (the paper's term, not drawable here): 9.44 + 2*hg*vg*gc*L
+#   = 9.44 + 16*0.065 = 10.48 um
+# Openings: columns 0.465 0.63 0.63 0.63 0.465, rows 0.68 0.63 0.68
+# (vw + n = 0.68); 8 holes take 8*2*0.0169 = 0.2704 from each colour.
 #   colour 0: 4 corners, 2 top/bottom, 2 inner
-#     A = 4*0.34*0.50 + 2*0.38*0.50 + 2*0.38^2 = 0.68 + 0.38 + 0.2888 = 1.3488
+#     A = 4*0.465*0.68 + 2*0.63*0.68 + 2*0.63^2 - 0.2704
+#       = 1.2648 + 0.8568 + 0.7938 - 0.2704 = 2.6450
 #   colour 1: 4 top/bottom, 2 left/right, 1 inner
-#     A = 4*0.38*0.50 + 2*0.34*0.38 + 0.38^2 = 0.76 + 0.2584 + 0.1444 = 1.1628
-#   drain = colour 1: field edge (4 + 2)*0.38 = 2.28, PD = 2.28 + 10.20 = 12.48
-#   source: field edge 2*0.38 + 4*(0.34 + 0.50) = 4.12, PS = 14.32
+#     A = 4*0.63*0.68 + 2*0.465*0.63 + 0.63^2 - 0.2704
+#       = 1.7136 + 0.5859 + 0.3969 - 0.2704 = 2.4260
+#   drain = colour 1: field edge (4 + 2)*0.63 + 8*4*0.13 = 3.78 + 4.16
+#     = 7.94, PD = 7.94 + 9.44 = 17.38
+#   source: 2*0.63 + 4*(0.465 + 0.68) + 4.16 = 1.26 + 4.58 + 4.16 = 10.00,
+#     PS = 19.44
 def test_catches_swap_and_lost_gc():
     r = table()
-    r["waffle"]["vw"] = 0.50 * UM
+    r["waffle"]["vw"] = 0.55 * UM
     t = waffle(2, 4, 0.13 * U, r)
-    assert close(t.w, 10.20 * U)
-    assert close(t.ad, 1.1628 * P) and close(t.as_, 1.3488 * P)
-    assert close(t.pd, 12.48 * U) and close(t.ps, 14.32 * U)
+    assert close(t.w, 9.44 * U)
+    assert close(t.ad, 2.426 * P) and close(t.as_, 2.645 * P)
+    assert close(t.pd, 17.38 * U) and close(t.ps, 19.44 * U)
     assert (t.n_drain, t.n_source) == (7, 8)
-    assert close(waffle(4, 2, 0.13 * U, r).w, 9.56 * U)
-    r0 = table()
-    r0["waffle"]["vw"] = 0.50 * UM
-    r0["waffle"]["gc"] = 0.0
-    assert close(waffle(2, 4, 0.13 * U, r0).w, 9.16 * U)
+    assert close(waffle(4, 2, 0.13 * U, r).w, 8.58 * U)
+    r["waffle"]["gc"] = 0.5
+    assert close(waffle(2, 4, 0.13 * U, r).w, 10.48 * U)
 
 
 # --- (c) garbled input fails ----------------------------------------------------
@@ -141,8 +181,14 @@ def test_bad_gate_length(L):
         waffle(3, 3, L)
 
 
-@pytest.mark.parametrize("entry, value", [("dg", 0.37 * UM), ("hw", 0.33 * UM),
-                                          ("vw", 0.20 * UM)])
+@pytest.mark.parametrize("entry, value", [
+    ("dg", 0.36 * UM),      # drain line within M1.i of a source pad
+    ("dg", 0.372 * UM),     # off the grid
+    ("hw", 0.33 * UM),      # edge contact without Cnt.c
+    ("vw", 0.20 * UM),
+    ("hole", 0.38 * UM),    # below Act.e
+    ("pad_source", 0.29 * UM),  # below M1.d
+])
 def test_openings_below_the_rules(entry, value):
     r = table()
     r["waffle"][entry] = value
@@ -160,17 +206,20 @@ def test_folded_bad_ng(ng):
 
 @pytest.mark.parametrize("hg, vg", [(1, 1), (1, 4), (2, 3), (4, 4), (5, 2), (6, 7)])
 def test_openings_fill_the_activ(hg, vg):
-    """Drain plus source is every opening: the Activ less the gates; their
-    field-oxide edges are the Activ outline less the gate ends."""
+    """Drain plus source is the Activ less the holes and the gate pieces;
+    their field-oxide edges are the Activ outline less the gate ends plus
+    the hole edges less the gate crossings."""
     r = table()
     r["waffle"]["vw"] = 0.45 * UM
     L = 0.15 * U
     p = r["waffle"]
     t = waffle(hg, vg, L, r)
-    x = 2 * p["hw"] + (vg - 1) * p["dg"]  # Activ width less the vg gates
-    y = 2 * p["vw"] + (hg - 1) * p["dg"]
-    assert close(t.ad + t.as_, x * y)
-    assert close(t.pd_field + t.ps_field, 2 * (x + y))
+    n = (p["hole"] - L) / 2
+    x = 2 * (p["hw"] + n) + (vg - 1) * (p["dg"] + 2 * n) + vg * L
+    y = 2 * (p["vw"] + n) + (hg - 1) * (p["dg"] + 2 * n) + hg * L
+    assert close(t.ad + t.as_, x * y - hg * vg * p["hole"] ** 2 - t.w * L)
+    assert close(t.pd_field + t.ps_field,
+                 2 * (x + y) - 2 * (hg + vg) * L + 4 * hg * vg * (p["hole"] - L))
     assert t.n_drain + t.n_source == (hg + 1) * (vg + 1)
     assert t.ad <= t.as_
     # turned by 90 degrees: hg <-> vg together with hw <-> vw
@@ -182,14 +231,22 @@ def test_openings_fill_the_activ(hg, vg):
 
 def test_gc_term_is_two_per_crossing():
     r = table()
-    r["waffle"]["gc"] = 0.0
+    r["waffle"]["gc"] = 0.5
     for hg, vg in [(2, 3), (4, 5)]:
-        extra = waffle(hg, vg).w - waffle(hg, vg, rules=r).w
-        assert close(extra, 2 * hg * vg * RULES["waffle"]["gc"] * 0.13 * U)
+        extra = waffle(hg, vg, rules=r).w - waffle(hg, vg).w
+        assert close(extra, 2 * hg * vg * 0.5 * 0.13 * U)
+
+
+def test_hole_follows_odd_gate_length():
+    """L = 0.135 um leaves (hole - L)/2 off the grid, so the hole grows by
+    one grid step to 0.395 um; the gate pieces stay as they are."""
+    g = geometry(2, 2, 0.135 * U)
+    assert close(g.hole, 0.395 * U) and close(g.notch, 0.13 * U)
+    assert close(waffle(2, 2, 0.135 * U).w, waffle(2, 2).w)
 
 
 # --- folded: the kit's formulas ---------------------------------------------------
-# W = 9.81 um, z1 = 0.34, z2 = 0.38:
+# W = 9.81 um (a width, not a waffle's), z1 = 0.34, z2 = 0.38:
 #   ng = 6 (even): wf = 1.635, ad = wf*z2/2*ng = 1.635*0.19*6 = 1.8639 um^2,
 #                  pd = (wf + z2)*ng = 2.015*6 = 12.09 um, field edge 6*0.38
 #   ng = 3 (odd):  wf = 3.27, ad = wf*(z1 + z2) = 3.27*0.72 = 2.3544 um^2,
@@ -210,12 +267,12 @@ def test_folded_hand_worked():
 # --- the rule table against the kit -------------------------------------------------
 
 def test_kit_rule_sums():
-    """The kit's folded defaults z1, z2 are the sums the waffle uses for
-    hw and dg: a check on the reading of the rules."""
-    assert close(RULES["waffle"]["hw"], RULES["kit"]["z1"])
-    assert close(RULES["waffle"]["vw"], RULES["kit"]["z1"])
-    assert close(RULES["waffle"]["dg"], RULES["kit"]["z2"])
-    assert close(RULES["kit"]["wmin"], RULES["width"]["Act.a"])
+    """The kit's folded defaults z1, z2 are contact-rule sums: a check on
+    the reading of the rules."""
+    w, s, o = RULES["width"], RULES["space"], RULES["overlap"]
+    assert close(RULES["kit"]["z1"], o["Cnt.c"] + w["Cnt.a"] + s["Cnt.f"])
+    assert close(RULES["kit"]["z2"], w["Cnt.a"] + 2 * s["Cnt.f"])
+    assert close(RULES["kit"]["wmin"], w["Act.a"])
 
 
 def test_rules_match_kit_drc_table():
@@ -223,9 +280,22 @@ def test_rules_match_kit_drc_table():
     if not path.is_file():
         pytest.skip(f"kit rule table not found under {KIT}")
     kit = json.loads(path.read_text())["drc_rules"]
+    # rules that the value table lacks (M2.c1) are read from the listing
+    listing = (path.parent / "sg13g2_maximal.drc").read_text()
     for group in ("width", "space", "overlap"):
         for name, value in RULES[group].items():
-            assert close(value / UM, kit[name.replace(".", "_")], 1e-9), name
+            key = re.sub(r"^V[2-4]\.", "Vn.", re.sub(r"^M[2-5]\.", "Mn.", name))
+            key = key.replace(".", "_")
+            if key in kit:
+                want = kit[key]
+            else:
+                m = re.search(rf'output\("{re.escape(name)}", "[^"]*= ([0-9.]+)"\)',
+                              listing)
+                assert m, f"{name} is in neither the value table nor the listing"
+                want = float(m.group(1))
+            # lengths are in m, areas (Act.e, M1.d, ...) in m^2
+            assert (close(value / UM, want, 1e-9)
+                    or close(value / (UM * UM), want, 1e-9)), name
 
 
 def test_model_card_convention():
@@ -261,10 +331,10 @@ def run(*args):
 def test_command_line():
     r = run("3", "3", "0.13u")
     assert r.returncode == 0
-    assert r.stdout == ("w=9.81u ad=1.0368p as=1.0368p pd=12.69u ps=12.69u\n")
+    assert r.stdout == ("w=8.46u ad=2.09385p as=2.09385p pd=17.52u ps=17.52u\n")
     r = run("--compare", "3", "3")
     assert r.returncode == 0 and "folded ng=6" in r.stdout
-    assert "ad=1.8639p" in r.stdout
+    assert "ad=1.6074p" in r.stdout  # 8.46/6 * 0.38/2 * 6
     assert run("0", "3").returncode != 0
     assert run("3", "3", "0.1u").returncode != 0
 
@@ -307,12 +377,12 @@ def test_sample_netlist():
 
 
 GARBLE = {
-    "ad off by 10%":        ("ad=1.6112p", "ad=1.7723p"),
+    "ad off by 10%":        ("ad=3.3904p", "ad=3.7294p"),
     "hg/vg of the marker":  ("* waffle hg=3 vg=3", "* waffle hg=3 vg=4"),
-    "w in the wrong unit":  ("w=16.64u", "w=16.64n"),
-    "l changed":            ("w=8.92u l=0.13u", "w=8.92u l=0.15u"),
-    "pd missing":           (" pd=19.68u", ""),
-    "as is an expression":  ("as=1.0096p", "as={as_dlb}"),
+    "w in the wrong unit":  ("w=14.24u", "w=14.24n"),
+    "l changed":            ("w=7.72u l=0.13u", "w=7.72u l=0.15u"),
+    "pd missing":           (" pd=27.6u", ""),
+    "as is an expression":  ("as=1.9742p", "as={as_dlb}"),
     "marker, no device":    ("XMx dl dlb", "* XMx dl dlb"),
     "marker garbled":       ("* waffle hg=2 vg=4", "* waffle hg=2 vg="),
     "no marker at all":     ("* waffle hg=", "* hg="),
@@ -332,3 +402,9 @@ def test_writedrv_waffles():
     """The waffle devices of spice/writedrv.sp carry waffle()'s numbers."""
     assert WRITEDRV.is_file(), f"{WRITEDRV.relative_to(ROOT)} is missing"
     check_netlist(WRITEDRV.read_text())
+
+
+def test_lone_waffle_schematic():
+    """The lone waffle's schematic under tests/cases carries waffle()'s numbers."""
+    found = check_netlist((ROOT / "tests" / "cases" / "waffle_2x2.sp").read_text())
+    assert [(d.hg, d.vg) for d in found] == [(2, 2)]

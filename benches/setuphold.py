@@ -1,0 +1,262 @@
+#!/usr/bin/env python3
+"""MIYO setup and hold search."""
+import argparse
+import concurrent.futures
+import os
+import pathlib
+import subprocess
+import sys
+
+HERE = pathlib.Path(__file__).resolve().parent
+ROOT = HERE.parent
+sys.path.insert(0, str(HERE))
+sys.path.insert(0, str(ROOT / "scripts"))
+import stim  # noqa: E402
+import gen_array  # noqa: E402
+from measure import MeasureError, Table, level  # noqa: E402
+
+LEVELS = ["spice/rowdec.sp", "spice/slice.sp", "spice/array.sp", "spice/core.sp"]
+EDGE = 0                            # the tested edge, stim's first
+CHECK_AFTER_NS = 9.0                # cells and Q are read here, CLK low and precharged
+WORD_A = stim.word_addr(11, 1)      # 101101: every address bit differs from WORD_B
+WORD_B = stim.word_addr(4, 2)       # 010010
+SEARCH_NS = (-0.4, 0.8)             # a fail at the low end, a pass at the high end
+STEPS = {"setup": 5, "hold": 6}     # 38 ps and 19 ps of resolution
+
+
+def background():
+    return [[stim.pattern_bit(r, c) for c in range(16)] for r in range(16)]
+
+
+def flipped_data(addr):
+    """Write data that differs from the background in every bit of the word."""
+    return stim.pattern_word(addr) ^ 0xF
+
+
+def access(op, addr, data, ce=1, fast=1):
+    return {"CE": ce, "WE": 1 if op == "w" else 0, "A": addr, "D": data, "FAST": fast}
+
+
+# Each input class: the access X and the access Y that differs from it only in
+# that class's pins.  Either can be the intended access; the other arrives too
+# early (setup) or stays too long (hold).
+CLASSES = {
+    "ce": (access("w", WORD_A, flipped_data(WORD_A)), access("w", WORD_A, flipped_data(WORD_A), ce=0)),
+    "we": (access("w", WORD_A, flipped_data(WORD_A)), access("r", WORD_A, flipped_data(WORD_A))),
+    "addr": (access("w", WORD_A, flipped_data(WORD_A)), access("w", WORD_B, flipped_data(WORD_A))),
+    "data": (access("w", WORD_A, flipped_data(WORD_A)), access("w", WORD_A, flipped_data(WORD_A) ^ 0xF)),
+    "fast": (access("r", WORD_A, 0, fast=1), access("r", WORD_A, 0, fast=0)),
+}
+CLASS_PINS = {"ce": ["CE"], "we": ["WE"], "addr": stim.ADDR_PINS, "data": stim.DATA_PINS, "fast": ["FAST"]}
+
+
+def pin_levels(acc):
+    out = {"CE": acc["CE"], "WE": acc["WE"], "FAST": acc["FAST"]}
+    for i, p in enumerate(stim.ADDR_PINS):
+        out[p] = (acc["A"] >> (5 - i)) & 1
+    for i, p in enumerate(stim.DATA_PINS):
+        out[p] = (acc["D"] >> (3 - i)) & 1
+    return out
+
+
+def expected(acc):
+    """Cells after the access, and the word Q must show (None for a write)."""
+    bits = background()
+    if acc["CE"] and acc["WE"]:
+        row, mux = acc["A"] >> 2, acc["A"] & 3
+        for b in range(4):
+            bits[row][4 * b + mux] = (acc["D"] >> b) & 1
+    word = stim.pattern_word(acc["A"]) if acc["CE"] and not acc["WE"] else None
+    return bits, word
+
+
+def cell_node(r, c):
+    return f"v(xdut.xarr.{gen_array.cell(r, c)}.q)"
+
+
+def deck(header, netlist, kind, intended, other, delta_ns, nodeset=(), op_only=False):
+    """One trial: the intended access at the edge, the other access's levels on
+    the class's pins before (setup) or after (hold) the change at delta_ns."""
+    t_edge = stim.edge_ns(EDGE)
+    t_change = t_edge - delta_ns if kind == "setup" else t_edge + delta_ns
+    first, then = (other, intended) if kind == "setup" else (intended, other)
+    lv0, lv1 = pin_levels(first), pin_levels(then)
+    bench = stim.Bench("", t_edge + CHECK_AFTER_NS)
+    bench.run_clock(EDGE, EDGE)
+    _, word = expected(intended)
+    lines = ["* MIYO setup and hold trial: written by benches/setuphold.py",
+             f".include {header}", f".include {netlist}"]
+    lines += [f".include {ROOT / f}" for f in LEVELS]
+    lines += ["VDD vdd 0 {vdd}", "VBUF vbuf 0 {vdd}", bench.clock_source(),
+              "XBCLK clk clk_s vbuf 0 sg13g2_buf_2"]
+    for p in ["CE", "WE"] + stim.ADDR_PINS + stim.DATA_PINS + ["FAST"]:
+        # the change's 50% point on the source falls at t_change
+        wave = stim.Pwl(lv0[p])
+        wave.set(t_change - stim.EDGE_NS / 2, lv1[p])
+        lines.append(wave.spice(p, f"{p.lower()}_s"))
+        lines.append(f"XB{p} {p.lower()} {p.lower()}_s vbuf 0 sg13g2_buf_1")
+    pins = " ".join(p.lower() for p in ["CE", "WE"] + stim.ADDR_PINS + stim.DATA_PINS)
+    lines.append(f"XDUT clk {pins} q3 q2 q1 q0 fast 0 vdd vdd vdd 0 core")
+    for q in stim.Q_PINS:
+        n = q.lower()
+        lines.append(f"XF{q} {n}_ff {n}_ffb 0 {n} 0 vbuf 0 sg13g2_dfrbp_1")
+        lines.append(f"CW{q} {n} 0 10f")
+    lines += gen_array.ic_lines(background(), path="xdut.xarr")
+    if word is not None:
+        # output latches start on the complement of the word the read must show
+        lines.append(".ic " + " ".join(
+            f"v(xdut.xq{b}.m)={'0' if (word >> b) & 1 else '{vdd}'}" for b in range(4)))
+    lines += list(nodeset)
+    if op_only:
+        lines += [".control", "set num_threads=1", "set width=1000", "op", "print all > op.txt",
+                  ".endc", ".end"]
+        return "\n".join(lines) + "\n"
+    save = ["v(vdd)", "v(clk)"] + [f"v({p.lower()})" for p in ["CE", "WE"] + stim.ADDR_PINS
+                                   + stim.DATA_PINS + ["FAST"]]
+    save += [f"v({q.lower()})" for q in stim.Q_PINS]
+    save += [cell_node(r, c) for r in range(16) for c in range(16)]
+    lines += [f".tran 50p {t_edge + CHECK_AFTER_NS:.2f}n 0 0.2n",
+              ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "run",
+              "wrdata trial.dat " + " ".join(save), ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def crossing(table, name, vdd, t_from, t_to):
+    """The one 50% crossing of a vector between two times (s); MeasureError otherwise."""
+    t, v = table.t, table[name]
+    found = [t[i - 1] + (vdd / 2 - v[i - 1]) * (t[i] - t[i - 1]) / (v[i] - v[i - 1])
+             for i in range(1, len(t))
+             if t_from <= t[i] <= t_to and (v[i - 1] - vdd / 2) * (v[i] - vdd / 2) < 0]
+    if len(found) != 1:
+        raise MeasureError(f"{name}: {len(found)} crossings of 50% where one was expected")
+    return found[0]
+
+
+def judge(table, kind, klass, intended, other):
+    """(pass, measured offset in ps): the intended access's effect exactly,
+    and the class's pins' change against CLK at the macro's pins."""
+    vdd = table.supply()
+    t_end = table.t[-1]
+    bits, word = expected(intended)
+    ok = True
+    for r in range(16):
+        for c in range(16):
+            if level(table.at(cell_node(r, c), t_end), vdd) != bits[r][c]:
+                ok = False
+    if word is not None:
+        got = 0
+        for q in stim.Q_PINS:
+            b = level(table.at(f"v({q.lower()})", t_end), vdd)
+            got = (got << 1) | (b if b is not None else 2)
+        ok = ok and got == word
+    t_clk = crossing(table, "v(clk)", vdd, 0.0, stim.edge_ns(EDGE) * 1e-9 + 2e-9)
+    changed = [p for p in CLASS_PINS[klass] if pin_levels(intended)[p] != pin_levels(other)[p]]
+    t_pins = [crossing(table, f"v({p.lower()})", vdd, 0.0, t_end) for p in changed]
+    offset = (t_clk - max(t_pins)) if kind == "setup" else (min(t_pins) - t_clk)
+    return ok, offset * 1e12
+
+
+def operating_point(work, header, netlist):
+    """.nodeset lines from one operating point of the core, so that each
+    trial's own operating point starts next to its answer."""
+    folder = work / "op"
+    folder.mkdir(parents=True, exist_ok=True)
+    x, y = CLASSES["ce"]
+    (folder / "op.sp").write_text(deck(header, netlist, "hold", x, y, 1.0, op_only=True))
+    with open(folder / "op.log", "w") as log:
+        rc = subprocess.run(["ngspice", "-b", "op.sp"], cwd=folder, stdout=log,
+                            stderr=subprocess.STDOUT).returncode
+    if rc != 0 or not (folder / "op.txt").is_file():
+        raise MeasureError(f"{folder}: the operating point failed (exit {rc})")
+    values = []
+    for line in (folder / "op.txt").read_text().splitlines():
+        name, eq, value = line.partition(" = ")
+        name = name.strip()
+        if not eq or "#" in name or name.startswith("@"):
+            continue
+        try:
+            values.append(f"v({name})={float(value):.6g}")
+        except ValueError:
+            raise MeasureError(f"{folder}/op.txt: unreadable line {line!r}")
+    if len(values) < 1000:
+        raise MeasureError(f"{folder}/op.txt: only {len(values)} node voltages")
+    return [".nodeset " + " ".join(values[i:i + 16]) for i in range(0, len(values), 16)]
+
+
+def run_trial(job):
+    folder, text, kind, klass, intended, other = job
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "trial.sp").write_text(text)
+    with open(folder / "trial.log", "w") as log:
+        rc = subprocess.run(["ngspice", "-b", "trial.sp"], cwd=folder, stdout=log,
+                            stderr=subprocess.STDOUT).returncode
+    if rc != 0 or not (folder / "trial.dat").is_file():
+        raise MeasureError(f"{folder}: ngspice failed (exit {rc})")
+    return judge(Table(folder / "trial.dat"), kind, klass, intended, other)
+
+
+def search(pool, work, header, netlist, nodeset, kind, klass):
+    """Smallest passing offset by bisection; both orders of the pair must pass."""
+    x, y = CLASSES[klass]
+    lo, hi = SEARCH_NS
+    measured = {}
+
+    def trial(delta):
+        jobs = []
+        for order, (intended, other) in enumerate(((x, y), (y, x))):
+            folder = work / f"{kind}_{klass}_{order}_{delta * 1000:+.0f}ps"
+            jobs.append((folder, deck(header, netlist, kind, intended, other, delta, nodeset),
+                         kind, klass, intended, other))
+        results = list(pool.map(run_trial, jobs))
+        measured[delta] = max(r[1] for r in results)
+        passed = all(r[0] for r in results)
+        print(f"setuphold: {kind} {klass} at {delta * 1000:+.0f} ps: {'pass' if passed else 'fail'}", flush=True)
+        return passed
+
+    for _ in range(STEPS[kind]):
+        mid = (lo + hi) / 2
+        if trial(mid):
+            hi = mid
+        else:
+            lo = mid
+    if lo == SEARCH_NS[0]:
+        raise MeasureError(f"{kind} {klass}: passes down to the search's end, {lo * 1000:+.0f} ps")
+    if hi == SEARCH_NS[1]:
+        raise MeasureError(f"{kind} {klass}: fails up to the search's end, {hi * 1000:+.0f} ps")
+    return measured[hi]
+
+
+def main(argv=None):
+    p = argparse.ArgumentParser(description=__doc__)
+    p.add_argument("--jobs", type=int, default=4, help="ngspice runs at once")
+    p.add_argument("--classes", default=",".join(CLASSES))
+    p.add_argument("--kinds", default="setup,hold")
+    args = p.parse_args(argv)
+    try:
+        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+        work = pathlib.Path(os.environ["SIGNOFF_DIR"])
+    except KeyError as e:
+        raise MeasureError(f"{e.args[0]} is not set: run through signoff's command bench")
+    classes = args.classes.split(",")
+    for klass in classes:
+        if klass not in CLASSES:
+            raise MeasureError(f"no input class {klass}")
+    kinds = args.kinds.split(",")
+    if not kinds or not set(kinds) <= set(STEPS):
+        raise MeasureError(f"kinds must be among {', '.join(STEPS)}")
+    searches = [(kind, klass) for klass in classes for kind in kinds]
+    nodeset = operating_point(work, header, netlist)
+    # two trial runs a search step, so each search gets two workers' worth
+    with concurrent.futures.ThreadPoolExecutor(args.jobs) as pool, \
+            concurrent.futures.ThreadPoolExecutor(max(1, args.jobs // 2)) as searches_pool:
+        results = searches_pool.map(lambda s: search(pool, work, header, netlist, nodeset, *s), searches)
+        for (kind, klass), value in zip(searches, results):
+            print(f"{kind}_{klass}_ps = {value:.1f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except MeasureError as e:
+        print(f"setuphold: {e}", file=sys.stderr)
+        sys.exit(1)
