@@ -15,7 +15,7 @@ spice/array.sp spice/array_ic.sp: scripts/gen_array.py
 
 BENCH_DECKS = benches/checker.sp benches/decoder.sp benches/access.sp \
               benches/power.sp benches/wake.sp benches/sleep.sp benches/random.sp
-REDUCED_DECKS = benches/split.sp benches/order.sp
+REDUCED_DECKS = benches/split.sp benches/order.sp benches/disturb.sp benches/write.sp
 benches: $(BENCH_DECKS) $(REDUCED_DECKS)
 $(BENCH_DECKS): benches/gen_benches.py benches/stim.py scripts/gen_array.py
 	python3 benches/gen_benches.py
@@ -72,7 +72,7 @@ SWEEPS = benches/sweeps.toml
 # seeded random writes and reads through the whole macro, every corner, both modes
 random: all
 	@mkdir -p build/sweeps
-	signoff sim $(SWEEPS) random --corner tt,ss,ff,sf,fs --at fast=1,0 -j 5 \
+	signoff sim $(SWEEPS) random --corner tt,ss,ff,sf,fs --at fast=1,0 -j 4 \
 	  --out build/sweeps/random | tee build/sweeps/random.log
 
 # setup and hold of each input class at the pins, on the core (no sequencer or header)
@@ -86,10 +86,10 @@ setuphold: all
 # each block's shortest bench at slow and cold, and at fast and hot at 1.08 V
 crossings: all
 	@mkdir -p build/sweeps
-	signoff sim signoff/miyo.toml order split access --corner ss --at temp=-40 --samples 0 \
-	  --out build/sweeps/crossings_slow_cold | tee build/sweeps/crossings_slow_cold.log
-	signoff sim signoff/miyo.toml order split access --corner ff --at vdd=1.08 --samples 0 \
-	  --out build/sweeps/crossings_fast_hot | tee build/sweeps/crossings_fast_hot.log
+	signoff sim signoff/miyo.toml order split access --corner ss --at temp=-40 --at fast=1,0 \
+	  --samples 0 -j 2 --out build/sweeps/crossings_slow_cold | tee build/sweeps/crossings_slow_cold.log
+	signoff sim signoff/miyo.toml order split access --corner ff --at vdd=1.08 --at fast=1,0 \
+	  --samples 0 -j 2 --out build/sweeps/crossings_fast_hot | tee build/sweeps/crossings_fast_hot.log
 
 # ---- the two commands of the README ----------------------------------------
 .PHONY: setup checker test

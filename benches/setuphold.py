@@ -17,11 +17,12 @@ from measure import MeasureError, Table, level  # noqa: E402
 
 LEVELS = ["spice/rowdec.sp", "spice/slice.sp", "spice/array.sp", "spice/core.sp"]
 EDGE = 0                            # the tested edge, stim's first
-CHECK_AFTER_NS = 9.0                # cells and Q are read here, CLK low and precharged
+CHECK_AFTER_NS = 6.5                # cells and Q are read here: CLK low, wordlines down
 WORD_A = stim.word_addr(11, 1)      # 101101: every address bit differs from WORD_B
 WORD_B = stim.word_addr(4, 2)       # 010010
-SEARCH_NS = (-0.4, 0.8)             # a fail at the low end, a pass at the high end
-STEPS = {"setup": 5, "hold": 6}     # 38 ps and 19 ps of resolution
+# a fail at the low end, a pass at the high end; four halvings each
+SEARCH_NS = {"setup": (-0.3, 0.7), "hold": (-0.2, 0.4)}
+STEPS = 4
 
 
 def background():
@@ -84,8 +85,10 @@ def deck(header, netlist, kind, intended, other, delta_ns, nodeset=(), op_only=F
     bench = stim.Bench("", t_edge + CHECK_AFTER_NS)
     bench.run_clock(EDGE, EDGE)
     _, word = expected(intended)
+    # One edge a trial, so the default reltol serves; a trial that stops fails
+    # its search outright.
     lines = ["* MIYO setup and hold trial: written by benches/setuphold.py",
-             f".include {header}", f".include {netlist}"]
+             f".include {header}", ".option reltol=1e-3", f".include {netlist}"]
     lines += [f".include {ROOT / f}" for f in LEVELS]
     lines += ["VDD vdd 0 {vdd}", "VBUF vbuf 0 {vdd}", bench.clock_source(),
               "XBCLK clk clk_s vbuf 0 sg13g2_buf_2"]
@@ -198,7 +201,7 @@ def run_trial(job):
 def search(pool, work, header, netlist, nodeset, kind, klass):
     """Smallest passing offset by bisection; both orders of the pair must pass."""
     x, y = CLASSES[klass]
-    lo, hi = SEARCH_NS
+    lo, hi = SEARCH_NS[kind]
     measured = {}
 
     def trial(delta):
@@ -213,17 +216,17 @@ def search(pool, work, header, netlist, nodeset, kind, klass):
         print(f"setuphold: {kind} {klass} at {delta * 1000:+.0f} ps: {'pass' if passed else 'fail'}", flush=True)
         return passed
 
-    for _ in range(STEPS[kind]):
+    for _ in range(STEPS):
         mid = (lo + hi) / 2
         if trial(mid):
             hi = mid
         else:
             lo = mid
-    if lo == SEARCH_NS[0]:
-        raise MeasureError(f"{kind} {klass}: passes down to the search's end, {lo * 1000:+.0f} ps")
-    if hi == SEARCH_NS[1]:
+    if hi == SEARCH_NS[kind][1]:
         raise MeasureError(f"{kind} {klass}: fails up to the search's end, {hi * 1000:+.0f} ps")
-    return measured[hi]
+    # A class whose change never spoils the access (FAST picks only the
+    # timing) passes down to the low end: the figure is then a bound.
+    return measured[hi], lo == SEARCH_NS[kind][0]
 
 
 def main(argv=None):
@@ -242,16 +245,19 @@ def main(argv=None):
         if klass not in CLASSES:
             raise MeasureError(f"no input class {klass}")
     kinds = args.kinds.split(",")
-    if not kinds or not set(kinds) <= set(STEPS):
-        raise MeasureError(f"kinds must be among {', '.join(STEPS)}")
+    if not kinds or not set(kinds) <= set(SEARCH_NS):
+        raise MeasureError(f"kinds must be among {', '.join(SEARCH_NS)}")
     searches = [(kind, klass) for klass in classes for kind in kinds]
     nodeset = operating_point(work, header, netlist)
     # two trial runs a search step, so each search gets two workers' worth
     with concurrent.futures.ThreadPoolExecutor(args.jobs) as pool, \
             concurrent.futures.ThreadPoolExecutor(max(1, args.jobs // 2)) as searches_pool:
         results = searches_pool.map(lambda s: search(pool, work, header, netlist, nodeset, *s), searches)
-        for (kind, klass), value in zip(searches, results):
+        for (kind, klass), (value, bound) in zip(searches, results):
             print(f"{kind}_{klass}_ps = {value:.1f}")
+            if bound:
+                print(f"setuphold: {kind} {klass} passed at every offset tried: "
+                      f"{value:.1f} ps is an upper bound, not a limit")
 
 
 if __name__ == "__main__":

@@ -291,8 +291,8 @@ SLEEP_MARGIN_NS = 20.0                 # the header turns off a little after its
 RANDOM_SEED = 2027
 RANDOM_ACCESSES = 44
 # Inputs change this long after the CLK rise before their own: the largest hold
-# of the setup and hold search (make setuphold), plus 50 ps.
-RANDOM_HOLD_NS = 0.20
+# that make setuphold found (142.7 ps, CE and WE at ss, -40 C), plus 50 ps.
+RANDOM_HOLD_NS = 0.143
 RANDOM_CHANGE_AFTER_NS = RANDOM_HOLD_NS + 0.05
 
 

@@ -1,33 +1,160 @@
-# MIYO review table
+MIYO design review
+==================
 
-Each finding of the plan's design review (MIYO design review of the plan), and each case of the
-second review of the plan, with the run or test that shows it fixed and that run's result now.
-Figures come from the schematic (no layout is drawn yet) unless a row says otherwise; the run
-that made each figure is named beside it. "Not yet" names the stage that will show it.
+The plan was reviewed twice: once before any circuit existed (findings O, L and B), and once after
+the whole macro had run at every corner on the schematic (findings P and R). Each finding below
+gives its failing case, its severity, the fix or the reason for none, and the test or run that
+covers it, with that run's result now. A result names its run and says whether it comes from the
+schematic or from the extracted slice. "Serious" findings could make a locked row pass on a part
+that does not work, or fail a part that does; "moderate" ones cost margin, time or a figure's
+meaning.
 
-## Design review of the plan
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 25 34
 
-| id | finding, in short | fixed by | shown by | result now |
-|---|---|---|---|---|
-| O1 | the checker could pass a broken column decoder (word k at mux k div 4, one word a row, reads that repeat the data before) | word k = row k, mux (k + k div 4) mod 4; 0101/1010 alternating; second pass reversed; .ic background; other words of each row read back (benches/stim.py, `checker_schedule`) | checker: correct_reads, neighbour_errors = 0 (own row `neighbours`), every corner; tests/test_stim.py on the word list | fixed: correct_reads 32 and neighbour_errors 0 at all 10 points, every corner, both modes (whole sign-off run at commit b48a906); the word list's tests pass |
-| O2 | the falling edge ended the access with no order: next data reached the write driver while the old wordline was high; precharge could equalise the sense amplifier while dout was open; EN entered WLEN unlatched | CKD = CK or a replica wordline driver and load (spice/ctrl.sp): input latches open and precharge starts only after the replica falls; SAE and WDEN fall with CK; dout closes with SAE; EN latched (spice/inlatch.sp) and also ANDed raw | checker at ff (consecutive writes with inverted data); the order bench (benches/order.sp, reduced circuit: a write then a read of row 15) at every corner, both modes (own rows order_*) | fixed: checker 32 correct reads at ff, both modes (whole sign-off run at commit b48a906); the order bench on the reduced circuit (own rows order_*, every corner, both modes) puts each edge in order, worst margins at ff: precharge off 13.4 ps before the wordline rises, CKD 208 ps after it falls, precharge 487 ps after the write driver and 357 ps after SAE turn off (whole sign-off run at commit b48a906) |
-| O3 | the access bench could time a wrong read (a Q that never switches is "within 10% of its final rail" at once) | each of the four Q bits measured to its expected rail, crossing in the expected direction after the edge; a bit that ends wrong or starts on the new rail leaves the figure unmeasured (benches/measure.py, `access`) | access at ss, both temperatures, both modes; tests/test_measure.py (`test_access_bit_that_never_switches_raises`, `test_access_bit_already_on_its_new_rail_raises`, `test_access_bit_crossing_the_wrong_way_raises`) | fixed: 1.837 / 1.936 ns fast, 2.339 / 2.609 ns low-power (ss, -40 / 85 C), every bit crossing to its expected rail (whole sign-off run at commit b48a906); the three tests pass |
-| O4 | unwritten cells could start metastable and draw shoot-through current | scripts/gen_array.py writes spice/array_ic.sp (all 256 cells, 0); every whole-macro bench includes it; the wake bench writes its own pattern on all 256 cells | power and sleep figures within budget and unchanged with reltol | power 179.1 uW at tt (budget 400), sleep 0.817 uA at ff (limit 2) (whole sign-off run at commit b48a906); the same figures with another reltol were not run |
-| O5 | the split bench measured latch gain at SAE = VDD/2, signed by the stored bit | split = expected-high minus expected-low input at SAE crossing 10% of VDD; both values read; the smaller kept (benches/measure.py, `split`) | split at ss, both temperatures, 30 samples; tests/test_measure.py (`test_split_known_differential` in both orders) | fixed: 501 mV worst of 60 samples, 501-666 mV at -40 C and 688-854 mV at 85 C, low-power mode (whole sign-off run at commit b48a906); the tests pass |
-| L1 | nothing saw a cell that loses its data (read disturb at fs, write failure at sf) | read wordline self-timed: WLEN = CK & acc & !SAE (spice/ctrl.sp); the stability bench on the reduced circuit | stability: disturb_errors = 0 at fs, write_errors = 0 at sf, 30 samples (own rows) | not yet: the stability bench comes with the corners in the next stage (signoff/pending) |
-| L2 | EN retimed on the falling edge could pulse a wordline at wake and write a refused access | EN enters through an input latch, and acc = CEL & ENL & EN (spice/ctrl.sp); the wake bench presents a write of other data to the word it reads at every edge until READY | wake at every corner: first correct read of the pre-sleep data | fixed: first correct read 30.97-31.98 ns at the five corners, low-power mode, no refused write taken and no wrong accepted read (whole sign-off run at commit b48a906) |
-| L3 | the fast-mode margin was never measured; its worst corner is sf | split bench takes the FAST parameter | split, fast mode, ss and sf, 30 samples (own row) | not yet as a row: comes with the corners in the next stage (signoff/pending); nominal split in fast mode (no mismatch): 418 mV at tt, 251 mV at ss, -40 C (`signoff sim ... split --samples 0`, schematic, commit b48a906) |
-| L4 | a change of FAST could raise SAE during precharge | SAE = tap AND CK AND read, the tap chosen by the FAST latch only (spice/ctrl.sp); the access bench toggles FAST over idle cycles | access: q_hold_errors = 0 (own row `q_hold`) | fixed: q_hold_errors 0 at ss, -40 and 85 C, both modes (whole sign-off run at commit b48a906) |
-| B1 | the CI budget did not close | split on the reduced circuit (spice/reduced.sp, 754 devices); TSTEP 50 ps, explicit TMAX; gear, reltol 1e-4 (the default 1e-3 stopped runs, docs/failures.md items 1 and 7), KLU | the CI log's total time and each bench's run time, in the README | not met: the whole sign-off run took 61 minutes on 8 cores, one checker run 26 min at tt and 27-28 min at ss; split 11-16 s a run (signoff/pending, ci-time); the times are in the README |
-| B2 | wake and sleep benches could not finish | 2 us of stopped clock (TMAX 1 ns); sleep window five VDDP time constants after the header turns off, the constant measured at ff, failing if VDDP still moves | wake and sleep run times | fixed: wake 369-401 s a run, sleep 220 s at ff, both finishing (whole sign-off run at commit b48a906) |
-| B3 | the weak header leg was sized at ss cold and for the periphery alone | weak leg 2 um on the whole VDDP load | wake at fs and ss hot: VDDP at the end of WEAK printed; inrush figure in the datasheet | VDDP at the end of WEAK: 92.5% of VDD at ss (-40 C), 96.9% at fs (85 C), 99.1-99.9% elsewhere; inrush peak 1.23-2.58 mA (whole sign-off run at commit b48a906); wake at ss hot was not run (the wake row runs the locked corners, ss cold); the inrush figure goes into the datasheet, not built yet |
-| B4 | area and wire loads used the kit's relaxed-rule cell | estimates from a 3.1 um x 1.6 um logic-rule cell: 5.12 fF a bitline, 9.92 fF a wordline (scripts/gen_array.py) | datasheet area table | not yet: the datasheet comes with the drawn slice (signoff/pending) |
-| B5 | the power budget left out the half-selected bitlines' discharge | budget 1.2 pJ a cycle; read wordline ends at SAE | power at tt | met: 179.1 uW at tt, fast mode, 100 MHz (whole sign-off run at commit b48a906) |
-
-## Second review of the plan
-
-| case | in short | now |
-|---|---|---|
-| 1 | the checker passes with a row address bit dead: any fixed neighbour offset misses one dead bit, so the macro could store 32 words | fixed: a decoder bench (benches/decoder.sp, own row `decoder`, tt, fast mode) writes the 16 checker words, then reads all three other words of every row (48 reads), which must hold the background; the checker's one neighbour read a row turns its offset through 1, 2, 3. Decoder at tt: 0 errors in 48 reads (whole sign-off run at commit b48a906) |
-| 2 | the wake row passes when the first read accepted after READY returns wrong data | fixed: the wake measurement (benches/measure.py, `wake`) fails the run if any read accepted with READY = 1 returns other data than was written before the sleep, and takes first_read_ns from the first accepted read; tests/test_measure.py (`test_wake_accepted_read_with_wrong_data_raises`, a wrong accepted read in either wake). Wake: first correct read 30.97-31.98 ns at the five corners (whole sign-off run at commit b48a906) |
-| 3 | nothing puts the extracted column slice into the runs that judge the limits | not built yet: no slice is drawn; signoff/pending row `extracted-slice` carries the rule that, once drawn, the slice gets a configuration of kind analog and the access, checker, split, wake and power benches include its extracted netlist, with figures labelled as from an extracted layout. Every figure here is from the schematic |
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by, and the result now
+   * - O1
+     - The checker passed a memory with a broken column decoder: word k sat at row k and mux k div
+       4, one word a row, and three reads expected the data of the read before.
+     - serious
+     - Word k at row k, mux (k + k div 4) mod 4; data 0101 and 1010 alternating; the second pass
+       reversed; a .ic background; one other word of each row read back (benches/stim.py).
+     - checker (correct_reads) and own row ``neighbours`` at every corner, both modes; decoder at
+       tt (48 reads of unwritten words). RESULT_O1
+   * - O2
+     - The falling edge ended an access with no order: at ff the next write reached the driver
+       while the old wordline was high; precharge could equalise the sense amplifier while dout
+       was open; EN entered WLEN unlatched.
+     - serious
+     - CKD, CK or a replica wordline's fall, starts precharge and reopens the input latches;
+       SAE and WDEN fall with the wordline clock; dout closes with SAE; EN latched and also ANDed
+       raw (spice/ctrl.sp).
+     - checker at ff; order bench (reduced circuit with the extracted slice, own rows
+       ``order_*``) at every corner, both modes. RESULT_O2
+   * - O3
+     - The access bench could time a Q that never switched.
+     - serious
+     - Each Q bit is timed to its expected rail, crossing the right way after the edge, or the
+       figure is not measured (benches/measure.py).
+     - access at ss, both temperatures and modes; tests/test_measure.py (three access cases).
+       RESULT_O3
+   * - O4
+     - Unwritten cells could start metastable and draw shoot-through current.
+     - serious
+     - scripts/gen_array.py writes a .ic background for all 256 cells; every bench that holds
+       the array includes it.
+     - power and sleep within their limits. RESULT_O4
+   * - O5
+     - The split bench measured latch gain and a signed difference.
+     - serious
+     - Split = expected-high minus expected-low line when SAE crosses 10% of VDD, both values
+       read, the smaller kept.
+     - split at ss, both temperatures, 30 samples each (locked ``split_lp`` and
+       ``slice_split_lp``). RESULT_O5
+   * - L1
+     - Nothing saw a cell lose its data: read disturb at fs and write failure at sf were never
+       tried.
+     - serious
+     - A read's wordline ends at SAE; stability benches on the reduced circuit (benches/disturb.sp
+       at fs, fast mode; benches/write.sp at sf, low-power mode).
+     - own rows ``stability_*``, 30 samples. RESULT_L1
+   * - L2
+     - EN, retimed on the falling edge, could pulse a wordline at wake and write a refused
+       access.
+     - serious
+     - EN enters through an input latch; the wake bench presents a write of other data at every
+       edge until READY.
+     - wake at every corner: first correct read of the pre-sleep data. RESULT_L2
+   * - L3
+     - The fast-mode split was never measured, and its worst corner is sf.
+     - serious
+     - The split bench takes FAST; own rows on the fast split.
+     - ``split_fast`` (ss, both temperatures) and ``split_fast_sf``, 30 samples each.
+       RESULT_L3
+   * - L4
+     - A change of FAST could raise SAE during precharge.
+     - serious
+     - SAE = tap AND the wordline clock AND a read; the tap is chosen by the FAST latch only.
+     - own row ``q_hold`` (access bench, FAST toggled over idle cycles). RESULT_L4
+   * - B1
+     - The CI budget did not close.
+     - moderate
+     - Split and stability on the reduced circuit; TSTEP 50 ps with an explicit TMAX; see R3.
+     - the CI log's times, in the README. RESULT_B1
+   * - B2
+     - The wake and sleep benches could not finish (20 us at a 10 ps TMAX; an unknown time
+       constant).
+     - moderate
+     - 2 us of stopped clock at TMAX 1 ns; the sleep window five measured VDDP time constants
+       after the header turns off, failing if VDDP still moves.
+     - wake and sleep run times. RESULT_B2
+   * - B3
+     - The weak header leg was sized cold and for the periphery alone.
+     - moderate
+     - Weak leg 2 um on the whole VDDP load.
+     - wake at every corner prints VDDP at the end of WEAK and the inrush peak. RESULT_B3
+   * - B4
+     - The area and wire estimates used the kit's relaxed-rule cell.
+     - moderate
+     - A 3.1 um x 1.6 um logic-rule cell for the estimates; the slice drawn at 12.4 um.
+     - the drawn slice's area (signoff's ``slice.area_um2``). RESULT_B4
+   * - B5
+     - The power budget left out the half-selected bitlines.
+     - moderate
+     - Budget 1.2 pJ a cycle; a read's wordline ends at SAE.
+     - power at tt. RESULT_B5
+   * - P1
+     - The periphery powered up with its input latches closed and unresolved (ENL 0.41 V,
+       CEL 0.47 V, PRE_N 0.31 V at ss, -40 C), VDDP sagged under the crowbar current, and a run
+       with another background stopped with 'timestep too small'.
+     - serious
+     - While CLAMP is high, CKD and the latch clock LCK are held low (input latches transparent,
+       precharge on) and the output latch is reset (spice/ctrl.sp, spice/dout.sp).
+     - own row ``powerup_state`` (wake bench, every corner); ``make random`` with a seeded random
+       background. RESULT_P1
+   * - P2
+     - Precharge switched off only 13.4 ps before the wordline rose at ff; the drawn slice adds
+       PRE_N wire.
+     - serious
+     - Wordline, sense and write timing start from CKW, two inverters after CK, while PRE_N
+       stays on CK.
+     - own row ``order_precharge_off``, at least 50 ps at every corner, extracted slice; the
+       planted fault ``ckd_from_wordline_clock``. RESULT_P2
+   * - R1
+     - A waffle with its gate crossings on active is a non-rectangular gate (Gat.f), so the slice
+       could never pass DRC.
+     - serious
+     - Each crossing sits over field oxide in a 0.39 um square Activ hole; the waffle function
+       takes gc = 0 with notched openings (layout/waffle.py, layout/waffle_cell.py).
+     - DRC of a lone waffle (tests/cases/waffle.toml) and of the slice (miyo_slice). RESULT_R1
+   * - R2
+     - Magic extracts each gate piece as its own device; the schematic's single device, ideal
+       capacitors in slice.sp and wire estimates counted twice would fail LVS or the figures.
+     - serious
+     - Schematic W from the same function, equal to the sum of the drawn pieces; slice.sp holds
+       devices only; the slice's wire estimates left the macro once its layout key was set.
+     - LVS of miyo_slice (Magic and netgen); the project's KLayout LVS (layout/lvs.py);
+       tests/test_lvs.py. RESULT_R2
+   * - R3
+     - The CI budget did not close: 376 core-minutes before the second stage, more after it.
+     - serious
+     - One checker cycle profiled; the power-up event removed; the default reltol retried.
+     - the CI run's time and core-minutes in the README; pending row ``ci-time``. RESULT_R3
+   * - R4
+     - Hold was about 0.45 ns at ss: inputs changing 0.2 ns after CLK read 15 of 21 words wrong
+       at tt.
+     - serious
+     - The input latches close on LCK, one gate after the clock pin's first inverter, and reopen
+       with CKD; their input inverter is long-channel, which delays the data by about as much.
+     - ``make setuphold`` (core circuit, every input class, ss at both ends, ff, sf, fs) and
+       ``make random``. RESULT_R4
+   * - R5
+     - Zero errors in 30 samples bound a cell's failure rate only below about 10%.
+     - moderate
+     - The stability benches print a margin each sample, judged at the mean minus three sigma.
+     - own rows ``stability_read_margin`` (fs) and ``stability_write_margin`` (sf). RESULT_R5

@@ -1,7 +1,7 @@
 # MIYO design failures
 
 Each failure met while building MIYO, with its cause and its fix. The run named is the one that
-showed it; all are schematic runs (no layout is drawn yet).
+showed it. Items 1 to 8 are schematic runs from before the slice was drawn.
 
 ## 1. A whole-macro run took 32 s of CPU a cycle
 - Seen: the first whole-macro run (14 cycles at tt, `signoff sim`) took 7.5 minutes; at that rate the
@@ -79,3 +79,65 @@ showed it; all are schematic runs (no layout is drawn yet).
   the check of a bench's supplies across corners reads each cell's schematic ports.
 - Fix: the sequencer's kit-cell netlist, build/miyo_wake.sp, is its `schematic`, which is what it
   is (synthesised kit cells, simulated through the kit's cell SPICE).
+
+## 9. The periphery powered up with its latches unresolved
+- Seen: a wake at ss, -40 C, fast mode (design review P1): ENL at 0.41 V, CEL at 0.47 V and PRE_N
+  at 0.31 V with VDDP at 0.92 V, 2 ns into WEAK; VDDP then sagged to 0.87 V under the crowbar
+  current, and with another array background the run stopped with 'timestep too small'.
+- Cause: WEAK starts just after a CLK rise, so VDDP charged while CK and CKD were high: every
+  input latch powered up closed, holding whatever its feedback settled to, and the output latch
+  had no defined state either.
+- Fix: while CLAMP is high, ctrl holds CKD and the latch clock LCK low (an OAI21 and an AOI21 with
+  CLAMP as an input), so the input latches follow their pins and precharge is on whatever CLK
+  does; the output latch is reset (m low) by ISO (spice/ctrl.sp, spice/dout.sp). The wake bench
+  now prints the worst distance of ENL, CEL, PRE_N, DL/DLB and the output latches from a rail at
+  the end of WEAK (own row `powerup_state`, at most 10% of VDD).
+- Result: at ss, low-power mode, every such node lay within 0.08% of VDD of a rail, VDDP ended WEAK
+  at 97.3% (was 92.5%) and the inrush peak fell to 0.71 mA (`signoff sim signoff/miyo.toml wake
+  --corner ss`, schematic slice, before the slice was drawn). The same wake in fast mode at the
+  default reltol ran through (0.12%, VDDP 95.7%).
+
+## 10. Inputs that changed soon after CLK rise reached a wordline
+- Seen: design review R4: inputs changing 0.2 ns after CLK rise read 15 of 21 words wrong at tt.
+- Cause: the input latches closed on CKD, five gates after the CLK pin.
+- Fix: the latches close on LCK, one gate after the pin's first inverter (an AOI21 of the clock
+  buffer's first stage and CKD's complement), and reopen with CKD. That alone left the hold of the
+  data inputs at 135 ps at tt (`make setuphold`'s search, data class only), because LCK's edge is
+  slow into fourteen latches; the latch's input inverter is now long-channel (L = 0.5 um), which
+  delays the data by about as much. Hold of the data inputs: 68.5 ps at tt, 30.2 ps at ff (address
+  30.2 ps at ff), against the kit flip-flop's 119 ps fastest clock-to-Q at its fast corner.
+
+## 11. Precharge was still close to the wordline at ff
+- Seen: order_precharge_off had 13.4 ps of margin at ff (design review P2), and the drawn slice adds
+  PRE_N wire.
+- Cause: PRE_N rose two gates after CK and the wordline four gates after CK, with PRE_N driving
+  about 50 fF.
+- Fix: the wordline, sense and write timing start from CKW, CK two inverters later, while PRE_N
+  and CKD stay on CK; the CKD gate's NMOS stack is 2 um wide. The whole access moves about two
+  gate delays later.
+- Result: 69 ps at ff on the schematic slice, 61.6 ps at ff with the extracted slice (`signoff
+  sim signoff/miyo.toml order --corner ff`), against the own row's 50 ps.
+
+## 12. At the default reltol a checker stopped in the bench's clock buffer
+- Seen: with P1 mended, the checker at tt, fast mode, at the default reltol (gear, KLU) ran past
+  the old stop at 266 ns but stopped at 776.0 ns, 'timestep too small', trouble with node
+  xbclk.net1 (the bench's sg13g2_buf_2 on CLK), about 1 ns after the CLK rise of a read, where the
+  sense amplifier regenerates. The same stop came at exactly the same time with itl4 = 40.
+- Cause: not found yet. The named node is only where the last iteration failed; the time points
+  at the sense.
+- Fix: none yet; the project stays at reltol 1e-4 (signoff/pending, ci-time).
+
+## 13. The waffle under the kit's Gat.f rule has the larger drain junction
+- Seen: a 2 x 2 waffle with its gate crossings on active is one non-rectangular gate (Gat.f in the
+  kit's maximal deck). With each crossing in a 0.39 um square Activ hole (Act.e) it passes the
+  kit's DRC, and Magic extracts it as 12 rectangular pieces that sum to the function's W exactly
+  (4.16 um, down from 4.76 um with gc = 0.5 and no holes).
+- Cause: the holes and the 45-degree Metal1 rules on the drain lines set the gate pitch (0.76 um),
+  so the openings grow: the drain area is 1.31 times and its perimeter 1.54 times those of a
+  folded device of equal W with four fingers.
+- Fix: none in the circuit: the write driver keeps its 2 x 2 waffles, with the function's numbers
+  (spice/writedrv.sp). The drain capacitance, from `layout/drain_cap.py` at tt, is 3.40 fF against
+  2.52 fF (folded, ng = 4) and 2.71 fF (ng = 2), junctions from the geometry.
+- Also seen: Magic gives the waffle's drain pieces 1.555 um^2 of junction against 1.037 um^2
+  drawn (4.38 fF); the extracted netlist therefore overstates the write driver's drain
+  capacitance (signoff/pending).
