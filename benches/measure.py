@@ -465,14 +465,30 @@ def disturb(table, accesses=None):
             "cell_errors": len(bad_cells), "read_margin_mv": margin * 1e3}
 
 
+def flip_time(table, col, value, t0, t1):
+    """The last time in [t0, t1] at which the cell's Q - QB crosses zero
+    towards `value`; None if it never does."""
+    q, qb = cell_nodes(table, col)
+    t, sign, last = table.t, 1 if value else -1, None
+    for i in range(1, len(t)):
+        if t[i] < t0 or t[i - 1] > t1:
+            continue
+        d0, d1 = sign * (q[i - 1] - qb[i - 1]), sign * (q[i] - qb[i])
+        if d0 <= 0 < d1:
+            last = t[i - 1] + -d0 * (t[i] - t[i - 1]) / (d1 - d0)
+    return last
+
+
 def write(table, accesses=None):
     """write_errors: wrong reads plus writes after which the cell does not
-    hold the new data just before the next edge; write_margin_mv: the written
-    cell's Q - QB in the direction of the new data where the wordline falls
-    through 50% (positive = written), the smaller of the write of 0 and of 1."""
+    hold the new data just before the next edge; write_time_margin_ps: from
+    the moment the written cell flips (Q - QB through zero) to the wordline's
+    fall through 50%, the smaller of the write of 0 and of 1 (a cell that never
+    flips in the cycle counts from the cycle's end); write_margin_mv: the
+    cell's Q - QB in the direction of the new data as the wordline falls."""
     accesses = gen_reduced.WRITE if accesses is None else accesses
     vdd = table.supply()
-    errors, margins = 0, {}
+    errors, margins, times = 0, {}, {}
     for edge, op, col, value in accesses:
         t0, t1 = cycle(edge)
         if op == "r":
@@ -481,12 +497,16 @@ def write(table, accesses=None):
         t_fall = one_crossing(table, "v(xdut.wl15)", 0.5, False, t0, t1, vdd)
         q, qb = (table.at(f"v(xdut.xc{gen_reduced.ROW}_{col}.{n})", t_fall) for n in ("q", "qb"))
         margins[value] = min(margins.get(value, math.inf), (q - qb) if value else (qb - q))
+        t_flip = flip_time(table, col, value, t0, t1)
+        times[value] = min(times.get(value, math.inf), t_fall - (t1 if t_flip is None else t_flip))
         t_check = (stim.edge_ns(edge + 1) - SAMPLE_BEFORE_EDGE_NS) * 1e-9
         errors += cell_state(table, col, t_check, vdd) != value
     if set(margins) != {0, 1}:
         raise MeasureError("the bench must write the cell both ways")
     return {"write_errors": errors, "write_margin_mv": min(margins.values()) * 1e3,
-            "write0_margin_mv": margins[0] * 1e3, "write1_margin_mv": margins[1] * 1e3}
+            "write0_margin_mv": margins[0] * 1e3, "write1_margin_mv": margins[1] * 1e3,
+            "write_time_margin_ps": min(times.values()) * 1e12,
+            "write0_time_margin_ps": times[0] * 1e12, "write1_time_margin_ps": times[1] * 1e12}
 
 
 BENCHES = {

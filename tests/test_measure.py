@@ -996,6 +996,24 @@ def test_write_cell_that_keeps_its_data(tmp_path):
     assert f["write1_margin_mv"] == pytest.approx(-VDD * 1e3, abs=1e-3)
 
 
+@pytest.mark.parametrize("first, second", [(VDD, 0.5 * VDD), (0.5 * VDD, VDD)])
+def test_write_time_margin_is_the_later_flip(tmp_path, first, second):
+    # a written cell's nodes cross 0.9 + 0.2 VDD / (VDD + sep) ns after the
+    # edge; the wordline falls through 50% at +5.3 ns
+    f = measure.write(write_bench_table(tmp_path, write_signals(at_fall={0: first, 2: second})))
+    slow = (5.3 - (0.9 + 0.2 / 1.5)) * 1e3
+    fast = (5.3 - 1.0) * 1e3
+    assert f["write0_time_margin_ps"] == pytest.approx(fast if first == VDD else slow, abs=1.0)
+    assert f["write1_time_margin_ps"] == pytest.approx(fast if second == VDD else slow, abs=1.0)
+    assert f["write_time_margin_ps"] == pytest.approx(slow, abs=1.0)
+
+
+def test_write_time_margin_of_a_cell_that_flips_late_is_negative(tmp_path):
+    # the cell crosses 0.5 * 0.3 / (0.3 + VDD) ns after the wordline's 50% point
+    f = measure.write(write_bench_table(tmp_path, write_signals(at_fall={2: -0.300})))
+    assert f["write1_time_margin_ps"] == pytest.approx(-0.5 * 0.3 / (0.3 + VDD) * 1e3, abs=1.0)
+
+
 def test_write_wrong_read(tmp_path):
     f = measure.write(write_bench_table(tmp_path, write_signals(misread={1})))
     assert f["write_errors"] == 1
@@ -1006,7 +1024,8 @@ def test_main_write_prints_its_figures(tmp_path, capsys):
     stop = stim.edge_ns(gen_reduced.WRITE[-1][0]) + stim.PERIOD_NS
     write_table(tmp_path / "write.dat", sig, grid(stop, 0.1, sig))
     out = run_main("write", tmp_path, capsys)
-    assert set(out) == {"write_errors", "write_margin_mv", "write0_margin_mv", "write1_margin_mv"}
+    assert set(out) == {"write_errors", "write_margin_mv", "write0_margin_mv", "write1_margin_mv",
+                        "write_time_margin_ps", "write0_time_margin_ps", "write1_time_margin_ps"}
     assert out["write_margin_mv"] == pytest.approx(VDD * 1e3, abs=1e-3)
 
 
