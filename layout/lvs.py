@@ -10,6 +10,7 @@ import klayout.db as db
 
 if __package__ in (None, ""):
     sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from layout.gds import GdsError, read_cell  # noqa: E402
 from layout.rules import RULES, UM  # noqa: E402
 from layout.waffle import waffle  # noqa: E402
 
@@ -165,22 +166,10 @@ def extract(gds, cell_name=None, rules=RULES, combine=True):
     (LayoutVsSchematic, WaffleExtractor).  With combine false the fingers
     stay apart, each with its own junctions: merging fingers whose source
     and drain swap gives both sides the mean of the two."""
-    if not Path(gds).is_file():
-        raise LvsError(f"{gds}: no such file")
-    layout = db.Layout()
     try:
-        layout.read(str(gds))
-    except RuntimeError as err:
-        raise LvsError(f"{gds}: {err}") from None
-    if cell_name:
-        top = layout.cell(cell_name)
-        if top is None:
-            raise LvsError(f"{gds}: no cell {cell_name}")
-    else:
-        tops = layout.top_cells()
-        if len(tops) != 1:
-            raise LvsError(f"{gds}: {len(tops)} top cells, name one")
-        top = tops[0]
+        layout, top = read_cell(gds, cell_name)
+    except GdsError as err:
+        raise LvsError(str(err)) from None
     top.flatten(-1, True)
 
     lvs = db.LayoutVsSchematic(top.begin_shapes_rec(0))

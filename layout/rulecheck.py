@@ -9,13 +9,11 @@ import klayout.db as db
 
 if __package__ in (None, ""):
     sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from layout.gds import GdsError, read_cell  # noqa: E402
 from layout.rules import RULES, UM  # noqa: E402
 
 CIRCLE_POINTS = 64
 
-
-class RuleError(Exception):
-    """An input that can't be read."""
 
 
 def _wide_rules(rules):
@@ -87,24 +85,9 @@ def main(argv=None):
     ap.add_argument("--cell", help="cell to check (default: the top cell)")
     a = ap.parse_args(argv)
     path = Path(a.gds)
-    layout = db.Layout()
     try:
-        if not path.is_file():
-            raise RuleError(f"{path}: no such file")
-        try:
-            layout.read(str(path))
-        except RuntimeError as err:
-            raise RuleError(f"{path}: {err}") from None
-        if a.cell:
-            top = layout.cell(a.cell)
-            if top is None:
-                raise RuleError(f"{path}: no cell {a.cell}")
-        else:
-            tops = layout.top_cells()
-            if len(tops) != 1:
-                raise RuleError(f"{path}: {len(tops)} top cells, name one")
-            top = tops[0]
-    except RuleError as err:
+        layout, top = read_cell(path, a.cell)
+    except GdsError as err:
         print(f"rulecheck: ERROR {err}")
         return 2
     print(f"rulecheck: {path} cell {top.name}")
