@@ -93,7 +93,8 @@ def random_deck():
     b.run_clock(0, last)
     b.apply(acc + [stim.Access(last, "n", fast=1)], change_after_ns=stim.RANDOM_CHANGE_AFTER_NS)
     ic = [f"* seeded random background (seed {stim.RANDOM_SEED})"] + gen_array.ic_lines(bits)
-    return b.deck(ic, [], ["random.dat"] + Q_SAVE, includes=())
+    pins = [f"v({p.lower()})" for p in stim.INPUT_PINS]
+    return b.deck(ic, [], ["random.dat"] + Q_SAVE + pins, includes=())
 
 
 DECKS = {"checker": checker, "decoder": decoder, "access": access, "power": power,

@@ -128,12 +128,23 @@ def checker(table, schedule=None):
 
 def random_reads(table, plan=None):
     """reads and wrong_reads of the seeded random run: every read compared
-    on all four bits with the word the plan expects."""
+    on all four bits with the word the plan expects; pins_after_clk_ps: the
+    soonest that an input pin crossed 50% after the CLK pin's rise before it."""
     _, schedule = stim.random_plan() if plan is None else plan
     vdd = table.supply()
     reads = [a for a in schedule if a.op == "r"]
     wrong = sum(read_word(table, a.edge, vdd) != a.data for a in reads)
-    return {"reads": len(reads), "wrong_reads": wrong}
+    soonest = None
+    for edge in range(schedule[0].edge - 1, schedule[-1].edge):
+        t_clk = clock_edge(table, edge, vdd)
+        for pin in stim.INPUT_PINS:
+            for rising in (True, False):
+                for t in crossings(table, f"v({pin.lower()})", vdd / 2, rising,
+                                   t_clk - 1e-9, t_clk + stim.PERIOD_NS / 2 * 1e-9):
+                    soonest = t - t_clk if soonest is None else min(soonest, t - t_clk)
+    if soonest is None:
+        raise MeasureError("no input pin changed in the run")
+    return {"reads": len(reads), "wrong_reads": wrong, "pins_after_clk_ps": soonest * 1e12}
 
 
 def crossings(table, name, level_v, rising, t0, t1):

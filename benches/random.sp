@@ -7,35 +7,35 @@ VDD vdd 0 {vdd}
 VBUF vbuf 0 {vdd}
 VCLK clk_s 0 PWL(0.0000n 0 4.9500n 0 5.0500n {vdd} 9.9500n {vdd} 10.0500n 0 14.9500n 0 15.0500n {vdd} 19.9500n {vdd} 20.0500n 0 24.9500n 0 25.0500n {vdd} 29.9500n {vdd} 30.0500n 0 34.9500n 0 35.0500n {vdd} 39.9500n {vdd} 40.0500n 0 44.9500n 0 45.0500n {vdd} 49.9500n {vdd} 50.0500n 0 54.9500n 0 55.0500n {vdd} 59.9500n {vdd} 60.0500n 0 64.9500n 0 65.0500n {vdd} 69.9500n {vdd} 70.0500n 0 74.9500n 0 75.0500n {vdd} 79.9500n {vdd} 80.0500n 0 84.9500n 0 85.0500n {vdd} 89.9500n {vdd} 90.0500n 0 94.9500n 0 95.0500n {vdd} 99.9500n {vdd} 100.0500n 0 104.9500n 0 105.0500n {vdd} 109.9500n {vdd} 110.0500n 0 114.9500n 0 115.0500n {vdd} 119.9500n {vdd} 120.0500n 0 124.9500n 0 125.0500n {vdd} 129.9500n {vdd} 130.0500n 0 134.9500n 0 135.0500n {vdd} 139.9500n {vdd} 140.0500n 0 144.9500n 0 145.0500n {vdd} 149.9500n {vdd} 150.0500n 0 154.9500n 0 155.0500n {vdd} 159.9500n {vdd} 160.0500n 0 164.9500n 0 165.0500n {vdd} 169.9500n {vdd} 170.0500n 0 174.9500n 0 175.0500n {vdd} 179.9500n {vdd} 180.0500n 0 184.9500n 0 185.0500n {vdd} 189.9500n {vdd} 190.0500n 0 194.9500n 0 195.0500n {vdd} 199.9500n {vdd} 200.0500n 0 204.9500n 0 205.0500n {vdd} 209.9500n {vdd} 210.0500n 0 214.9500n 0 215.0500n {vdd} 219.9500n {vdd} 220.0500n 0 224.9500n 0 225.0500n {vdd} 229.9500n {vdd} 230.0500n 0 234.9500n 0 235.0500n {vdd} 239.9500n {vdd} 240.0500n 0 244.9500n 0 245.0500n {vdd} 249.9500n {vdd} 250.0500n 0 254.9500n 0 255.0500n {vdd} 259.9500n {vdd} 260.0500n 0 264.9500n 0 265.0500n {vdd} 269.9500n {vdd} 270.0500n 0 274.9500n 0 275.0500n {vdd} 279.9500n {vdd} 280.0500n 0 284.9500n 0 285.0500n {vdd} 289.9500n {vdd} 290.0500n 0 294.9500n 0 295.0500n {vdd} 299.9500n {vdd} 300.0500n 0 304.9500n 0 305.0500n {vdd} 309.9500n {vdd} 310.0500n 0 314.9500n 0 315.0500n {vdd} 319.9500n {vdd} 320.0500n 0 324.9500n 0 325.0500n {vdd} 329.9500n {vdd} 330.0500n 0 334.9500n 0 335.0500n {vdd} 339.9500n {vdd} 340.0500n 0 344.9500n 0 345.0500n {vdd} 349.9500n {vdd} 350.0500n 0 354.9500n 0 355.0500n {vdd} 359.9500n {vdd} 360.0500n 0 364.9500n 0 365.0500n {vdd} 369.9500n {vdd} 370.0500n 0 374.9500n 0 375.0500n {vdd} 379.9500n {vdd} 380.0500n 0 384.9500n 0 385.0500n {vdd} 389.9500n {vdd} 390.0500n 0 394.9500n 0 395.0500n {vdd} 399.9500n {vdd} 400.0500n 0 404.9500n 0 405.0500n {vdd} 409.9500n {vdd} 410.0500n 0 414.9500n 0 415.0500n {vdd} 419.9500n {vdd} 420.0500n 0 424.9500n 0 425.0500n {vdd} 429.9500n {vdd} 430.0500n 0 434.9500n 0 435.0500n {vdd} 439.9500n {vdd} 440.0500n 0 444.9500n 0 445.0500n {vdd} 449.9500n {vdd} 450.0500n 0 454.9500n 0 455.0500n {vdd} 459.9500n {vdd} 460.0500n 0 464.9500n 0 465.0500n {vdd} 469.9500n {vdd} 470.0500n 0 474.9500n 0 475.0500n {vdd} 479.9500n {vdd} 480.0500n 0 484.9500n 0 485.0500n {vdd} 489.9500n {vdd} 490.0500n 0 494.9500n 0 495.0500n {vdd} 499.9500n {vdd} 500.0500n 0 504.9500n 0 505.0500n {vdd} 509.9500n {vdd} 510.0500n 0)
 XBCLK clk clk_s vbuf 0 sg13g2_buf_2
-VCE ce_s 0 PWL(0.0000n 0 55.1430n 0 55.2430n {vdd} 495.1430n {vdd} 495.2430n 0)
+VCE ce_s 0 PWL(0.0000n 0 55.2430n 0 55.3430n {vdd} 495.2430n {vdd} 495.3430n 0)
 XBCE ce ce_s vbuf 0 sg13g2_buf_1
-VWE we_s 0 PWL(0.0000n 0 65.1430n 0 65.2430n {vdd} 85.1430n {vdd} 85.2430n 0 95.1430n 0 95.2430n {vdd} 105.1430n {vdd} 105.2430n 0 115.1430n 0 115.2430n {vdd} 125.1430n {vdd} 125.2430n 0 135.1430n 0 135.2430n {vdd} 145.1430n {vdd} 145.2430n 0 175.1430n 0 175.2430n {vdd} 185.1430n {vdd} 185.2430n 0 215.1430n 0 215.2430n {vdd} 225.1430n {vdd} 225.2430n 0 245.1430n 0 245.2430n {vdd} 265.1430n {vdd} 265.2430n 0 275.1430n 0 275.2430n {vdd} 285.1430n {vdd} 285.2430n 0 305.1430n 0 305.2430n {vdd} 315.1430n {vdd} 315.2430n 0 325.1430n 0 325.2430n {vdd} 335.1430n {vdd} 335.2430n 0 355.1430n 0 355.2430n {vdd} 365.1430n {vdd} 365.2430n 0 375.1430n 0 375.2430n {vdd} 385.1430n {vdd} 385.2430n 0 415.1430n 0 415.2430n {vdd} 435.1430n {vdd} 435.2430n 0 465.1430n 0 465.2430n {vdd} 475.1430n {vdd} 475.2430n 0)
+VWE we_s 0 PWL(0.0000n 0 65.2430n 0 65.3430n {vdd} 85.2430n {vdd} 85.3430n 0 95.2430n 0 95.3430n {vdd} 105.2430n {vdd} 105.3430n 0 115.2430n 0 115.3430n {vdd} 125.2430n {vdd} 125.3430n 0 135.2430n 0 135.3430n {vdd} 145.2430n {vdd} 145.3430n 0 175.2430n 0 175.3430n {vdd} 185.2430n {vdd} 185.3430n 0 215.2430n 0 215.3430n {vdd} 225.2430n {vdd} 225.3430n 0 245.2430n 0 245.3430n {vdd} 265.2430n {vdd} 265.3430n 0 275.2430n 0 275.3430n {vdd} 285.2430n {vdd} 285.3430n 0 305.2430n 0 305.3430n {vdd} 315.2430n {vdd} 315.3430n 0 325.2430n 0 325.3430n {vdd} 335.2430n {vdd} 335.3430n 0 355.2430n 0 355.3430n {vdd} 365.2430n {vdd} 365.3430n 0 375.2430n 0 375.3430n {vdd} 385.2430n {vdd} 385.3430n 0 415.2430n 0 415.3430n {vdd} 435.2430n {vdd} 435.3430n 0 465.2430n 0 465.3430n {vdd} 475.2430n {vdd} 475.3430n 0)
 XBWE we we_s vbuf 0 sg13g2_buf_1
-VA5 a5_s 0 PWL(0.0000n 0 55.1430n 0 55.2430n {vdd} 65.1430n {vdd} 65.2430n 0 75.1430n 0 75.2430n {vdd} 85.1430n {vdd} 85.2430n 0 95.1430n 0 95.2430n {vdd} 115.1430n {vdd} 115.2430n 0 135.1430n 0 135.2430n {vdd} 155.1430n {vdd} 155.2430n 0 195.1430n 0 195.2430n {vdd} 205.1430n {vdd} 205.2430n 0 215.1430n 0 215.2430n {vdd} 245.1430n {vdd} 245.2430n 0 275.1430n 0 275.2430n {vdd} 295.1430n {vdd} 295.2430n 0 375.1430n 0 375.2430n {vdd} 395.1430n {vdd} 395.2430n 0 415.1430n 0 415.2430n {vdd} 445.1430n {vdd} 445.2430n 0 465.1430n 0 465.2430n {vdd} 475.1430n {vdd} 475.2430n 0 485.1430n 0 485.2430n {vdd} 495.1430n {vdd} 495.2430n 0)
+VA5 a5_s 0 PWL(0.0000n 0 55.2430n 0 55.3430n {vdd} 65.2430n {vdd} 65.3430n 0 75.2430n 0 75.3430n {vdd} 85.2430n {vdd} 85.3430n 0 95.2430n 0 95.3430n {vdd} 115.2430n {vdd} 115.3430n 0 135.2430n 0 135.3430n {vdd} 155.2430n {vdd} 155.3430n 0 195.2430n 0 195.3430n {vdd} 205.2430n {vdd} 205.3430n 0 215.2430n 0 215.3430n {vdd} 245.2430n {vdd} 245.3430n 0 275.2430n 0 275.3430n {vdd} 295.2430n {vdd} 295.3430n 0 375.2430n 0 375.3430n {vdd} 395.2430n {vdd} 395.3430n 0 415.2430n 0 415.3430n {vdd} 445.2430n {vdd} 445.3430n 0 465.2430n 0 465.3430n {vdd} 475.2430n {vdd} 475.3430n 0 485.2430n 0 485.3430n {vdd} 495.2430n {vdd} 495.3430n 0)
 XBA5 a5 a5_s vbuf 0 sg13g2_buf_1
-VA4 a4_s 0 PWL(0.0000n 0 55.1430n 0 55.2430n {vdd} 75.1430n {vdd} 75.2430n 0 85.1430n 0 85.2430n {vdd} 95.1430n {vdd} 95.2430n 0 115.1430n 0 115.2430n {vdd} 165.1430n {vdd} 165.2430n 0 175.1430n 0 175.2430n {vdd} 185.1430n {vdd} 185.2430n 0 215.1430n 0 215.2430n {vdd} 235.1430n {vdd} 235.2430n 0 255.1430n 0 255.2430n {vdd} 275.1430n {vdd} 275.2430n 0 295.1430n 0 295.2430n {vdd} 305.1430n {vdd} 305.2430n 0 325.1430n 0 325.2430n {vdd} 375.1430n {vdd} 375.2430n 0 395.1430n 0 395.2430n {vdd} 425.1430n {vdd} 425.2430n 0 465.1430n 0 465.2430n {vdd} 485.1430n {vdd} 485.2430n 0)
+VA4 a4_s 0 PWL(0.0000n 0 55.2430n 0 55.3430n {vdd} 75.2430n {vdd} 75.3430n 0 85.2430n 0 85.3430n {vdd} 95.2430n {vdd} 95.3430n 0 115.2430n 0 115.3430n {vdd} 165.2430n {vdd} 165.3430n 0 175.2430n 0 175.3430n {vdd} 185.2430n {vdd} 185.3430n 0 215.2430n 0 215.3430n {vdd} 235.2430n {vdd} 235.3430n 0 255.2430n 0 255.3430n {vdd} 275.2430n {vdd} 275.3430n 0 295.2430n 0 295.3430n {vdd} 305.2430n {vdd} 305.3430n 0 325.2430n 0 325.3430n {vdd} 375.2430n {vdd} 375.3430n 0 395.2430n 0 395.3430n {vdd} 425.2430n {vdd} 425.3430n 0 465.2430n 0 465.3430n {vdd} 485.2430n {vdd} 485.3430n 0)
 XBA4 a4 a4_s vbuf 0 sg13g2_buf_1
-VA3 a3_s 0 PWL(0.0000n 0 65.1430n 0 65.2430n {vdd} 85.1430n {vdd} 85.2430n 0 95.1430n 0 95.2430n {vdd} 165.1430n {vdd} 165.2430n 0 185.1430n 0 185.2430n {vdd} 195.1430n {vdd} 195.2430n 0 205.1430n 0 205.2430n {vdd} 235.1430n {vdd} 235.2430n 0 255.1430n 0 255.2430n {vdd} 275.1430n {vdd} 275.2430n 0 315.1430n 0 315.2430n {vdd} 325.1430n {vdd} 325.2430n 0 345.1430n 0 345.2430n {vdd} 355.1430n {vdd} 355.2430n 0 375.1430n 0 375.2430n {vdd} 395.1430n {vdd} 395.2430n 0 405.1430n 0 405.2430n {vdd} 415.1430n {vdd} 415.2430n 0 425.1430n 0 425.2430n {vdd} 475.1430n {vdd} 475.2430n 0)
+VA3 a3_s 0 PWL(0.0000n 0 65.2430n 0 65.3430n {vdd} 85.2430n {vdd} 85.3430n 0 95.2430n 0 95.3430n {vdd} 165.2430n {vdd} 165.3430n 0 185.2430n 0 185.3430n {vdd} 195.2430n {vdd} 195.3430n 0 205.2430n 0 205.3430n {vdd} 235.2430n {vdd} 235.3430n 0 255.2430n 0 255.3430n {vdd} 275.2430n {vdd} 275.3430n 0 315.2430n 0 315.3430n {vdd} 325.2430n {vdd} 325.3430n 0 345.2430n 0 345.3430n {vdd} 355.2430n {vdd} 355.3430n 0 375.2430n 0 375.3430n {vdd} 395.2430n {vdd} 395.3430n 0 405.2430n 0 405.3430n {vdd} 415.2430n {vdd} 415.3430n 0 425.2430n 0 425.3430n {vdd} 475.2430n {vdd} 475.3430n 0)
 XBA3 a3 a3_s vbuf 0 sg13g2_buf_1
-VA2 a2_s 0 PWL(0.0000n 0 85.1430n 0 85.2430n {vdd} 95.1430n {vdd} 95.2430n 0 135.1430n 0 135.2430n {vdd} 175.1430n {vdd} 175.2430n 0 195.1430n 0 195.2430n {vdd} 205.1430n {vdd} 205.2430n 0 235.1430n 0 235.2430n {vdd} 255.1430n {vdd} 255.2430n 0 315.1430n 0 315.2430n {vdd} 325.1430n {vdd} 325.2430n 0 355.1430n 0 355.2430n {vdd} 405.1430n {vdd} 405.2430n 0 415.1430n 0 415.2430n {vdd} 425.1430n {vdd} 425.2430n 0 445.1430n 0 445.2430n {vdd} 455.1430n {vdd} 455.2430n 0 465.1430n 0 465.2430n {vdd} 485.1430n {vdd} 485.2430n 0)
+VA2 a2_s 0 PWL(0.0000n 0 85.2430n 0 85.3430n {vdd} 95.2430n {vdd} 95.3430n 0 135.2430n 0 135.3430n {vdd} 175.2430n {vdd} 175.3430n 0 195.2430n 0 195.3430n {vdd} 205.2430n {vdd} 205.3430n 0 235.2430n 0 235.3430n {vdd} 255.2430n {vdd} 255.3430n 0 315.2430n 0 315.3430n {vdd} 325.2430n {vdd} 325.3430n 0 355.2430n 0 355.3430n {vdd} 405.2430n {vdd} 405.3430n 0 415.2430n 0 415.3430n {vdd} 425.2430n {vdd} 425.3430n 0 445.2430n 0 445.3430n {vdd} 455.2430n {vdd} 455.3430n 0 465.2430n 0 465.3430n {vdd} 485.2430n {vdd} 485.3430n 0)
 XBA2 a2 a2_s vbuf 0 sg13g2_buf_1
-VA1 a1_s 0 PWL(0.0000n 0 75.1430n 0 75.2430n {vdd} 115.1430n {vdd} 115.2430n 0 155.1430n 0 155.2430n {vdd} 195.1430n {vdd} 195.2430n 0 215.1430n 0 215.2430n {vdd} 235.1430n {vdd} 235.2430n 0 245.1430n 0 245.2430n {vdd} 255.1430n {vdd} 255.2430n 0 275.1430n 0 275.2430n {vdd} 315.1430n {vdd} 315.2430n 0 325.1430n 0 325.2430n {vdd} 345.1430n {vdd} 345.2430n 0 355.1430n 0 355.2430n {vdd} 375.1430n {vdd} 375.2430n 0 405.1430n 0 405.2430n {vdd} 415.1430n {vdd} 415.2430n 0 425.1430n 0 425.2430n {vdd} 495.1430n {vdd} 495.2430n 0)
+VA1 a1_s 0 PWL(0.0000n 0 75.2430n 0 75.3430n {vdd} 115.2430n {vdd} 115.3430n 0 155.2430n 0 155.3430n {vdd} 195.2430n {vdd} 195.3430n 0 215.2430n 0 215.3430n {vdd} 235.2430n {vdd} 235.3430n 0 245.2430n 0 245.3430n {vdd} 255.2430n {vdd} 255.3430n 0 275.2430n 0 275.3430n {vdd} 315.2430n {vdd} 315.3430n 0 325.2430n 0 325.3430n {vdd} 345.2430n {vdd} 345.3430n 0 355.2430n 0 355.3430n {vdd} 375.2430n {vdd} 375.3430n 0 405.2430n 0 405.3430n {vdd} 415.2430n {vdd} 415.3430n 0 425.2430n 0 425.3430n {vdd} 495.2430n {vdd} 495.3430n 0)
 XBA1 a1 a1_s vbuf 0 sg13g2_buf_1
-VA0 a0_s 0 PWL(0.0000n 0 55.1430n 0 55.2430n {vdd} 65.1430n {vdd} 65.2430n 0 85.1430n 0 85.2430n {vdd} 95.1430n {vdd} 95.2430n 0 155.1430n 0 155.2430n {vdd} 175.1430n {vdd} 175.2430n 0 185.1430n 0 185.2430n {vdd} 205.1430n {vdd} 205.2430n 0 215.1430n 0 215.2430n {vdd} 245.1430n {vdd} 245.2430n 0 325.1430n 0 325.2430n {vdd} 375.1430n {vdd} 375.2430n 0 395.1430n 0 395.2430n {vdd} 405.1430n {vdd} 405.2430n 0 425.1430n 0 425.2430n {vdd} 455.1430n {vdd} 455.2430n 0 475.1430n 0 475.2430n {vdd} 485.1430n {vdd} 485.2430n 0)
+VA0 a0_s 0 PWL(0.0000n 0 55.2430n 0 55.3430n {vdd} 65.2430n {vdd} 65.3430n 0 85.2430n 0 85.3430n {vdd} 95.2430n {vdd} 95.3430n 0 155.2430n 0 155.3430n {vdd} 175.2430n {vdd} 175.3430n 0 185.2430n 0 185.3430n {vdd} 205.2430n {vdd} 205.3430n 0 215.2430n 0 215.3430n {vdd} 245.2430n {vdd} 245.3430n 0 325.2430n 0 325.3430n {vdd} 375.2430n {vdd} 375.3430n 0 395.2430n 0 395.3430n {vdd} 405.2430n {vdd} 405.3430n 0 425.2430n 0 425.3430n {vdd} 455.2430n {vdd} 455.3430n 0 475.2430n 0 475.3430n {vdd} 485.2430n {vdd} 485.3430n 0)
 XBA0 a0 a0_s vbuf 0 sg13g2_buf_1
-VD3 d3_s 0 PWL(0.0000n 0 95.1430n 0 95.2430n {vdd} 135.1430n {vdd} 135.2430n 0 245.1430n 0 245.2430n {vdd} 255.1430n {vdd} 255.2430n 0 275.1430n 0 275.2430n {vdd} 305.1430n {vdd} 305.2430n 0 325.1430n 0 325.2430n {vdd} 425.1430n {vdd} 425.2430n 0)
+VD3 d3_s 0 PWL(0.0000n 0 95.2430n 0 95.3430n {vdd} 135.2430n {vdd} 135.3430n 0 245.2430n 0 245.3430n {vdd} 255.2430n {vdd} 255.3430n 0 275.2430n 0 275.3430n {vdd} 305.2430n {vdd} 305.3430n 0 325.2430n 0 325.3430n {vdd} 425.2430n {vdd} 425.3430n 0)
 XBD3 d3 d3_s vbuf 0 sg13g2_buf_1
-VD2 d2_s 0 PWL(0.0000n 0 65.1430n 0 65.2430n {vdd} 95.1430n {vdd} 95.2430n 0 135.1430n 0 135.2430n {vdd} 255.1430n {vdd} 255.2430n 0 275.1430n 0 275.2430n {vdd} 415.1430n {vdd} 415.2430n 0)
+VD2 d2_s 0 PWL(0.0000n 0 65.2430n 0 65.3430n {vdd} 95.2430n {vdd} 95.3430n 0 135.2430n 0 135.3430n {vdd} 255.2430n {vdd} 255.3430n 0 275.2430n 0 275.3430n {vdd} 415.2430n {vdd} 415.3430n 0)
 XBD2 d2 d2_s vbuf 0 sg13g2_buf_1
-VD1 d1_s 0 PWL(0.0000n 0 115.1430n 0 115.2430n {vdd} 135.1430n {vdd} 135.2430n 0 175.1430n 0 175.2430n {vdd} 215.1430n {vdd} 215.2430n 0 275.1430n 0 275.2430n {vdd} 305.1430n {vdd} 305.2430n 0 325.1430n 0 325.2430n {vdd} 415.1430n {vdd} 415.2430n 0 425.1430n 0 425.2430n {vdd} 465.1430n {vdd} 465.2430n 0)
+VD1 d1_s 0 PWL(0.0000n 0 115.2430n 0 115.3430n {vdd} 135.2430n {vdd} 135.3430n 0 175.2430n 0 175.3430n {vdd} 215.2430n {vdd} 215.3430n 0 275.2430n 0 275.3430n {vdd} 305.2430n {vdd} 305.3430n 0 325.2430n 0 325.3430n {vdd} 415.2430n {vdd} 415.3430n 0 425.2430n 0 425.3430n {vdd} 465.2430n {vdd} 465.3430n 0)
 XBD1 d1 d1_s vbuf 0 sg13g2_buf_1
-VD0 d0_s 0 PWL(0.0000n 0 65.1430n 0 65.2430n {vdd} 75.1430n {vdd} 75.2430n 0 95.1430n 0 95.2430n {vdd} 115.1430n {vdd} 115.2430n 0 215.1430n 0 215.2430n {vdd} 245.1430n {vdd} 245.2430n 0 255.1430n 0 255.2430n {vdd} 355.1430n {vdd} 355.2430n 0)
+VD0 d0_s 0 PWL(0.0000n 0 65.2430n 0 65.3430n {vdd} 75.2430n {vdd} 75.3430n 0 95.2430n 0 95.3430n {vdd} 115.2430n {vdd} 115.3430n 0 215.2430n 0 215.3430n {vdd} 245.2430n {vdd} 245.3430n 0 255.2430n 0 255.3430n {vdd} 355.2430n {vdd} 355.3430n 0)
 XBD0 d0 d0_s vbuf 0 sg13g2_buf_1
 VSLEEP sleep_s 0 PWL(0.0000n 0)
 XBSLEEP sleep sleep_s vbuf 0 sg13g2_buf_1
 VRST_N rst_n_s 0 PWL(0.0000n 0 12.0000n 0 12.1000n {vdd})
 XBRST_N rst_n rst_n_s vbuf 0 sg13g2_buf_1
-VFAST fast_s 0 PWL(0.0000n {fast*vdd} 65.1430n {fast*vdd} 65.2430n {(1-fast)*vdd} 75.1430n {(1-fast)*vdd} 75.2430n {fast*vdd} 85.1430n {fast*vdd} 85.2430n {(1-fast)*vdd} 115.1430n {(1-fast)*vdd} 115.2430n {fast*vdd} 125.1430n {fast*vdd} 125.2430n {(1-fast)*vdd} 135.1430n {(1-fast)*vdd} 135.2430n {fast*vdd} 145.1430n {fast*vdd} 145.2430n {(1-fast)*vdd} 155.1430n {(1-fast)*vdd} 155.2430n {fast*vdd} 175.1430n {fast*vdd} 175.2430n {(1-fast)*vdd} 195.1430n {(1-fast)*vdd} 195.2430n {fast*vdd} 205.1430n {fast*vdd} 205.2430n {(1-fast)*vdd} 215.1430n {(1-fast)*vdd} 215.2430n {fast*vdd} 235.1430n {fast*vdd} 235.2430n {(1-fast)*vdd} 245.1430n {(1-fast)*vdd} 245.2430n {fast*vdd} 255.1430n {fast*vdd} 255.2430n {(1-fast)*vdd} 265.1430n {(1-fast)*vdd} 265.2430n {fast*vdd} 275.1430n {fast*vdd} 275.2430n {(1-fast)*vdd} 295.1430n {(1-fast)*vdd} 295.2430n {fast*vdd} 305.1430n {fast*vdd} 305.2430n {(1-fast)*vdd} 315.1430n {(1-fast)*vdd} 315.2430n {fast*vdd} 325.1430n {fast*vdd} 325.2430n {(1-fast)*vdd} 335.1430n {(1-fast)*vdd} 335.2430n {fast*vdd} 345.1430n {fast*vdd} 345.2430n {(1-fast)*vdd} 355.1430n {(1-fast)*vdd} 355.2430n {fast*vdd} 365.1430n {fast*vdd} 365.2430n {(1-fast)*vdd} 385.1430n {(1-fast)*vdd} 385.2430n {fast*vdd} 395.1430n {fast*vdd} 395.2430n {(1-fast)*vdd} 405.1430n {(1-fast)*vdd} 405.2430n {fast*vdd} 415.1430n {fast*vdd} 415.2430n {(1-fast)*vdd} 425.1430n {(1-fast)*vdd} 425.2430n {fast*vdd} 445.1430n {fast*vdd} 445.2430n {(1-fast)*vdd} 455.1430n {(1-fast)*vdd} 455.2430n {fast*vdd} 475.1430n {fast*vdd} 475.2430n {(1-fast)*vdd} 495.1430n {(1-fast)*vdd} 495.2430n {fast*vdd})
+VFAST fast_s 0 PWL(0.0000n {fast*vdd} 65.2430n {fast*vdd} 65.3430n {(1-fast)*vdd} 75.2430n {(1-fast)*vdd} 75.3430n {fast*vdd} 85.2430n {fast*vdd} 85.3430n {(1-fast)*vdd} 115.2430n {(1-fast)*vdd} 115.3430n {fast*vdd} 125.2430n {fast*vdd} 125.3430n {(1-fast)*vdd} 135.2430n {(1-fast)*vdd} 135.3430n {fast*vdd} 145.2430n {fast*vdd} 145.3430n {(1-fast)*vdd} 155.2430n {(1-fast)*vdd} 155.3430n {fast*vdd} 175.2430n {fast*vdd} 175.3430n {(1-fast)*vdd} 195.2430n {(1-fast)*vdd} 195.3430n {fast*vdd} 205.2430n {fast*vdd} 205.3430n {(1-fast)*vdd} 215.2430n {(1-fast)*vdd} 215.3430n {fast*vdd} 235.2430n {fast*vdd} 235.3430n {(1-fast)*vdd} 245.2430n {(1-fast)*vdd} 245.3430n {fast*vdd} 255.2430n {fast*vdd} 255.3430n {(1-fast)*vdd} 265.2430n {(1-fast)*vdd} 265.3430n {fast*vdd} 275.2430n {fast*vdd} 275.3430n {(1-fast)*vdd} 295.2430n {(1-fast)*vdd} 295.3430n {fast*vdd} 305.2430n {fast*vdd} 305.3430n {(1-fast)*vdd} 315.2430n {(1-fast)*vdd} 315.3430n {fast*vdd} 325.2430n {fast*vdd} 325.3430n {(1-fast)*vdd} 335.2430n {(1-fast)*vdd} 335.3430n {fast*vdd} 345.2430n {fast*vdd} 345.3430n {(1-fast)*vdd} 355.2430n {(1-fast)*vdd} 355.3430n {fast*vdd} 365.2430n {fast*vdd} 365.3430n {(1-fast)*vdd} 385.2430n {(1-fast)*vdd} 385.3430n {fast*vdd} 395.2430n {fast*vdd} 395.3430n {(1-fast)*vdd} 405.2430n {(1-fast)*vdd} 405.3430n {fast*vdd} 415.2430n {fast*vdd} 415.3430n {(1-fast)*vdd} 425.2430n {(1-fast)*vdd} 425.3430n {fast*vdd} 445.2430n {fast*vdd} 445.3430n {(1-fast)*vdd} 455.2430n {(1-fast)*vdd} 455.3430n {fast*vdd} 475.2430n {fast*vdd} 475.3430n {(1-fast)*vdd} 495.2430n {(1-fast)*vdd} 495.3430n {fast*vdd})
 XBFAST fast fast_s vbuf 0 sg13g2_buf_1
 XDUT clk ce we a5 a4 a3 a2 a1 a0 d3 d2 d1 d0 q3 q2 q1 q0 fast sleep rst_n ready vdd 0 miyo
 XFQ3 q3_ff q3_ffb 0 q3 rst_n vbuf 0 sg13g2_dfrbp_1
@@ -69,6 +69,6 @@ CWQ0 q0 0 10f
 set wr_singlescale
 set wr_vecnames
 run
-wrdata random.dat v(vdd) v(q3) v(q2) v(q1) v(q0) v(clk) v(ready)
+wrdata random.dat v(vdd) v(q3) v(q2) v(q1) v(q0) v(clk) v(ready) v(ce) v(we) v(a5) v(a4) v(a3) v(a2) v(a1) v(a0) v(d3) v(d2) v(d1) v(d0) v(fast)
 .endc
 .end

@@ -290,10 +290,14 @@ SLEEP_MARGIN_NS = 20.0                 # the header turns off a little after its
 # ---- random: seeded background, addresses, data and modes ----
 RANDOM_SEED = 2027
 RANDOM_ACCESSES = 44
-# Inputs change this long after the CLK rise before their own: the largest hold
-# that make setuphold found (142.7 ps, CE and WE at ss, -40 C), plus 50 ps.
+# The pins must change no sooner than the largest hold that make setuphold
+# found (142.7 ps, CE and WE at ss, -40 C) plus 50 ps after the CLK pin.  The
+# CLK pin's buffer is slower than an input's by up to 0.1 ns, so the sources
+# change that much later; random_reads prints the offset met at the pins.
 RANDOM_HOLD_NS = 0.143
-RANDOM_CHANGE_AFTER_NS = RANDOM_HOLD_NS + 0.05
+RANDOM_PIN_AFTER_NS = RANDOM_HOLD_NS + 0.05
+RANDOM_CHANGE_AFTER_NS = RANDOM_PIN_AFTER_NS + 0.10
+INPUT_PINS = ["CE", "WE"] + ADDR_PINS + DATA_PINS + ["FAST"]
 
 
 def random_plan(seed=RANDOM_SEED, count=RANDOM_ACCESSES, start=FIRST_ACCESS_EDGE):

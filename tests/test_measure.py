@@ -799,20 +799,44 @@ def test_random_plan_expects_what_a_memory_holds():
             assert a.data == memory.get(a.addr, held)
 
 
-def random_table(tmp_path, wrong=None, name="bench.dat"):
+def random_table(tmp_path, wrong=None, name="bench.dat", after_ns=0.3, late=None):
+    """Q as checker_signals gives it, CLK at the pins CLK_DELAY after each
+    edge, and each input pin crossing 50% after_ns after the CLK rise before
+    its access (late: {pin: after_ns} for one pin)."""
     sig, stop = checker_signals(RANDOM_ACC, wrong)
+    sig["v(clk)"] = clock(RANDOM_ACC[-1].edge + 1)
+    pins = {p: Wave(0.0) for p in stim.INPUT_PINS}
+    levels_now = {p: 0 for p in stim.INPUT_PINS}
+    for a in RANDOM_ACC:
+        want = {"CE": 1, "WE": int(a.op == "w"), "FAST": a.fast}
+        want.update({p: (a.addr >> (5 - i)) & 1 for i, p in enumerate(stim.ADDR_PINS)})
+        if a.op == "w":
+            want.update({p: (a.data >> (3 - i)) & 1 for i, p in enumerate(stim.DATA_PINS)})
+        for p, v in want.items():
+            if v != levels_now[p]:
+                t = stim.edge_ns(a.edge - 1) + CLK_DELAY + (late or {}).get(p, after_ns)
+                pins[p].ramp(t - 0.05, t + 0.05, VDD * v)
+                levels_now[p] = v
+    sig.update({f"v({p.lower()})": w for p, w in pins.items()})
     return table(tmp_path, sig, stop, 0.5, name)
 
 
 def test_random_all_right(tmp_path):
-    assert measure.random_reads(random_table(tmp_path)) == {"reads": len(RANDOM_READS), "wrong_reads": 0}
+    f = measure.random_reads(random_table(tmp_path))
+    assert f == {"reads": len(RANDOM_READS), "wrong_reads": 0, "pins_after_clk_ps": pytest.approx(300.0, abs=1.0)}
+
+
+@pytest.mark.parametrize("pin", ["A0", "FAST"])
+def test_random_soonest_pin_counts(tmp_path, pin):
+    f = measure.random_reads(random_table(tmp_path, late={pin: 0.12}))
+    assert f["pins_after_clk_ps"] == pytest.approx(120.0, abs=1.0)
 
 
 @pytest.mark.parametrize("k", [0, -1])
 def test_random_one_wrong_bit_is_one_wrong_read(tmp_path, k):
     a = RANDOM_READS[k]
     f = measure.random_reads(random_table(tmp_path, {a.edge: levels(a.data ^ 0b1000)}))
-    assert f == {"reads": len(RANDOM_READS), "wrong_reads": 1}
+    assert (f["reads"], f["wrong_reads"]) == (len(RANDOM_READS), 1)
 
 
 def test_random_missing_q_raises(tmp_path):
