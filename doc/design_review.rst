@@ -25,7 +25,7 @@ meaning.
      - Word k at row k, mux (k + k div 4) mod 4; data 0101 and 1010 alternating; the second pass
        reversed; a .ic background; one other word of each row read back (benches/stim.py).
      - checker (correct_reads) and own row ``neighbours`` at every corner, both modes; decoder at
-       tt (48 reads of unwritten words). RESULT_O1
+       tt (48 reads of unwritten words). Fixed: 32 correct reads and 0 neighbour errors at all 10 points; the decoder run reads all 48 unwritten words as background (CI rehearsal at commit 387e5e2, extracted slice).
    * - O2
      - The falling edge ended an access with no order: at ff the next write reached the driver
        while the old wordline was high; precharge could equalise the sense amplifier while dout
@@ -35,79 +35,79 @@ meaning.
        SAE and WDEN fall with the wordline clock; dout closes with SAE; EN latched and also ANDed
        raw (spice/ctrl.sp).
      - checker at ff; order bench (reduced circuit with the extracted slice, own rows
-       ``order_*``) at every corner, both modes. RESULT_O2
+       ``order_*``) at every corner, both modes. Fixed: the order bench puts every edge in order at every corner, worst at ff: precharge off 61.6 ps before the wordline rises, the latches open 244 ps after it falls, precharge starts 516 ps after WDEN and 402 ps after SAE fall (CI rehearsal at commit 387e5e2, extracted slice). The checker reads 32 of 32 at ff in both modes (same run).
    * - O3
      - The access bench could time a Q that never switched.
      - serious
      - Each Q bit is timed to its expected rail, crossing the right way after the edge, or the
        figure is not measured (benches/measure.py).
      - access at ss, both temperatures and modes; tests/test_measure.py (three access cases).
-       RESULT_O3
+       Fixed: 2.057 / 2.138 ns fast and 2.555 / 2.731 ns low-power at ss, -40 / 85 C, every bit crossing to its expected rail (CI rehearsal at commit 387e5e2, extracted slice); the tests pass.
    * - O4
      - Unwritten cells could start metastable and draw shoot-through current.
      - serious
      - scripts/gen_array.py writes a .ic background for all 256 cells; every bench that holds
        the array includes it.
-     - power and sleep within their limits. RESULT_O4
+     - power and sleep within their limits. Fixed: sleep current 0.817 uA at ff (limit 2 uA) and power 206.0 uW at tt (limit 400 uW) (CI rehearsal at commit 387e5e2, extracted slice). The same figures at another reltol were not run.
    * - O5
      - The split bench measured latch gain and a signed difference.
      - serious
      - Split = expected-high minus expected-low line when SAE crosses 10% of VDD, both values
        read, the smaller kept.
      - split at ss, both temperatures, 30 samples each (locked ``split_lp`` and
-       ``slice_split_lp``). RESULT_O5
+       ``slice_split_lp``). Fixed: 311.1 mV worst of 60 samples, low-power mode, in both configurations (CI rehearsal at commit 387e5e2, extracted slice).
    * - L1
      - Nothing saw a cell lose its data: read disturb at fs and write failure at sf were never
        tried.
      - serious
      - A read's wordline ends at SAE; stability benches on the reduced circuit (benches/disturb.sp
        at fs, fast mode; benches/write.sp at sf, low-power mode).
-     - own rows ``stability_*``, 30 samples. RESULT_L1
+     - own rows ``stability_*``, 30 samples. Fixed: 0 disturb errors in 30 samples at fs and 0 write errors in 30 samples at sf (CI rehearsal at commit 387e5e2, extracted slice).
    * - L2
      - EN, retimed on the falling edge, could pulse a wordline at wake and write a refused
        access.
      - serious
      - EN enters through an input latch; the wake bench presents a write of other data at every
        edge until READY.
-     - wake at every corner: first correct read of the pre-sleep data. RESULT_L2
+     - wake at every corner: first correct read of the pre-sleep data. Fixed: first correct read of the pre-sleep data 31.02 to 32.20 ns at the five corners, no refused write taken (CI rehearsal at commit 387e5e2, extracted slice).
    * - L3
      - The fast-mode split was never measured, and its worst corner is sf.
      - serious
      - The split bench takes FAST; own rows on the fast split.
      - ``split_fast`` (ss, both temperatures) and ``split_fast_sf``, 30 samples each.
-       RESULT_L3
+       Fixed: 131.2 mV worst at ss, -40 C (185 mV at 85 C) and 143.9 mV at sf, 30 samples each; the worst corner is ss cold, not sf (CI rehearsal at commit 387e5e2, extracted slice).
    * - L4
      - A change of FAST could raise SAE during precharge.
      - serious
      - SAE = tap AND the wordline clock AND a read; the tap is chosen by the FAST latch only.
-     - own row ``q_hold`` (access bench, FAST toggled over idle cycles). RESULT_L4
+     - own row ``q_hold`` (access bench, FAST toggled over idle cycles). Fixed: q_hold_errors 0 at ss, -40 and 85 C, both modes (CI rehearsal at commit 387e5e2, extracted slice).
    * - B1
      - The CI budget did not close.
      - moderate
      - Split and stability on the reduced circuit; TSTEP 50 ps with an explicit TMAX; see R3.
-     - the CI log's times, in the README. RESULT_B1
+     - the CI log's times, in the README. Not met: see R3.
    * - B2
      - The wake and sleep benches could not finish (20 us at a 10 ps TMAX; an unknown time
        constant).
      - moderate
      - 2 us of stopped clock at TMAX 1 ns; the sleep window five measured VDDP time constants
        after the header turns off, failing if VDDP still moves.
-     - wake and sleep run times. RESULT_B2
+     - wake and sleep run times. Fixed: both finish; times in the README.
    * - B3
      - The weak header leg was sized cold and for the periphery alone.
      - moderate
      - Weak leg 2 um on the whole VDDP load.
-     - wake at every corner prints VDDP at the end of WEAK and the inrush peak. RESULT_B3
+     - wake at every corner prints VDDP at the end of WEAK and the inrush peak. VDDP ends WEAK at 97.0% of VDD at ss and 97.7% at fs, 99.6% or more elsewhere; the inrush peak is 0.71 to 1.63 mA, highest at ff (CI rehearsal at commit 387e5e2, extracted slice). The inrush at ff, 1.32 V, -40 C was not run; the datasheet is not built yet.
    * - B4
      - The area and wire estimates used the kit's relaxed-rule cell.
      - moderate
      - A 3.1 um x 1.6 um logic-rule cell for the estimates; the slice drawn at 12.4 um.
-     - the drawn slice's area (signoff's ``slice.area_um2``). RESULT_B4
+     - the drawn slice's area (signoff's ``slice.area_um2``). The drawn slice takes 12.4 um x 27.34 um at the four-column pitch (signoff reports 349.13 um^2 with the wells' overhang). The datasheet's area table is not built yet.
    * - B5
      - The power budget left out the half-selected bitlines.
      - moderate
      - Budget 1.2 pJ a cycle; a read's wordline ends at SAE.
-     - power at tt. RESULT_B5
+     - power at tt. Met: 206.0 uW at tt, fast mode, 100 MHz (CI rehearsal at commit 387e5e2, extracted slice).
    * - P1
      - The periphery powered up with its input latches closed and unresolved (ENL 0.41 V,
        CEL 0.47 V, PRE_N 0.31 V at ss, -40 C), VDDP sagged under the crowbar current, and a run
@@ -116,7 +116,7 @@ meaning.
      - While CLAMP is high, CKD and the latch clock LCK are held low (input latches transparent,
        precharge on) and the output latch is reset (spice/ctrl.sp, spice/dout.sp).
      - own row ``powerup_state`` (wake bench, every corner); ``make random`` with a seeded random
-       background. RESULT_P1
+       background. Fixed: every such node within 0.093% of VDD of a rail at the end of WEAK at every corner, low-power mode (CI rehearsal at commit 387e5e2, extracted slice); ``make random`` read 27 of 27 words right at all five corners in both modes (commit 6134cc7, extracted slice).
    * - P2
      - Precharge switched off only 13.4 ps before the wordline rose at ff; the drawn slice adds
        PRE_N wire.
@@ -124,14 +124,14 @@ meaning.
      - Wordline, sense and write timing start from CKW, two inverters after CK, while PRE_N
        stays on CK.
      - own row ``order_precharge_off``, at least 50 ps at every corner, extracted slice; the
-       planted fault ``ckd_from_wordline_clock``. RESULT_P2
+       planted fault ``ckd_from_wordline_clock``. Fixed: 61.6 ps at ff, 94 ps or more elsewhere (CI rehearsal at commit 387e5e2, extracted slice); the fault moves it to 11.9 ps at tt and is caught.
    * - R1
      - A waffle with its gate crossings on active is a non-rectangular gate (Gat.f), so the slice
        could never pass DRC.
      - serious
      - Each crossing sits over field oxide in a 0.39 um square Activ hole; the waffle function
        takes gc = 0 with notched openings (layout/waffle.py, layout/waffle_cell.py).
-     - DRC of a lone waffle (tests/cases/waffle.toml) and of the slice (miyo_slice). RESULT_R1
+     - DRC of a lone waffle (tests/cases/waffle.toml) and of the slice (miyo_slice). Fixed: DRC of the lone waffle and of the slice, zero errors (CI rehearsal at commit 387e5e2).
    * - R2
      - Magic extracts each gate piece as its own device; the schematic's single device, ideal
        capacitors in slice.sp and wire estimates counted twice would fail LVS or the figures.
@@ -139,12 +139,12 @@ meaning.
      - Schematic W from the same function, equal to the sum of the drawn pieces; slice.sp holds
        devices only; the slice's wire estimates left the macro once its layout key was set.
      - LVS of miyo_slice (Magic and netgen); the project's KLayout LVS (layout/lvs.py);
-       tests/test_lvs.py. RESULT_R2
+       tests/test_lvs.py. Fixed: the slice's 70 devices and 27 ports match in signoff's LVS, each waffle extracted as 12 pieces summing to 4.16 um; the project's LVS matches too. Magic gives the waffle's pieces 1.5 times the drawn drain junction (signoff/pending, waffle-junctions).
    * - R3
      - The CI budget did not close: 376 core-minutes before the second stage, more after it.
      - serious
      - One checker cycle profiled; the power-up event removed; the default reltol retried.
-     - the CI run's time and core-minutes in the README; pending row ``ci-time``. RESULT_R3
+     - the CI run's time and core-minutes in the README; pending row ``ci-time``. Not met after three recorded attempts (doc/failures.md, item 12): the default reltol still stops a tt checker at 776 ns, so the whole-macro runs stay at reltol 1e-4; the rehearsal took 118.7 minutes on a shared machine, about 520 core-minutes alone, a checker about 27 minutes alone (signoff/pending, ci-time).
    * - R4
      - Hold was about 0.45 ns at ss: inputs changing 0.2 ns after CLK read 15 of 21 words wrong
        at tt.
@@ -152,9 +152,40 @@ meaning.
      - The input latches close on LCK, one gate after the clock pin's first inverter, and reopen
        with CKD; their input inverter is long-channel, which delays the data by about as much.
      - ``make setuphold`` (core circuit, every input class, ss at both ends, ff, sf, fs) and
-       ``make random``. RESULT_R4
+       ``make random``. Fixed: hold at most 23 ps at ff, against the kit flip-flop's fastest clock-to-Q of 119 ps; at most 143 ps at ss, -40 C (``make setuphold``, extracted slice, table in the README). ``make random`` with every pin changing at least 251 ps after the CLK pin read every word right at all five corners in both modes (commit 6134cc7, extracted slice).
    * - R5
      - Zero errors in 30 samples bound a cell's failure rate only below about 10%.
      - moderate
      - The stability benches print a margin each sample, judged at the mean minus three sigma.
-     - own rows ``stability_read_margin`` (fs) and ``stability_write_margin`` (sf). RESULT_R5
+     - own rows ``stability_read_margin`` (fs) and ``stability_write_margin`` (sf). Met: read margin 934.1 mV and write margin 4,712 ps at mean - 3 sigma, 30 samples each (CI rehearsal at commit 387e5e2, extracted slice). The read margin is a dynamic separation, not a static noise margin, and the sigma count that the array's yield needs is for the datasheet, which is not built yet.
+
+Cases found later
+-----------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 25 34
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by, and the result now
+   * - C1
+     - The checker passed with a row address bit dead: any fixed neighbour offset misses one.
+     - serious
+     - A decoder bench reads all three other words of every row after the writes; the checker's
+       neighbour offset turns through 1, 2 and 3.
+     - own row ``decoder`` at tt: 0 errors in 48 reads (CI rehearsal at commit 387e5e2,
+       extracted slice).
+   * - C2
+     - The wake row passed when the first read accepted after READY returned wrong data.
+     - serious
+     - The wake measurement fails the run on any accepted read with wrong data.
+     - tests/test_measure.py (``test_wake_accepted_read_with_wrong_data_raises``); wake at every
+       corner as above.
+   * - C3
+     - Nothing put the extracted slice into the runs that judge the limits.
+     - serious
+     - ``slice`` is the leaf in signoff/miyo.toml with its layout key; miyo_slice judges it alone.
+     - every bench of the rehearsal simulated Magic's extraction of build/slice.gds.

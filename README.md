@@ -3,54 +3,72 @@
 MIYO stores 64 words of 4 bits in a 16 x 16 array of 6T cells, for the retimer buffers of an
 optical-link chip that idles most of its life. It is built from sg13_lv devices for 1.08 to 1.32 V
 and -40 to 85 C. A PMOS header cuts the periphery off in sleep while NMOS clamps hold every
-wordline low and the array keeps its data on VDD; a SystemVerilog wake-up sequencer turns the
+wordline low and the array keeps its data on VDD. A SystemVerilog wake-up sequencer turns the
 header on in two steps and raises READY. One pin selects fast or low-power mode. The write
-driver's pull-downs are waffle transistors, so a wide driver hangs a small drain junction on the
-data line it drives.
+driver's pull-downs are waffle transistors.
 
-This is a first cut: every block is a hand-written SPICE subcircuit (spice/), the whole macro runs
-on transistors in ngspice with the sequencer as the kit's standard cells, and no block is drawn yet.
+Every block is a hand-written SPICE subcircuit (spice/), and the whole macro runs on transistors
+in ngspice with the sequencer as the kit's standard cells. One bit's column slice (precharge,
+column mux, write driver and sense amplifier) is drawn by layout/slice.py, passes the kit's DRC
+and LVS, and is simulated from its extracted netlist in every bench. The timed model and the
+sequencer's own bench and flow are not built yet.
 
 ## Block diagram
 
 ```
- A,D,WE,CE,FAST,EN --> [inlatch x14] --> [predec x3] --> [rowdec: 16 x wldrv NAND3+INV, leg 2 on FAST] --> WL[15:0]
- CLK --> [ctrl: clock buffer, CKD (replica wordline), WLEN, COLEN, PRE_N, WDEN, SAE = tap AND CK]  |  [wlclamp x16]
-                                                                                                   v
+ A,D,WE,CE,FAST,EN --> [inlatch x14, on LCK] --> [predec x3] --> [rowdec: 16 x wldrv NAND3+INV, leg 2 on FAST] --> WL[15:0]
+ CLK --> [ctrl: CK, CKW, LCK, CKD (replica wordline), WLEN, COLEN, PRE_N, WDEN, SAE = tap AND CKW]  |  [wlclamp x16]
+                                                                                                    v
                                                   [array 16 x 16 bitcell]  BL/BLB[15:0]
                                                             |
- one slice per bit (x4): [precharge x4] [colmux4 TG] -> DL/DLB -> [writedrv, waffle, leg 2 on FAST] [senseamp latch]
+ drawn slice per bit (x4): [precharge x4] [colmux4 TG] -> DL/DLB -> [writedrv, waffle, leg 2 on FAST] [senseamp latch]
                                                                                           |
                                                                                  [dout latch + iso on VDD] --> Q[b]
  SLEEP,RST_N,CLK --> [miyo_wake sequencer, VDD] --> HW_N, HM_N --> [header: weak + main PMOS legs] VDD -> VDDP
-                                                --> CLAMP (= ISO) --> wlclamp, dout;  EN --> inlatch/ctrl;  READY
+                                                --> CLAMP (= ISO) --> wlclamp, dout, ctrl;  EN --> inlatch/ctrl;  READY
 ```
 
-Pins: CLK CE WE A[5:0] D[3:0] Q[3:0] FAST SLEEP RST_N READY VDD VSS (spice/miyo.sp). A[5:2] is
-the row, A[1:0] the mux position; bit b sits on columns 4b..4b+3.
+| pin | direction | function |
+|---|---|---|
+| CLK | in | a rising edge starts an access; precharge while low |
+| CE, WE | in | access enable and write enable, latched at CLK rise |
+| A[5:0] | in | A[5:2] the row, A[1:0] the mux position; bit b sits on columns 4b..4b+3 |
+| D[3:0], Q[3:0] | in, out | write data; read data, held until the next read, low while asleep |
+| FAST | in | 1 fast mode, 0 low-power mode, latched like the other inputs |
+| SLEEP, RST_N, READY | in, in, out | sleep request; asynchronous reset of the sequencer; an access is taken only if READY was 1 before its edge |
+| VDD, VSS | supply | VDD feeds the array, the sequencer, the clamps, the output isolation and the header |
+
+The clock buffer gives three clocks. CK, two gates after the pin, times precharge and CKD. CKW,
+two inverters after CK, starts the wordline, the sense enable and the write enable, so precharge
+is off before any wordline rises. LCK closes the input latches one gate after the pin and reopens
+them only when CKD falls, after the far-end wordline is down. While CLAMP is high (OFF and WEAK),
+CKD and LCK are held low, so the input latches follow their pins, precharge is on and the output
+latch is reset, whatever the phase of CLK.
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet, so none is from an extracted
-layout), made by one whole sign-off run, `signoff run signoff/miyo.toml` at commit b48a906
-(2026-12-25, 8 cores, 61 minutes), which ended SIGNOFF FAIL only because signoff/pending was not
-yet written; the rows it failed are exactly those listed there. "Worst" is the worst value over
-the row's corners and conditions; the corners are tt (1.20 V, 25 C), ss (1.08 V, -40 C), ff
-(1.32 V, 85 C), sf (1.08 V, -40 C) and fs (1.08 V, 85 C), and the access and split rows also run
-ss at 85 C.
+Every figure below comes from the rehearsal of CI on a clean clone of commit 387e5e2
+(`bash .ci/run`, 2026-12-25, 8 cores shared with the `make random` sweep), which ran `signoff run`
+on both configurations. "Extracted slice" means that the run simulated the column slice as Magic
+extracted it from build/slice.gds, with the rest of the macro from its schematic and its wire
+estimates; "reduced circuit" means the split's circuit (spice/reduced.sp) around the same
+extracted slice. The corners are tt (1.20 V, 25 C), ss (1.08 V, -40 C), ff (1.32 V, 85 C), sf (1.08
+V, -40 C) and fs (1.08 V, 85 C); the access and split rows also run ss at 85 C. "Worst" is the worst
+value over the row's corners, conditions and samples.
 
 | row | limit | worst figure | where | status | from |
 |---|---|---|---|---|---|
-| access_fast | at most 4 ns | 1.936 ns (1.837 at -40 C) | ss, 85 C, fast mode | met | schematic |
-| access_fast_stretch (stretch) | at most 2.5 ns | 1.936 ns | ss, 85 C, fast mode | met | schematic |
-| access_lp | at most 8 ns | 2.609 ns (2.339 at -40 C) | ss, 85 C, low-power mode | met | schematic |
-| function_typical | at least 32 reads | 32 reads | tt, fast mode | met | schematic |
-| checker | at least 32 reads | 32 reads at all 10 points | every corner, both modes | met | schematic |
-| split_lp | at least 100 mV | 501.0 mV (60 samples, 501 to 854 mV) | ss, -40 C, low-power mode | met | schematic (reduced circuit) |
-| wake | at most 50 ns | 31.98 ns (30.97 to 31.98) | ss, low-power mode | met | schematic |
-| sleep_current | at most 2 uA | 0.817 uA | ff | met | schematic |
-| sleep_current_stretch (stretch) | at most 0.5 uA | 0.817 uA | ff | missed (a stretch row gates nothing) | schematic |
-| power | at most 400 uW | 179.1 uW | tt, fast mode | met | schematic |
+| access_fast | at most 4 ns | 2.138 ns (2.057 at -40 C) | ss, 85 C, fast mode | met | extracted slice |
+| access_fast_stretch (stretch) | at most 2.5 ns | 2.138 ns | ss, 85 C, fast mode | met | extracted slice |
+| access_lp | at most 8 ns | 2.731 ns (2.555 at -40 C) | ss, 85 C, low-power mode | met | extracted slice |
+| function_typical | at least 32 reads | 32 reads | tt, fast mode | met | extracted slice |
+| checker | at least 32 reads | 32 reads at all 10 points | every corner, both modes | met | extracted slice |
+| split_lp | at least 100 mV | 311.1 mV (60 samples, 311 to 562 mV) | ss, -40 C, low-power mode | met | extracted slice, reduced circuit |
+| slice_split_lp (miyo_slice) | at least 100 mV | 311.1 mV (60 samples, 311 to 562 mV) | ss, -40 C, low-power mode | met | extracted slice, reduced circuit |
+| wake | at most 50 ns | 32.20 ns (31.02 to 32.20) | ss, low-power mode | met | extracted slice |
+| sleep_current | at most 2 uA | 0.817 uA | ff | met | extracted slice |
+| sleep_current_stretch (stretch) | at most 0.5 uA | 0.817 uA | ff | missed (a stretch row gates nothing) | extracted slice |
+| power | at most 400 uW | 206.0 uW | tt, fast mode | met | extracted slice |
 | model_fast, model_lp | within 10% | none: the model is not built | | pending | |
 | seq_bench, seq_bench_scenarios, seq_reset | 0 failures, 6 scenarios, 0 unknown outputs | none: the sequencer's bench and reset test are not built | | pending | |
 | seq_route, seq_setup_slow, seq_hold_slow, seq_setup_fast, seq_hold_fast | 0 violations, no negative slack | none: the sequencer's flow is not built | | pending | |
@@ -59,94 +77,218 @@ The project's own rows (signoff/miyo.toml), from the same run:
 
 | row | limit | worst figure | where | status | from |
 |---|---|---|---|---|---|
-| neighbours | 0 errors | 0 at all 10 points | every corner, both modes | met | schematic |
-| decoder | 0 errors | 0 (48 reads of the unwritten words) | tt, fast mode | met | schematic |
-| q_hold | 0 bits | 0 at all 4 points | ss, -40 and 85 C, both modes | met | schematic |
-| order_precharge_off | at least 0 ps | 13.4 ps | ff, fast mode | met | schematic (reduced circuit) |
-| order_ckd | at least 0 ps | 208.2 ps | ff, low-power mode | met | schematic (reduced circuit) |
-| order_write_end | at least 0 ps | 487.2 ps | ff, low-power mode | met | schematic (reduced circuit) |
-| order_sense_end | at least 0 ps | 356.7 ps | ff, low-power mode | met | schematic (reduced circuit) |
+| neighbours | 0 errors | 0 at all 10 points | every corner, both modes | met | extracted slice |
+| decoder | 0 errors | 0 (48 reads of the unwritten words) | tt, fast mode | met | extracted slice |
+| q_hold | 0 bits | 0 at all 4 points | ss, -40 and 85 C, both modes | met | extracted slice |
+| powerup_state | at most 10% of VDD | 0.093% (VDDP at the end of WEAK: 97.0% to 99.9%) | ss | met | extracted slice |
+| order_precharge_off | at least 50 ps | 61.6 ps | ff, fast mode | met | extracted slice, reduced circuit |
+| order_latch_open | at least 0 ps | 244.2 ps | ff, low-power mode | met | extracted slice, reduced circuit |
+| order_write_end | at least 0 ps | 515.7 ps | ff, fast mode | met | extracted slice, reduced circuit |
+| order_sense_end | at least 0 ps | 401.7 ps | ff, fast mode | met | extracted slice, reduced circuit |
+| disturb | 0 errors, 30 samples | 0 in every sample | fs, fast mode | met | extracted slice, reduced circuit |
+| read_margin | at least 0 mV at mean - 3 sigma | 934.1 mV (mean 946.7, sigma 4.1; worst sample 939.4) | fs, fast mode | met | extracted slice, reduced circuit |
+| write | 0 errors, 30 samples | 0 in every sample | sf, low-power mode | met | extracted slice, reduced circuit |
+| write_margin | at least 0 ps at mean - 3 sigma | 4712 ps (mean 4755, sigma 14; worst sample 4730) | sf, low-power mode | met | extracted slice, reduced circuit |
+| split_fast | at least 60 mV, 30 samples | 131.2 mV (-40 C, 131 to 173 mV; 185 to 226 mV at 85 C) | ss | met | extracted slice, reduced circuit |
+| split_fast_sf | at least 60 mV, 30 samples | 143.9 mV (144 to 190 mV) | sf | met | extracted slice, reduced circuit |
 
-Rows still to come (the fast-mode split, stability) and every part not built yet are in
-`signoff/pending`, which CI prints.
+The planted faults are caught: ckd_from_wordline_clock (CKD's gate on the wordline clock) fails
+order_precharge_off, and sense_pair_via (a forgotten via in the slice) fails the slice's LVS. The
+read margin is the smallest separation of a half-selected cell's storage nodes during the
+accesses, so it measures how far a cell is from flipping in this run, not a static noise margin.
+The write margin is the time from the written cell's flip to the wordline's fall.
 
 ## Sign-off, and the tools this project needs
 
-`signoff` is the project's sign-off; only a last line of **SIGNOFF PASS** from `signoff run
-signoff/miyo.toml` is signed off. Until then a run ends SIGNOFF OPEN, and every open item is in
-`signoff/pending` with its reason. The project also needs, on the machine: ngspice (45) with the
-kit's OSDI models, Yosys with read_slang, python3, make, and the IHP SG13G2 kit under PDK_ROOT.
-It installs pytest itself.
+`signoff` is the project's sign-off. It judges two configurations: signoff/miyo.toml (kind models,
+every locked row of the macro and the project's own rows) and signoff/miyo_slice.toml (kind
+analog, the drawn slice's DRC, LVS, extraction and its locked split row). Only a last line of
+**SIGNOFF PASS** is signed off. A run whose every failure is listed in `signoff/pending` ends
+SIGNOFF OPEN. The project also needs, on the machine: ngspice (45) with the kit's OSDI models,
+KLayout with its Python module in `$PYTHON_EXE`, Magic and netgen (used by signoff), Yosys with
+read_slang, python3, make, and the IHP SG13G2 kit under PDK_ROOT. It installs pytest itself.
 
-## Two commands
+## Commands
 
-    make checker   # build, then the main job: the whole macro writes and reads the checker's pattern at tt, fast mode
-    make test      # build, pytest, the whole sign-off run, then the pending list (what .ci/run calls)
+    make checker      # build, then the main job: the whole macro writes and reads the checker's pattern at tt, fast mode
+    make test         # build, pytest, the slice's own checks, both sign-off runs, the pending list (what .ci/run calls)
+    make slice-check  # the project's KLayout LVS of the slice (waffle device rule) and its LU.b / wide-metal script
+    make setuphold    # setup and hold of every input class, ss at both ends, ff, sf, fs (about 75 minutes on 6 cores)
+    make random       # the seeded random sequence, every corner, both modes (about 60 minutes on 4 cores)
+    make crossings    # each block's shortest bench at slow and cold, and at fast and hot at 1.08 V
 
 `make all` builds everything from source: the sequencer (rtl/miyo_wake.sv through Yosys with the
-kit's typical Liberty to kit cells, written as build/miyo_wake.sp), the array netlist and its .ic
-background, and the bench decks. While designing, run one bench at one corner:
-`signoff sim signoff/miyo.toml BENCH --corner tt`.
+kit's typical Liberty to kit cells, build/miyo_wake.sp), the array netlist and its .ic background,
+the bench decks, and build/slice.gds. While designing, run one bench at one corner:
+`signoff sim signoff/miyo.toml BENCH --corner tt`. The sweeps' benches are in
+benches/sweeps.toml, which includes signoff/miyo.toml and is never run by CI.
+
+## Timing at the pins
+
+The inputs are latched by LCK, which rises one gate after the CLK pin's first inverter and falls
+only when CKD falls, after the far-end wordline is down. Each latch's input inverter has a long
+channel so that the data arrives no earlier than LCK closes the gate. Setup and hold of each input
+class, at the macro's pins against CLK at 50%, are in the table below. They come from `make
+setuphold` (benches/setuphold.py through `signoff sim benches/sweeps.toml setuphold`), on the
+core circuit (the macro without its sequencer and header, VDDP tied to VDD, the slice
+extracted), at the default reltol, one access a trial. A trial passes when the intended access
+leaves every one of the 256 cells as expected (a write) or Q shows the right word (a read), in
+both orders of the pair (for instance CE rising and CE falling). The search halves its interval
+four times, so a setup figure is good to 62.5 ps and a hold figure to 37.5 ps, rounded up.
+
+| input class | ss, -40 C | ss, 85 C | ff | sf | fs |
+|---|---|---|---|---|---|
+| CE | 140 / 143 | 200 / 104 | 141 / 23 | 79 / 102 | 201 / 108 |
+| WE | 140 / 143 | 140 / 104 | 141 / 23 | 79 / 102 | 140 / 108 |
+| A[5:0] | 140 / 141 | 140 / 103 | 140 / 23 | 143 / 100 | 136 / 104 |
+| D[3:0] | 140 / 141 | 198 / 103 | 140 / 23 | 143 / 100 | 197 / 104 |
+| FAST | below -300 / not run | below -300 / not run | below -241 / below -164 | below -236 / below -166 | below -240 / below -158 |
+
+Each cell gives setup / hold in ps, both at the pins, from the last `make setuphold` (extracted
+slice). At ss the search stopped at FAST's setup, which passed down to the search's end (-300 ps
+at the sources), before the script learned to print such a class as a bound, so FAST's hold was
+not searched at ss. The largest hold is 143 ps, at ss, -40 C.
+
+FAST only picks the sense-enable tap and the second driver legs, so a read comes out right in
+either mode: its search passed at every offset it tried, and its figure is a bound, not a
+limit. The hold at ff, 23 ps, is below the 119 ps fastest clock-to-Q of the kit's
+sg13g2_dfrbp_1 in its fast Liberty (1.32 V, -40 C), so kit flip-flops on the same clock can drive
+the macro without hold buffers.
+
+## Runs outside CI
+
+`make random` writes and reads a seeded random sequence through the whole macro (seed 2027, 44
+accesses, 27 reads, every read checked on all four bits): a random .ic background for all 256
+cells, random addresses, data and FAST levels, writes followed at once by a read of the same word,
+and every input changing 0.193 ns after the CLK rise before its own (the largest hold found, 143
+ps, plus 50 ps).
+
+| corner | fast mode: wrong reads of 27 | low-power mode: wrong reads of 27 | soonest pin change after the CLK pin |
+|---|---|---|---|
+| tt | 0 | 0 | 262 ps |
+| ss | 0 | 0 | 251 ps |
+| ff | 0 | 0 | 268 ps |
+| sf | 0 | 0 | 258 ps |
+| fs | 0 | 0 | 253 ps |
+
+The last `make random` (commit 6134cc7, extracted slice, whole macro with its sequencer) read every
+word right at every corner in both modes. The first run of the sweep read 23 and 24 of 27 words
+wrong at ss, because the bench then changed its inputs only about 130 ps after the CLK pin, inside
+the measured hold; doc/failures.md (item 14) has the cause and the fix.
+
+`make crossings` runs each block's shortest bench (order and split on the reduced circuit, access
+on the whole macro) at slow and cold (ss, 1.08 V, -40 C) and at fast and hot at low supply (ff
+process, 1.08 V, 85 C), both modes, extracted slice. Every block worked at both crossings:
+
+| bench (blocks it covers) | figure | ss, 1.08 V, -40 C | ff, 1.08 V, 85 C (and -40 C for access) |
+|---|---|---|---|
+| access (whole macro) | t_access_ns fast / low-power, q_hold_errors | 2.057 / 2.555, 0 | 1.398 / 1.916 (1.331 / 1.670 at -40 C), 0 |
+| order (control, wordline driver, slice) | precharge off before the wordline, ps, fast / low-power | 180.6 / 194.6 | 102.1 / 119.3 |
+| split (slice, cells), nominal devices | dv_mv fast / low-power | 152.7 / 354.6 | 256.5 / 707.9 |
+
+Every other order margin stayed above 320 ps. MIYO holds no passive component of the kit, so the
+crossing of passives against transistors does not apply.
+
+## The drawn column slice
+
+layout/slice.py draws one bit's column periphery (precharge x4, colmux4, the write driver and the
+sense amplifier) at the four-column pitch, 12.4 um wide and 27.34 um tall, with the kit's PCells
+for the ordinary devices and layout/waffle_cell.py for the four waffle pull-downs. Every number
+comes from layout/rules.py, grouped as width, space and overlap. The bitlines leave the top edge on
+Metal2 (column i: BL at 3.1 i + 1.295 um, BLB at 3.1 i + 1.805 um), where the array's cells abut.
+D, SO and SOB leave at the bottom on Metal2, and PRE_N, SAE, WDEN, FAST, Y0..3, YB0..3, VDDP and
+VSS run across the full width, so four slices abut. The sense amplifier's NMOS pair is
+common-centroid (ABBA), its PMOS pair and the precharge pairs are mirrored with dummies.
+
+![the column slice](doc/slice.png)
+
+| check | by | result |
+|---|---|---|
+| DRC | the kit's KLayout deck, in `signoff run signoff/miyo_slice.toml` | 0 errors |
+| LVS | Magic and netgen, in the same run | match (each waffle: 12 pieces summing to 4.16 um) |
+| LVS | the project's KLayout LVS, layout/lvs.py (waffle device rule) | match |
+| LU.b and wide-metal spacing | the project's script, layout/rulecheck.py | 0 violations |
+| extraction | Magic, capacitance only | 105.7 fF of wiring (signoff's slice.wiring_fF) |
+
+signoff reports the slice's area as 349.13 um^2 (12.77 um x 27.34 um, the kit's NWell reaching
+0.185 um past each side); at the 12.4 um pitch the four slices take 4 x 339 um^2. Every whole-macro
+and reduced bench simulates the extracted slice (the `slice` cell of signoff/miyo.toml has its
+layout key), and the wire estimates that the slice now carries left spice/core.sp and
+spice/reduced.sp.
+
+## Waffle write driver
+
+The write driver's four pull-downs are 2 x 2 waffles at L = 0.13 um. The kit's maximal rule deck
+forbids a non-rectangular gate over active (Gat.f), so each gate crossing sits over field oxide in
+a 0.39 um square Activ hole (Act.e), and every gate piece over active is a rectangle. W, AS, AD, PS
+and PD come from one function, layout/waffle.py, which the schematic, the generator and the
+project's LVS all use:
+
+    W = (vg-1)hg(dg+gc L) + (hg-1)vg(dg+gc L) + vg(2vw+gc L) + hg(2hw+gc L)
+
+with gc = 0, dg = 0.37 um and hw = vw = 0.335 um, the lengths of the drawn gate pieces, so W =
+4.16 um, the sum of the twelve pieces that Magic extracts. AD and PD count the holes. pytest checks
+the function against hand-worked cases with and without holes, and that spice/writedrv.sp carries
+its numbers.
+
+Drain capacitance of one pull-down against folded sg13_lv_nmos of equal W, at tt with the drain at
+0.6 V (`$PYTHON_EXE layout/drain_cap.py`, AC at 1 MHz on each extracted netlist):
+
+| device | netlist | AD (um^2) | PD (um) | drain capacitance (fF) |
+|---|---|---|---|---|
+| waffle 2 x 2 | drawn (the function, and layout/lvs.py) | 1.037 | 8.76 | 3.40 |
+| waffle 2 x 2 | Magic (`signoff extract`) | 1.555 | 13.14 | 4.38 |
+| folded, ng = 2 | the kit's formula | 0.790 | 4.92 | 2.71 |
+| folded, ng = 2 | Magic, with its wiring | 0.790 | 4.92 | 3.40 |
+| folded, ng = 4 | the kit's formula | 0.790 | 5.68 | 2.52 |
+| folded, ng = 4 | Magic, with its wiring | 0.790 | 5.68 | 3.62 |
+
+Under the kit's rules the waffle does not keep its promise: the holes and the 45-degree Metal1
+rules on the drain lines set the gate pitch, so its drain junction is 1.31 times the area and 1.54
+times the perimeter of the four-finger folded device, and its drain capacitance is 3.40 fF against
+2.52 fF. Magic overstates the waffle's drain junction by half (signoff/pending, waffle-junctions).
+
+## Run times
+
+The last run of `.ci/run` (the rehearsal on a clean clone of commit 387e5e2 named under Results,
+with an empty HOME) ended SIGNOFF PASS for miyo_slice and SIGNOFF OPEN for miyo, exactly the rows
+in signoff/pending, and exited 0 after 7,120 s (118.7 minutes). It shared the 8 cores with `make
+random` (four ngspice runs), so the load stood near 12 and each run took about 1.7 times as long
+as alone. Its runs add up to 869 minutes of simulation (830 in miyo, 39 in miyo_slice), which is
+about 520 core-minutes on a machine of its own, against the budget of 200; the longest run, a
+checker, took 47 to 59 minutes there and about 27 minutes alone, against 15. A run of CI alone on
+8 cores should take about 80 minutes; it was not run alone.
+
+| bench | circuit | one run, as timed in the rehearsal (8 cores shared) | runs in CI |
+|---|---|---|---|
+| checker | whole macro, 87 cycles | 47 to 59 min (about 27 alone) | 10 |
+| decoder | whole macro | 34 min | 1 |
+| power | whole macro | 22 min | 1 |
+| wake | whole macro, 2 us asleep | 11 to 13 min (7.1 alone, before the slice was drawn) | 5 |
+| access | whole macro | 10 to 11 min | 4 (at ss) |
+| sleep | whole macro, asleep | 7.7 min | 1 (at ff) |
+| disturb | reduced circuit, 12 accesses | 1.2 to 1.9 min (53 s alone) | 30 (at fs) |
+| write | reduced circuit, 4 accesses | 0.5 to 0.7 min (24 s alone) | 30 (at sf) |
+| split | reduced circuit | 0.3 to 0.6 min | 150 in miyo (ss and sf), 60 in miyo_slice |
+| order | reduced circuit | 0.3 to 0.5 min | 10, and 10 more for the planted fault |
+
+One whole-macro cycle was profiled with ngspice's rusage at tt (the checker's first writes): at
+reltol 1e-4 it costs 314 time points, 1,214 Newton iterations and 27.5 s, 98% of it in device
+evaluation and under 1% in the matrix solve, and each run's operating point costs 27 s more. At
+the default reltol the same cycle costs 552 iterations and 9.2 s, but a checker at tt then stops
+with 'timestep too small' at 776 ns (doc/failures.md, item 12), so every whole-macro run stays at
+reltol 1e-4. The CI's budget of 200 core-minutes and 15 minutes a run is not met, and stands in
+signoff/pending (ci-time).
 
 ## Layout of the repository
 
 | path | what |
 |---|---|
-| spice/ | one block a file, hand-written: bitcell, inlatch, predec, wldrv, wlclamp, precharge, colmux4, writedrv, senseamp, dout, dly, ctrl, header; levels rowdec, slice, miyo, reduced (the split's circuit), miyo_top (the decks' include) |
+| spice/ | one block a file, hand-written: bitcell, inlatch, predec, wldrv, wlclamp, precharge, colmux4, writedrv, senseamp, dout, dly, ctrl, header; levels rowdec, slice, core, miyo, reduced (the split's and stability benches' circuit), miyo_top (the decks' include) |
 | spice/array.sp, spice/array_ic.sp | typed out by scripts/gen_array.py: 256 bitcells with wire-load estimates, and the all-zero .ic background |
 | rtl/miyo_wake.sv | the wake-up sequencer; scripts/synth_wake.tcl and scripts/netlist_spice.py make its kit-cell SPICE |
-| layout/rules.py, layout/waffle.py | the rule table (width, space, overlap) and the waffle geometry function |
-| benches/ | the decks (typed out by benches/gen_benches.py and benches/gen_reduced.py from benches/stim.py) and benches/measure.py, which turns each deck's waveform table into its figures |
-| signoff/ | miyo.toml (cells, benches, own rows), miyo.limits.toml (the locked limits, an unchanged copy), pending |
-| tests/ | pytest: the waffle function and the writer's numbers, the measurements, the schedules |
-| docs/ | review.md (the review table), failures.md (each design failure, cause and fix) |
-
-## Waffle write driver
-
-The write driver's four pull-downs (leg 1 and leg 2 on DL and DLB, spice/writedrv.sp) are 2 x 2
-waffles at L = 0.13 um. Their W, AS, AD, PS and PD come from one function, layout/waffle.py, of the
-gate counts and the rule table layout/rules.py (grouped as width, space and overlap; the function
-holds no numbers of its own):
-
-    W = (vg-1)hg(dg+gc L) + (hg-1)vg(dg+gc L) + vg(2vw+gc L) + hg(2hw+gc L)
-
-with dg = Cnt.a + 2 Cnt.f = 0.38 um, hw = vw = 0.34 um and gc = 0.5 (a choice, to be set against
-extraction once the slice is drawn). The drain is the checkerboard's colour with the smaller
-junction (the four edge-centre openings), on the data line; PD and PS include the gate edge, as
-the kit's own folded formulas do. pytest checks the function against a hand-worked case and
-checks that spice/writedrv.sp carries the function's numbers.
-
-Drain junction of one pull-down against a folded sg13_lv_nmos of equal W (4.76 um), from
-`python3 layout/waffle.py --compare 2 2 --ng N` (the folded figures by the kit's own formula for
-`as = 0`):
-
-| device | AD (um^2) | PD (um) | PD on field oxide (um) |
-|---|---|---|---|
-| waffle 2 x 2 | 0.517 | 6.28 | 1.52 |
-| folded, ng = 1 | 1.618 | 10.20 | 5.44 |
-| folded, ng = 2 | 0.904 | 5.52 | 0.76 |
-| folded, ng = 4 | 0.904 | 6.28 | 1.52 |
-
-The waffle's drain area is 0.57 of the best folded device's; its field-oxide edge is no smaller.
-The drain capacitance against a folded device comes with the drawn slice, in the datasheet.
-
-## Run times
-
-Each bench's time at tt, one ngspice thread a run (schematic, gear, reltol 1e-4, KLU):
-
-| bench | circuit | time of one run at tt | runs in a whole sign-off run |
-|---|---|---|---|
-| checker | whole macro, 87 cycles | 26 min (1555 s, fast mode; ss: 27-28 min) | 10 |
-| decoder | whole macro | 22 min (1337 s) | 1 |
-| access | whole macro | 5 min (about 300 s; tt by `signoff sim`, four runs side by side) | 4 (at ss) |
-| power | whole macro | 12 min (739 s) | 1 |
-| wake | whole macro, 2 us asleep | 6.5 min (393 s) | 5 |
-| sleep | whole macro, asleep | 4.3 min (259 s by `signoff sim`; 220 s at ff) | 1 (at ff) |
-| split | reduced circuit (754 devices) | 16 s (`signoff sim`, nominal) | 60 (at ss) |
-| order | reduced circuit | 10-13 s | 10 |
-
-The tt times come from the whole sign-off run at commit b48a906, except where `signoff sim` is
-named (the access, sleep and split rows do not run at tt in sign-off; access and sleep ran by
-`signoff sim` at commit b168bda, the same circuit, and split at b48a906). That whole run took 61
-minutes on 8 cores, against the plan's aim of 30: the ten checker runs alone take about 27 minutes
-each. This is listed in signoff/pending (ci-time).
+| layout/ | rules.py (the rule table: width, space, overlap), waffle.py (the waffle function), waffle_cell.py (the waffle generator), slice.py (the slice), lvs.py (the project's LVS), rulecheck.py (LU.b and wide metal), drain_cap.py (waffle against folded), slice_png.py |
+| benches/ | the decks (typed out by gen_benches.py and gen_reduced.py from stim.py), measure.py (each deck's figures), setuphold.py and sweeps.toml (the sweeps outside CI) |
+| signoff/ | miyo.toml and miyo_slice.toml (cells, benches, own rows, faults), the two locked limits files (unchanged copies), pending |
+| tests/ | pytest; tests/cases/ the project's own inputs (a lone waffle, its configurations), tests/faults/ the planted faults |
+| doc/ | design_review.rst (the review table), failures.md (each design failure, cause and fix), slice.png |

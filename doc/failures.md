@@ -125,7 +125,15 @@ showed it. Items 1 to 8 are schematic runs from before the slice was drawn.
   sense amplifier regenerates. The same stop came at exactly the same time with itl4 = 40.
 - Cause: not found yet. The named node is only where the last iteration failed; the time points
   at the sense.
-- Fix: none yet; the project stays at reltol 1e-4 (signoff/pending, ci-time).
+- Profile (tt, the checker's first writes, ngspice's rusage): at reltol 1e-4 a cycle costs 314
+  time points, 1,214 Newton iterations and 27.5 s; at the default reltol 126 points, 552
+  iterations and 9.2 s. Device evaluation takes 98% of it, the matrix solve under 1%, and the
+  operating point 27 s a run; so only fewer iterations pay.
+- Three attempts, each a checker at tt, fast mode, on the same circuit: the default reltol
+  (stopped at 776.0 ns, 13 minutes); the default reltol with itl4 = 40 (stopped at the same
+  instant); reltol 3e-4 (ran through, 32 correct reads, 23 minutes of CPU against about 26 at
+  1e-4, on a loaded machine).
+- Fix: none yet; every whole-macro run stays at reltol 1e-4 (signoff/pending, ci-time).
 
 ## 13. The waffle under the kit's Gat.f rule has the larger drain junction
 - Seen: a 2 x 2 waffle with its gate crossings on active is one non-rectangular gate (Gat.f in the
@@ -141,3 +149,16 @@ showed it. Items 1 to 8 are schematic runs from before the slice was drawn.
 - Also seen: Magic gives the waffle's drain pieces 1.555 um^2 of junction against 1.037 um^2
   drawn (4.38 fF); the extracted netlist therefore overstates the write driver's drain
   capacitance (signoff/pending).
+
+## 14. The random run at ss read 23 and 24 of 27 words wrong
+- Seen: the first `make random` at ss (1.08 V, -40 C) read 23 of 27 words wrong in low-power mode
+  and 24 of 27 in fast mode; tt was right in both modes. A shortened copy with the latches' nodes
+  saved showed each cycle's inputs reaching CEL and WEL while LCK was still rising, 0.35 ns after
+  the CLK pin, so every access took the next one's CE, WE and address.
+- Cause: the bench, not the macro. It changed its sources 0.193 ns after the CLK source (the
+  largest hold, 143 ps at ss, -40 C, plus 50 ps), but the CLK pin's kit buffer drives the larger
+  first clock stage and lags the inputs' buffers by about 60 ps at ss, so the pins changed only
+  about 130 ps after the CLK pin: inside the measured hold.
+- Fix: the sources change 0.1 ns later than the pins must (benches/stim.py), and the measurement
+  prints the soonest pin change after the CLK pin (random.pins_after_clk_ps), so the README states
+  the timing met at the pins. The setup and hold table was measured at the pins from the start.
