@@ -323,18 +323,14 @@ def compare(lvs, schematic):
         if circuits.status() not in good:
             lines.append(f"circuit {_name(circuits.first())} / "
                          f"{_name(circuits.second())}: {circuits.status()}")
-        for pair in xref.each_device_pair(circuits):
-            if pair.status() not in good:
-                lines.append(f"device: layout {_describe(pair.first())} / "
-                             f"schematic {_describe(pair.second())}: {pair.status()}")
-        for pair in xref.each_net_pair(circuits):
-            if pair.status() not in good:
-                lines.append(f"net: layout {_name(pair.first())} / schematic "
-                             f"{_name(pair.second())}: {pair.status()}")
-        for pair in xref.each_pin_pair(circuits):
-            if pair.status() not in good:
-                lines.append(f"pin: layout {_name(pair.first())} / schematic "
-                             f"{_name(pair.second())}: {pair.status()}")
+        kinds = (("device", xref.each_device_pair, _describe),
+                 ("net", xref.each_net_pair, _name),
+                 ("pin", xref.each_pin_pair, _name))
+        for kind, pairs, show in kinds:
+            for pair in pairs(circuits):
+                if pair.status() not in good:
+                    lines.append(f"{kind}: layout {show(pair.first())} / "
+                                 f"schematic {show(pair.second())}: {pair.status()}")
     return match, lines
 
 
