@@ -10,7 +10,7 @@
 *   PRE_N = CKD & CEL & ENL           precharge whenever there is no access
 * CKW is CK two inverters later: the wordline, sense and write timing start
 * there, so precharge (from CK) is off well before any wordline rises.
-* LCK closes the input latches one gate after the CLK pin, which keeps the
+* LCK closes the input latches one gate after the pin's first inverter, which keeps the
 * hold time short, and reopens them only as CKD falls.
 * While CLAMP is high (header off or in its weak step) CKD and LCK are held
 * low whatever CLK does, so the input latches are transparent and precharge is

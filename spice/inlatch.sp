@@ -1,5 +1,5 @@
 * MIYO input latch: transparent while LCK is low, holds while LCK is high.
-* LCK rises one gate after the CLK pin (so the latch closes at CLK rise with a
+* LCK rises two gates after the CLK pin (so the latch closes at CLK rise with a
 * short hold) and falls with CKD, only after the far-end wordline is low, so
 * new inputs never reach a wordline still high.  LCK is low while CLAMP is
 * high, so the latch follows its pin through power-up.

@@ -40,8 +40,8 @@ sequencer's own bench and flow are not built yet.
 
 The clock buffer gives three clocks. CK, two gates after the pin, times precharge and CKD. CKW,
 two inverters after CK, starts the wordline, the sense enable and the write enable, so precharge
-is off before any wordline rises. LCK closes the input latches one gate after the pin and reopens
-them only when CKD falls, after the far-end wordline is down. While CLAMP is high (OFF and WEAK),
+is off before any wordline rises. LCK, the gate after the pin's first inverter, closes the input
+latches and reopens them only when CKD falls, after the far-end wordline is down. While CLAMP is high (OFF and WEAK),
 CKD and LCK are held low, so the input latches follow their pins, precharge is on and the output
 latch is reset, whatever the phase of CLK.
 
