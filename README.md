@@ -142,12 +142,12 @@ four times, so a setup figure is good to 62.5 ps and a hold figure to 37.5 ps, r
 | WE | 140 / 143 | 140 / 104 | 141 / 23 | 79 / 102 | 140 / 108 |
 | A[5:0] | 140 / 141 | 140 / 103 | 140 / 23 | 143 / 100 | 136 / 104 |
 | D[3:0] | 140 / 141 | 198 / 103 | 140 / 23 | 143 / 100 | 197 / 104 |
-| FAST | below -300 / not run | below -300 / not run | below -241 / below -164 | below -236 / below -166 | below -240 / below -158 |
+| FAST | below -237 / below -162 | below -238 / below -162 | below -241 / below -164 | below -236 / below -166 | below -240 / below -158 |
 
-Each cell gives setup / hold in ps, both at the pins, from the last `make setuphold` (extracted
-slice). At ss the search stopped at FAST's setup, which passed down to the search's end (-300 ps
-at the sources), before the script learned to print such a class as a bound, so FAST's hold was
-not searched at ss. The largest hold is 143 ps, at ss, -40 C.
+Each cell gives setup / hold in ps, both at the pins, from `make setuphold` (extracted slice);
+FAST at ss comes from a second run of that class alone, because the first stopped at FAST's
+setup before the script printed such a class as a bound. The largest hold is 143 ps, at ss,
+-40 C.
 
 FAST only picks the sense-enable tap and the second driver legs, so a read comes out right in
 either mode: its search passed at every offset it tried, and its figure is a bound, not a
