@@ -114,7 +114,7 @@ read_slang, python3, make, and the IHP SG13G2 kit under PDK_ROOT. It installs py
     make test         # build, pytest, the slice's own checks, both sign-off runs, the pending list (what .ci/run calls)
     make slice-check  # the project's KLayout LVS of the slice (waffle device rule) and its LU.b / wide-metal script
     make setuphold    # setup and hold of every input class, ss at both ends, ff, sf, fs (about 75 minutes on 6 cores)
-    make random       # the seeded random sequence, every corner, both modes (about 60 minutes on 4 cores)
+    make random       # the seeded random sequence, every corner, both modes (about 90 minutes on 4 busy cores)
     make crossings    # each block's shortest bench at slow and cold, and at fast and hot at 1.08 V
 
 `make all` builds everything from source: the sequencer (rtl/miyo_wake.sv through Yosys with the
