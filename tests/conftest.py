@@ -1,5 +1,15 @@
-"""Puts the work tree on sys.path, so the tests import layout.* as a package."""
+"""Puts the work tree on sys.path (the tests import layout.* as a package); runs layout scripts."""
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+import subprocess  # noqa: E402
+
+
+def run_layout_script(name, *args):
+    """Run layout/NAME.py under this Python, echoing its output."""
+    result = subprocess.run([sys.executable, str(Path(__file__).resolve().parent.parent / "layout" / name), *args],
+                            capture_output=True, text=True)
+    print(result.stdout, result.stderr)
+    return result

@@ -1,13 +1,13 @@
 """Tests of layout/waffle_cell.py and layout/lvs.py: the drawn waffle against
 the waffle function."""
 
-import subprocess
 import sys
 from pathlib import Path
 
 import klayout.db as db
 import pytest
 
+from conftest import run_layout_script
 from layout.rules import RULES, UM
 from layout.lvs import LvsError, extract
 from layout.waffle import waffle
@@ -71,10 +71,7 @@ def test_own_extraction_of_lone_waffle(gds):
 
 
 def run(*args):
-    result = subprocess.run([sys.executable, str(ROOT / "layout" / "lvs.py"), *args],
-                            capture_output=True, text=True)
-    print(result.stdout, result.stderr)
-    return result
+    return run_layout_script("lvs.py", *args)
 
 
 def test_match(gds):

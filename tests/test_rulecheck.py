@@ -1,7 +1,6 @@
 """Known-answer tests of layout/rulecheck.py: LU.b and the wide-metal space
 rules, each once passing and once failing, on layouts drawn here."""
 
-import subprocess
 import sys
 from pathlib import Path
 
@@ -9,6 +8,7 @@ import klayout.db as db
 import pytest
 
 from layout.rulecheck import check
+from conftest import run_layout_script
 from layout.rules import RULES
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -124,10 +124,7 @@ def test_lone_wide_shapes_pass():
 
 
 def run(*args):
-    result = subprocess.run([sys.executable, str(ROOT / "layout" / "rulecheck.py"), *args],
-                            capture_output=True, text=True)
-    print(result.stdout, result.stderr)
-    return result
+    return run_layout_script("rulecheck.py", *args)
 
 
 def test_command_line(tmp_path):
