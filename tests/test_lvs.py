@@ -1,7 +1,6 @@
 """Tests of layout/waffle_cell.py and layout/lvs.py: the drawn waffle against
 the waffle function."""
 
-import sys
 from pathlib import Path
 
 import klayout.db as db

@@ -1,7 +1,6 @@
 """Known-answer tests of layout/rulecheck.py: LU.b and the wide-metal space
 rules, each once passing and once failing, on layouts drawn here."""
 
-import sys
 from pathlib import Path
 
 import klayout.db as db
