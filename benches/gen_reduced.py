@@ -1,22 +1,5 @@
 #!/usr/bin/env python3
-"""Type out MIYO's decks on the reduced circuit (spice/reduced.sp).
-
-Run from the project root: python3 benches/gen_reduced.py
-Writes benches/split.sp, order.sp, disturb.sp and write.sp.  Signoff supplies
-the models, the corner, .temp, .param vdd and fast, the leaf blocks and the
-kit's cells.
-
-split: reads, from .ic, the cell of row 15 at column 0 (holding 0) at the
-first edge and the cell of row 15 at column 3 (holding 1) at the second, so
-the first SAE rise is the read of a 0 (expected-high line DLB) and the second
-the read of a 1 (expected-high line DL).
-order: a write of 1 to row 15, column 0, then a read of row 15, column 3:
-the falling edge's order (SAE and WDEN with CK, the wordline, then CKD and
-precharge) and the rising edge's (precharge off before the wordline rises).
-disturb: eight accesses to row 15, column 3, alternating writes and reads,
-then reads of columns 0, 1, 2 and 3 again; every cell of row 15 is saved.
-write: row 15, column 3 written to 0 and read, then written to 1 and read.
-"""
+"""MIYO reduced-circuit deck generator."""
 import pathlib
 import sys
 
@@ -28,13 +11,13 @@ DUT = "xdut"              # the reduced circuit's instance in the deck
 ROW = 15                  # the accessed row: the one with a driver
 SLICE_COLS = range(4)     # bit 0's columns, all 16 rows present
 ROW_COLS = range(16)      # the accessed row, all 16 cells present
-# Accesses: (edge, op, mux position = column, data written or held).
+# accesses: (edge, op, mux position = column, data written or held)
 SPLIT = stim.REDUCED_SPLIT
 ORDER = stim.REDUCED_ORDER
 ORDER_SAVE = ["v(vdd)", "v(clk)", "v(sae)", "v(xdut.wden)", "v(xdut.wlen)", "v(xdut.wl15)",
               "v(xdut.lck)", "v(xdut.pre_n)"]
-# Stability decks: the word on bit 0's far-end column (stored 1) takes writes
-# of 0 and 1 between its reads, then its three row-mates are read and it again.
+# stability decks: the far-end column (holding 1) written and read, then its
+# three row-mates and itself read
 FAR_COL = 3
 DISTURB = ([(0, "w", 3, 0), (1, "r", 3, 0), (2, "w", 3, 1), (3, "r", 3, 1),
             (4, "w", 3, 0), (5, "r", 3, 0), (6, "w", 3, 1), (7, "r", 3, 1)]
@@ -84,7 +67,7 @@ def deck(title, accesses, save, datafile):
     tstop = stim.edge_ns(last) + stim.PERIOD_NS   # the whole last cycle, its falling edge too
     clock = stim.Bench("", tstop)
     clock.run_clock(accesses[0][0], last)
-    # latched levels, each through a kit buffer
+    # drive the latched levels through kit buffers
     first = accesses[0]
     pins = {p: stim.Pwl(v) for p, v in [("CEL", 1), ("ENL", 1), ("EN", 1)]}
     pins["WEL"] = stim.Pwl(1 if first[1] == "w" else 0)
@@ -121,9 +104,9 @@ def deck(title, accesses, save, datafile):
     L.append("* every cell of the reduced circuit from a defined state")
     L += ic_lines()
     L.append(f".tran 50p {tstop:.1f}n 0 0.2n")
-    # signoff's options (gear, reltol 1e-4, KLU) hold here too: at the default
-    # reltol 2 of 60 split samples at ss stopped with 'timestep too small'
-    # in the bench's clock buffer (doc/failures.md)
+    # Signoff's options (gear, reltol 1e-4, KLU) are kept, because at the default
+    # reltol some split samples at ss stop with 'timestep too small' in the
+    # bench's clock buffer.
     L += [".control", "set wr_singlescale", "set wr_vecnames", "run",
           f"wrdata {datafile} " + " ".join(save), ".endc", ".end"]
     return "\n".join(L) + "\n"

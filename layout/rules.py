@@ -1,28 +1,27 @@
-"""SG13G2 rule table for the MIYO layout generators.
-
-One table, grouped as the rule table of "Procedural analog layout
-generators for the Cadence Opus framework" (section 4.1): width, space and
-overlap.  Every number a generator needs is here; the generators hold none
-of their own (same paper, section 4.3).
-
-Units: metres, as ngspice wants them.  The kit states its rules in
-micrometres; UM converts.
-
-Sources, named in a comment beside each entry:
-  [LR]   SG13G2 layout rules, by section (5.5 Activ, 5.8 GatPoly,
-         5.10 pSD, 5.14 Cont, 5.16 Metal1, 5.17 Metal2-5, 5.19 Via1, 5.25 TopMetal2,
-         7.2 latch-up, 3.1 grid).  The values were read from the
-         kit's KLayout DRC deck: its rule-value table and its rule
-         listings (main rules, extra rules), which quote the sections.
-  [LYR]  the kit's KLayout layer definitions (DRC deck and layer map).
-  [MOD]  the kit's ngspice model card of sg13_lv_nmos (the instance
-         defaults of subcircuit sg13_lv_nmos).
-"""
+"""SG13G2 rule table for the MIYO layout generators."""
 
 import copy
 import math
 
-UM = 1e-6  # the kit's rules are in micrometres
+# Values are in metres, as ngspice wants them; the kit states its rules in
+# micrometres.
+UM = 1e-6
+
+# The table is grouped as the rule table of "Procedural analog layout
+# generators for the Cadence Opus framework" (section 4.1): width, space and
+# overlap.  Every number a generator needs is here, and the generators hold
+# none of their own (same paper, section 4.3).
+#
+# Sources, named in a comment beside each entry:
+#   [LR]   SG13G2 layout rules, by section (5.1 NWell, 5.5 Activ,
+#          5.8 GatPoly, 5.10 pSD, 5.14 Cont, 5.16 Metal1, 5.17 Metal2-5,
+#          5.19 Via1, 5.20 Via2, 5.25 TopMetal2, 7.2 latch-up, 3.1 grid),
+#          read from the kit's
+#          KLayout DRC deck: its rule-value table and its rule listings
+#          (main rules, extra rules), which quote the sections.
+#   [LYR]  the kit's KLayout layer definitions (DRC deck and layer map).
+#   [MOD]  the kit's ngspice model card of sg13_lv_nmos (the instance
+#          defaults of subcircuit sg13_lv_nmos).
 
 # --- Width: minimum (or fixed) size of one shape -------------------------
 WIDTH = {

@@ -1,50 +1,4 @@
-"""Waffle transistor geometry.
-
-The layout of "Procedural analog layout generators for the Cadence Opus
-framework", section 6, "Waffle shaped transistor": hg horizontal and vg
-vertical gate lines cross over one Activ rectangle and cut it into a
-(vg+1) x (hg+1) grid of diffusion openings, contacted alternately as source
-and drain like a checkerboard.  The generator holds no number of its own
-(same paper, section 4.3): everything comes from layout/rules.py.
-
-The kit forbids a non-rectangular gate over Activ (Gat.f), so every
-crossing sits over field oxide in a square Activ hole (Act.e).  The holes
-notch the corners of the four openings around each crossing, and each gate
-line falls apart into rectangular pieces:
-
-        +-------+---+-------+---+-------+
-        |  S    |   |  D    |   |  S    |    vw: end piece of a vertical
-        +----+ +-+ +-+ +---+ +-+ +------+        gate, hole to outline
-        |  D | |  #  | | S | |  #  | D  |    dg: inner piece, hole to hole
-        +----+ +-+ +-+ +---+ +-+ +------+    hw: end piece of a horizontal
-        |  S    |   |  D    |   |  S    |        gate, hole to outline
-        +-------+---+-------+---+-------+    #: crossing in its Activ hole
-
-W is the equation of section 6 with the crossings counted as nothing
-(gc = 0) and dg, hw, vw the lengths of the drawn pieces:
-
-    W = (vg-1)*hg*(dg+gc*L) + (hg-1)*vg*(dg+gc*L)
-      + vg*(2*vw+gc*L) + hg*(2*hw+gc*L)
-
-which is exactly the sum of the rectangles that an extractor finds.
-
-Every gate piece must have source on one side and drain on the other, so
-the openings form a full checkerboard.  The drain is the colour with the
-smaller junction area (then the smaller perimeter; on a tie the colour of
-opening (1, 0)).  Every hole notches two openings of each colour, so each
-colour loses 2*n^2 of area and gains 4*n of field-oxide edge per crossing,
-where n = (hole - L)/2 is the notch.
-
-Perimeters are given as the kit's model wants them.  sg13_lv_nmos hands
-as/ad/ps/pd to PSP 103 unchanged (nf = ng), and the kit's cards set
-SWJUNCAP = 3: JUNCAP2 then takes W/NF - 2*WOT as the gate edge and
-PD/NF - WE as the field-oxide edge (WOT = -10 nm in the kit).  PD and PS
-therefore include the gate edge, as the kit's own folded formulas do:
-
-    PD = P_field(drain) + W        PS = P_field(source) + W
-
-Netlist a waffle with ng = 1.
-"""
+"""Waffle transistor geometry."""
 
 import argparse
 import math
@@ -142,7 +96,23 @@ def _count(hg, vg):
 
 def geometry(hg, vg, L=None, rules=RULES):
     """Drawn sizes of a waffle with hg horizontal and vg vertical gates of
-    length L (default Gat.a); ValueError where a rule would be broken."""
+    length L (default Gat.a); ValueError where a rule would be broken.
+
+    The gate lines cut one Activ rectangle into a (vg+1) x (hg+1) grid of
+    openings, contacted as source and drain like a checkerboard.  The kit
+    forbids a non-rectangular gate over Activ (Gat.f), so every crossing
+    sits over field oxide in a square Activ hole (Act.e).  The holes notch
+    the corners of the four openings around each crossing, and each gate
+    line falls apart into rectangular pieces:
+
+        +-------+---+-------+---+-------+
+        |  S    |   |  D    |   |  S    |    vw: end piece of a vertical
+        +----+ +-+ +-+ +---+ +-+ +------+        gate, hole to outline
+        |  D | |  #  | | S | |  #  | D  |    dg: inner piece, hole to hole
+        +----+ +-+ +-+ +---+ +-+ +------+    hw: end piece of a horizontal
+        |  S    |   |  D    |   |  S    |        gate, hole to outline
+        +-------+---+-------+---+-------+    #: crossing in its Activ hole
+    """
     for name, value in (("hg", hg), ("vg", vg)):
         if isinstance(value, bool):
             raise TypeError(f"{name} must be an integer, not {value!r}")
@@ -231,10 +201,30 @@ def geometry(hg, vg, L=None, rules=RULES):
 def waffle(hg, vg, L=None, rules=RULES):
     """W, AD, AS, PD, PS (m, m^2) and the counts of drain and source
     openings of a waffle transistor with hg horizontal and vg vertical gate
-    segments of length L (default: Gat.a).  Width equation of section 6,
-    "Waffle shaped transistor", of "Procedural analog layout generators for
-    the Cadence Opus framework", with the drawn gate pieces; junction
-    geometry and the perimeter convention in this module's docstring."""
+    segments of length L (default: Gat.a).
+
+    W is the equation of section 6, "Waffle shaped transistor", of
+    "Procedural analog layout generators for the Cadence Opus framework",
+    with the crossings counted as nothing (gc = 0) and dg, hw, vw the
+    lengths of the drawn pieces:
+
+        W = (vg-1)*hg*(dg+gc*L) + (hg-1)*vg*(dg+gc*L)
+          + vg*(2*vw+gc*L) + hg*(2*hw+gc*L)
+
+    which is exactly the sum of the rectangles that an extractor finds.
+
+    Every gate piece needs source on one side and drain on the other, hence
+    the full checkerboard.  The drain is the colour with the smaller
+    junction area (then the smaller perimeter; on a tie the colour of
+    opening (1, 0)).  Every hole notches two openings of each colour, so
+    each colour loses 2*n^2 of area and gains 4*n of field-oxide edge per
+    crossing, where n = (hole - L)/2 is the notch.
+
+    PD and PS include the gate edge, as the kit's own folded formulas do.
+    sg13_lv_nmos hands as/ad/ps/pd to PSP 103 unchanged (nf = ng), and the
+    kit's cards set SWJUNCAP = 3, so JUNCAP2 takes W/NF - 2*WOT as the gate
+    edge and PD/NF - WE as the field-oxide edge (WOT = -10 nm in the kit).
+    Netlist a waffle with ng = 1."""
     g = geometry(hg, vg, L, rules)
     L, gc, dg, hw, vw = g.L, g.gc, g.dg, g.hw, g.vw
 

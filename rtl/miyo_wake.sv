@@ -1,20 +1,4 @@
-// miyo_wake -- wake-up sequencer of the MIYO 64 x 4 SRAM macro.
-//
-// Runs on the always-on supply VDD and brings the switched array supply VDDP
-// up in two steps: first through the weak header leg (limits the in-rush
-// current while VDDP charges), then through the main header with the clamps
-// released. READY, and EN half a period later, tell the macro that accesses
-// are accepted. All transitions are on the rising edge of CLK; CLK may stop
-// once OFF is reached.
-//
-//   state  HW_N HM_N CLAMP READY
-//   OFF     1    1    1     0    reset; the edge after SLEEP = 1 was seen in ON
-//   WEAK    0    1    1     0    first edge with SLEEP = 0 in OFF (edge w)
-//   ON      0    0    0     1    edge w + 1; EN rises at the falling edge after
-//                                it and the macro takes it at w + 2
-//   DRAIN   0    0    0     0    SLEEP = 1 seen in ON (edge s); the access of
-//                                cycle s completes, OFF at s + 1
-//   SLEEP = 1 seen in WEAK returns to OFF at that edge.
+// MIYO wake-up sequencer
 
 module miyo_wake (
   input  logic CLK,    // sequencer clock
@@ -49,6 +33,10 @@ module miyo_wake (
   logic [3:0] next;  // next {HW_N, HM_N, CLAMP, READY}
   logic hw_n_q, hm_n_q, clamp_q, ready_q;
 
+  // OFF to WEAK at the first edge with SLEEP = 0 (edge w), WEAK to ON at w + 1.
+  // EN rises at the falling edge after w + 1, so the macro takes its first
+  // access at w + 2. SLEEP = 1 in ON moves to DRAIN at edge s, which lets the
+  // access of cycle s complete, and OFF follows at s + 1. CLK may stop in OFF.
   always_comb begin
     case ({hw_n_q, hm_n_q, clamp_q, ready_q})
       OFF:     next = SLEEP ? OFF   : WEAK;

@@ -1,13 +1,5 @@
 #!/usr/bin/env python3
-"""Type a Yosys JSON netlist of kit standard cells out as a SPICE subcircuit.
-
-Each instance lists its pins in the order of the cell's .subckt line in the
-kit's transistor netlist (Yosys' own write_spice uses its own order), with
-the supply pins VDD and VSS tied to the subcircuit's VDD and VSS.
-
-  netlist_spice.py --json build/miyo_wake.json --cells <sg13g2_stdcell.spice>
-                   --ports "CLK RST_N ..." --note "..." -o build/miyo_wake.sp
-"""
+"""Yosys JSON netlist of kit standard cells to SPICE."""
 
 import argparse
 import json
@@ -18,7 +10,8 @@ SUPPLIES = ("VDD", "VSS")
 
 
 def subckt_pins(path):
-    """Pin order of every .subckt in a SPICE file (continuation lines too)."""
+    """Pin order of every .subckt in a SPICE file (continuation lines too).
+    Instances follow the kit's order, not the one of Yosys' write_spice."""
     pins, lines = {}, []
     with open(path) as f:
         for raw in f:

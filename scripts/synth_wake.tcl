@@ -1,14 +1,11 @@
-# Synthesis of the wake-up sequencer to kit standard cells (sg13g2_stdcell,
-# typical corner 1.20 V, 25 C). Run from the repository root:
-#   yosys -p "tcl scripts/synth_wake.tcl rtl/miyo_wake.sv build/miyo_wake.json"
-# Needs PDK_ROOT; yosys-abc wants a writable TMPDIR.
+# MIYO wake-up sequencer synthesis
 
 if {$argc != 2} { error "usage: tcl synth_wake.tcl <rtl.sv> <out.json>" }
 lassign $argv rtl json
 set lib $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 
-# Cells as black boxes with port directions, so the JSON carries them and
-# opt_merge can compare kit cells.
+# Read the kit cells as black boxes, so the JSON has their port directions
+# and opt_merge can compare them.
 yosys read_liberty -lib $lib
 yosys read_slang $rtl
 yosys synth -top miyo_wake
@@ -18,12 +15,17 @@ yosys synth -top miyo_wake
 # it lets the set flops (HW_N, HM_N, CLAMP) drive their outputs from Q_N
 # instead of through an inverter after a Q-only sg13g2_dfrbpq_1.
 yosys dfflibmap -dont_use sg13g2_dfrbpq_* -liberty $lib
+# yosys-abc needs a writable TMPDIR
 yosys abc -liberty $lib
-# abc gives the two identical D inputs of HM_N and CLAMP one gate each.
+
+# share the gate that abc builds twice for the equal D inputs of HM_N and CLAMP
 yosys opt_merge -share_all
 yosys opt_clean
-# The reset synchroniser's first D is a constant 1: a tie cell drives it.
+
+# tie cell for the reset synchroniser's constant first D
 yosys hilomap -singleton -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO
+
+# check and write
 yosys check -assert
 yosys stat -liberty $lib
 yosys write_json $json

@@ -1,10 +1,6 @@
-* MIYO 4:1 column mux, one per bit: transmission gates from the four columns'
-* bitlines to the data lines DL/DLB.  Y/YB come from the column predecoder
-* enabled by COLEN, so every gate opens only while an access needs it and
-* closes as SAE fires, cutting the sense latch off the bitlines.
-* NMOS 1u passes the write driver's low; PMOS 1u passes the read near VDD.
-* Ports: BL0 BL1 BL2 BL3 BLB0 BLB1 BLB2 BLB3 Y0 Y1 Y2 Y3 YB0 YB1 YB2 YB3 DL DLB VDDP VSS
+* MIYO 4:1 column mux
 .subckt colmux4 BL0 BL1 BL2 BL3 BLB0 BLB1 BLB2 BLB3 Y0 Y1 Y2 Y3 YB0 YB1 YB2 YB3 DL DLB VDDP VSS
+* 1u NMOS passes the write driver's low, 1u PMOS the read near VDDP
 XN0  DL  Y0  BL0  VSS  sg13_lv_nmos w=1.00u l=0.13u ng=1
 XP0  DL  YB0 BL0  VDDP sg13_lv_pmos w=1.00u l=0.13u ng=1
 XN0B DLB Y0  BLB0 VSS  sg13_lv_nmos w=1.00u l=0.13u ng=1

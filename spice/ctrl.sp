@@ -1,26 +1,9 @@
-* MIYO control: clock buffer, access enables, sense-enable timing and CKD.
-*   acc   = CEL & ENL & EN            (EN raw as well: a low EN forces WLEN,
-*                                      SAE and WDEN low whatever the latches hold)
-*   WLEN  = CKW & acc & !SAE          (a read's wordline ends at SAE)
-*   COLEN = the same, separate driver (the mux cuts the latch off at SAE)
-*   WDEN  = CKW & acc & WEL
-*   SAE   = CKW & acc & !WEL & tap    tap = FASTL ? short : long chain tap
-*   CKD   = (CK | replica(CKW)) & !CLAMP   (internal, as its complement ckdbr)
-*   LCK   = (CLK | CKD) & !CLAMP      input latches closed while high
-*   PRE_N = CKD & CEL & ENL           precharge whenever there is no access
-* CKW is CK two inverters later: the wordline, sense and write timing start
-* there, so precharge (from CK) is off well before any wordline rises.
-* LCK closes the input latches one gate after the pin's first inverter, which keeps the
-* hold time short, and reopens them only as CKD falls.
-* While CLAMP is high (header off or in its weak step) CKD and LCK are held
-* low whatever CLK does, so the input latches are transparent and precharge is
-* on through the whole power-up.
-* The tap choice changes only through the FAST latch, and SAE is ANDed with CKW,
-* so a change of FAST can never raise SAE during precharge.
-* Ports: CLK CEL WEL ENL EN FASTL CLAMP LCK WLEN COLEN PRE_N WDEN SAE VDDP VSS
+* MIYO control
 .subckt ctrl CLK CEL WEL ENL EN FASTL CLAMP LCK WLEN COLEN PRE_N WDEN SAE VDDP VSS
-* ---- clock buffer: CLK pin to CK, and on to CKW ----
-* ckn also drives LCK's gate, so it is twice the size of a plain first stage
+* clock buffer, CLK to CK to CKW
+* Wordline, sense and write timing start at CKW, two inverters after CK, so
+* precharge (from CK) is off well before any wordline rises.
+* ckn also drives LCK's gate, so twice a plain first stage
 XB1N ckn CLK VSS  VSS  sg13_lv_nmos w=1.00u l=0.13u ng=1
 XB1P ckn CLK VDDP VDDP sg13_lv_pmos w=2.00u l=0.13u ng=1
 XB2N ck  ckn VSS  VSS  sg13_lv_nmos w=1.20u l=0.13u ng=1
@@ -29,18 +12,23 @@ XB3N ckwn ck  VSS  VSS  sg13_lv_nmos w=0.80u l=0.13u ng=1
 XB3P ckwn ck  VDDP VDDP sg13_lv_pmos w=1.60u l=0.13u ng=1
 XB4N ckw  ckwn VSS  VSS  sg13_lv_nmos w=1.60u l=0.13u ng=1
 XB4P ckw  ckwn VDDP VDDP sg13_lv_pmos w=3.20u l=0.13u ng=2
-* clampb = not CLAMP; CLAMP comes from VDD, above VDDP while it charges
+* clampb = not CLAMP
+* CLAMP comes from VDD and sits above VDDP while VDDP charges. While it is high,
+* CKD and LCK stay low whatever CLK does, so the input latches are transparent
+* and precharge is on through power-up.
 XC1N clampb CLAMP VSS  VSS  sg13_lv_nmos w=0.30u l=0.13u ng=1
 XC1P clampb CLAMP VDDP VDDP sg13_lv_pmos w=0.45u l=0.13u ng=1
-* ---- access enables ----
-* acclb = NAND2(CEL, ENL): latched part, also gates the precharge
+* access enables
+* acclb = NAND2(CEL, ENL), also gates the precharge
 XA1NA acclb CEL a1 VSS sg13_lv_nmos w=0.60u l=0.13u ng=1
 XA1NB a1    ENL VSS VSS sg13_lv_nmos w=0.60u l=0.13u ng=1
 XA1PA acclb CEL VDDP VDDP sg13_lv_pmos w=0.50u l=0.13u ng=1
 XA1PB acclb ENL VDDP VDDP sg13_lv_pmos w=0.50u l=0.13u ng=1
 XA2N accl acclb VSS  VSS  sg13_lv_nmos w=0.40u l=0.13u ng=1
 XA2P accl acclb VDDP VDDP sg13_lv_pmos w=0.60u l=0.13u ng=1
-* acc = accl & EN (EN from the always-on sequencer)
+* acc = accl & EN
+* The raw EN from the always-on sequencer forces WLEN, SAE and WDEN low
+* whatever the latches hold.
 XA3NA accb accl a3 VSS sg13_lv_nmos w=0.60u l=0.13u ng=1
 XA3NB a3   EN   VSS VSS sg13_lv_nmos w=0.60u l=0.13u ng=1
 XA3PA accb accl VDDP VDDP sg13_lv_pmos w=0.50u l=0.13u ng=1
@@ -50,10 +38,11 @@ XA4P acc accb VDDP VDDP sg13_lv_pmos w=1.00u l=0.13u ng=1
 * welb = not WEL
 XW1N welb WEL VSS  VSS  sg13_lv_nmos w=0.30u l=0.13u ng=1
 XW1P welb WEL VDDP VDDP sg13_lv_pmos w=0.45u l=0.13u ng=1
-* ---- sense-enable chain: 350 ps a stage at ss, cold; 450 ps hot ----
-* short tap after one stage (fast mode), long tap after three (low-power mode,
-* whose wordline rises on leg 1 alone); both leave hundreds of mV of split at
-* ss (spice/reduced.sp with benches/split.sp)
+* sense-enable chain, 350 to 450 ps a stage at ss
+* The short tap (one stage) serves fast mode, the long tap (three stages)
+* low-power mode, whose wordline rises on leg 1 alone. FAST reaches the tap
+* mux only through its latch and SAE is gated by CKW, so a change of FAST can
+* never raise SAE during precharge.
 XD1 ckw  taps VDDP VSS dly
 XD2 taps d2   VDDP VSS dly
 XD3 d2   tapl VDDP VSS dly
@@ -86,7 +75,9 @@ XS1N saeb saer VSS  VSS  sg13_lv_nmos w=0.60u l=0.13u ng=1
 XS1P saeb saer VDDP VDDP sg13_lv_pmos w=1.20u l=0.13u ng=1
 XS2N SAE  saeb VSS  VSS  sg13_lv_nmos w=1.50u l=0.13u ng=1
 XS2P SAE  saeb VDDP VDDP sg13_lv_pmos w=3.00u l=0.13u ng=2
-* ---- wordline and column enables: wb = NAND3(ckw, acc, saeb) ----
+* wordline and column enables, wb = NAND3(ckw, acc, saeb)
+* A read's wordline and column select end at SAE, which cuts the sense latch
+* off the bitlines.
 XWNA wb  ckw  w1  VSS sg13_lv_nmos w=2.00u l=0.13u ng=2
 XWNB w1  acc  w2  VSS sg13_lv_nmos w=2.00u l=0.13u ng=2
 XWNC w2  saeb VSS VSS sg13_lv_nmos w=2.00u l=0.13u ng=2
@@ -99,16 +90,17 @@ XL1P WLEN wb VDDP VDDP sg13_lv_pmos w=4.00u l=0.13u ng=4
 * COLEN drives the column predecoder's four enable inputs
 XL2N COLEN wb VSS  VSS  sg13_lv_nmos w=0.60u l=0.13u ng=1
 XL2P COLEN wb VDDP VDDP sg13_lv_pmos w=1.20u l=0.13u ng=1
-* ---- write enable: wdb = NAND3(ckw, acc, WEL); WDEN drives four slices ----
+* write enable, wdb = NAND3(ckw, acc, WEL)
 XDNA wdb ckw e1  VSS sg13_lv_nmos w=0.90u l=0.13u ng=1
 XDNB e1  acc e2  VSS sg13_lv_nmos w=0.90u l=0.13u ng=1
 XDNC e2  WEL VSS VSS sg13_lv_nmos w=0.90u l=0.13u ng=1
 XDPA wdb ckw VDDP VDDP sg13_lv_pmos w=0.60u l=0.13u ng=1
 XDPB wdb acc VDDP VDDP sg13_lv_pmos w=0.60u l=0.13u ng=1
 XDPC wdb WEL VDDP VDDP sg13_lv_pmos w=0.60u l=0.13u ng=1
+* WDEN drives four slices
 XE1N WDEN wdb VSS  VSS  sg13_lv_nmos w=0.80u l=0.13u ng=1
 XE1P WDEN wdb VDDP VDDP sg13_lv_pmos w=1.60u l=0.13u ng=1
-* ---- CKD: replica of a wordline driver (NAND3 and leg 1) and its load ----
+* CKD replica, a wordline driver's NAND3 and leg 1
 XRNA rb ckw  r1  VSS sg13_lv_nmos w=1.20u l=0.13u ng=1
 XRNB r1 VDDP r2  VSS sg13_lv_nmos w=1.20u l=0.13u ng=1
 XRNC r2 VDDP VSS VSS sg13_lv_nmos w=1.20u l=0.13u ng=1
@@ -143,6 +135,9 @@ XPNB PRE_N acclb VSS VSS sg13_lv_nmos w=1.50u l=0.13u ng=1
 XPPA p1    acclb VDDP VDDP sg13_lv_pmos w=8.00u l=0.13u ng=4
 XPPB PRE_N ckdbr p1   VDDP sg13_lv_pmos w=8.00u l=0.13u ng=4
 * LCK = AOI21(ckn, ckdbr, CLAMP): fourteen latches and 20 fF of wire
+* LCK rises two gates after the CLK pin, which keeps the hold time short, and
+* falls with CKD, once the far-end wordline is low, so new inputs never reach
+* a wordline still high.
 XLKNA LCK  ckn   lk1 VSS sg13_lv_nmos w=2.00u l=0.13u ng=2
 XLKNB lk1  ckdbr VSS VSS sg13_lv_nmos w=2.00u l=0.13u ng=2
 XLKNC LCK  CLAMP VSS VSS sg13_lv_nmos w=1.00u l=0.13u ng=1

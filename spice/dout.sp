@@ -1,12 +1,6 @@
-* MIYO data output: a NAND set/reset latch, set by SO and reset by SOB while
-* SAE is high (transparent during the sense, holding after it, and never
-* passing the latch's precharged state), then a NOR2 on the always-on VDD
-* that forces Q low while ISO is high (sleep and wake, VDDP collapsed).
-* While ISO is high the latch is also reset (m low), so it leaves power-up
-* resolved and Q stays low until the first read.
-* Ports: SO SOB SAE ISO Q VDDP VDD VSS
+* MIYO data output
 .subckt dout SO SOB SAE ISO Q VDDP VDD VSS
-* set and reset gates: NAND2(SO, SAE), NAND2(SOB, SAE)
+* set and reset gates, NAND2(SO, SAE) and NAND2(SOB, SAE)
 XSNA sn SO  s1  VSS sg13_lv_nmos w=0.60u l=0.13u ng=1
 XSNB s1 SAE VSS VSS sg13_lv_nmos w=0.60u l=0.13u ng=1
 XSPA sn SO  VDDP VDDP sg13_lv_pmos w=0.50u l=0.13u ng=1
@@ -15,10 +9,12 @@ XRNA rn SOB r1  VSS sg13_lv_nmos w=0.60u l=0.13u ng=1
 XRNB r1 SAE VSS VSS sg13_lv_nmos w=0.60u l=0.13u ng=1
 XRPA rn SOB VDDP VDDP sg13_lv_pmos w=0.50u l=0.13u ng=1
 XRPB rn SAE VDDP VDDP sg13_lv_pmos w=0.50u l=0.13u ng=1
-* isob = not ISO, on VDDP
+* isob = not ISO
 XIN isob ISO VSS  VSS  sg13_lv_nmos w=0.30u l=0.13u ng=1
 XIP isob ISO VDDP VDDP sg13_lv_pmos w=0.45u l=0.13u ng=1
-* cross-coupled pair: m = NAND2(sn, mb), mb = NAND3(rn, m, isob)
+* latch, m = NAND2(sn, mb) and mb = NAND3(rn, m, isob)
+* ISO resets it (m low), so it leaves power-up resolved and Q stays low until
+* the first read.
 XMNA m  sn m1  VSS sg13_lv_nmos w=0.60u l=0.13u ng=1
 XMNB m1 mb VSS VSS sg13_lv_nmos w=0.60u l=0.13u ng=1
 XMPA m  sn VDDP VDDP sg13_lv_pmos w=0.50u l=0.13u ng=1
@@ -29,8 +25,8 @@ XBNC b2 isob VSS VSS sg13_lv_nmos w=0.90u l=0.13u ng=1
 XBPA mb rn   VDDP VDDP sg13_lv_pmos w=0.50u l=0.13u ng=1
 XBPB mb m    VDDP VDDP sg13_lv_pmos w=0.50u l=0.13u ng=1
 XBPC mb isob VDDP VDDP sg13_lv_pmos w=0.50u l=0.13u ng=1
-* output NOR2(mb, ISO) on VDD: Q = m and not ISO.  Drives a flip-flop's D and
-* 10 fF of wire; the series PMOS are 2 x 2u for a rise of about 0.15 ns
+* Q = NOR2(mb, ISO), on VDD so Q stays low while VDDP is down
+* 2 x 2u series PMOS rise in about 0.15 ns into a flip-flop's D and 10 fF
 XQNA Q mb  VSS VSS sg13_lv_nmos w=0.80u l=0.13u ng=1
 XQNB Q ISO VSS VSS sg13_lv_nmos w=0.80u l=0.13u ng=1
 XQPA q1 ISO VDD VDD sg13_lv_pmos w=2.00u l=0.13u ng=1

@@ -1,24 +1,20 @@
-* MIYO 2-to-4 predecoder: Yi = E and (B,A) == i, A the low bit.
-* Three copies: A[3:2] and A[5:4] for the rows (E tied to VDDP, the wordline
-* drivers gate with WLEN), A[1:0] for the column mux (E = COLEN).
-* The NAND3 node of each output is brought out as YBi: the column mux needs
-* both senses for its transmission gates.
-* Ports: A B E Y0 Y1 Y2 Y3 YB0 YB1 YB2 YB3 VDDP VSS
+* MIYO 2-to-4 predecoder
 .subckt predec A B E Y0 Y1 Y2 Y3 YB0 YB1 YB2 YB3 VDDP VSS
-* input complements: each drives two NAND3 gates
+* input complements, each drives two NAND3s
 XIAN ab A VSS  VSS  sg13_lv_nmos w=0.50u l=0.13u ng=1
 XIAP ab A VDDP VDDP sg13_lv_pmos w=0.80u l=0.13u ng=1
 XIBN bb B VSS  VSS  sg13_lv_nmos w=0.50u l=0.13u ng=1
 XIBP bb B VDDP VDDP sg13_lv_pmos w=0.80u l=0.13u ng=1
-* output 0: ab bb E.  NAND3 stacks 3 x 1.2u so its fall matches a 0.4u inverter;
-* its YB output drives the column mux PMOS gates (8 x 1u across four slices).
+* output 0: ab bb E
+* The NAND3 node is brought out as YB because the column mux needs both
+* senses. Its 3 x 1.2u stack falls like a 0.4u inverter into 8 x 1u mux PMOS gates.
 XN0A YB0 ab n0a VSS sg13_lv_nmos w=1.20u l=0.13u ng=1
 XN0B n0a bb n0b VSS sg13_lv_nmos w=1.20u l=0.13u ng=1
 XN0C n0b E  VSS VSS sg13_lv_nmos w=1.20u l=0.13u ng=1
 XP0A YB0 ab VDDP VDDP sg13_lv_pmos w=0.80u l=0.13u ng=1
 XP0B YB0 bb VDDP VDDP sg13_lv_pmos w=0.80u l=0.13u ng=1
 XP0C YB0 E  VDDP VDDP sg13_lv_pmos w=0.80u l=0.13u ng=1
-* output inverter: drives four wordline-driver NAND3s, or 8 x 1u mux NMOS gates
+* inverter, drives four wordline-driver NAND3s or 8 x 1u mux NMOS gates
 XI0N Y0 YB0 VSS  VSS  sg13_lv_nmos w=1.00u l=0.13u ng=1
 XI0P Y0 YB0 VDDP VDDP sg13_lv_pmos w=2.00u l=0.13u ng=1
 * output 1: A bb E

@@ -1,43 +1,21 @@
-* MIYO reduced circuit (a level, not a leaf): what sets the bitline split at
-* sense enable, for the split and stability benches, at about 750 devices
-* instead of the whole macro's several thousand.  It keeps:
-*   - the control block whole: clock buffer, SAE chain and taps, the CKD
-*     replica, LCK, WLEN, COLEN, PRE_N, WDEN;
-*   - one wordline driver on row 15 with its full row of 16 cells and the
-*     array's wordline estimate;
-*   - bit 0's column slice (precharge x4, colmux4, writedrv, senseamp and the
-*     DL/DLB wire estimate) on columns 0..3 with all 16 rows of cells (64);
-*   - the other 12 cells of row 15, each on its own bitline pair with its
-*     precharge: they load the wordline and draw their half-selected current;
-*   - the column predecoder on COLEN;
-*   - gate-load stand-ins for what the macro hangs on the global lines beyond
-*     this circuit (listed below), and the macro's global wire estimates.
-* Left out, as off the split's path:
-*   - the input latches: CEL, WEL, ENL, FASTL, AL0, AL1 and D arrive here as
-*     latched levels, driven by the bench through kit buffers.  In the macro
-*     they change only while CK is low and never during a sense, so a buffer
-*     driving the same gates gives the same access;
-*   - the row predecoders: PA and PB of the accessed driver are tied high, the
-*     level the latched row address holds on them for the whole access;
-*   - the other 15 wordline drivers: their rows are held low by their clamps
-*     instead (CLAMP tied high), the level their drivers hold; their WLEN input
-*     gates stay as a stand-in load;
-*   - the header: one supply VDDP feeds the periphery and the array, so the
-*     figure leaves out the header's droop (budgeted at 5% of VDD);
-*   - slices 1..3, the data outputs and the wake sequencer.
-* The wordline estimate is one lumped 9.92 fF, as in the array, so every cell
-* of the row, bit 0's too, sees the far-end wordline.
-* Ports: CLK CEL WEL ENL EN FASTL AL0 AL1 D SAE DL DLB SO SOB VDDP VSS
+* MIYO reduced circuit
 .subckt reduced CLK CEL WEL ENL EN FASTL AL0 AL1 D SAE DL DLB SO SOB VDDP VSS
-* ---- control: the real timing chain, replica and enables ----
+* It holds only what sets the bitline split at sense enable, for the split and stability benches.
+* The latched levels (CEL, WEL, ENL, FASTL, AL0, AL1, D) are ports: in the
+* macro they change only while CK is low and never during a sense, so kit
+* buffers driving them give the same access. One supply VDDP feeds the
+* periphery and the array, which leaves out the header's droop (budgeted at
+* 5% of VDD).
+* control, whole
 * CLAMP low: the macro is on (ON state) throughout
 XCTL CLK CEL WEL ENL EN FASTL VSS LCK WLEN COLEN PRE_N WDEN SAE VDDP VSS ctrl
-* ---- row 15's driver; PA, PB at the level the latched address holds ----
+* row 15's driver, PA and PB at the level the latched address holds
 XWD VDDP VDDP WLEN FASTL WL15 VDDP VSS wldrv
 * the accessed row's clamp is off (CLAMP low in ON) but hangs its drain on WL15
 XK15 WL15 VSS VSS wlclamp
+* one lumped wordline load as in the array, so every cell sees the far end
 CWL15 WL15 VSS 9.920f
-* ---- rows 0..14: held low by their clamps, as their drivers hold them ----
+* rows 0..14, held low by their clamps as their drivers would hold them
 XK0  WL0  VDDP VSS wlclamp
 XK1  WL1  VDDP VSS wlclamp
 XK2  WL2  VDDP VSS wlclamp
@@ -53,11 +31,11 @@ XK11 WL11 VDDP VSS wlclamp
 XK12 WL12 VDDP VSS wlclamp
 XK13 WL13 VDDP VSS wlclamp
 XK14 WL14 VDDP VSS wlclamp
-* ---- column predecoder, enabled by COLEN, on the latched A[1:0] ----
+* column predecoder on the latched A[1:0]
 XCOL AL0 AL1 COLEN Y0 Y1 Y2 Y3 YB0 YB1 YB2 YB3 VDDP VSS predec
-* ---- bit 0's column periphery: the slice level, the part that is drawn ----
+* bit 0's column slice
 XS BL0 BL1 BL2 BL3 BLB0 BLB1 BLB2 BLB3 Y0 Y1 Y2 Y3 YB0 YB1 YB2 YB3 PRE_N D WDEN FASTL SAE SO SOB DL DLB VDDP VSS slice
-* ---- bitline wire estimates, as in the array: 26 um at 0.2 fF/um ----
+* bitline wire loads as in the array, 26 um at 0.2 fF/um
 CBL0  BL0  VSS 5.120f
 CBLB0 BLB0 VSS 5.120f
 CBL1  BL1  VSS 5.120f
@@ -66,7 +44,7 @@ CBL2  BL2  VSS 5.120f
 CBLB2 BLB2 VSS 5.120f
 CBL3  BL3  VSS 5.120f
 CBLB3 BLB3 VSS 5.120f
-* ---- bit 0's columns: all 16 rows (cell xcR_C: row R, column C) ----
+* bit 0's columns, all 16 rows (xcR_C is row R, column C)
 xc0_0 BL0 BLB0 WL0 VDDP VSS bitcell
 xc0_1 BL1 BLB1 WL0 VDDP VSS bitcell
 xc0_2 BL2 BLB2 WL0 VDDP VSS bitcell
@@ -131,9 +109,10 @@ xc15_0 BL0 BLB0 WL15 VDDP VSS bitcell
 xc15_1 BL1 BLB1 WL15 VDDP VSS bitcell
 xc15_2 BL2 BLB2 WL15 VDDP VSS bitcell
 xc15_3 BL3 BLB3 WL15 VDDP VSS bitcell
-* ---- the rest of row 15: half-selected cells, each on its own bitline pair
-* with its precharge and the array's bitline estimate (their other 15 cells
-* are left out: they only load bitlines that no sense amplifier here reads) ----
+* rest of row 15, half-selected
+* Each cell has its own bitline pair, precharge and bitline estimate, so it
+* loads the wordline and draws its half-selected current. The other cells of
+* these columns are left out, since no sense amplifier here reads them.
 xc15_4  BL4  BLB4  WL15 VDDP VSS bitcell
 xc15_5  BL5  BLB5  WL15 VDDP VSS bitcell
 xc15_6  BL6  BLB6  WL15 VDDP VSS bitcell
@@ -182,9 +161,10 @@ CBL14  BL14  VSS 5.120f
 CBLB14 BLB14 VSS 5.120f
 CBL15  BL15  VSS 5.120f
 CBLB15 BLB15 VSS 5.120f
-* ---- stand-in gate loads for the macro's blocks beyond this circuit: each a
-* device of the summed gate width with drain and source on its own rail, so
-* the global lines keep their slopes (SAE's 10% point, WLEN's rise) ----
+* stand-in gate loads
+* Each is one device of the summed gate width of what the macro hangs on the
+* line beyond this circuit, with drain and source on its own rail, so the
+* global lines keep their slopes (SAE's 10% point, WLEN's rise).
 * WLEN: the NAND3 inputs of the other 15 wordline drivers, 15 x (1.2u N + 0.8u P)
 XLWLN VSS  WLEN VSS  VSS  sg13_lv_nmos w=18.0u l=0.13u ng=8
 XLWLP VDDP WLEN VDDP VDDP sg13_lv_pmos w=12.0u l=0.13u ng=6
@@ -206,9 +186,9 @@ XLYB3 VDDP YB3 VDDP VDDP sg13_lv_pmos w=6.00u l=0.13u ng=3
 * LCK: the fourteen input latches, 14 x (0.3u N + 0.9u P)
 XLCKN VSS  LCK VSS  VSS  sg13_lv_nmos w=4.20u l=0.13u ng=2
 XLCKP VDDP LCK VDDP VDDP sg13_lv_pmos w=12.6u l=0.13u ng=6
-* ---- the macro's global wire estimates at 0.2 fF/um ----
-* the drawn slice here carries its own 12.4 um of PRE_N, SAE and Y/YB; the
-* other three slices' 37 um stand in as capacitance
+* global wire loads at 0.2 fF/um
+* The drawn slice carries its own 12.4 um of PRE_N, SAE and Y/YB, and the other
+* three slices' 37 um stand in here as capacitance.
 CWPRE PRE_N VSS 9f
 CWSAE SAE   VSS 7.5f
 CWWLE WLEN  VSS 5f

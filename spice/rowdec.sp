@@ -1,11 +1,10 @@
-* MIYO row decoder (a level, not a leaf): two 2-to-4 predecoders and sixteen
-* wordline drivers; row r = A[5:2], PA = A[3:2] (r mod 4), PB = A[5:4] (r div 4).
-* The predecoded lines run past four rows each: 6 um, about 1 fF, left to the
-* gates' own load.
-* Ports: A2 A3 A4 A5 WLEN FAST WL0..WL15 VDDP VSS
+* MIYO row decoder
 .subckt rowdec A2 A3 A4 A5 WLEN FAST WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VDDP VSS
+* predecoders, PA = A[3:2] and PB = A[5:4]
 XPA A2 A3 VDDP PA0 PA1 PA2 PA3 PAB0 PAB1 PAB2 PAB3 VDDP VSS predec
 XPB A4 A5 VDDP PB0 PB1 PB2 PB3 PBB0 PBB1 PBB2 PBB3 VDDP VSS predec
+* wordline drivers, row = 4 x PB + PA
+* PA and PB run past four rows each (6 um, about 1 fF): no wire estimate
 XW0  PA0 PB0 WLEN FAST WL0  VDDP VSS wldrv
 XW1  PA1 PB0 WLEN FAST WL1  VDDP VSS wldrv
 XW2  PA2 PB0 WLEN FAST WL2  VDDP VSS wldrv
