@@ -162,3 +162,42 @@ showed it. Items 1 to 8 are schematic runs from before the slice was drawn.
 - Fix: the sources change 0.1 ns later than the pins must (benches/stim.py), and the measurement
   prints the soonest pin change after the CLK pin (random.pins_after_clk_ps), so the README states
   the timing met at the pins. The setup and hold table was measured at the pins from the start.
+
+## 15. The model's first cut was 10% fast in fast mode
+- Seen: with its clock path and wordline taken from the reduced circuit, the model gave 1.210 ns
+  against the transistors' 1.347 ns at tt, fast mode (10.2%), and 1.750 against 1.761 ns in
+  low-power mode.
+- Cause: three parts of the path differed from the macro. The reduced circuit has VDDP tied to
+  VDD, so its gates missed the header's droop (VDDP fell to 1.147 V during the read); its CLK pin
+  drove only the control block, 32 ps faster than the macro's pin, which also clocks the
+  sequencer; and the mean of the three chain stages hid that the first, loaded by the tap mux, is
+  the slowest. The cell current at full bias also put the split at 495 mV against 287 mV.
+- Fix: the model bench times the read path in place, on the core circuit behind the header with
+  the sequencer as the CLK pin's load (benches/model.py, path deck), takes each tap's own delay
+  from CKW, and the bitline's slope and onset from the split as it grows. Fast mode is now within
+  2% at tt.
+
+## 16. In low-power mode the model was 5% slow
+- Seen: after item 15, 1.856 ns against 1.761 ns at tt, low-power mode.
+- Cause: at tt the low-power split reaches 680 mV before SAE, past the sense amplifier's output
+  inverter's threshold (about 590 mV), so SO is up before SAE and Q follows SAE through the
+  output latch alone. The model had added a latch time and the SO-to-Q time to every read.
+- Fix: a flip deck sweeps each data line to find the split that flips SO with SAE low, a resolved
+  pair of bits in the sense deck gives SAE to Q, and the model takes that path once its split is
+  past the threshold. Low-power mode is now within 2% at tt.
+
+## 17. The model's output latch lost bits in Icarus
+- Seen: a read of 1111 left Q at 1000.
+- Cause: each bit's delayed update ran in a `fork ... join_none` inside an automatic task, and
+  Icarus 13 shares the task's arguments among the forked threads, so every thread wrote the last
+  bit. Declarations inside the forked block and event arrays are not supported either.
+- Fix: each bit lands by a delayed nonblocking assignment with the count of CLAMP rises at its
+  read, and a bit whose count is stale reads 0 (model/miyo_model.sv), which also drops a read
+  still in flight when CLAMP rises.
+
+## 18. The sleep operating point did not solve at ss
+- Seen: the model bench's sleep deck stopped with 'timestep too small' at its first time point
+  at ss, every node NaN; at tt it had first found every cell at mid-rail, drawing 2 mA.
+- Cause: a floating VDDP, held only by leakage, and .nodeset hints that the solver dropped.
+- Fix: the cells and VDDP are held by .ic (VDDP at 0, as after the header turns off) for the
+  operating point, and the current is averaged over a short run from it.
