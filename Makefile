@@ -15,9 +15,10 @@ spice/array.sp spice/array_ic.sp: scripts/gen_array.py
 
 BENCH_DECKS = benches/checker.sp benches/decoder.sp benches/access.sp \
               benches/power.sp benches/wake.sp benches/sleep.sp benches/random.sp
+BENCH_DECKS += benches/inrush.sp benches/sleep_parts.sp
 REDUCED_DECKS = benches/split.sp benches/order.sp benches/disturb.sp benches/write.sp
 benches: $(BENCH_DECKS) $(REDUCED_DECKS)
-$(BENCH_DECKS): benches/gen_benches.py benches/stim.py scripts/gen_array.py
+$(BENCH_DECKS): benches/gen_benches.py benches/stim.py scripts/gen_array.py build/miyo_wake.sp
 	python3 benches/gen_benches.py
 $(REDUCED_DECKS): benches/gen_reduced.py benches/stim.py
 	python3 benches/gen_reduced.py
@@ -68,7 +69,7 @@ seq-clean:
 
 # ---- sweeps outside CI: results in build/sweeps/, recorded in the README ----
 SWEEPS = benches/sweeps.toml
-.PHONY: random setuphold crossings
+.PHONY: random setuphold crossings inrush sleep-parts plots
 # seeded random writes and reads through the whole macro, every corner, both modes
 random: all
 	@mkdir -p build/sweeps
@@ -90,6 +91,28 @@ crossings: all
 	  --samples 0 -j 2 --out build/sweeps/crossings_slow_cold | tee build/sweeps/crossings_slow_cold.log
 	signoff sim signoff/miyo.toml order split access --corner ff --at vdd=1.08 --at fast=1,0 \
 	  --samples 0 -j 2 --out build/sweeps/crossings_fast_hot | tee build/sweeps/crossings_fast_hot.log
+
+# the header turned on from VDDP = 0 at fast and cold, as the sequencer does it
+# (two steps) and with both legs at once
+inrush: all
+	@mkdir -p build/sweeps
+	signoff sim $(SWEEPS) inrush --corner ff --at temp=-40 --at steps=1,2 -j 2 \
+	  --out build/sweeps/inrush | tee build/sweeps/inrush.log
+
+# the sleep current at ff split by where it enters from VDD
+sleep-parts: all
+	@mkdir -p build/sweeps
+	signoff sim $(SWEEPS) sleep_parts --corner ff -j 1 \
+	  --out build/sweeps/sleep_parts | tee build/sweeps/sleep_parts.log
+
+# the datasheet's plots, from run folders made beforehand (doc/plots/CAPTIONS.md)
+MODEL_RUN ?= build/sweeps/model_ss/spec/model/ss
+WAKE_RUN ?= build/sweeps/wake_ff/spec/wake/ff_fast_1.0_temp_-40.0
+ACCESS_RUNS ?= build/sweeps/access_vt build/sweeps/access_t25 build/sweeps/access_t25v
+plots:
+	python3 doc/plots/read.py $(MODEL_RUN) --out doc/read_ss.png
+	python3 doc/plots/wake.py $(WAKE_RUN) --out doc/wake_ff.png
+	python3 doc/plots/access.py $(ACCESS_RUNS) --out doc/access_vt.png
 
 # ---- the two commands of the README ----------------------------------------
 .PHONY: setup checker test

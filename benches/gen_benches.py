@@ -2,9 +2,11 @@
 """Type out MIYO's whole-macro bench decks from benches/stim.py.
 
 Run from the project root: python3 benches/gen_benches.py
-Writes benches/checker.sp, decoder.sp, access.sp, power.sp, wake.sp and
-sleep.sp.  Each deck writes a waveform table that benches/measure.py reads.
+Writes benches/checker.sp, decoder.sp, access.sp, power.sp, wake.sp,
+sleep.sp, sleep_parts.sp and random.sp.  Each deck writes a waveform table
+that benches/measure.py reads.
 """
+import os
 import pathlib
 import sys
 
@@ -72,8 +74,8 @@ def wake():
     return b.deck(ic, [], ["wake.dat"] + save, tmax_ns=1.0, includes=())
 
 
-def sleep():
-    b = stim.Bench("MIYO sleep: idle current with the periphery off and CLK stopped",
+def sleep_bench(title):
+    b = stim.Bench(title,
                    tstop_ns=stim.edge_ns(stim.SLEEP_EDGE + 1) + 5 * stim.SLEEP_TAU_NS + stim.SLEEP_WINDOW_NS
                    + stim.SLEEP_MARGIN_NS,
                    fast_param=False)
@@ -81,8 +83,126 @@ def sleep():
     b.apply([stim.Access(stim.FIRST_ACCESS_EDGE, "w", stim.checker_words()[0], 0b0101),
              stim.Access(stim.SLEEP_EDGE, "n")])
     b.set_pin("SLEEP", stim.edge_ns(stim.SLEEP_EDGE) - stim.SETUP_NS, 1)
-    save = ["v(vdd)", "v(xdut.vddp)", "v(xdut.hm_n)", "i(vdd)"]
-    return b.deck([], [], ["sleep.dat"] + save, tmax_ns=2.0)
+    return b
+
+
+SLEEP_SAVE = ["v(vdd)", "v(xdut.vddp)", "v(xdut.hm_n)", "i(vdd)"]
+
+
+def sleep():
+    b = sleep_bench("MIYO sleep: idle current with the periphery off and CLK stopped")
+    return b.deck([], [], ["sleep.dat"] + SLEEP_SAVE, tmax_ns=2.0)
+
+
+# ---- sleep_parts: where the sleep current enters from VDD ----
+# PSP's terminal currents flow into an NMOS and out of a PMOS: the sign turns
+# each into the current into the device
+KIT_MOS = {"sg13_lv_nmos": 1, "sg13_lv_pmos": -1}
+KIT_CELLS = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+SLEEP_TOP_PARTS = {"sequencer": "XSEQ", "header": "XHDR"}
+SLEEP_CORE = "XCORE"
+CORE_VDD_PARTS = {"array": "array", "dout": "isolation"}
+
+
+def subcircuits(paths):
+    """Subcircuit name -> (ports, [(instance, nodes, cell, parameters)]) from
+    SPICE files; cell names in lower case, node names in upper case.  A name
+    defined again keeps its first definition, as ngspice does."""
+    cells = {}
+    for path in paths:
+        lines = []
+        for raw in path.read_text().split("\n"):
+            if raw.startswith("+") and lines:
+                lines[-1] += " " + raw[1:]
+            else:
+                lines.append(raw)
+        name = None
+        for line in lines:
+            words = line.split()
+            if not words or words[0].startswith("*"):
+                continue
+            key = words[0].lower()
+            if key == ".subckt":
+                name = words[1].lower()
+                if name in cells:
+                    name = None
+                    continue
+                cells[name] = ([w.upper() for w in words[2:] if "=" not in w], [])
+            elif key == ".ends":
+                name = None
+            elif name and key.startswith("x"):
+                pins = [w for w in words[1:] if "=" not in w]
+                params = [w for w in words[1:] if "=" in w]
+                cells[name][1].append((words[0], [n.upper() for n in pins[:-1]], pins[-1].lower(), params))
+    return cells
+
+
+def terminals(cells, instance, nets, path):
+    """(opvar, sign) of every kit transistor terminal in or below `instance`
+    (instance path: `path`.name) that sits on one of the nodes `nets`; the PSP
+    terminal current times sign is the current into the device."""
+    inst, nodes, cell, _ = instance
+    hit = [k for k, n in enumerate(nodes) if n in nets]
+    here = f"{path}.{inst.lower()}"
+    if not hit:
+        return []
+    if cell in KIT_MOS:
+        if len(nodes) != 4:
+            raise ValueError(f"{here}: a transistor with {len(nodes)} nodes")
+        return [(f"@n.{here}.n{cell}[i{'dgsb'[k]}e]", KIT_MOS[cell]) for k in hit]
+    if cell not in cells:
+        raise ValueError(f"{here}: no subcircuit {cell}")
+    ports, below = cells[cell]
+    inner = {ports[k] for k in hit}
+    return [t for sub in below for t in terminals(cells, sub, inner, here)]
+
+
+def current_sum(name, terms, per_line=24):
+    """Control lines that add the terms' currents, at the last time point,
+    into scalar `name`."""
+    L = [f"let {name} = 0"]
+    for k in range(0, len(terms), per_line):
+        L.append(f"let {name} = {name} " + " ".join(f"{'+' if sign > 0 else '-'} {v}"
+                                                    for v, sign in terms[k:k + per_line]))
+    return L
+
+
+def sleep_parts():
+    netlists = sorted((ROOT / "spice").glob("*.sp")) + [ROOT / "build" / "miyo_wake.sp", KIT_CELLS]
+    cells = subcircuits(netlists)
+    top = {inst.upper(): (inst, nodes, cell, params) for inst, nodes, cell, params in cells["miyo"][1]}
+    sums = {part: terminals(cells, top[inst], {"VDD"}, "xdut") for part, inst in SLEEP_TOP_PARTS.items()}
+    core = top[SLEEP_CORE]
+    core_path = "xdut." + SLEEP_CORE.lower()
+    for part in CORE_VDD_PARTS.values():
+        sums[part] = []
+    for instance in cells["core"][1]:
+        inst, nodes, cell, _ = instance
+        if "VDD" not in nodes:
+            continue
+        if cell not in CORE_VDD_PARTS:
+            raise ValueError(f"core.sp puts {inst} ({cell}) on VDD, in no part of the sleep current")
+        sums[CORE_VDD_PARTS[cell]] += terminals(cells, instance, {"VDD"}, core_path)
+    on_vdd = {inst for inst, (_, nodes, _, _) in top.items() if "VDD" in nodes}
+    if on_vdd != set(SLEEP_TOP_PARTS.values()) | {SLEEP_CORE}:
+        raise ValueError(f"spice/miyo.sp puts {sorted(on_vdd)} on VDD")
+
+    # the clamps draw from VDD only through their gates, from the sequencer's CLAMP
+    sums["clamps"] = [t for instance in cells["core"][1] if instance[2] == "wlclamp"
+                      for t in terminals(cells, instance, {"CLAMP"}, core_path)]
+
+    # what the header's drains pass to VDDP, the periphery's draw
+    sums["vddp"] = [(v, -sign) for v, sign in terminals(cells, top[SLEEP_TOP_PARTS["header"]], {"VDDP"}, "xdut")]
+
+    # Saving the terminal currents at every time point made the run about
+    # eight times slower, so the sums are taken once, at the last time point,
+    # just after the averaging window.
+    after_run = [line for part, terms in sums.items() for line in current_sum(f"{part}_i", terms)]
+    after_run.append("let idd_i = -i(vdd)[length(time) - 1]")
+    after_run += [f'echo "{name} = $&{name}" {">" if k == 0 else ">>"} sleep_parts.end'
+                  for k, name in enumerate([f"{part}_i" for part in sums] + ["idd_i"])]
+    b = sleep_bench("MIYO sleep parts: the sleep current split by where it enters from VDD")
+    return b.deck([], [], ["sleep_parts.dat"] + SLEEP_SAVE, tmax_ns=2.0, after_run=after_run)
 
 
 def random_deck():
@@ -97,8 +217,65 @@ def random_deck():
     return b.deck(ic, [], ["random.dat"] + Q_SAVE + pins, includes=())
 
 
+
+# ---- inrush: the header turned on over the core from VDDP = 0 ----
+INRUSH_EDGE = 1          # the first leg turns on at this CLK edge
+INRUSH_STOP_EDGE = INRUSH_EDGE + 4
+INRUSH_SAVE = ["v(vdd)", "v(vddp)", "v(hw_n)", "v(hm_n)", "v(clamp)", "v(en)", "v(clk)", "i(vdd)"]
+
+
+def inrush():
+    t_on = stim.edge_ns(INRUSH_EDGE)
+    t_main = f"{t_on:.1f}+(steps-1)*{stim.PERIOD_NS:.1f}"
+    clock = stim.Bench("", stim.edge_ns(INRUSH_STOP_EDGE))
+    clock.run_clock(0, INRUSH_STOP_EDGE)
+    L = ["* MIYO inrush: the header turned on over the core from VDDP = 0, in {steps} steps",
+         "* Typed out by benches/gen_benches.py: do not edit.",
+         "* steps = 2 is the sequencer's order: HW_N low at the edge, HM_N low and CLAMP",
+         "* released one period later, EN half a period after that. steps = 1 moves HM_N,",
+         "* CLAMP and EN one period earlier, so both legs turn on at once.",
+         ".include spice/rowdec.sp",
+         ".include spice/array.sp",
+         ".include spice/core.sp",
+         "VDD vdd 0 {vdd}",
+         "VBUF vbuf 0 {vdd}",
+         clock.clock_source(),
+         "XBCLK clk clk_s vbuf 0 sg13g2_buf_2",
+         "VLO lo_s 0 0",
+         "XBLO lo lo_s vbuf 0 sg13g2_buf_1"]
+
+    # drive each gate from a kit buf_1 on VDD, in place of the sequencer's dfrbp_1
+    def step(name, node, start, t_ns, end):
+        a, b = f"{{({t_ns})*1e-9}}", f"{{({t_ns}+{stim.EDGE_NS})*1e-9}}"
+        return [f"V{name} {node}_s 0 PWL(0 {start} {a} {start} {b} {end})",
+                f"XB{name} {node} {node}_s vdd 0 sg13g2_buf_1"]
+    L += step("HW_N", "hw_n", "{vdd}", f"{t_on:.1f}", "0")
+    L += step("HM_N", "hm_n", "{vdd}", t_main, "0")
+    L += step("CLAMP", "clamp", "{vdd}", t_main, "0")
+    L += step("EN", "en", "0", f"{t_main}+{stim.PERIOD_NS / 2:.1f}", "{vdd}")
+
+    L.append("XHDR hw_n hm_n vdd vddp header")
+    inputs = " ".join(["lo"] * (2 + len(stim.ADDR_PINS) + len(stim.DATA_PINS)))
+    L.append(f"XDUT clk {inputs} q3 q2 q1 q0 lo clamp en vddp vdd 0 core")
+    for q in stim.Q_PINS:
+        n = q.lower()
+        L += [f"XF{q} {n}_ff {n}_ffb 0 {n} 0 vbuf 0 sg13g2_dfrbp_1", f"CW{q} {n} 0 10f"]
+
+    # start from the state after a long sleep, as the wake deck does
+    bits = [[stim.pattern_bit(r, c) for c in range(16)] for r in range(16)]
+    L += gen_array.ic_lines(bits, path="xdut.xarr")
+    nodes = ["vddp"] + [f"xdut.{n}{c}" for n in ("bl", "blb") for c in range(16)]
+    nodes += [f"xdut.{n}{b}" for b in range(4) for n in ("dl", "dlb")]
+    L.append(".ic " + " ".join(f"v({n})=0" for n in nodes))
+    L.append(".ic " + " ".join(f"v(xdut.xq{b}.m)=0" for b in range(4)))
+    L.append(f".tran 20p {stim.edge_ns(INRUSH_STOP_EDGE):.1f}n 0 0.1n")
+    L += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "run",
+          "wrdata inrush.dat " + " ".join(INRUSH_SAVE), ".endc", ".end"]
+    return "\n".join(L) + "\n"
+
 DECKS = {"checker": checker, "decoder": decoder, "access": access, "power": power,
-         "wake": wake, "sleep": sleep, "random": random_deck}
+         "wake": wake, "sleep": sleep, "sleep_parts": sleep_parts, "random": random_deck,
+         "inrush": inrush}
 
 
 def main():

@@ -315,10 +315,10 @@ def wake(table, plan=None):
             "inrush_ma": max(inrush.values())}
 
 
-def sleep(table):
-    """idd_ua: average current from VDD over a window that starts five VDDP
-    time constants after the header turns off; fails if VDDP moves more than
-    1% of VDD across the window."""
+def sleep_window(table):
+    """(t0, t1): the averaging window, which starts five VDDP time constants
+    after the header turns off; fails if VDDP moves more than 1% of VDD
+    across it."""
     vdd = table.supply()
     t, hm = table.t, table["v(xdut.hm_n)"]
     t_off = None
@@ -334,9 +334,67 @@ def sleep(table):
     moved = abs(table.at("v(xdut.vddp)", t1) - table.at("v(xdut.vddp)", t0))
     if moved > 0.01 * vdd:
         raise MeasureError(f"VDDP moved {moved * 1e3:.1f} mV across the window: not settled")
-    charge = -integrate(t, table["i(vdd)"], t0, t1)
+    return t0, t1
+
+
+def sleep(table):
+    """idd_ua: average current from VDD over the sleep window."""
+    t0, t1 = sleep_window(table)
+    charge = -integrate(table.t, table["i(vdd)"], t0, t1)
     return {"idd_ua": charge / (t1 - t0) * 1e6,
             "vddp_sleep_mv": table.at("v(xdut.vddp)", t1) * 1e3}
+
+
+def read_figures(path, names):
+    """name -> value from lines "name = number", every one of `names` required."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise MeasureError(f"no file {path}")
+    found = {}
+    for n, line in enumerate(path.read_text().split("\n"), start=1):
+        if not line.strip():
+            continue
+        parts = line.split()
+        if len(parts) != 3 or parts[1] != "=":
+            raise MeasureError(f"{path}:{n}: not a line 'name = number'")
+        try:
+            value = float(parts[2])
+        except ValueError:
+            raise MeasureError(f"{path}:{n}: {parts[2]} is not a number")
+        if not math.isfinite(value):
+            raise MeasureError(f"{path}:{n}: {parts[2]} is not a finite number")
+        found[parts[0].lower()] = value
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise MeasureError(f"{path}: no {', '.join(missing)}")
+    return found
+
+
+def sleep_parts(table, end=None):
+    """The sleep current by where it enters from VDD.  idd_ua: the mean over
+    the sleep window, as the sleep bench takes it.  header_ua, sequencer_ua,
+    array_ua, isolation_ua (dout's VDD stages), clamps_ua (the wordline
+    clamps' gates on CLAMP) and vddp_ua (what the header's drains pass to the
+    periphery): sums of transistor terminal currents at the run's last point,
+    just after the window, from sleep_parts.end beside the table.
+    sequencer_ua leaves out what its CLAMP output passes to the clamps.
+    unaccounted_pct: the supply current at that point less the five parts,
+    in % of it."""
+    names = ["header_i", "sequencer_i", "array_i", "isolation_i", "clamps_i", "vddp_i", "idd_i"]
+    if end is None:
+        end = read_figures(table.path.parent / "sleep_parts.end", names)
+    t0, t1 = sleep_window(table)
+    idd = -integrate(table.t, table["i(vdd)"], t0, t1) / (t1 - t0) * 1e6
+    if idd <= 0:
+        raise MeasureError(f"the macro returns {-idd:g} uA to VDD asleep")
+    if not end["idd_i"] > 0:
+        raise MeasureError("the macro returns current to VDD at the end of the run")
+    parts = {"header_ua": end["header_i"] * 1e6, "array_ua": end["array_i"] * 1e6,
+             "clamps_ua": end["clamps_i"] * 1e6, "isolation_ua": end["isolation_i"] * 1e6}
+    parts["sequencer_ua"] = end["sequencer_i"] * 1e6 - parts["clamps_ua"]
+    total = end["idd_i"] * 1e6
+    return {"idd_ua": idd, **parts, "vddp_ua": end["vddp_i"] * 1e6,
+            "unaccounted_pct": (total - sum(parts.values())) / total * 100}
 
 
 def split(table):
@@ -520,6 +578,29 @@ def write(table, accesses=None):
             "write0_time_margin_ps": times[0] * 1e12, "write1_time_margin_ps": times[1] * 1e12}
 
 
+def inrush(table):
+    """peak_ma: the largest current from VDD from the first header gate's
+    fall through 50% to the end of the run; vddp_90_ns: from that fall to
+    VDDP's first rise through 90% of VDD; idle_peak_ma: the largest current
+    over the run's last period, with both legs on and the clock running."""
+    vdd = table.supply()
+    falls = [c for gate in ("v(hw_n)", "v(hm_n)")
+             for c in crossings(table, gate, vdd / 2, False, table.t[0], table.t[-1])]
+    if not falls:
+        raise MeasureError("neither header gate fell")
+    t_on = min(falls)
+    rises = crossings(table, "v(vddp)", 0.9 * vdd, True, t_on, table.t[-1])
+    if not rises:
+        raise MeasureError("VDDP never reached 90% of VDD")
+    current = table["i(vdd)"]
+    peak = max(-i for tk, i in zip(table.t, current) if tk >= t_on)
+    t_idle = table.t[-1] - stim.PERIOD_NS * 1e-9
+    if t_idle <= rises[0]:
+        raise MeasureError("the run ends within a period of VDDP reaching 90%")
+    idle = max(-i for tk, i in zip(table.t, current) if tk >= t_idle)
+    return {"peak_ma": peak * 1e3, "vddp_90_ns": (rises[0] - t_on) * 1e9, "idle_peak_ma": idle * 1e3}
+
+
 BENCHES = {
     "disturb": ("disturb.dat", disturb),
     "write": ("write.dat", write),
@@ -531,7 +612,9 @@ BENCHES = {
     "power": ("power.dat", power),
     "wake": ("wake.dat", wake),
     "sleep": ("sleep.dat", sleep),
+    "sleep_parts": ("sleep_parts.dat", sleep_parts),
     "random": ("random.dat", random_reads),
+    "inrush": ("inrush.dat", inrush),
 }
 
 

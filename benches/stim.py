@@ -156,7 +156,8 @@ class Bench:
         body = " ".join(f"{t:.4f}n {'{vdd}' if v else 0}" for t, v in pts)
         return f"VCLK clk_s 0 PWL({body})"
 
-    def deck(self, extra_lines, measure_lines, save, tmax_ns=0.5, includes=("spice/array_ic.sp",)):
+    def deck(self, extra_lines, measure_lines, save, tmax_ns=0.5, includes=("spice/array_ic.sp",),
+             after_run=()):
         L = [f"* {self.title}",
              "* Typed out by benches/gen_benches.py from benches/stim.py: do not edit.",
              "* Inputs: a source with 0.1 ns edges into a kit buffer on the bench supply;",
@@ -193,8 +194,9 @@ class Bench:
         L += extra_lines
         L.append(f".tran 50p {self.tstop_ns:.1f}n 0 {tmax_ns}n")
         L += measure_lines
-        L += [".control", "set wr_singlescale", "set wr_vecnames",
-              "run", f"wrdata {save[0]} " + " ".join(save[1:]), ".endc", ".end"]
+        L += [".control", "set wr_singlescale", "set wr_vecnames", "run"]
+        L += list(after_run)
+        L += [f"wrdata {save[0]} " + " ".join(save[1:]), ".endc", ".end"]
         return "\n".join(L) + "\n"
 
 

@@ -97,12 +97,12 @@ meaning.
      - The weak header leg was sized cold and for the periphery alone.
      - moderate
      - Weak leg 2 um on the whole VDDP load.
-     - wake at every corner prints VDDP at the end of WEAK and the inrush peak. VDDP ends WEAK at 97.0% of VDD at ss and 97.7% at fs, 99.6% or more elsewhere; the inrush peak is 0.71 to 1.63 mA, highest at ff (CI rehearsal at commit 387e5e2, extracted slice). The inrush at ff, 1.32 V, -40 C was not run; the datasheet is not built yet.
+     - wake at every corner prints VDDP at the end of WEAK and the inrush peak. VDDP ends WEAK at 97.0% of VDD at ss and 97.7% at fs, 99.6% or more elsewhere; the inrush peak is 0.71 to 1.63 mA, highest at ff (CI rehearsal at commit 387e5e2, extracted slice). At ff, 1.32 V, -40 C the inrush bench (``make inrush``, extracted slice) peaks at 1.21 mA in the sequencer's two steps against 5.64 mA with both legs at once; the datasheet gives both.
    * - B4
      - The area and wire estimates used the kit's relaxed-rule cell.
      - moderate
      - A 3.1 um x 1.6 um logic-rule cell for the estimates; the slice drawn at 12.4 um.
-     - the drawn slice's area (signoff's ``slice.area_um2``). The drawn slice takes 12.4 um x 27.34 um at the four-column pitch (signoff reports 349.13 um^2 with the wells' overhang). The datasheet's area table is not built yet.
+     - the drawn slice's area (signoff's ``slice.area_um2``). The drawn slice takes 12.4 um x 27.34 um at the four-column pitch (signoff reports 349.13 um^2 with the wells' overhang). The datasheet's area table gives the drawn slices (4 x 339 um^2) and the estimated rest, about 5,100 um^2 before routing between blocks.
    * - B5
      - The power budget left out the half-selected bitlines.
      - moderate
@@ -157,7 +157,7 @@ meaning.
      - Zero errors in 30 samples bound a cell's failure rate only below about 10%.
      - moderate
      - The stability benches print a margin each sample, judged at the mean minus three sigma.
-     - own rows ``stability_read_margin`` (fs) and ``stability_write_margin`` (sf). Met: read margin 934.1 mV and write margin 4,712 ps at mean - 3 sigma, 30 samples each (CI rehearsal at commit 387e5e2, extracted slice). The read margin is a dynamic separation, not a static noise margin, and the sigma count that the array's yield needs is for the datasheet, which is not built yet.
+     - own rows ``stability_read_margin`` (fs) and ``stability_write_margin`` (sf). Met: read margin 934.1 mV and write margin 4,712 ps at mean - 3 sigma, 30 samples each (CI rehearsal at commit 387e5e2, extracted slice). The read margin is a dynamic separation, not a static noise margin. The datasheet gives the margins at the 4 sigma that a 256-cell array at 99% yield needs: 930.3 mV and 4,699 ps, from the same 30 samples.
 
 Cases found later
 -----------------
@@ -189,3 +189,29 @@ Cases found later
      - serious
      - ``slice`` is the leaf in signoff/miyo.toml with its layout key; miyo_slice judges it alone.
      - every bench of the rehearsal simulated Magic's extraction of build/slice.gds.
+   * - C4
+     - The model's first cut, on the reduced circuit, was 10.2% fast in fast mode at tt and put
+       every read through the sense latch, 5% slow in low-power mode.
+     - serious
+     - The model bench times the read path in place on the core behind the header with the
+       sequencer's clock load, takes each tap's own delay, and lets a split past the output
+       inverter's threshold reach Q from SAE directly (doc/failures.md, items 15 and 16).
+     - model bench at every corner (rows ``model_fast``, ``model_lp``). Met: at most 1.3% in fast
+       mode and 3.6% in low-power mode (sf) over the five corners (model bench on the tree of
+       commit 6fb9541; transistors with the extracted slice). The planted fault
+       ``sense_taps_swapped`` moves the fast error to 25.7% at tt.
+   * - C5
+     - In the model a read still in flight when CLAMP rose landed after the reset, so Q showed
+       stale data after the next wake.
+     - moderate
+     - Each output bit lands with the count of CLAMP rises at its read, and a stale count reads
+       0 (model/miyo_model.sv).
+     - ``seq_bench``: sleep entered with a read and with a write at edge s, and RST_N in ON and in
+       DRAIN. Met: 11 scenarios, 0 failures.
+   * - C6
+     - Low-power mode saves almost no power: a read costs about 3% more than in fast mode,
+       because the wordline stays up until the later sense enable.
+     - moderate
+     - None in the circuit; the datasheet says so and gives the energies of both modes.
+     - model bench's energies at every corner: 201 against 203 uW at tt, 100 MHz, write and read
+       alternating (model on the tree of commit 6fb9541).

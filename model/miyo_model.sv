@@ -2,39 +2,40 @@
 
 `timescale 1ps / 1fs
 
+// Defaults: tt, 1.20 V, 25 C, from the model bench (signoff sim, commit 6fb9541).
 module miyo_model #(
   // clock path and sense-enable chain
-  parameter real T_CLOCK_NS        = 0.250,  // CLK pin to CKW
-  parameter real T_SHORT_TAP_NS    = 0.300,  // CKW to the chain's short tap, one stage
-  parameter real T_LONG_TAP_NS     = 0.900,  // CKW to its long tap, three stages
-  parameter real T_TAP_SAE_NS      = 0.150,  // chosen tap to SAE
+  parameter real T_CLOCK_NS        = 0.194,  // CLK pin to CKW
+  parameter real T_SHORT_TAP_NS    = 0.330,  // CKW to the chain's short tap, one stage
+  parameter real T_LONG_TAP_NS     = 0.927,  // CKW to its long tap, three stages
+  parameter real T_TAP_SAE_NS      = 0.334,  // chosen tap to SAE
   // wordline
-  parameter real T_WLEN_NS         = 0.150,  // CKW to WLEN
-  parameter real T_DRIVER_NS       = 0.100,  // WLEN to the wordline, less its RC part
-  parameter real TAU_WORDLINE_NS   = 0.200,  // one driver leg into the wordline
+  parameter real T_WLEN_NS         = 0.146,  // CKW to WLEN
+  parameter real T_DRIVER_NS       = 0.145,  // WLEN to the wordline, less its RC part
+  parameter real TAU_WORDLINE_NS   = 0.100,  // one driver leg into the wordline
   // bitline
-  parameter real I_CELL_UA         = 40.0,   // cell read current
-  parameter real C_BITLINE_FF      = 50.0,   // bitline and data line, the sense input's node
-  parameter real T_ONSET_NS        = 0.050,  // wordline to the start of the bitline's fall
+  parameter real I_CELL_UA         = 41.3,   // cell read current
+  parameter real C_BITLINE_FF      = 48.5,   // bitline and data line, the sense input's node
+  parameter real T_ONSET_NS        = 0.069,  // wordline to the start of the bitline's fall
   // sense latch and output, for a Q bit that rises and one that falls
-  parameter real TAU_LATCH_RISE_NS = 0.050,
-  parameter real SWING_RISE_MV     = 3000.0,
-  parameter real T_OUT_RISE_NS     = 0.300,  // SO to Q within 10% of VDD
-  parameter real FLIP_RISE_MV      = 600.0,  // split that flips SO before SAE
-  parameter real T_DIRECT_RISE_NS  = 0.300,  // SAE to Q once SO has flipped
-  parameter real TAU_LATCH_FALL_NS = 0.050,
-  parameter real SWING_FALL_MV     = 3000.0,
-  parameter real T_OUT_FALL_NS     = 0.300,
-  parameter real FLIP_FALL_MV      = 600.0,
-  parameter real T_DIRECT_FALL_NS  = 0.300,
+  parameter real TAU_LATCH_RISE_NS = 0.057,
+  parameter real SWING_RISE_MV     = 3577.1,
+  parameter real T_OUT_RISE_NS     = 0.315,  // SO to Q within 10% of VDD
+  parameter real FLIP_RISE_MV      = 592.2,  // split that flips SO before SAE
+  parameter real T_DIRECT_RISE_NS  = 0.339,  // SAE to Q once SO has flipped
+  parameter real TAU_LATCH_FALL_NS = 0.054,
+  parameter real SWING_FALL_MV     = 3934.4,
+  parameter real T_OUT_FALL_NS     = 0.251,
+  parameter real FLIP_FALL_MV      = 592.2,
+  parameter real T_DIRECT_FALL_NS  = 0.276,
   // energy per cycle and sleep current
-  parameter real E_READ_FAST_PJ    = 1.0,
-  parameter real E_READ_LOW_PJ     = 1.0,
-  parameter real E_WRITE_FAST_PJ   = 1.0,
-  parameter real E_WRITE_LOW_PJ    = 1.0,
-  parameter real E_IDLE_PJ         = 0.1,    // clocked, no access
-  parameter real I_SLEEP_UA        = 1.0,
-  parameter real VDD_V             = 1.2
+  parameter real E_READ_FAST_PJ    = 1.980,
+  parameter real E_READ_LOW_PJ     = 2.035,
+  parameter real E_WRITE_FAST_PJ   = 2.087,
+  parameter real E_WRITE_LOW_PJ    = 1.983,
+  parameter real E_IDLE_PJ         = 0.657,    // clocked, no access
+  parameter real I_SLEEP_UA        = 0.0113,
+  parameter real VDD_V             = 1.20
 ) (
   input  logic       CLK,
   input  logic       CE,

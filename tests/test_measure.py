@@ -650,6 +650,71 @@ def test_sleep_run_ends_before_the_window_raises(tmp_path):
         measure.sleep(sleep_table(tmp_path, sleep_signals(), stop_ns=W1 - 1))
 
 
+# ---- sleep_parts -------------------------------------------------------------
+
+# header, sequencer and core pins in uA over the window; the sequencer pin
+# carries the clamps' 0.05 uA, so the parts leave 0.1 uA of the 5 uA total
+# unaccounted (2%)
+END_A = {"header_i": 1.0e-6, "sequencer_i": 0.7e-6, "array_i": 3.0e-6, "isolation_i": 0.2e-6,
+         "clamps_i": 0.05e-6, "vddp_i": 0.9e-6, "idd_i": 5.0e-6}
+
+
+def sleep_parts_run(folder, end=END_A):
+    write_table(folder / "sleep_parts.dat", sleep_signals(), grid(W1 + 50, 1, sleep_signals()))
+    (folder / "sleep_parts.end").write_text("".join(f"{k} = {v:.5E}\n" for k, v in end.items()))
+    return folder
+
+
+def test_sleep_parts_known_answer(tmp_path):
+    f = measure.sleep_parts(measure.Table(sleep_parts_run(tmp_path) / "sleep_parts.dat"))
+    want = {"idd_ua": 5.0, "header_ua": 1.0, "sequencer_ua": 0.65, "clamps_ua": 0.05,
+            "array_ua": 3.0, "isolation_ua": 0.2, "vddp_ua": 0.9, "unaccounted_pct": 2.0}
+    for name, value in want.items():
+        assert f[name] == pytest.approx(value, abs=1e-3), name
+
+
+def test_sleep_parts_through_main(tmp_path, capsys):
+    out = run_main("sleep_parts", sleep_parts_run(tmp_path), capsys)
+    assert out["array_ua"] == pytest.approx(3.0, abs=1e-3)
+    assert set(out) >= {"idd_ua", "header_ua", "array_ua", "clamps_ua", "sequencer_ua", "isolation_ua"}
+
+
+@pytest.mark.parametrize("text", [None, "", "array_i = 3E-06\n", "array_i 3E-06\n",
+                                  "".join(f"{k} = {'nan' if k == 'isolation_i' else v}\n" for k, v in END_A.items()),
+                                  "".join(f"{k} = {'x' if k == 'header_i' else v}\n" for k, v in END_A.items())])
+def test_sleep_parts_missing_or_garbled_end_file_raises(tmp_path, text):
+    folder = sleep_parts_run(tmp_path)
+    if text is None:
+        (folder / "sleep_parts.end").unlink()
+    else:
+        (folder / "sleep_parts.end").write_text(text)
+    with pytest.raises(MeasureError):
+        measure.sleep_parts(measure.Table(folder / "sleep_parts.dat"))
+
+
+def test_sleep_parts_current_returned_to_vdd_raises(tmp_path):
+    sig = sleep_signals()
+    sig["i(vdd)"] = sig["i(vdd)"].scaled(-1.0)
+    with pytest.raises(MeasureError):
+        measure.sleep_parts(sleep_table(tmp_path, sig), end=dict(END_A))
+
+
+def test_sleep_parts_deck_sums_every_terminal_and_writes_them():
+    import gen_benches
+    assert (ROOT / "build" / "miyo_wake.sp").is_file(), "build/miyo_wake.sp is made by `make seq`"
+    lines = gen_benches.sleep_parts().split("\n")
+    terms = {name: sum(line.count("@n.") for line in lines if line.startswith(f"let {name} "))
+             for name in END_A}
+    # two pull-ups in each of 256 cells (source and n-well), XQPA's source and
+    # well and XQPB's well in each of four douts, 16 clamp gates, two header
+    # drains, both header legs' source and well
+    assert {k: terms[k] for k in ("array_i", "isolation_i", "clamps_i", "vddp_i", "header_i")} == \
+        {"array_i": 1024, "isolation_i": 12, "clamps_i": 16, "vddp_i": 2, "header_i": 4}
+    assert terms["sequencer_i"] > 0
+    echoed = [line.split()[1].strip('"') for line in lines if line.startswith("echo ")]
+    assert sorted(echoed) == sorted(END_A)
+
+
 # ---- split -------------------------------------------------------------------
 
 def split_signals(dv0, dv1, swap0=False):
@@ -1065,3 +1130,82 @@ def test_write_missing_cell_node_raises(tmp_path):
     del t.cols[cell_node(3, "q")]
     with pytest.raises(MeasureError):
         measure.write(t)
+
+
+# ---- inrush ------------------------------------------------------------------
+
+INRUSH_STOP_NS = 55.0
+
+
+def inrush_signals(first="v(hw_n)", second="v(hm_n)", second_ns=25.0):
+    """The first gate falls through 50% at 15 ns, VDDP ramps from 15 to 19 ns
+    (90% at 18.6 ns), 2 mA at 15.5 ns, 0.5 mA at the last period's edge, and
+    3 mA at 5 ns, before either gate falls."""
+    current = (Wave(0.0).ramp(4.9, 5.0, -3e-3).ramp(5.0, 5.1, 0.0)
+               .ramp(15.0, 15.5, -2e-3).ramp(15.5, 17.0, 0.0)
+               .ramp(45.2, 45.3, -0.5e-3).ramp(45.3, 45.4, 0.0))
+    return {"v(vdd)": const(VDD), "v(vddp)": Wave(0.0).ramp(15.0, 19.0, VDD),
+            first: Wave(VDD).ramp(14.95, 15.05, 0.0),
+            second: Wave(VDD).ramp(second_ns - 0.05, second_ns + 0.05, 0.0),
+            "i(vdd)": current}
+
+
+@pytest.mark.parametrize("first, second, second_ns", [
+    ("v(hw_n)", "v(hm_n)", 25.0),    # two steps
+    ("v(hw_n)", "v(hm_n)", 15.0),    # one step
+    ("v(hm_n)", "v(hw_n)", 25.0),    # the main leg first
+])
+def test_inrush_known_answer(tmp_path, first, second, second_ns):
+    f = measure.inrush(table(tmp_path, inrush_signals(first, second, second_ns), INRUSH_STOP_NS, 0.1))
+    assert f["peak_ma"] == pytest.approx(2.0, abs=1e-6)
+    assert f["vddp_90_ns"] == pytest.approx(3.6, abs=PS)
+    assert f["idle_peak_ma"] == pytest.approx(0.5, abs=1e-6)
+
+
+def test_inrush_through_main(tmp_path, capsys):
+    write_table(tmp_path / "inrush.dat", inrush_signals(), grid(INRUSH_STOP_NS, 0.1, inrush_signals()))
+    out = run_main("inrush", tmp_path, capsys)
+    assert out == {"peak_ma": pytest.approx(2.0, abs=1e-5), "vddp_90_ns": pytest.approx(3.6, abs=1e-5),
+                   "idle_peak_ma": pytest.approx(0.5, abs=1e-5)}
+
+
+@pytest.mark.parametrize("name", ["v(vdd)", "v(vddp)", "v(hw_n)", "v(hm_n)", "i(vdd)"])
+def test_inrush_missing_vector_raises(tmp_path, name):
+    sig = inrush_signals()
+    del sig[name]
+    with pytest.raises(MeasureError):
+        measure.inrush(table(tmp_path, sig, INRUSH_STOP_NS, 0.1))
+
+
+def test_inrush_gates_that_never_fall_raise(tmp_path):
+    sig = inrush_signals()
+    sig["v(hw_n)"] = sig["v(hm_n)"] = const(VDD)
+    with pytest.raises(MeasureError):
+        measure.inrush(table(tmp_path, sig, INRUSH_STOP_NS, 0.1))
+
+
+def test_inrush_vddp_short_of_90_percent_raises(tmp_path):
+    sig = inrush_signals()
+    sig["v(vddp)"] = Wave(0.0).ramp(15.0, 19.0, 0.85 * VDD)
+    with pytest.raises(MeasureError):
+        measure.inrush(table(tmp_path, sig, INRUSH_STOP_NS, 0.1))
+
+
+def test_inrush_run_without_an_idle_period_raises(tmp_path):
+    with pytest.raises(MeasureError):
+        measure.inrush(table(tmp_path, inrush_signals(), 25.0, 0.1))
+
+
+def test_inrush_deck_ties_every_core_port_and_uses_steps():
+    import gen_benches
+    deck = gen_benches.inrush()
+    ports = [line.split()[2:] for line in (ROOT / "spice" / "core.sp").read_text().split("\n")
+             if line.lower().startswith(".subckt core ")][0]
+    dut = [line.split() for line in deck.split("\n") if line.startswith("XDUT ")][0]
+    assert len(dut) == len(ports) + 2 and dut[-1] == "core"
+    assert dict(zip(ports, dut[1:-1]))["CLAMP"] == "clamp"
+    assert dict(zip(ports, dut[1:-1]))["VDDP"] == "vddp"
+    for source in ("VHM_N", "VCLAMP", "VEN"):
+        assert "steps" in [line for line in deck.split("\n") if line.startswith(source + " ")][0]
+    assert "steps" not in [line for line in deck.split("\n") if line.startswith("VHW_N ")][0]
+    assert deck == (ROOT / "benches" / "inrush.sp").read_text()

@@ -277,8 +277,7 @@ def test_kit_rule_sums():
 
 def test_rules_match_kit_drc_table():
     path = KIT / "libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json"
-    if not path.is_file():
-        pytest.skip(f"kit rule table not found under {KIT}")
+    assert path.is_file(), f"kit rule table not found under {KIT}"
     kit = json.loads(path.read_text())["drc_rules"]
     # rules that the value table lacks (M2.c1) are read from the listing
     listing = (path.parent / "sg13g2_maximal.drc").read_text()
@@ -304,8 +303,7 @@ def test_model_card_convention():
     PSP cards use SWJUNCAP = 3 (PD includes the gate edge) with WOT = -10 nm."""
     models = KIT / "libs.tech/ngspice/models"
     mod, parm = models / "sg13g2_moslv_mod.lib", models / "sg13g2_moslv_parm.lib"
-    if not (mod.is_file() and parm.is_file()):
-        pytest.skip(f"kit model cards not found under {KIT}")
+    assert mod.is_file() and parm.is_file(), f"kit model cards not found under {KIT}"
     text = mod.read_text()
     m = re.search(r"^\.subckt sg13_lv_nmos .*?(?=^\.include)", text, re.M | re.S)
     assert m

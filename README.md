@@ -10,8 +10,11 @@ driver's pull-downs are waffle transistors.
 Every block is a hand-written SPICE subcircuit (spice/), and the whole macro runs on transistors
 in ngspice with the sequencer as the kit's standard cells. One bit's column slice (precharge,
 column mux, write driver and sense amplifier) is drawn by layout/slice.py, passes the kit's DRC
-and LVS, and is simulated from its extracted netlist in every bench. The timed model and the
-sequencer's own bench and flow are not built yet.
+and LVS, and is simulated from its extracted netlist in every bench. A timed real-number model,
+model/miyo_model.sv, takes its parameters from block simulations at each corner and agrees with
+the transistors on read access within 4% at every corner. The sequencer has its own
+self-checking testbench and reset test around the model, and goes through the kit's stock
+OpenROAD flow. The datasheet, doc/datasheet.md, is the guide for using the macro.
 
 ## Block diagram
 
@@ -106,7 +109,9 @@ analog, the drawn slice's DRC, LVS, extraction and its locked split row). Only a
 **SIGNOFF PASS** is signed off. A run whose every failure is listed in `signoff/pending` ends
 SIGNOFF OPEN. The project also needs, on the machine: ngspice (45) with the kit's OSDI models,
 KLayout with its Python module in `$PYTHON_EXE`, Magic and netgen (used by signoff), Yosys with
-read_slang, python3, make, and the IHP SG13G2 kit under PDK_ROOT. It installs pytest itself.
+read_slang, Icarus Verilog (iverilog, vvp), OpenROAD with the stock OpenROAD flow under FLOW_HOME,
+python3, make, and the IHP SG13G2 kit under PDK_ROOT. It installs pytest itself; `make plots` needs
+matplotlib, which CI does not use.
 
 ## Commands
 
@@ -116,6 +121,9 @@ read_slang, python3, make, and the IHP SG13G2 kit under PDK_ROOT. It installs py
     make setuphold    # setup and hold of every input class, ss at both ends, ff, sf, fs (about 75 minutes on 6 cores)
     make random       # the seeded random sequence, every corner, both modes (about 90 minutes on 4 busy cores)
     make crossings    # each block's shortest bench at slow and cold, and at fast and hot at 1.08 V
+    make inrush       # the header's turn-on at ff, 1.32 V, -40 C, in two steps and in one
+    make sleep-parts  # the sleep current at ff split among array, sequencer, header, isolation, clamps
+    make plots        # the datasheet's PNGs, from run folders made beforehand (doc/plots/CAPTIONS.md)
 
 `make all` builds everything from source: the sequencer (rtl/miyo_wake.sv through Yosys with the
 kit's typical Liberty to kit cells, build/miyo_wake.sp), the array netlist and its .ic background,
@@ -287,8 +295,10 @@ signoff/pending (ci-time).
 | spice/ | one block a file, hand-written: bitcell, inlatch, predec, wldrv, wlclamp, precharge, colmux4, writedrv, senseamp, dout, dly, ctrl, header; levels rowdec, slice, core, miyo, reduced (the split's and stability benches' circuit), miyo_top (the decks' include) |
 | spice/array.sp, spice/array_ic.sp | typed out by scripts/gen_array.py: 256 bitcells with wire-load estimates, and the all-zero .ic background |
 | rtl/miyo_wake.sv | the wake-up sequencer; scripts/synth_wake.tcl and scripts/netlist_spice.py make its kit-cell SPICE |
+| model/ | miyo_model.sv (the timed model), tb_access.sv (the model bench's testbench), tb_seq.sv (the sequencer's self-checking testbench), tb_reset.sv (the reset test) |
+| flow/ | seq_flow.py and miyo_wake/ (config.mk, constraint.sdc): the sequencer through the stock OpenROAD flow |
 | layout/ | rules.py (the rule table: width, space, overlap), waffle.py (the waffle function), waffle_cell.py (the waffle generator), slice.py (the slice), lvs.py (the project's LVS), rulecheck.py (LU.b and wide metal), drain_cap.py (waffle against folded), slice_png.py |
-| benches/ | the decks (typed out by gen_benches.py and gen_reduced.py from stim.py), measure.py (each deck's figures), setuphold.py and sweeps.toml (the sweeps outside CI) |
+| benches/ | the decks (typed out by gen_benches.py and gen_reduced.py from stim.py), measure.py (each deck's figures), model.py (the model bench), seq_logic.py (the sequencer's Icarus benches), setuphold.py and sweeps.toml (the sweeps outside CI) |
 | signoff/ | miyo.toml and miyo_slice.toml (cells, benches, own rows, faults), the two locked limits files (unchanged copies), pending |
 | tests/ | pytest; tests/cases/ the project's own inputs (a lone waffle, its configurations), tests/faults/ the planted faults |
-| doc/ | design_review.rst (the review table), failures.md (each design failure, cause and fix), slice.png |
+| doc/ | datasheet.md (the user's guide and figures), design_review.rst (the review table), failures.md (each design failure, cause and fix), the PNGs and plots/ (the scripts that draw them) |

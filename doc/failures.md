@@ -201,3 +201,23 @@ showed it. Items 1 to 8 are schematic runs from before the slice was drawn.
 - Cause: a floating VDDP, held only by leakage, and .nodeset hints that the solver dropped.
 - Fix: the cells and VDDP are held by .ic (VDDP at 0, as after the header turns off) for the
   operating point, and the current is averaged over a short run from it.
+
+## 19. The sleep current stays above its 0.5 uA stretch goal
+- Seen: 0.817 uA at ff, 1.32 V, 85 C, against the stretch goal of 0.5 uA (the limit, 2 uA, is met).
+- Cause: the breakdown (make sleep-parts: the sleep bench's deck with each part's transistor
+  terminal currents on VDD summed at its last point) puts the array first, 0.423 uA through its
+  512 pull-ups, then the sequencer's kit cells, 0.214 uA, then the header, 0.153 uA; the output
+  isolation draws 0.025 uA and the clamps' gates 0.002 uA. The array and the sequencer alone come
+  to 0.64 uA, above the goal, whatever the header and isolation do.
+- Attempts, each in a copy, at ff for the sleep current and at ss and fs for the rows it could cost:
+  1. the main header leg at L = 0.18 um: 0.729 uA;
+  2. the main leg at L = 0.25 um (off-leakage 145 to 23 nA, on-current down 39%): 0.711 uA; wake
+     32.25 ns at ss and 31.97 ns at fs, access 2.115 / 2.205 ns fast and 2.608 / 2.792 ns
+     low-power at ss, -40 / 85 C;
+  3. attempt 2 and the output stage's always-on PMOS (dout XQPA) at L = 0.25 um: 0.690 uA; access
+     2.167 / 2.280 ns fast and 2.662 / 2.867 ns low-power at ss, -40 / 85 C.
+- Fix: none kept. The best attempt saves 0.13 uA and still misses the goal, and its weaker main leg
+  costs 0.14 ns of access and about 1.6 times the header's droop, which was not measured against
+  its 5% budget. Reaching 0.5 uA needs the array's leakage cut (a source-biased array, with a VSS
+  footer and a clamp, or longer-channel cells) and a sequencer with fewer flops, both larger
+  changes than this stage holds (signoff/pending, sleep-stretch).

@@ -1,0 +1,338 @@
+# MIYO 64 x 4 SRAM macro, IHP SG13G2
+
+MIYO stores 64 words of 4 bits. It is built from sg13_lv devices for a supply of 1.08 to 1.32 V
+and a junction temperature of -40 to 85 C, and it is meant for buffers that sit idle most of the
+time: in sleep a PMOS header cuts off the periphery, the array keeps its data on VDD, and clamps
+hold every wordline low. A wake-up sequencer on VDD turns the header on in two steps and raises
+READY. One pin selects fast mode or low-power mode for each access.
+
+Figures in this datasheet come from three kinds of run, and each table says which:
+
+- **extracted slice**: ngspice on the transistors, with the column slice (precharge, column mux,
+  write driver, sense amplifier) as Magic extracted it from the drawn layout and every other block
+  from its schematic with estimated wire loads. This is what `signoff` simulates.
+- **schematic**: the same, for a block that has no layout.
+- **model**: model/miyo_model.sv, the timed real-number model, with parameters from block
+  simulations at the same corner.
+
+The corners are tt (1.20 V, 25 C), ss (1.08 V, -40 C), ff (1.32 V, 85 C), sf (1.08 V, -40 C) and
+fs (1.08 V, 85 C), with ss also run at 85 C where a row asks for both temperature ends.
+
+## Pins
+
+| pin | direction | function |
+|---|---|---|
+| CLK | in | a rising edge starts an access; the periphery precharges while CLK is low |
+| CE | in | access enable, taken at the rising edge |
+| WE | in | 1 write, 0 read, taken at the rising edge |
+| A[5:0] | in | word address; A[5:2] selects the row, A[1:0] the column of each bit |
+| D[3:0] | in | write data |
+| Q[3:0] | out | read data; holds the last word read, and is 0 while the macro sleeps or wakes |
+| FAST | in | 1 fast mode, 0 low-power mode, taken at the rising edge with the other inputs |
+| SLEEP | in | 1 requests sleep, 0 requests wake-up |
+| RST_N | in | asynchronous reset of the sequencer, active low; the macro resets to sleep |
+| READY | out | 1 while accesses are accepted |
+| VDD, VSS | supply | one supply; the periphery's own supply VDDP is internal, behind the header |
+
+Drive the inputs from flip-flops on CLK's rising edge, or from any logic that meets the setup and
+hold times below. Q drives a flip-flop's D input and 10 fF of wire in every figure here.
+
+## Operation
+
+An access is taken at a rising edge of CLK when CE is 1 and READY was 1 before that edge. A write
+stores D at A. A read puts the word at A on Q within the access time; Q then holds it until the
+next read, through writes and idle cycles. An access is refused when READY is 0: a refused write
+leaves the array as it was and a refused read leaves Q as it was.
+
+```
+             edge k         edge k+1       edge k+2
+CLK      ____/‾‾‾‾‾‾\______/‾‾‾‾‾‾\______/‾‾‾‾‾‾\______
+CE, WE   ==X= CE=1 WE=1 =X= CE=1 WE=0 =X= CE=0 ========
+A        ==X===== A0 ====X===== A0 =====X===============
+D        ==X===== D0 ====X==============================
+Q        ==========================X=== D0 =============
+                                   |<- access time, from the edge k+1
+```
+
+Sleep and wake follow the sequencer's four states. SLEEP is sampled at rising edges of CLK.
+
+```
+CLK      _/‾\_/‾\_/‾\_/‾\_/‾\_/‾\_ ... _/‾\_/‾\_/‾\_/‾\_/‾\_/‾\_
+SLEEP    ‾‾‾‾\____________________ ... ______/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾
+state      OFF  | WEAK | ON ...               | DRAIN | OFF
+weak leg   off  |  on  | on ...               |  on   | off
+main leg   off  |  off | on ...               |  on   | off
+CLAMP    ‾‾‾‾‾‾‾‾‾‾‾‾‾‾\__________ ... ______________/‾‾‾‾‾‾‾‾‾
+READY    ______________/‾‾‾‾‾‾‾‾‾‾ ... ‾‾‾‾‾‾\_____________________
+              edge w   w+1    w+2 first access accepted
+```
+
+- From OFF, the first edge with SLEEP = 0 (edge w) turns on the weak header leg, which charges the
+  periphery with a limited current. The edge after it (w + 1) turns on the main leg, releases the
+  clamps and raises READY. The first access is accepted at edge w + 2.
+- In ON, the edge that sees SLEEP = 1 (edge s) enters DRAIN: the access taken at edge s completes
+  and shows on Q, READY falls, and the header turns off at edge s + 1. CLK may stop once OFF is
+  reached.
+- SLEEP = 1 seen in WEAK returns to OFF at that edge.
+- RST_N low returns the sequencer to OFF at once, from any state. Its release is synchronised and
+  takes effect two rising edges later.
+
+Hold RST_N low while VDD ramps up, and release it with SLEEP at the level you want.
+
+## Modes
+
+FAST selects, for each access, how the read is timed. In fast mode the wordline driver uses both
+legs and the sense amplifier fires one delay stage after the internal clock. In low-power mode
+one driver leg lifts the wordline and the sense amplifier fires three stages after the clock, so
+the bitlines develop a larger split. Writes work the same in both modes, with the write driver's
+second leg on in fast mode. You can change FAST from one access to the next.
+
+## Access time
+
+CLK at 50% to the last Q bit within 10% of its final rail, the slower of a read that raises every
+bit and a read that lowers every bit, on the far-end word (row 15, the column farthest from the
+wordline driver).
+
+The specification's rows, from the access bench (the whole macro with its sequencer, extracted
+slice, CI rehearsal at commit 387e5e2):
+
+| mode | limit | ss, 1.08 V, -40 C | ss, 1.08 V, 85 C |
+|---|---|---|---|
+| fast | at most 4 ns | 2.057 ns | 2.138 ns |
+| low-power | at most 8 ns | 2.555 ns | 2.731 ns |
+
+Every corner, from the model bench (benches/model.py through `signoff sim signoff/miyo.toml model
+--corner C`, run on the tree of commit 6fb9541): the transistors' figure is the whole macro on the
+access bench's pattern (extracted slice), and the model's comes from the same pattern in Icarus
+with parameters from block simulations at that corner (extracted slice). The split is the
+transistors' split at the sense amplifier's input as SAE fires, on the core circuit.
+
+| corner | fast: transistors | fast: model | error | low-power: transistors | low-power: model | error | split at SAE, fast / low-power |
+|---|---|---|---|---|---|---|---|
+| tt (1.20 V, 25 C) | 1.347 ns | 1.331 ns | 1.2% | 1.761 ns | 1.795 ns | 1.9% | 254 / 682 mV |
+| ss (1.08 V, -40 C) | 2.057 ns | 2.049 ns | 0.4% | 2.555 ns | 2.628 ns | 2.9% | 148 / 338 mV |
+| ff (1.32 V, 85 C) | 1.003 ns | 0.993 ns | 1.0% | 1.444 ns | 1.460 ns | 1.1% | 377 / 993 mV |
+| sf (1.08 V, -40 C) | 1.651 ns | 1.637 ns | 0.8% | 2.082 ns | 2.157 ns | 3.6% | 164 / 374 mV |
+| fs (1.08 V, 85 C) | 1.748 ns | 1.725 ns | 1.3% | 2.298 ns | 2.331 ns | 1.4% | 243 / 663 mV |
+
+At every corner low-power mode is 0.4 to 0.6 ns slower than fast mode and leaves two to three
+times the split, which is its margin against the sense amplifier's offset.
+
+The stretch goal of 2.5 ns for fast mode is met, with 0.36 ns to spare at the worst corner (ss,
+85 C). Low-power mode, at 2.731 ns there, would miss that goal by 0.23 ns.
+
+The read of a 1 at ss, 1.08 V, -40 C, in both modes (the model bench's path deck on the core
+circuit behind the header, extracted slice):
+
+![read at ss](read_ss.png)
+
+Access time at the tt process against supply and temperature, from the access bench on the whole
+macro (`signoff sim signoff/miyo.toml access --corner tt --at vdd=... --at temp=...`, extracted
+slice; the runs are listed in doc/plots/CAPTIONS.md). Access grows by 0.6 ns (fast) to 0.7 ns
+(low-power) from 1.32 V to 1.08 V, and by 0.1 ns (fast) to 0.3 ns (low-power) from -40 C to 85 C.
+
+![access against supply and temperature](access_vt.png)
+
+## Setup and hold
+
+At the pins against CLK at 50%, from `make setuphold` (benches/setuphold.py, the core circuit
+without the sequencer and header, extracted slice). Each cell gives setup / hold in ps. A setup
+figure is good to 62.5 ps and a hold figure to 37.5 ps, rounded up.
+
+| input | ss, -40 C | ss, 85 C | ff | sf | fs |
+|---|---|---|---|---|---|
+| CE | 140 / 143 | 200 / 104 | 141 / 23 | 79 / 102 | 201 / 108 |
+| WE | 140 / 143 | 140 / 104 | 141 / 23 | 79 / 102 | 140 / 108 |
+| A[5:0] | 140 / 141 | 140 / 103 | 140 / 23 | 143 / 100 | 136 / 104 |
+| D[3:0] | 140 / 141 | 198 / 103 | 140 / 23 | 143 / 100 | 197 / 104 |
+| FAST | below -237 / below -162 | below -238 / below -162 | below -241 / below -164 | below -236 / below -166 | below -240 / below -158 |
+
+FAST only changes timing, so a read is right whichever mode the search lands on; its figures are
+bounds. The largest hold, 143 ps at ss, -40 C, is what you must guarantee after the CLK pin. At
+ff the hold is 23 ps, below the 119 ps fastest clock-to-Q of the kit's sg13g2_dfrbp_1, so kit
+flip-flops on CLK can drive MIYO without hold buffers.
+
+## Wake-up
+
+From the release of SLEEP with a 100 MHz clock, the first read of data written before sleep is
+correct within 31.0 to 32.2 ns at the five corners, against the limit of 50 ns (wake bench, whole
+macro with its sequencer, CI rehearsal at commit 387e5e2, extracted slice); at ff, 1.32 V, -40 C it
+is 30.5 ns (`signoff sim signoff/miyo.toml wake --corner ff --at temp=-40`, extracted slice). The
+time is set by the sequencer: the release, then the edges w and w + 1, then the first accepted
+access at w + 2 and its access time. The weak leg brings VDDP to 97.0% of VDD or more by the end
+of WEAK at every corner (worst at ss), so the main leg closes the last few percent.
+
+The two steps limit the inrush current. At ff, 1.32 V, -40 C, the corner of the largest drive, the
+inrush bench turns the header on over the periphery from VDDP = 0 with CLK running and no access
+(`make inrush`, benches/inrush.sp, extracted slice):
+
+| turn-on | peak supply current | VDDP at 90% of VDD |
+|---|---|---|
+| two steps, as the sequencer does it | 1.21 mA | 3.15 ns after the weak leg turns on |
+| one step, both legs at once | 5.64 mA | 0.39 ns |
+
+The two-step peak falls on the CLK edge that turns on the main leg; a CLK edge alone draws
+0.96 mA once VDDP is up, and the weak leg's own charging peak is 0.69 mA. On the whole macro the
+largest current over the weak step and the first ON period is 1.78 mA at that corner, an edge
+with the sequencer's and the input latches' switching added.
+
+![wake at ff](wake_ff.png)
+
+## Energy and power
+
+Energy a cycle, drawn from VDD by the whole macro on the access bench's pattern, and the model's
+average power at 100 MHz with writes and reads alternating (the power bench's pattern), from the
+model bench (run on the tree of commit 6fb9541; energies from the transistors with the extracted
+slice, the average from the model):
+
+| corner | read, fast | read, low-power | write, fast | write, low-power | idle cycle | 100 MHz write and read, fast | 100 MHz write and read, low-power |
+|---|---|---|---|---|---|---|---|
+| tt | 1.98 pJ | 2.04 pJ | 2.09 pJ | 1.98 pJ | 0.66 pJ | 203 uW | 201 uW |
+| ss | 1.57 pJ | 1.61 pJ | 1.65 pJ | 1.57 pJ | 0.51 pJ | 161 uW | 159 uW |
+| ff | 2.55 pJ | 2.63 pJ | 2.66 pJ | 2.52 pJ | 0.90 pJ | 260 uW | 258 uW |
+| sf | 1.60 pJ | 1.64 pJ | 1.68 pJ | 1.60 pJ | 0.52 pJ | 164 uW | 162 uW |
+| fs | 1.61 pJ | 1.65 pJ | 1.69 pJ | 1.61 pJ | 0.53 pJ | 165 uW | 163 uW |
+
+At tt in fast mode the power bench measures 206.0 uW on the transistors for the same pattern (CI
+rehearsal at commit 387e5e2, extracted slice), against the model's 203 uW and the limit of 400 uW.
+
+Low-power mode saves little power. A write costs about 5% less, because the write driver's second
+leg stays off, but a read costs about 3% more, because the wordline stays up until the later sense
+enable and all 32 bitlines of the row discharge further. At 100 MHz with writes and reads
+alternating the two balance to a saving of about 1% (201 uW against 203 uW at tt). Choose
+low-power mode for its larger read split, not for average power.
+An idle cycle (CLK running, CE low) costs about a third of an access.
+
+## Sleep current
+
+With SLEEP high and CLK stopped, MIYO draws 0.817 uA at ff, 1.32 V, 85 C, against the limit of
+2 uA (sleep bench, whole macro, CI rehearsal at commit 387e5e2, extracted slice). The current is
+averaged over 0.5 us from 4 us after the header turns off, once VDDP has settled at about 46 mV.
+
+Where it enters from VDD, at the end of the same deck, from the terminal currents of each part's
+transistors (`make sleep-parts`, extracted slice, run on the tree of commit 6fb9541):
+
+| part | current | share |
+|---|---|---|
+| array (256 cells, through their pull-ups) | 0.423 uA | 52% |
+| sequencer (19 kit cells) | 0.213 uA | 26% |
+| header, both legs off (what the periphery draws through VDDP) | 0.153 uA | 19% |
+| output isolation (the data outputs' stages on VDD) | 0.025 uA | 3% |
+| wordline clamps (their gates, from CLAMP) | 0.002 uA | 0.2% |
+| total | 0.817 uA | the parts leave 0.001% unaccounted |
+
+The stretch goal of 0.5 uA is missed. The array and the sequencer alone draw 0.64 uA, so a
+lower-leakage header cannot reach it; the best of three attempts, a longer-channel main header leg
+and output stage, reached 0.690 uA and cost 0.14 ns of access, and was not kept.
+
+At the other corners the model bench's sleep figure, from a short run after the header turns off
+with VDDP discharged (not the settled state), is 0.0005 uA at ss, 0.002 uA at sf, 0.011 uA at
+tt and 0.12 uA at fs. At ff the same short run gives 0.822 uA, within 1% of the sleep bench.
+
+## Stability
+
+The array's cells were run with the kit's fixed-seed mismatch, 30 samples, on the reduced circuit
+(the control block, one wordline driver with its full row, and bit 0's extracted slice with all
+16 rows of its four columns). Each sample prints a margin, and the row is judged at the mean minus
+three sigma (CI rehearsal at commit 387e5e2, extracted slice):
+
+| margin | corner, mode | mean | sigma | mean - 3 sigma | mean - 4 sigma | errors in 30 samples |
+|---|---|---|---|---|---|---|
+| read: smallest separation of a half-selected cell's nodes during the accesses | fs, fast | 946.7 mV | 4.1 mV | 934.1 mV | 930.3 mV | 0 |
+| write: the written cell's flip to the wordline's fall | sf, low-power | 4755 ps | 14 ps | 4712 ps | 4699 ps | 0 |
+
+A 256-cell array at 99% yield needs each cell to fail less often than about 4e-5, which is about
+4 sigma of a normal spread; both margins stay positive at 4 sigma. Thirty samples estimate sigma
+to about 13%, so the 4-sigma figures carry that uncertainty. The read margin is a dynamic
+separation in this run, not a static noise margin.
+
+## Waffle write driver
+
+The write driver's four pull-downs are 2 x 2 waffle transistors, W = 4.16 um, L = 0.13 um. Under
+the kit's rules each gate crossing sits in a hole in the active area, so the waffle's drain is
+larger than that of a folded device of the same W. Drain capacitance at tt with the drain at 0.6 V
+(`$PYTHON_EXE layout/drain_cap.py`, extracted by the project's KLayout extraction with the waffle
+device rule):
+
+| device | AD (um^2) | PD (um) | drain capacitance |
+|---|---|---|---|
+| waffle 2 x 2 | 1.037 | 8.76 | 3.40 fF |
+| folded, 2 fingers | 0.790 | 4.92 | 2.71 fF |
+| folded, 4 fingers | 0.790 | 5.68 | 2.52 fF |
+
+Magic, which `signoff` uses to extract the slice, gives the waffle 1.555 um^2 of drain junction
+(4.38 fF), so every simulated figure carries about 1 fF more on each write-driver drain than the
+drawn device has.
+
+## Area
+
+Only the column slice is drawn. The other parts are estimated, and the table says which is which.
+
+| part | count | area | basis |
+|---|---|---|---|
+| column slice (precharge x4, column mux, write driver, sense amplifier) | 4 | 4 x 339 = 1,356 um^2 | drawn: 12.4 um x 27.34 um at the four-column pitch (signoff reports 349.13 um^2 with the NWell's overhang) |
+| array, 16 x 16 cells | 256 | 1,270 um^2 | estimated: a 3.1 um x 1.6 um cell under the kit's logic rules |
+| periphery: control, input latches, predecoders, wordline drivers and clamps, data outputs | 723 devices | 1,950 um^2 | estimated: 2.7 um^2 a device, the density of the kit's sg13g2_inv_1 |
+| header, 42 um of PMOS | 2 devices | 60 um^2 | estimated: 22 fingers of 1 to 2 um at the kit's gate pitch |
+| wake-up sequencer | 19 kit cells | 463 um^2 | the cells' Liberty areas, as synthesised for the SPICE netlist |
+| total | | about 5,100 um^2 | before routing between blocks; allow about 30% more, about 0.0066 mm^2 |
+
+The slice is 12.4 um wide, four columns of 3.1 um, so four slices abut under the array, 49.6 um in
+all. The stock OpenROAD flow places the sequencer in a 65 um square core at about 11% density (its
+own run, `python3 flow/seq_flow.py`); that floorplan is sized for routing and power straps, not for
+density.
+
+![the column slice](slice.png)
+
+## Timed model
+
+model/miyo_model.sv models the macro for your logic simulations: the array contents, both modes,
+sleep and wake through the product sequencer (rtl/miyo_wake.sv), refused accesses, Q isolated to
+0 while CLAMP is high, and access time built from the delays of the read path. Its parameters
+default to the tt figures; the model bench writes each corner's set to parameters.txt in its run
+folder. Compile it with the sequencer, for example `iverilog -g2012 model/miyo_model.sv
+rtl/miyo_wake.sv your_tb.sv`.
+
+The read access of a bit is
+
+    t_sae   = T_CLOCK + T_SHORT_TAP (fast) or T_LONG_TAP (low-power) + T_TAP_SAE
+    t_wl    = T_CLOCK + T_WLEN + T_DRIVER + ln 2 * TAU_WORDLINE / legs      (legs: 2 fast, 1 low-power)
+    split   = I_CELL / C_BITLINE * (t_sae - t_wl - T_ONSET)
+    t_q     = t_sae + TAU_LATCH * ln(SWING / split) + T_OUT                 (split below FLIP)
+    t_q     = t_sae + T_DIRECT                                              (split at or above FLIP)
+
+with TAU_LATCH, SWING, T_OUT, FLIP and T_DIRECT taken separately for a bit that rises and one that
+falls. The model charges E_READ, E_WRITE (each per mode) or E_IDLE at every rising edge while the
+header is on, and I_SLEEP times VDD while it is off, so `energy_now_pj()` gives the energy of any
+pattern.
+
+The parameters at each corner, from the same runs:
+
+| parameter | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|
+| T_CLOCK_NS | 0.1939 | 0.3092 | 0.1371 | 0.2453 | 0.2466 |
+| T_SHORT_TAP_NS | 0.3303 | 0.3807 | 0.3065 | 0.3256 | 0.4458 |
+| T_LONG_TAP_NS | 0.927 | 1.083 | 0.8527 | 0.9437 | 1.222 |
+| T_TAP_SAE_NS | 0.3344 | 0.5233 | 0.2331 | 0.4302 | 0.4209 |
+| T_WLEN_NS | 0.1465 | 0.2303 | 0.1085 | 0.1844 | 0.1924 |
+| T_DRIVER_NS | 0.1452 | 0.2507 | 0.09832 | 0.2037 | 0.1809 |
+| TAU_WORDLINE_NS | 0.1003 | 0.139 | 0.07597 | 0.1003 | 0.1431 |
+| I_CELL_UA | 41.34 | 21.14 | 64.79 | 25.51 | 30.35 |
+| C_BITLINE_FF | 48.52 | 49.13 | 49.12 | 48.74 | 48.85 |
+| T_ONSET_NS | 0.0692 | 0.1069 | 0.04728 | 0.086 | 0.08422 |
+| TAU_LATCH_RISE_NS | 0.05708 | 0.09933 | 0.04118 | 0.08101 | 0.07477 |
+| SWING_RISE_MV | 3577 | 3594 | 2966 | 2844 | 3216 |
+| T_OUT_RISE_NS | 0.3152 | 0.4942 | 0.2271 | 0.3856 | 0.412 |
+| FLIP_RISE_MV | 592.2 | 549.2 | 651.9 | 501.2 | 565.8 |
+| T_DIRECT_RISE_NS | 0.3393 | 0.5469 | 0.2369 | 0.4237 | 0.4418 |
+| TAU_LATCH_FALL_NS | 0.0542 | 0.0943 | 0.03901 | 0.07736 | 0.07122 |
+| SWING_FALL_MV | 3934 | 3958 | 3237 | 3067 | 3499 |
+| T_OUT_FALL_NS | 0.2513 | 0.4 | 0.1807 | 0.3179 | 0.3217 |
+| FLIP_FALL_MV | 592.2 | 549.3 | 651.9 | 501.2 | 565.8 |
+| T_DIRECT_FALL_NS | 0.2761 | 0.4541 | 0.1916 | 0.3572 | 0.351 |
+| E_READ_FAST_PJ | 1.98 | 1.568 | 2.552 | 1.596 | 1.607 |
+| E_READ_LOW_PJ | 2.035 | 1.606 | 2.633 | 1.637 | 1.652 |
+| E_WRITE_FAST_PJ | 2.087 | 1.655 | 2.658 | 1.684 | 1.693 |
+| E_WRITE_LOW_PJ | 1.983 | 1.572 | 2.524 | 1.602 | 1.607 |
+| E_IDLE_PJ | 0.6572 | 0.5063 | 0.9049 | 0.5241 | 0.5334 |
+| I_SLEEP_UA | 0.01131 | 0.0004748 | 0.8219 | 0.001868 | 0.1232 |
