@@ -25,7 +25,7 @@ meaning.
      - Word k at row k, mux (k + k div 4) mod 4; data 0101 and 1010 alternating; the second pass
        reversed; a .ic background; one other word of each row read back (benches/stim.py).
      - checker (correct_reads) and own row ``neighbours`` at every corner, both modes; decoder at
-       tt (48 reads of unwritten words). Fixed: 32 correct reads and 0 neighbour errors at all 10 points; the decoder run reads all 48 unwritten words as background (CI rehearsal at commit 387e5e2, extracted slice).
+       tt (48 reads of unwritten words). Fixed: 32 correct reads and 0 neighbour errors at all 10 points; the decoder run reads all 48 unwritten words as background (CI run at commit 227a1f2, extracted slice).
    * - O2
      - The falling edge ended an access with no order: at ff the next write reached the driver
        while the old wordline was high; precharge could equalise the sense amplifier while dout
@@ -35,52 +35,52 @@ meaning.
        SAE and WDEN fall with the wordline clock; dout closes with SAE; EN latched and also ANDed
        raw (spice/ctrl.sp).
      - checker at ff; order bench (reduced circuit with the extracted slice, own rows
-       ``order_*``) at every corner, both modes. Fixed: the order bench puts every edge in order at every corner, worst at ff: precharge off 61.6 ps before the wordline rises, the latches open 244 ps after it falls, precharge starts 516 ps after WDEN and 402 ps after SAE fall (CI rehearsal at commit 387e5e2, extracted slice). The checker reads 32 of 32 at ff in both modes (same run).
+       ``order_*``) at every corner, both modes. Fixed: the order bench puts every edge in order at every corner, worst at ff: precharge off 61.6 ps before the wordline rises, the latches open 244 ps after it falls, precharge starts 516 ps after WDEN and 402 ps after SAE fall (CI run at commit 227a1f2, extracted slice). The checker reads 32 of 32 at ff in both modes (same run).
    * - O3
      - The access bench could time a Q that never switched.
      - serious
      - Each Q bit is timed to its expected rail, crossing the right way after the edge, or the
        figure is not measured (benches/measure.py).
      - access at ss, both temperatures and modes; tests/test_measure.py (three access cases).
-       Fixed: 2.057 / 2.138 ns fast and 2.555 / 2.731 ns low-power at ss, -40 / 85 C, every bit crossing to its expected rail (CI rehearsal at commit 387e5e2, extracted slice); the tests pass.
+       Fixed: 2.057 / 2.138 ns fast and 2.555 / 2.731 ns low-power at ss, -40 / 85 C, every bit crossing to its expected rail (CI run at commit 227a1f2, extracted slice); the tests pass.
    * - O4
      - Unwritten cells could start metastable and draw shoot-through current.
      - serious
      - scripts/gen_array.py writes a .ic background for all 256 cells; every bench that holds
        the array includes it.
-     - power and sleep within their limits. Fixed: sleep current 0.817 uA at ff (limit 2 uA) and power 206.0 uW at tt (limit 400 uW) (CI rehearsal at commit 387e5e2, extracted slice). The same figures at another reltol were not run.
+     - power and sleep within their limits. Fixed: sleep current 0.817 uA at ff (limit 2 uA) and power 206.0 uW at tt (limit 400 uW) (CI run at commit 227a1f2, extracted slice). The same figures at another reltol were not run.
    * - O5
      - The split bench measured latch gain and a signed difference.
      - serious
      - Split = expected-high minus expected-low line when SAE crosses 10% of VDD, both values
        read, the smaller kept.
      - split at ss, both temperatures, 30 samples each (locked ``split_lp`` and
-       ``slice_split_lp``). Fixed: 311.1 mV worst of 60 samples, low-power mode, in both configurations (CI rehearsal at commit 387e5e2, extracted slice).
+       ``slice_split_lp``). Fixed: 311.1 mV worst of 60 samples, low-power mode, in both configurations (CI run at commit 227a1f2, extracted slice).
    * - L1
      - Nothing saw a cell lose its data: read disturb at fs and write failure at sf were never
        tried.
      - serious
      - A read's wordline ends at SAE; stability benches on the reduced circuit (benches/disturb.sp
        at fs, fast mode; benches/write.sp at sf, low-power mode).
-     - own rows ``stability_*``, 30 samples. Fixed: 0 disturb errors in 30 samples at fs and 0 write errors in 30 samples at sf (CI rehearsal at commit 387e5e2, extracted slice).
+     - own rows ``stability_*``, 30 samples. Fixed: 0 disturb errors in 30 samples at fs and 0 write errors in 30 samples at sf (CI run at commit 227a1f2, extracted slice).
    * - L2
      - EN, retimed on the falling edge, could pulse a wordline at wake and write a refused
        access.
      - serious
      - EN enters through an input latch; the wake bench presents a write of other data at every
        edge until READY.
-     - wake at every corner: first correct read of the pre-sleep data. Fixed: first correct read of the pre-sleep data 31.02 to 32.20 ns at the five corners, no refused write taken (CI rehearsal at commit 387e5e2, extracted slice).
+     - wake at every corner: first correct read of the pre-sleep data. Fixed: first correct read of the pre-sleep data 31.02 to 32.20 ns at the five corners, no refused write taken (CI run at commit 227a1f2, extracted slice).
    * - L3
      - The fast-mode split was never measured, and its worst corner is sf.
      - serious
      - The split bench takes FAST; own rows on the fast split.
      - ``split_fast`` (ss, both temperatures) and ``split_fast_sf``, 30 samples each.
-       Fixed: 131.2 mV worst at ss, -40 C (185 mV at 85 C) and 143.9 mV at sf, 30 samples each; the worst corner is ss cold, not sf (CI rehearsal at commit 387e5e2, extracted slice).
+       Fixed: 131.2 mV worst at ss, -40 C (185 mV at 85 C) and 143.9 mV at sf, 30 samples each; the worst corner is ss cold, not sf (CI run at commit 227a1f2, extracted slice).
    * - L4
      - A change of FAST could raise SAE during precharge.
      - serious
      - SAE = tap AND the wordline clock AND a read; the tap is chosen by the FAST latch only.
-     - own row ``q_hold`` (access bench, FAST toggled over idle cycles). Fixed: q_hold_errors 0 at ss, -40 and 85 C, both modes (CI rehearsal at commit 387e5e2, extracted slice).
+     - own row ``q_hold`` (access bench, FAST toggled over idle cycles). Fixed: q_hold_errors 0 at ss, -40 and 85 C, both modes (CI run at commit 227a1f2, extracted slice).
    * - B1
      - The CI budget did not close.
      - moderate
@@ -97,7 +97,7 @@ meaning.
      - The weak header leg was sized cold and for the periphery alone.
      - moderate
      - Weak leg 2 um on the whole VDDP load.
-     - wake at every corner prints VDDP at the end of WEAK and the inrush peak. VDDP ends WEAK at 97.0% of VDD at ss and 97.7% at fs, 99.6% or more elsewhere; the inrush peak is 0.71 to 1.63 mA, highest at ff (CI rehearsal at commit 387e5e2, extracted slice). At ff, 1.32 V, -40 C the inrush bench (``make inrush``, extracted slice) peaks at 1.21 mA in the sequencer's two steps against 5.64 mA with both legs at once; the datasheet gives both.
+     - wake at every corner prints VDDP at the end of WEAK and the inrush peak. VDDP ends WEAK at 97.0% of VDD at ss and 97.7% at fs, 99.6% or more elsewhere; the inrush peak is 0.71 to 1.63 mA, highest at ff (CI run at commit 227a1f2, extracted slice). At ff, 1.32 V, -40 C the inrush bench (``make inrush``, extracted slice) peaks at 1.21 mA in the sequencer's two steps against 5.64 mA with both legs at once; the datasheet gives both.
    * - B4
      - The area and wire estimates used the kit's relaxed-rule cell.
      - moderate
@@ -107,7 +107,7 @@ meaning.
      - The power budget left out the half-selected bitlines.
      - moderate
      - Budget 1.2 pJ a cycle; a read's wordline ends at SAE.
-     - power at tt. Met: 206.0 uW at tt, fast mode, 100 MHz (CI rehearsal at commit 387e5e2, extracted slice).
+     - power at tt. Met: 206.0 uW at tt, fast mode, 100 MHz (CI run at commit 227a1f2, extracted slice).
    * - P1
      - The periphery powered up with its input latches closed and unresolved (ENL 0.41 V,
        CEL 0.47 V, PRE_N 0.31 V at ss, -40 C), VDDP sagged under the crowbar current, and a run
@@ -116,7 +116,7 @@ meaning.
      - While CLAMP is high, CKD and the latch clock LCK are held low (input latches transparent,
        precharge on) and the output latch is reset (spice/ctrl.sp, spice/dout.sp).
      - own row ``powerup_state`` (wake bench, every corner); ``make random`` with a seeded random
-       background. Fixed: every such node within 0.093% of VDD of a rail at the end of WEAK at every corner, low-power mode (CI rehearsal at commit 387e5e2, extracted slice); ``make random`` read 27 of 27 words right at all five corners in both modes (commit 6134cc7, extracted slice).
+       background. Fixed: every such node within 0.093% of VDD of a rail at the end of WEAK at every corner, low-power mode (CI run at commit 227a1f2, extracted slice); ``make random`` read 27 of 27 words right at all five corners in both modes (commit 6134cc7, extracted slice).
    * - P2
      - Precharge switched off only 13.4 ps before the wordline rose at ff; the drawn slice adds
        PRE_N wire.
@@ -124,14 +124,14 @@ meaning.
      - Wordline, sense and write timing start from CKW, two inverters after CK, while PRE_N
        stays on CK.
      - own row ``order_precharge_off``, at least 50 ps at every corner, extracted slice; the
-       planted fault ``ckd_from_wordline_clock``. Fixed: 61.6 ps at ff, 94 ps or more elsewhere (CI rehearsal at commit 387e5e2, extracted slice); the fault moves it to 11.9 ps at tt and is caught.
+       planted fault ``ckd_from_wordline_clock``. Fixed: 61.6 ps at ff, 94 ps or more elsewhere (CI run at commit 227a1f2, extracted slice); the fault moves it to 11.9 ps at tt and is caught.
    * - R1
      - A waffle with its gate crossings on active is a non-rectangular gate (Gat.f), so the slice
        could never pass DRC.
      - serious
      - Each crossing sits over field oxide in a 0.39 um square Activ hole; the waffle function
        takes gc = 0 with notched openings (layout/waffle.py, layout/waffle_cell.py).
-     - DRC of a lone waffle (tests/cases/waffle.toml) and of the slice (miyo_slice). Fixed: DRC of the lone waffle and of the slice, zero errors (CI rehearsal at commit 387e5e2).
+     - DRC of a lone waffle (tests/cases/waffle.toml) and of the slice (miyo_slice). Fixed: DRC of the lone waffle and of the slice, zero errors (CI run at commit 227a1f2).
    * - R2
      - Magic extracts each gate piece as its own device; the schematic's single device, ideal
        capacitors in slice.sp and wire estimates counted twice would fail LVS or the figures.
@@ -144,7 +144,7 @@ meaning.
      - The CI budget did not close: 376 core-minutes before the second stage, more after it.
      - serious
      - One checker cycle profiled; the power-up event removed; the default reltol retried.
-     - the CI run's time and core-minutes in the README; pending row ``ci-time``. Not met after three recorded attempts (doc/failures.md, item 12): the default reltol still stops a tt checker at 776 ns, so the whole-macro runs stay at reltol 1e-4; the rehearsal took 118.7 minutes on a shared machine, about 520 core-minutes alone, a checker about 27 minutes alone (signoff/pending, ci-time).
+     - the CI run's time and core-minutes in the README; pending row ``ci-time``. Not met after three recorded attempts (doc/failures.md, item 12): the default reltol still stops a tt checker at 776 ns, so the whole-macro runs stay at reltol 1e-4; the CI run at commit 227a1f2 took 114.3 minutes on 8 cores of its own, its runs about 700 core-minutes, a checker 39 to 42 minutes among them (signoff/pending, ci-time).
    * - R4
      - Hold was about 0.45 ns at ss: inputs changing 0.2 ns after CLK read 15 of 21 words wrong
        at tt.
@@ -157,7 +157,7 @@ meaning.
      - Zero errors in 30 samples bound a cell's failure rate only below about 10%.
      - moderate
      - The stability benches print a margin each sample, judged at the mean minus three sigma.
-     - own rows ``stability_read_margin`` (fs) and ``stability_write_margin`` (sf). Met: read margin 934.1 mV and write margin 4,712 ps at mean - 3 sigma, 30 samples each (CI rehearsal at commit 387e5e2, extracted slice). The read margin is a dynamic separation, not a static noise margin. The datasheet gives the margins at the 4 sigma that a 256-cell array at 99% yield needs: 930.3 mV and 4,699 ps, from the same 30 samples.
+     - own rows ``stability_read_margin`` (fs) and ``stability_write_margin`` (sf). Met: read margin 934.1 mV and write margin 4,712 ps at mean - 3 sigma, 30 samples each (CI run at commit 227a1f2, extracted slice). The read margin is a dynamic separation, not a static noise margin. The datasheet gives the margins at the 4 sigma that a 256-cell array at 99% yield needs: 930.3 mV and 4,699 ps, from the same 30 samples.
 
 Cases found later
 -----------------
@@ -176,7 +176,7 @@ Cases found later
      - serious
      - A decoder bench reads all three other words of every row after the writes; the checker's
        neighbour offset turns through 1, 2 and 3.
-     - own row ``decoder`` at tt: 0 errors in 48 reads (CI rehearsal at commit 387e5e2,
+     - own row ``decoder`` at tt: 0 errors in 48 reads (CI run at commit 227a1f2,
        extracted slice).
    * - C2
      - The wake row passed when the first read accepted after READY returned wrong data.
@@ -188,7 +188,7 @@ Cases found later
      - Nothing put the extracted slice into the runs that judge the limits.
      - serious
      - ``slice`` is the leaf in signoff/miyo.toml with its layout key; miyo_slice judges it alone.
-     - every bench of the rehearsal simulated Magic's extraction of build/slice.gds.
+     - every bench of the CI run simulated Magic's extraction of build/slice.gds.
    * - C4
      - The model's first cut, on the reduced circuit, was 10.2% fast in fast mode at tt and put
        every read through the sense latch, 5% slow in low-power mode.

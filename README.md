@@ -50,9 +50,10 @@ latch is reset, whatever the phase of CLK.
 
 ## Results
 
-Every figure below comes from the rehearsal of CI on a clean clone of commit 387e5e2
-(`bash .ci/run`, 2026-12-25, 8 cores shared with the `make random` sweep), which ran `signoff run`
-on both configurations. "Extracted slice" means that the run simulated the column slice as Magic
+Every figure below comes from the CI run on a clean clone of commit 227a1f2 (`bash .ci/run` with
+an empty HOME, 2026-12-26, 8 cores of its own), which ran `signoff run` on both configurations and
+ended SIGNOFF PASS for each. "Model" means the timed model (model/miyo_model.sv) with parameters
+from the model bench's block simulations at the same corner. "Extracted slice" means that the run simulated the column slice as Magic
 extracted it from build/slice.gds, with the rest of the macro from its schematic and its wire
 estimates; "reduced circuit" means the split's circuit (spice/reduced.sp) around the same
 extracted slice. The corners are tt (1.20 V, 25 C), ss (1.08 V, -40 C), ff (1.32 V, 85 C), sf (1.08
@@ -72,9 +73,13 @@ value over the row's corners, conditions and samples.
 | sleep_current | at most 2 uA | 0.817 uA | ff | met | extracted slice |
 | sleep_current_stretch (stretch) | at most 0.5 uA | 0.817 uA | ff | missed (a stretch row gates nothing) | extracted slice |
 | power | at most 400 uW | 206.0 uW | tt, fast mode | met | extracted slice |
-| model_fast, model_lp | within 10% | none: the model is not built | | pending | |
-| seq_bench, seq_bench_scenarios, seq_reset | 0 failures, 6 scenarios, 0 unknown outputs | none: the sequencer's bench and reset test are not built | | pending | |
-| seq_route, seq_setup_slow, seq_hold_slow, seq_setup_fast, seq_hold_fast | 0 violations, no negative slack | none: the sequencer's flow is not built | | pending | |
+| model_fast | within 10% | 1.33% (0.39 to 1.33%; 1.748 ns transistors, 1.725 ns model) | fs | met | model against the extracted slice |
+| model_lp | within 10% | 3.60% (1.10 to 3.60%; 2.082 ns transistors, 2.157 ns model) | sf | met | model against the extracted slice |
+| seq_bench, seq_bench_scenarios | 0 failures, at least 6 scenarios | 0 failures in 11 scenarios | Icarus, RTL and model | met | RTL and model |
+| seq_reset | 0 unknown outputs | 0 in 79 samples | Icarus, RTL and model | met | RTL and model |
+| seq_route | 0 violations | 0 after detailed routing | the stock OpenROAD flow, ihp-sg13g2 | met | placed and routed sequencer |
+| seq_setup_slow, seq_hold_slow | no negative slack, 5% derate | 2.433 ns setup, 0.297 ns hold | slow Liberty, 1.08 V, 125 C | met | placed and routed sequencer |
+| seq_setup_fast, seq_hold_fast | no negative slack, 5% derate | 2.705 ns setup, 0.112 ns hold | fast Liberty, 1.32 V, -40 C | met | placed and routed sequencer |
 
 The project's own rows (signoff/miyo.toml), from the same run:
 
@@ -95,11 +100,20 @@ The project's own rows (signoff/miyo.toml), from the same run:
 | split_fast | at least 60 mV, 30 samples | 131.2 mV (-40 C, 131 to 173 mV; 185 to 226 mV at 85 C) | ss | met | extracted slice, reduced circuit |
 | split_fast_sf | at least 60 mV, 30 samples | 143.9 mV (144 to 190 mV) | sf | met | extracted slice, reduced circuit |
 
-The planted faults are caught: ckd_from_wordline_clock (CKD's gate on the wordline clock) fails
-order_precharge_off, and sense_pair_via (a forgotten via in the slice) fails the slice's LVS. The
-read margin is the smallest separation of a half-selected cell's storage nodes during the
+The four planted faults are caught, each a patch applied to a copy by `signoff run`:
+ckd_from_wordline_clock (CKD's gate on the wordline clock) fails order_precharge_off (2.3 ps at ff
+against 50); sense_taps_swapped (the sense-enable tap mux's inputs swapped) fails model_fast at every
+corner (19.6 to 32.2%); ready_one_state_early (READY raised in WEAK) fails seq_bench (129 failures);
+sense_pair_via (a forgotten via in the slice) fails the slice's LVS.
+
+The read margin is the smallest separation of a half-selected cell's storage nodes during the
 accesses, so it measures how far a cell is from flipping in this run, not a static noise margin.
-The write margin is the time from the written cell's flip to the wordline's fall.
+The write margin is the time from the written cell's flip to the wordline's fall. The model bench
+(benches/model.py) simulates the clock path, wordline, bitline and sense path in place on the core
+circuit behind the header, the sense latch and output stage alone, and the bitline's capacitance,
+writes the parameters, runs the model in Icarus on the access bench's pattern, and runs the access
+bench's own deck on the transistors beside it; doc/datasheet.md gives every corner's figures and
+parameters.
 
 ## Sign-off, and the tools this project needs
 
@@ -197,6 +211,12 @@ process, 1.08 V, 85 C), both modes, extracted slice. Every block worked at both 
 Every other order margin stayed above 320 ps. MIYO holds no passive component of the kit, so the
 crossing of passives against transistors does not apply.
 
+`make inrush` turns the header on over the core at ff, 1.32 V, -40 C: 1.21 mA peak in the
+sequencer's two steps against 5.64 mA with both legs at once. `make sleep-parts` splits the
+0.817 uA sleep current at ff: array 0.423 uA, sequencer 0.213, header 0.153, output isolation 0.025,
+clamps 0.002, 0.001% unaccounted. Both ran on the tree of commit 6fb9541 with the extracted slice;
+doc/datasheet.md has the tables, and doc/plots/CAPTIONS.md the runs behind each plot.
+
 ## The drawn column slice
 
 layout/slice.py draws one bit's column periphery (precharge x4, colmux4, the write driver and the
@@ -258,27 +278,29 @@ times the perimeter of the four-finger folded device, and its drain capacitance 
 
 ## Run times
 
-The last run of `.ci/run` (the rehearsal on a clean clone of commit 387e5e2 named under Results,
-with an empty HOME) ended SIGNOFF PASS for miyo_slice and SIGNOFF OPEN for miyo, exactly the rows
-in signoff/pending, and exited 0 after 7,120 s (118.7 minutes). It shared the 8 cores with `make
-random` (four ngspice runs), so the load stood near 12 and each run took about 1.7 times as long
-as alone. Its runs add up to 869 minutes of simulation (830 in miyo, 39 in miyo_slice), which is
-about 520 core-minutes on a machine of its own, against the budget of 200; the longest run, a
-checker, took 47 to 59 minutes there and about 27 minutes alone, against 15. A run of CI alone on
-8 cores should take about 80 minutes; it was not run alone.
+The last run of `.ci/run` (a clean clone of commit 227a1f2, with an empty HOME, 8 cores of its
+own) ended SIGNOFF PASS for both miyo_slice and miyo and exited 0 after 6,857 s (114.3 minutes),
+6 minutes inside the CI's 120-minute stop. The load stood at 8 to 22 through the run, so its
+runs' times below are those of a busy machine; they add up to about 700 minutes of simulation
+(the model bench's runs each use four threads for part of their time), against the budget of
+200 core-minutes. The longest run, a checker, took 39 to 42 minutes there (about 27 alone),
+against 15. On a 2-core machine CI would not finish in 120 minutes.
 
-| bench | circuit | one run, as timed in the rehearsal (8 cores shared) | runs in CI |
+| bench | circuit | one run in the CI run (8 cores, busy) | runs in CI |
 |---|---|---|---|
-| checker | whole macro, 87 cycles | 47 to 59 min (about 27 alone) | 10 |
-| decoder | whole macro | 34 min | 1 |
-| power | whole macro | 22 min | 1 |
-| wake | whole macro, 2 us asleep | 11 to 13 min (7.1 alone, before the slice was drawn) | 5 |
-| access | whole macro | 10 to 11 min | 4 (at ss) |
-| sleep | whole macro, asleep | 7.7 min | 1 (at ff) |
-| disturb | reduced circuit, 12 accesses | 1.2 to 1.9 min (53 s alone) | 30 (at fs) |
-| write | reduced circuit, 4 accesses | 0.5 to 0.7 min (24 s alone) | 30 (at sf) |
-| split | reduced circuit | 0.3 to 0.6 min | 150 in miyo (ss and sf), 60 in miyo_slice |
-| order | reduced circuit | 0.3 to 0.5 min | 10, and 10 more for the planted fault |
+| checker | whole macro, 87 cycles | 39 to 42 min | 10 |
+| decoder | whole macro | 27 min | 1 |
+| power | whole macro | 21 min | 1 |
+| model | access deck twice on the whole macro, path decks twice on the core, small block decks; 4 threads | 11.5 to 12.7 min | 5, and 5 more for the planted fault |
+| wake | whole macro, 2 us asleep | 7.8 to 9.0 min | 5 |
+| access | whole macro | 6.7 to 7.3 min | 4 (at ss) |
+| sleep | whole macro, asleep | 4.6 min | 1 (at ff) |
+| disturb | reduced circuit, 12 accesses | 0.9 to 1.2 min | 30 (at fs) |
+| write | reduced circuit, 4 accesses | 0.4 to 0.5 min | 30 (at sf) |
+| split | reduced circuit | 0.2 to 0.3 min | 150 in miyo (ss and sf), 60 in miyo_slice |
+| order | reduced circuit | 0.2 to 0.3 min | 10, and 10 more for the planted fault |
+| seq_flow | the stock OpenROAD flow, 2 threads | 1.0 min | 1 |
+| seq_bench, seq_reset | Icarus | under 1 s | 1 each |
 
 One whole-macro cycle was profiled with ngspice's rusage at tt (the checker's first writes): at
 reltol 1e-4 it costs 314 time points, 1,214 Newton iterations and 27.5 s, 98% of it in device

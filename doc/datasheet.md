@@ -94,7 +94,7 @@ bit and a read that lowers every bit, on the far-end word (row 15, the column fa
 wordline driver).
 
 The specification's rows, from the access bench (the whole macro with its sequencer, extracted
-slice, CI rehearsal at commit 387e5e2):
+slice, CI run at commit 227a1f2):
 
 | mode | limit | ss, 1.08 V, -40 C | ss, 1.08 V, 85 C |
 |---|---|---|---|
@@ -156,7 +156,7 @@ flip-flops on CLK can drive MIYO without hold buffers.
 
 From the release of SLEEP with a 100 MHz clock, the first read of data written before sleep is
 correct within 31.0 to 32.2 ns at the five corners, against the limit of 50 ns (wake bench, whole
-macro with its sequencer, CI rehearsal at commit 387e5e2, extracted slice); at ff, 1.32 V, -40 C it
+macro with its sequencer, CI run at commit 227a1f2, extracted slice); at ff, 1.32 V, -40 C it
 is 30.5 ns (`signoff sim signoff/miyo.toml wake --corner ff --at temp=-40`, extracted slice). The
 time is set by the sequencer: the release, then the edges w and w + 1, then the first accepted
 access at w + 2 and its access time. The weak leg brings VDDP to 97.0% of VDD or more by the end
@@ -193,8 +193,7 @@ slice, the average from the model):
 | sf | 1.60 pJ | 1.64 pJ | 1.68 pJ | 1.60 pJ | 0.52 pJ | 164 uW | 162 uW |
 | fs | 1.61 pJ | 1.65 pJ | 1.69 pJ | 1.61 pJ | 0.53 pJ | 165 uW | 163 uW |
 
-At tt in fast mode the power bench measures 206.0 uW on the transistors for the same pattern (CI
-rehearsal at commit 387e5e2, extracted slice), against the model's 203 uW and the limit of 400 uW.
+At tt in fast mode the power bench measures 206.0 uW on the transistors for the same pattern (CI run at commit 227a1f2, extracted slice), against the model's 203 uW and the limit of 400 uW.
 
 Low-power mode saves little power. A write costs about 5% less, because the write driver's second
 leg stays off, but a read costs about 3% more, because the wordline stays up until the later sense
@@ -206,7 +205,7 @@ An idle cycle (CLK running, CE low) costs about a third of an access.
 ## Sleep current
 
 With SLEEP high and CLK stopped, MIYO draws 0.817 uA at ff, 1.32 V, 85 C, against the limit of
-2 uA (sleep bench, whole macro, CI rehearsal at commit 387e5e2, extracted slice). The current is
+2 uA (sleep bench, whole macro, CI run at commit 227a1f2, extracted slice). The current is
 averaged over 0.5 us from 4 us after the header turns off, once VDDP has settled at about 46 mV.
 
 Where it enters from VDD, at the end of the same deck, from the terminal currents of each part's
@@ -234,7 +233,7 @@ tt and 0.12 uA at fs. At ff the same short run gives 0.822 uA, within 1% of the 
 The array's cells were run with the kit's fixed-seed mismatch, 30 samples, on the reduced circuit
 (the control block, one wordline driver with its full row, and bit 0's extracted slice with all
 16 rows of its four columns). Each sample prints a margin, and the row is judged at the mean minus
-three sigma (CI rehearsal at commit 387e5e2, extracted slice):
+three sigma (CI run at commit 227a1f2, extracted slice):
 
 | margin | corner, mode | mean | sigma | mean - 3 sigma | mean - 4 sigma | errors in 30 samples |
 |---|---|---|---|---|---|---|
