@@ -197,8 +197,8 @@ Cases found later
        sequencer's clock load, takes each tap's own delay, and lets a split past the output
        inverter's threshold reach Q from SAE directly (doc/failures.md, items 15 and 16).
      - model bench at every corner (rows ``model_fast``, ``model_lp``). Met: at most 1.3% in fast
-       mode and 3.6% in low-power mode (sf) over the five corners (model bench on the tree of
-       commit 6fb9541; transistors with the extracted slice). The planted fault
+       mode and 3.6% in low-power mode (sf) over the five corners (model bench in the CI run at
+       commit 227a1f2; transistors with the extracted slice). The planted fault
        ``sense_taps_swapped`` moves the fast error to 25.7% at tt.
    * - C5
      - In the model a read still in flight when CLAMP rose landed after the reset, so Q showed
@@ -214,4 +214,4 @@ Cases found later
      - moderate
      - None in the circuit; the datasheet says so and gives the energies of both modes.
      - model bench's energies at every corner: 201 against 203 uW at tt, 100 MHz, write and read
-       alternating (model on the tree of commit 6fb9541).
+       alternating (model bench in the CI run at commit 227a1f2).

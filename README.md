@@ -214,7 +214,7 @@ crossing of passives against transistors does not apply.
 `make inrush` turns the header on over the core at ff, 1.32 V, -40 C: 1.21 mA peak in the
 sequencer's two steps against 5.64 mA with both legs at once. `make sleep-parts` splits the
 0.817 uA sleep current at ff: array 0.423 uA, sequencer 0.213, header 0.153, output isolation 0.025,
-clamps 0.002, 0.001% unaccounted. Both ran on the tree of commit 6fb9541 with the extracted slice;
+clamps 0.002, 0.001% unaccounted. Both ran on the tree committed as 227a1f2, with the extracted slice;
 doc/datasheet.md has the tables, and doc/plots/CAPTIONS.md the runs behind each plot.
 
 ## The drawn column slice

@@ -102,7 +102,7 @@ slice, CI run at commit 227a1f2):
 | low-power | at most 8 ns | 2.555 ns | 2.731 ns |
 
 Every corner, from the model bench (benches/model.py through `signoff sim signoff/miyo.toml model
---corner C`, run on the tree of commit 6fb9541): the transistors' figure is the whole macro on the
+--corner C`, in the CI run at commit 227a1f2): the transistors' figure is the whole macro on the
 access bench's pattern (extracted slice), and the model's comes from the same pattern in Icarus
 with parameters from block simulations at that corner (extracted slice). The split is the
 transistors' split at the sense amplifier's input as SAE fires, on the core circuit.
@@ -182,7 +182,7 @@ with the sequencer's and the input latches' switching added.
 
 Energy a cycle, drawn from VDD by the whole macro on the access bench's pattern, and the model's
 average power at 100 MHz with writes and reads alternating (the power bench's pattern), from the
-model bench (run on the tree of commit 6fb9541; energies from the transistors with the extracted
+model bench (CI run at commit 227a1f2; energies from the transistors with the extracted
 slice, the average from the model):
 
 | corner | read, fast | read, low-power | write, fast | write, low-power | idle cycle | 100 MHz write and read, fast | 100 MHz write and read, low-power |
@@ -209,7 +209,7 @@ With SLEEP high and CLK stopped, MIYO draws 0.817 uA at ff, 1.32 V, 85 C, agains
 averaged over 0.5 us from 4 us after the header turns off, once VDDP has settled at about 46 mV.
 
 Where it enters from VDD, at the end of the same deck, from the terminal currents of each part's
-transistors (`make sleep-parts`, extracted slice, run on the tree of commit 6fb9541):
+transistors (`make sleep-parts`, extracted slice, run on the tree committed as 227a1f2):
 
 | part | current | share |
 |---|---|---|
