@@ -22,7 +22,7 @@ MACRO_LEVELS = ["spice/rowdec.sp", "spice/array.sp", "spice/core.sp", "spice/miy
 MODEL_SOURCES = ["model/miyo_model.sv", "rtl/miyo_wake.sv", "model/tb_access.sv"]
 MODES = {"fast": 1, "low": 0}
 
-# sense deck: one CLK edge, the four bits' data lines set apart by two splits
+# sense deck: one CLK edge, six bits' data lines set apart by two splits or resolved
 SENSE_EDGE_NS = 1.0
 SENSE_STOP_NS = 4.0
 SENSE_SPLITS_MV = (100.0, 400.0)
@@ -185,7 +185,7 @@ def bitline_deck(header, netlist):
     """Column 0 of one slice with its 16 cells and wire, the mux on and
     precharge off: a known charge drawn from each side gives the capacitance
     at the sense input."""
-    L = ["* MIYO model: bitline capacitance and cell read current", *includes(header, netlist, []),
+    L = ["* MIYO model: bitline capacitance", *includes(header, netlist, []),
          "VDD vdd 0 {vdd}",
          "XS bl0 bl1 bl2 bl3 blb0 blb1 blb2 blb3 vdd 0 0 0 0 vdd vdd vdd vdd 0 0 0 0 so sob dl dlb vdd 0 slice"]
     ic = []
