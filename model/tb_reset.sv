@@ -86,6 +86,22 @@ module tb_reset;
     #(PERIOD_PS - SETUP_PS);
   endtask
 
+  // Change RST_N SETUP before an edge, then run n edges. Released, the inputs
+  // stop moving and SLEEP takes sleep_level; in reset they all move.
+  task automatic phase_step(input string name, input logic rst_level, input logic sleep_level, input int n);
+    before_edge();
+    phase = name;
+    scramble_sleep = !rst_level;
+    scramble_access = !rst_level;
+    if (rst_level) begin
+      sleep = sleep_level;
+      ce = 1'b0;
+    end
+    rst_n = rst_level;
+    $display("seq_reset: %s", phase);
+    cycles(n);
+  endtask
+
   // leave the clock at X, then run it from 5 ns
   initial begin
     #(5000);
@@ -105,34 +121,10 @@ module tb_reset;
     $display("seq_reset: reset with the inputs at X and toggling");
     cycles(6);
 
-    // release with SLEEP high
-    before_edge();
-    phase = "released, SLEEP high";
-    scramble_sleep = 1'b0;
-    scramble_access = 1'b0;
-    sleep = 1'b1;
-    ce = 1'b0;
-    rst_n = 1'b1;
-    $display("seq_reset: %s", phase);
-    cycles(8);
-
-    // reset again, release with SLEEP low
-    before_edge();
-    phase = "reset again";
-    scramble_sleep = 1'b1;
-    scramble_access = 1'b1;
-    rst_n = 1'b0;
-    $display("seq_reset: %s", phase);
-    cycles(4);
-    before_edge();
-    phase = "released, SLEEP low";
-    scramble_sleep = 1'b0;
-    scramble_access = 1'b0;
-    sleep = 1'b0;
-    ce = 1'b0;
-    rst_n = 1'b1;
-    $display("seq_reset: %s", phase);
-    cycles(6);
+    // release with SLEEP high, reset again, release with SLEEP low
+    phase_step("released, SLEEP high", 1'b1, 1'b1, 8);
+    phase_step("reset again", 1'b0, 1'bx, 4);
+    phase_step("released, SLEEP low", 1'b1, 1'b0, 6);
     if (ready !== 1'b1) begin
       missed++;
       $display("seq_reset: READY is %b six edges after the release with SLEEP low", ready);
