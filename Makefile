@@ -73,10 +73,11 @@ SWEEPS = benches/sweeps.toml
 # seeded random writes and reads through the whole macro, every corner, both modes
 random: all
 	@mkdir -p build/sweeps
-	signoff sim $(SWEEPS) random --corner tt,ss,ff,sf,fs --at fast=1,0 -j 4 \
+	signoff sim $(SWEEPS) random --corner tt,ss,ff,sf,fs --at fast=1,0 -j 3 \
 	  --out build/sweeps/random | tee build/sweeps/random.log
 
-# setup and hold of each input class at the pins, on the core (no sequencer or header)
+# setup and hold of each input class at the pins, on the core behind its header with
+# the sequencer on CLK, and a kit flip-flop's clock-to-Q on the same CLK against each hold
 setuphold: all
 	@mkdir -p build/sweeps
 	signoff sim $(SWEEPS) setuphold --corner ss --at temp=-40,85 -j 1 \

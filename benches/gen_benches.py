@@ -1,11 +1,5 @@
 #!/usr/bin/env python3
-"""Type out MIYO's whole-macro bench decks from benches/stim.py.
-
-Run from the project root: python3 benches/gen_benches.py
-Writes benches/checker.sp, decoder.sp, access.sp, power.sp, wake.sp,
-sleep.sp, sleep_parts.sp and random.sp.  Each deck writes a waveform table
-that benches/measure.py reads.
-"""
+"""MIYO whole-macro deck generator."""
 import os
 import pathlib
 import sys
@@ -20,13 +14,16 @@ import gen_array  # noqa: E402
 Q_SAVE = ["v(vdd)", "v(q3)", "v(q2)", "v(q1)", "v(q0)", "v(clk)", "v(ready)"]
 
 
-def schedule_bench(title, sched, name, save=Q_SAVE, **kw):
+def schedule_bench(title, sched, name, save=Q_SAVE, options=None, bits=None, **kw):
+    """A deck of the schedule; the array starts from bits[row][col], or all 0."""
     last = sched[-1].edge + 1
     b = stim.Bench(title, tstop_ns=stim.edge_ns(last) + 1.0, **kw)
     b.run_clock(0, last)
     b.apply(sched)
     b.apply([stim.Access(last, "n")])
-    return b.deck([], [], [f"{name}.dat"] + save)
+    if bits is None:
+        return b.deck([], [], [f"{name}.dat"] + save, options=options)
+    return b.deck(gen_array.ic_lines(bits), [], [f"{name}.dat"] + save, options=options, includes=())
 
 
 def checker():
@@ -40,8 +37,11 @@ def decoder():
 
 
 def access():
+    # At the default reltol the access lands 3% late against 1e-4 (1e-4 is
+    # within 0.6% of 5e-5), so this deck keeps the tighter setting.
     return schedule_bench("MIYO access: far-end word read 0 to 1 and 1 to 0, then FAST toggled while idle",
-                          stim.access_schedule(), "access")
+                          stim.access_schedule(), "access", options="reltol=1e-4",
+                          bits=stim.access_background())
 
 
 def power():
@@ -71,7 +71,7 @@ def wake():
     nodes += [f"xdut.xcore.{n}{b}" for b in range(4) for n in ("dl", "dlb")]
     ic.append(".ic " + " ".join(f"v({n})=0" for n in nodes))
     save = Q_SAVE + ["v(sleep)", "v(xdut.vddp)", "v(xdut.hm_n)", "i(vdd)"] + stim.POWERUP_NODES
-    return b.deck(ic, [], ["wake.dat"] + save, tmax_ns=1.0, includes=())
+    return b.deck(ic, [], ["wake.dat"] + save, tmax_ns=5.0, includes=())
 
 
 def sleep_bench(title):
@@ -91,7 +91,7 @@ SLEEP_SAVE = ["v(vdd)", "v(xdut.vddp)", "v(xdut.hm_n)", "i(vdd)"]
 
 def sleep():
     b = sleep_bench("MIYO sleep: idle current with the periphery off and CLK stopped")
-    return b.deck([], [], ["sleep.dat"] + SLEEP_SAVE, tmax_ns=2.0)
+    return b.deck([], [], ["sleep.dat"] + SLEEP_SAVE, tmax_ns=10.0)
 
 
 # ---- sleep_parts: where the sleep current enters from VDD ----
@@ -202,7 +202,7 @@ def sleep_parts():
     after_run += [f'echo "{name} = $&{name}" {">" if k == 0 else ">>"} sleep_parts.end'
                   for k, name in enumerate([f"{part}_i" for part in sums] + ["idd_i"])]
     b = sleep_bench("MIYO sleep parts: the sleep current split by where it enters from VDD")
-    return b.deck([], [], ["sleep_parts.dat"] + SLEEP_SAVE, tmax_ns=2.0, after_run=after_run)
+    return b.deck([], [], ["sleep_parts.dat"] + SLEEP_SAVE, tmax_ns=10.0, after_run=after_run)
 
 
 def random_deck():

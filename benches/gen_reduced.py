@@ -57,14 +57,15 @@ def ic_lines():
     return lines
 
 
-def deck(title, accesses, save, datafile):
+def deck(title, accesses, save, datafile, whole_last_cycle=True):
     held = {}
     for edge, op, col, value in accesses:
         if op == "w":
             held[col] = value
         assert held.get(col, stored(ROW, col)) == value
     last = accesses[-1][0]
-    tstop = stim.edge_ns(last) + stim.PERIOD_NS   # the whole last cycle, its falling edge too
+    # the whole last cycle, its falling edge too, or its CLK-high phase alone
+    tstop = stim.edge_ns(last) + (stim.PERIOD_NS if whole_last_cycle else stim.PERIOD_NS / 2)
     clock = stim.Bench("", tstop)
     clock.run_clock(accesses[0][0], last)
     # drive the latched levels through kit buffers
@@ -103,10 +104,12 @@ def deck(title, accesses, save, datafile):
     L.append(f"{DUT.upper()} clk cel wel enl en fastl al0 al1 d sae dl dlb so sob vdd 0 reduced")
     L.append("* every cell of the reduced circuit from a defined state")
     L += ic_lines()
+    # Gear at reltol 1e-4 is set here, whatever signoff's [spice] options say,
+    # because at the default reltol sense enable lands up to 35 ps early and
+    # the split moves by up to 35 mV (doc/failures.md, item 20).
+    L.append(".option method=gear reltol=1e-4 klu")
+    L += stim.sense_steps(f"{DUT}.xctl.")
     L.append(f".tran 50p {tstop:.1f}n 0 0.2n")
-    # Signoff's options (gear, reltol 1e-4, KLU) are kept, because at the default
-    # reltol some split samples at ss stop with 'timestep too small' in the
-    # bench's clock buffer.
     L += [".control", "set wr_singlescale", "set wr_vecnames", "run",
           f"wrdata {datafile} " + " ".join(save), ".endc", ".end"]
     return "\n".join(L) + "\n"
@@ -121,7 +124,7 @@ def main():
         "* expected-high minus the expected-low of DL/DLB when SAE crosses 10% of\n"
         "* VDD.  Bit 0's other rows hold the complement of row 15, so they leak\n"
         "* from the line each read expects high.",
-        SPLIT, ["v(vdd)", "v(sae)", "v(dl)", "v(dlb)"], "split.dat"))
+        SPLIT, ["v(vdd)", "v(sae)", "v(dl)", "v(dlb)"], "split.dat", whole_last_cycle=False))
     (ROOT / "benches" / "order.sp").write_text(deck(
         "order: the order of the control edges, on the reduced circuit.\n"
         "* A write of 1 to row 15, column 0, then a read of row 15, column 3.",

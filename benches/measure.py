@@ -1,14 +1,5 @@
 #!/usr/bin/env python3
-"""MIYO's measurements: turn a bench's waveform table into its figures.
-
-Product code, run by signoff as a bench's post script from the project root:
-    python3 benches/measure.py BENCH [--dir RUN_FOLDER]
-It reads the table that the deck wrote with wrdata (wr_singlescale and
-wr_vecnames: a header of vector names, then one row per time point) in the
-run folder ($SIGNOFF_DIR), and prints each figure as "name = number".  A
-missing or garbled table, a missing vector or an event that never happens
-raises, so the bench fails instead of printing a figure.
-"""
+"""MIYO bench measurements."""
 import argparse
 import math
 import os
@@ -28,7 +19,11 @@ class MeasureError(Exception):
 
 
 class Table:
-    """Columns of a wrdata table, by vector name; time in seconds."""
+    """Columns of a wrdata table, by vector name; time in seconds.
+
+    The deck writes it with wr_singlescale and wr_vecnames: a header of
+    vector names, then one row per time point.  Anything missing, garbled or
+    not finite raises, so a bench fails rather than print a figure."""
 
     def __init__(self, path):
         path = pathlib.Path(path)

@@ -14,9 +14,10 @@ sys.path.insert(0, str(HERE))
 sys.path.insert(0, str(ROOT / "scripts"))
 import stim  # noqa: E402
 import gen_array  # noqa: E402
-import gen_benches  # noqa: E402
 import gen_reduced  # noqa: E402
-from measure import MeasureError, Table, crossing_into, integrate, one_crossing  # noqa: E402
+from core_deck import core_lines  # noqa: E402
+from measure import (MeasureError, Table, clock_edge, crossing_into, integrate, level,  # noqa: E402
+                     one_crossing, word_valid_time)
 
 MACRO_LEVELS = ["spice/rowdec.sp", "spice/array.sp", "spice/core.sp", "spice/miyo.sp"]
 MODEL_SOURCES = ["model/miyo_model.sv", "rtl/miyo_wake.sv", "model/tb_access.sv"]
@@ -49,7 +50,7 @@ SLEEP_WINDOW_NS = (1.0, 2.0)
 # the split's slope is taken from here to SAE
 SLOPE_FROM_MV = 30.0
 
-# the access run: energy windows around each edge
+# the path run: energy windows around each edge
 ENERGY_BEFORE_EDGE_NS = 0.5
 
 
@@ -64,20 +65,70 @@ def control(datafile, save):
 
 # ---- decks ------------------------------------------------------------------
 
-# path deck: the core behind the header (no sequencer), the far-end word read
-# as 1111 and then a word of another row read as 0000
-PATH_READS = [(0, stim.ACCESS_FAR, 0xF), (1, stim.ACCESS_NEAR, 0x0)]
+# path decks: the core behind the header (no sequencer wake).  The far-end
+# word is read as 1111 and a word of another row as 0000, so every Q bit
+# switches both ways, and a write that flips two cells follows.  The fast
+# deck adds an idle cycle for E_IDLE, which does not depend on the mode.  Q
+# starts at 0000 from the output latches' .ic.
+PATH_ACCESSES = [stim.Access(0, "r", stim.ACCESS_FAR, 0xF, tag="measure"),
+                 stim.Access(1, "r", stim.ACCESS_NEAR, 0x0, tag="measure"),
+                 stim.Access(2, "w", stim.ACCESS_FAR, 0b0101)]
+PATH_SCHEDULES = {"fast": PATH_ACCESSES + [stim.Access(3, "n", stim.ACCESS_FAR)], "low": PATH_ACCESSES}
+PATH_Q_START = 0x0
 PATH_NODES = {"clk": "v(clk)", "ckw": "v(xdut.xctl.ckw)", "taps": "v(xdut.xctl.taps)",
               "tapl": "v(xdut.xctl.tapl)", "sae": "v(xdut.sae)", "wlen": "v(xdut.wlen)"}
 PATH_BIT = 3                 # bit 3's column 15 is the far end of the wordline
 
+# In Icarus the model first wakes from reset, so the deck's edge k is its edge
+# k + MODEL_FIRST_EDGE.
+MODEL_FIRST_EDGE = stim.FIRST_ACCESS_EDGE
 
-def path_bits():
-    """The array for the path deck: the two read words as PATH_READS gives
+# the sequencer's flip-flops in ON: its outputs, and the synchroniser's two
+# flops with reset released
+SEQUENCER_ON = {"hw_n": 0, "hm_n": 0, "clamp": 0, "ready": 1, "en": 1, "rst_q1": 1, "rst_n_s": 1}
+# the kit flip-flop's pins, and its slave latch: Q follows net5, net2 is its complement
+FLOP_CELL = "sg13g2_dfrbp_1"
+FLOP_PINS = ["q", "q_n", "clk", "d", "reset_b", "vdd", "vss"]
+FLOP_LATCH = ("net5", "net2")
+
+
+def sequencer_on_ic(netlist_text, instance="xseq"):
+    """.ic lines that start every flip-flop of the miyo_wake subcircuit in
+    `netlist_text` in the ON state, each from the output net it drives."""
+    lines, inside = [], False
+    for line in netlist_text.lower().splitlines():
+        words = line.split()
+        if words[:2] == [".subckt", "miyo_wake"]:
+            inside = True
+        elif inside and words[:1] == [".ends"]:
+            break
+        elif inside and words and words[0].startswith("x") and words[-1] == FLOP_CELL:
+            pins = dict(zip(FLOP_PINS, words[1:-1]))
+            if pins["q"] in SEQUENCER_ON:
+                q = SEQUENCER_ON[pins["q"]]
+            elif pins["q_n"] in SEQUENCER_ON:
+                q = 1 - SEQUENCER_ON[pins["q_n"]]
+            else:
+                raise MeasureError(f"the sequencer's flip-flop {words[0]} drives no known net")
+            latch, latch_b = (f"v({instance}.{words[0]}.{n})" for n in FLOP_LATCH)
+            lines.append(f".ic {latch}={'{vdd}' if q else 0} {latch_b}={0 if q else '{vdd}'}")
+    if len(lines) != len(SEQUENCER_ON):
+        raise MeasureError(f"found {len(lines)} of the sequencer's {len(SEQUENCER_ON)} flip-flops")
+    return lines
+
+
+def path_reads(schedule=None):
+    """(edge, address, word) of each read of a path deck."""
+    schedule = PATH_ACCESSES if schedule is None else schedule
+    return [(a.edge, a.addr, a.data) for a in schedule if a.op == "r"]
+
+
+def path_bits(schedule=None):
+    """The array for the path decks: the read words as the schedule gives
     them, every other cell holding the complement of its row's read word, so
     that it leaks from the line the read expects high."""
     bits = [[0] * 16 for _ in range(16)]
-    for _edge, addr, word in PATH_READS:
+    for _edge, addr, word in path_reads(schedule):
         row, mux = addr >> 2, addr & 3
         for c in range(16):
             b = (word >> (c // 4)) & 1
@@ -85,42 +136,63 @@ def path_bits():
     return bits
 
 
-def path_deck(header, netlist, fast):
-    """Two reads through the core and the header, internal nodes saved."""
-    last = PATH_READS[-1][0]
-    bench = stim.Bench("", stim.edge_ns(last) + stim.PERIOD_NS)
-    bench.run_clock(0, last)
-    L = ["* MIYO model: the read path in place, on the core behind the header",
-         *includes(header, netlist, ["spice/rowdec.sp", "spice/array.sp", "spice/core.sp"]),
-         f".param fast={fast}", "VDD vdd 0 {vdd}", "VBUF vbuf 0 {vdd}", bench.clock_source(),
-         "XBCLK clk clk_s vbuf 0 sg13g2_buf_2"]
-    pins = {p: stim.Pwl(0) for p in stim.ADDR_PINS + stim.DATA_PINS}
-    pins["CE"], pins["WE"] = stim.Pwl(1), stim.Pwl(0)
-    for edge, addr, _word in PATH_READS:
-        t = 0.0 if edge == 0 else stim.edge_ns(edge) - stim.SETUP_NS
-        for i, p in enumerate(stim.ADDR_PINS):
-            if edge == 0:
-                pins[p] = stim.Pwl((addr >> (5 - i)) & 1)
+def path_memory(schedule=None):
+    """The 64 words that the path decks' array holds at the start."""
+    bits = path_bits(schedule)
+    return [sum(bits[a >> 2][4 * b + (a & 3)] << b for b in range(4)) for a in range(64)]
+
+
+def path_pins(schedule):
+    """Each input pin's level over the run: the first access's from the
+    start, each later one's from SETUP_NS ahead of its edge."""
+    pins = {}
+    for a in schedule:
+        levels = {"CE": int(a.op != "n"), "WE": int(a.op == "w")}
+        levels.update({p: (a.addr >> (5 - i)) & 1 for i, p in enumerate(stim.ADDR_PINS)})
+        if a.op == "w" or a is schedule[0]:
+            levels.update({p: (a.data >> (3 - i)) & 1 if a.op == "w" else 0
+                           for i, p in enumerate(stim.DATA_PINS)})
+        for p, v in levels.items():
+            if a is schedule[0]:
+                pins[p] = stim.Pwl(v)
             else:
-                pins[p].set(t, (addr >> (5 - i)) & 1)
-    for p, wave in pins.items():
-        L += [wave.spice(p, f"{p.lower()}_s"), f"XB{p} {p.lower()} {p.lower()}_s vbuf 0 sg13g2_buf_1"]
-    L += ["VFAST fast_s 0 {fast*vdd}", "XBFAST fast fast_s vbuf 0 sg13g2_buf_1",
-          "XHDR 0 0 vdd vddp header",
-          "* the sequencer as the CLK pin's other load; its outputs are left open",
-          "XSEQ clk vdd 0 seq_hw_n seq_hm_n seq_clamp seq_en seq_ready vdd 0 miyo_wake"]
-    names = " ".join(p.lower() for p in ["CE", "WE"] + stim.ADDR_PINS + stim.DATA_PINS)
-    L.append(f"XDUT clk {names} q3 q2 q1 q0 fast 0 vdd vddp vdd 0 core")
-    for q in stim.Q_PINS:
-        n = q.lower()
-        L += [f"XF{q} {n}_ff {n}_ffb 0 {n} 0 vbuf 0 sg13g2_dfrbp_1", f"CW{q} {n} 0 10f"]
-    L += gen_array.ic_lines(path_bits(), path="xdut.xarr")
-    L.append(".ic " + " ".join(f"v(xdut.xq{b}.m)=0" for b in range(4)))
-    L.append(f".tran 50p {stim.edge_ns(last) + stim.PERIOD_NS:.1f}n 0 0.2n")
-    save = ["v(vdd)", "v(vddp)"] + list(PATH_NODES.values())
-    save += [f"v(xdut.wl{addr >> 2})" for _e, addr, _w in PATH_READS]
+                pins[p].set(stim.edge_ns(a.edge) - stim.SETUP_NS, v)
+    return pins
+
+
+def path_stop_ns(schedule):
+    """A path deck ends just after its last cycle's energy window."""
+    return stim.edge_ns(schedule[-1].edge + 1) - ENERGY_BEFORE_EDGE_NS + 0.1
+
+
+def path_deck(header, netlist, fast, schedule, sequencer_ic):
+    """The schedule on the core and the header, internal nodes saved."""
+    stop = path_stop_ns(schedule)
+    bench = stim.Bench("", stop)
+    bench.run_clock(0, schedule[-1].edge)
+    L = core_lines("MIYO model: the read path in place, on the core behind the header", header, netlist,
+                   bench.clock_source(), path_pins(schedule), fast=fast, sequencer_reset=False)
+
+    # The state before edge 0: the cells, the output latches, and the
+    # sequencer in ON (left to the operating point, it sat in OFF and stepped
+    # to ON inside the energy windows).  Holding the precharged lines as well
+    # made the operating point cheaper with KLU, but then gmin stepping failed
+    # with Sparse at ss.
+    L += gen_array.ic_lines(path_bits(schedule), path="xdut.xarr")
+    for b in range(4):
+        m, mb = ("{vdd}", "0") if (PATH_Q_START >> b) & 1 else ("0", "{vdd}")
+        L.append(f".ic v(xdut.xq{b}.m)={m} v(xdut.xq{b}.mb)={mb} v(xdut.xq{b}.sn)={{vdd}} "
+                 f"v(xdut.xq{b}.rn)={{vdd}} v(xdut.xq{b}.isob)={{vdd}}")
+    L += sequencer_ic
+
+    # The rest starts at 0 V and settles before edge 0 (the first read moves
+    # by about 10 ps), which saves the operating point's gmin stepping.
+    L.append(f".tran 50p {stop:.1f}n 0 0.2n uic")
+    save = ["v(vdd)", "v(vddp)", "i(vdd)"] + list(PATH_NODES.values())
+    save += [f"v(xdut.wl{addr >> 2})" for addr in dict.fromkeys(a for _e, a, _w in path_reads(schedule))]
     save += [f"v(xdut.dl{PATH_BIT})", f"v(xdut.dlb{PATH_BIT})",
-             f"v(xdut.so{PATH_BIT})", f"v(xdut.sob{PATH_BIT})", f"v(q{PATH_BIT})"]
+             f"v(xdut.so{PATH_BIT})", f"v(xdut.sob{PATH_BIT})"]
+    save += [f"v({q.lower()})" for q in stim.Q_PINS]
     return "\n".join(L + control("path.dat", save)) + "\n"
 
 
@@ -162,6 +234,7 @@ def sense_deck(header, netlist):
         L.append(f"XF{b} q{b}_ff q{b}_ffb 0 q{b} 0 vbuf 0 sg13g2_dfrbp_1")
         L.append(f"CWQ{b} q{b} 0 10f")
     L += [".ic " + x for x in ic]
+
     L.append(f".tran 10p {SENSE_STOP_NS}n 0 0.02n")
     save = ["v(vdd)", "v(clk)", "v(sae)"] + [f"v({n}{b})" for b in range(len(SENSE_BITS))
                                              for n in ("so", "sob", "q")]
@@ -207,19 +280,6 @@ def bitline_deck(header, netlist):
     return "\n".join(L + control("bitline.dat", save)) + "\n"
 
 
-def access_deck(header, netlist, fast):
-    """The access bench's deck, its supply current saved."""
-    text = gen_benches.schedule_bench(
-        "MIYO model: the access bench's pattern", stim.access_schedule(), "access",
-        save=gen_benches.Q_SAVE + ["i(vdd)"])
-    top = ".include spice/miyo_top.sp"
-    if text.count(top) != 1:
-        raise MeasureError("the access deck no longer includes the macro's levels in one line")
-    head = "\n".join(includes(header, netlist, MACRO_LEVELS) + [f".param fast={fast}"])
-    text = text.replace(top, head).replace(".include spice/array_ic.sp", f".include {ROOT / 'spice/array_ic.sp'}")
-    return text.replace("\nrun\n", "\nset num_threads=1\nrun\n")
-
-
 def sleep_deck(header, netlist):
     """The macro held in reset with SLEEP high and CLK low: header off, clamps
     and isolation on, VDDP discharged."""
@@ -235,6 +295,10 @@ def sleep_deck(header, netlist):
     # on from it; a floating VDDP left the operating point unsolved at ss
     L += gen_array.ic_lines(bits)
     L.append(".ic v(xdut.vddp)=0")
+
+    # The first Newton attempt fails here only after its 100 iterations; gmin
+    # stepping straight away reaches the same operating point sooner.
+    L.append(".option noopiter")
     L.append(f".tran 0.1n {SLEEP_STOP_NS}n")
     return "\n".join(L + control("sleep.dat", ["v(vdd)", "v(xdut.vddp)", "i(vdd)"])) + "\n"
 
@@ -253,7 +317,7 @@ def path(table, reads=None):
     slope_v_ns the split's rise at the sense input between SLOPE_FROM_MV and
     SAE, onset_ns where that line meets zero after the wordline; split_mv the
     smallest split as SAE crosses 50%."""
-    reads = PATH_READS if reads is None else reads
+    reads = path_reads() if reads is None else reads
     vdd = table.supply()
     out = {k: [] for k in ("t_clock", "t_taps", "t_tapl", "t_sae_after_taps", "t_sae_after_tapl",
                            "t_wlen", "t_wordline", "slope_v_ns", "onset_ns", "split_mv")}
@@ -287,6 +351,32 @@ def path(table, reads=None):
            for k, v in out.items() if k != "split_mv"}
     res["split_mv"] = min(out["split_mv"])
     return res
+
+
+def path_access(table, schedule=None, start=PATH_Q_START):
+    """t_access_ns as the access bench measures it (benches/measure.py's
+    access): CLK at 50% to the last Q bit within 10% of its expected rail,
+    each bit crossing in its expected direction, the slowest of the measured
+    reads.  A bit that changes must start on its old rail, the word of the
+    read before or `start` for the first."""
+    schedule = PATH_ACCESSES if schedule is None else schedule
+    vdd = table.supply()
+    worst, previous = None, start
+    for a in schedule:
+        if a.op != "r":
+            continue
+        if a.tag == "measure":
+            t_edge = clock_edge(table, a.edge, vdd)
+            for i, q in enumerate(stim.Q_PINS):
+                old, new = (previous >> (3 - i)) & 1, (a.data >> (3 - i)) & 1
+                if old != new and level(table.at(f"v({q})", t_edge), vdd) != old:
+                    raise MeasureError(f"{q} is not on its old rail at the read at edge {a.edge}")
+            t = word_valid_time(table, a.edge, a.data, vdd, t_from=t_edge) - t_edge
+            worst = t if worst is None else max(worst, t)
+        previous = a.data
+    if worst is None:
+        raise MeasureError("the schedule has no measured read")
+    return worst * 1e9
 
 
 def wordline_fit(t_fast_ns, t_low_ns):
@@ -365,25 +455,28 @@ def bitline(table):
     return sum(caps) / len(caps)
 
 
-def energies(table, schedule=None):
-    """Mean energy a cycle (pJ) of the access run's writes, reads and idle cycles,
-    each cycle from ENERGY_BEFORE_EDGE_NS ahead of its edge to as long ahead of the next."""
-    schedule = stim.access_schedule() if schedule is None else schedule
+def energies(table, schedule, kinds="wr"):
+    """Mean energy a cycle (pJ) of a path run's writes (e_write_pj), reads
+    (e_read_pj) and idle cycles (e_idle_pj), each cycle from
+    ENERGY_BEFORE_EDGE_NS ahead of its edge to as long ahead of the next, and
+    the mean power over all its cycles (power_uw).  Every kind of cycle in
+    `kinds` must be there."""
     vdd = table.supply()
     sums = {"w": [], "r": [], "n": []}
     for a in schedule:
         t0 = (stim.edge_ns(a.edge) - ENERGY_BEFORE_EDGE_NS) * 1e-9
         t1 = t0 + stim.PERIOD_NS * 1e-9
         sums[a.op].append(-integrate(table.t, table["i(vdd)"], t0, t1) * vdd * 1e12)
-    for op, e in sums.items():
-        if not e:
-            raise MeasureError(f"the access run has no cycle of kind '{op}'")
+    for op in kinds:
+        if not sums[op]:
+            raise MeasureError(f"the path run has no cycle of kind '{op}'")
     window = (stim.edge_ns(schedule[0].edge) - ENERGY_BEFORE_EDGE_NS,
               stim.edge_ns(schedule[-1].edge + 1) - ENERGY_BEFORE_EDGE_NS)
     total = sum(sum(e) for e in sums.values())
-    return {"e_write_pj": sum(sums["w"]) / len(sums["w"]), "e_read_pj": sum(sums["r"]) / len(sums["r"]),
-            "e_idle_pj": sum(sums["n"]) / len(sums["n"]),
-            "power_uw": total * 1e-12 / ((window[1] - window[0]) * 1e-9) * 1e6}
+    names = {"w": "e_write_pj", "r": "e_read_pj", "n": "e_idle_pj"}
+    out = {names[op]: sum(e) / len(e) for op, e in sums.items() if e}
+    out["power_uw"] = total * 1e-12 / ((window[1] - window[0]) * 1e-9) * 1e6
+    return out
 
 
 def sleep_current(table):
@@ -414,7 +507,10 @@ def model_reads(text, need_reads=True):
 
 
 def parameters(paths, sense_times, flips, c_bitline_ff, energy, i_sleep_ua, vdd):
-    """The model's parameters from the block figures."""
+    """The model's parameters from the block figures.  E_IDLE comes from the
+    fast path run's idle cycle."""
+    if "e_idle_pj" not in energy["fast"]:
+        raise MeasureError("the fast path run has no idle cycle for E_IDLE")
     fast, low = paths["fast"], paths["low"]
     driver, tau_wl = wordline_fit(fast["t_wordline"], low["t_wordline"])
     latch, direct = sense_times
@@ -439,7 +535,7 @@ def parameters(paths, sense_times, flips, c_bitline_ff, energy, i_sleep_ua, vdd)
         "FLIP_FALL_MV": flips[0], "T_DIRECT_FALL_NS": direct[0],
         "E_READ_FAST_PJ": energy["fast"]["e_read_pj"], "E_READ_LOW_PJ": energy["low"]["e_read_pj"],
         "E_WRITE_FAST_PJ": energy["fast"]["e_write_pj"], "E_WRITE_LOW_PJ": energy["low"]["e_write_pj"],
-        "E_IDLE_PJ": (energy["fast"]["e_idle_pj"] + energy["low"]["e_idle_pj"]) / 2,
+        "E_IDLE_PJ": energy["fast"]["e_idle_pj"],
         "I_SLEEP_UA": i_sleep_ua,
         "VDD_V": vdd,
     }
@@ -454,28 +550,35 @@ def error_pct(model_ns, transistor_ns):
 # ---- runs -------------------------------------------------------------------
 
 def ngspice(folder, deck_text, name):
+    """One deck in its own folder; returns the folder and the run's CPU seconds."""
     folder.mkdir(parents=True, exist_ok=True)
     (folder / f"{name}.sp").write_text(deck_text)
     print(f"model: {folder.name}: ngspice started", flush=True)
     with open(folder / f"{name}.log", "w") as log:
-        rc = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log,
-                            stderr=subprocess.STDOUT).returncode
-    if rc != 0:
-        raise MeasureError(f"{folder}: ngspice failed (exit {rc})")
-    print(f"model: {folder.name}: done", flush=True)
-    return folder
+        run = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log,
+                               stderr=subprocess.STDOUT)
+        # wait4 gives this run's own CPU time; the runs go on side by side
+        _, status, usage = os.wait4(run.pid, 0)
+        run.returncode = os.waitstatus_to_exitcode(status)
+    if run.returncode != 0:
+        raise MeasureError(f"{folder}: ngspice failed (exit {run.returncode})")
+    cpu = usage.ru_utime + usage.ru_stime
+    print(f"model: {folder.name}: done, {cpu:.1f} s of CPU", flush=True)
+    return folder, cpu
 
 
-def icarus(work, params, fast, sched, name):
-    """The model on a schedule in Icarus: its reads, wrong reads and power."""
+def icarus(work, params, fast, sched, name, preload=(), offset=0):
+    """The model on a schedule in Icarus: its reads, wrong reads and power.
+    preload holds words put into the model's array before the run, and
+    offset is added to every edge of the schedule."""
     svh = work / "miyo_params.svh"
     body = ", ".join(f".{k}({v:.6g})" for k, v in params.items())
     svh.write_text(f"// MIYO model parameters, written by benches/model.py\n`define MIYO_PARAMS {body}\n")
     pattern = work / f"{name}_{fast}.txt"
-    lines = []
+    lines = [f"0 p {addr} {word} 0 -" for addr, word in enumerate(preload)]
     for a in sched:
         level = fast if a.fast in (None, 1) else 1 - fast
-        lines.append(f"{a.edge} {a.op} {a.addr} {a.data} {level} {a.tag or '-'}")
+        lines.append(f"{a.edge + offset} {a.op} {a.addr} {a.data} {level} {a.tag or '-'}")
     pattern.write_text("\n".join(lines) + "\n")
     vvp = work / "tb_access.vvp"
     subprocess.run(["iverilog", "-g2012", "-I", str(work), "-o", str(vvp)]
@@ -490,7 +593,7 @@ def icarus(work, params, fast, sched, name):
 
 def main(argv=None):
     p = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    p.add_argument("--jobs", type=int, default=4, help="ngspice runs at once")
+    p.add_argument("--jobs", type=int, default=2, help="ngspice runs at once")
     args = p.parse_args(argv)
     try:
         header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
@@ -499,37 +602,42 @@ def main(argv=None):
     except KeyError as e:
         raise MeasureError(f"{e.args[0]} is not set: run through signoff")
 
-    decks = {"sense": (sense_deck(header, netlist), "sense"),
-             "flip": (flip_deck(header, netlist), "flip"),
-             "bitline": (bitline_deck(header, netlist), "bitline"),
-             "sleep": (sleep_deck(header, netlist), "sleep")}
-    for mode, level in MODES.items():
-        decks[f"path_{mode}"] = (path_deck(header, netlist, level), "path")
-        decks[f"access_{mode}"] = (access_deck(header, netlist, level), "access")
-    order = ["access_fast", "access_low", "path_fast", "path_low", "sleep", "sense", "flip", "bitline"]
-    with concurrent.futures.ThreadPoolExecutor(max_workers=args.jobs) as pool:
-        jobs = {k: pool.submit(ngspice, work / k, *decks[k]) for k in order}
-        folders = {k: f.result() for k, f in jobs.items()}
+    sequencer_ic = sequencer_on_ic(pathlib.Path(netlist).read_text())
+    decks = {f"path_{mode}": (path_deck(header, netlist, level, PATH_SCHEDULES[mode], sequencer_ic), "path")
+             for mode, level in MODES.items()}
+    decks.update({"sleep": (sleep_deck(header, netlist), "sleep"),
+                  "sense": (sense_deck(header, netlist), "sense"),
+                  "flip": (flip_deck(header, netlist), "flip"),
+                  "bitline": (bitline_deck(header, netlist), "bitline")})
 
-    paths = {m: path(Table(folders[f"path_{m}"] / "path.dat")) for m in MODES}
+    # run the longest decks first
+    with concurrent.futures.ThreadPoolExecutor(max_workers=args.jobs) as pool:
+        jobs = {k: pool.submit(ngspice, work / k, *deck) for k, deck in decks.items()}
+        runs = {k: f.result() for k, f in jobs.items()}
+    folders = {k: folder for k, (folder, _cpu) in runs.items()}
+    print(f"model: ngspice took {sum(cpu for _folder, cpu in runs.values()):.1f} s of CPU in all", flush=True)
+
+    # block figures and parameters
+    tables = {m: Table(folders[f"path_{m}"] / "path.dat") for m in MODES}
+    paths = {m: path(tables[m]) for m in MODES}
+    energy = {m: energies(tables[m], PATH_SCHEDULES[m], "wrn" if m == "fast" else "wr") for m in MODES}
     sense_times = sense(Table(folders["sense"] / "sense.dat"))
     c_bitline = bitline(Table(folders["bitline"] / "bitline.dat"))
-    tables = {m: Table(folders[f"access_{m}"] / "access.dat") for m in MODES}
-    energy = {m: energies(tables[m]) for m in MODES}
     i_sleep = sleep_current(Table(folders["sleep"] / "sleep.dat"))
     flips = flip(Table(folders["flip"] / "flip.dat"))
     params = parameters(paths, sense_times, flips, c_bitline, energy, i_sleep, vdd)
     (work / "parameters.txt").write_text("".join(f"{k} = {v:.6g}\n" for k, v in params.items()))
 
-    import measure
+    # the model on the path decks' own pattern, then on the power bench's
     figures = {}
     for mode, level in MODES.items():
-        reads, wrong, power = icarus(work, params, level, stim.access_schedule(), "access")
+        reads, wrong, power = icarus(work, params, level, PATH_SCHEDULES[mode], "path",
+                                     preload=path_memory(), offset=MODEL_FIRST_EDGE)
         _, wrong_alt, alternating = icarus(work, params, level, stim.power_schedule(), "alternating")
         if wrong or wrong_alt:
             raise MeasureError(f"the model read {wrong + wrong_alt} wrong words, FAST = {level}")
         model_ns = reads[level]
-        transistor_ns = measure.access(tables[mode])["t_access_ns"]
+        transistor_ns = path_access(tables[mode], PATH_SCHEDULES[mode])
         name = "fast" if level else "lp"
         figures[f"{name}_model_ns"] = model_ns
         figures[f"{name}_transistor_ns"] = transistor_ns

@@ -49,6 +49,13 @@ XDUT clk cel wel enl en fastl al0 al1 d sae dl dlb so sob vdd 0 reduced
 .ic v(xdut.xc15_4.q)=0 v(xdut.xc15_4.qb)={vdd} v(xdut.xc15_5.q)={vdd} v(xdut.xc15_5.qb)=0 v(xdut.xc15_6.q)=0 v(xdut.xc15_6.qb)={vdd} v(xdut.xc15_7.q)={vdd} v(xdut.xc15_7.qb)=0
 .ic v(xdut.xc15_8.q)=0 v(xdut.xc15_8.qb)={vdd} v(xdut.xc15_9.q)={vdd} v(xdut.xc15_9.qb)=0 v(xdut.xc15_10.q)=0 v(xdut.xc15_10.qb)={vdd} v(xdut.xc15_11.q)={vdd} v(xdut.xc15_11.qb)=0
 .ic v(xdut.xc15_12.q)=0 v(xdut.xc15_12.qb)={vdd} v(xdut.xc15_13.q)={vdd} v(xdut.xc15_13.qb)=0 v(xdut.xc15_14.q)=0 v(xdut.xc15_14.qb)={vdd} v(xdut.xc15_15.q)={vdd} v(xdut.xc15_15.qb)=0
+.option method=gear reltol=1e-4 klu
+* step control at the sense, a probe on the tap mux and the read gate
+BSTEPW stepw 0 V = {vdd} * 0.25 * (1 - tanh(20 * (V(xdut.xctl.x) - {vdd} / 2) / {vdd})) * (1 - tanh(20 * (V(xdut.xctl.y) - {vdd} / 2) / {vdd}))
+RSTEPL stepw stepl 150
+CSTEPL stepl 0 1p
+BSTEPR stepr 0 V = max(V(stepw) - V(stepl), 0) * sin(6.2831853 * 3.125e9 * time)
+CSTEPR stepr 0 1p
 .tran 50p 25.0n 0 0.2n
 .control
 set wr_singlescale

@@ -48,7 +48,14 @@ CWQ1 q1 0 10f
 XFQ0 q0_ff q0_ffb 0 q0 rst_n vbuf 0 sg13g2_dfrbp_1
 CWQ0 q0 0 10f
 .ic v(xdut.vddp)=0
-.tran 50p 386.0n 0 0.5n
+* step control at the sense, a probe on the tap mux and the read gate
+BSTEPW stepw 0 V = {vdd} * 0.25 * (1 - tanh(20 * (V(xdut.xcore.xctl.x) - {vdd} / 2) / {vdd})) * (1 - tanh(20 * (V(xdut.xcore.xctl.y) - {vdd} / 2) / {vdd}))
+RSTEPL stepw stepl 150
+CSTEPL stepl 0 1p
+BSTEPR stepr 0 V = max(V(stepw) - V(stepl), 0) * sin(6.2831853 * 3.125e9 * time)
+CSTEPR stepr 0 1p
+.save v(vdd) v(q3) v(q2) v(q1) v(q0) v(clk) v(ready) i(vdd)
+.tran 50p 386.0n 0 0.5n uic
 .control
 set wr_singlescale
 set wr_vecnames

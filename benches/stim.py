@@ -1,12 +1,4 @@
-"""Stimulus and fixture for MIYO's whole-macro benches (product code).
-
-The benches are plain ngspice decks typed out by benches/gen_benches.py from
-the cycle lists below; this module holds what they share: the clock, the pin
-drivers (a kit buffer on the bench supply, fed by a source with real edges),
-the Q loads (a kit flip-flop's D input and 10 fF of wire), and the schedule
-of accesses, so that the measurement (benches/measure.py) reads the same
-schedule that the deck was written from.
-"""
+"""MIYO bench stimulus and schedules."""
 from dataclasses import dataclass, field
 
 PERIOD_NS = 10.0        # 100 MHz
@@ -157,7 +149,7 @@ class Bench:
         return f"VCLK clk_s 0 PWL({body})"
 
     def deck(self, extra_lines, measure_lines, save, tmax_ns=0.5, includes=("spice/array_ic.sp",),
-             after_run=()):
+             after_run=(), options=None):
         L = [f"* {self.title}",
              "* Typed out by benches/gen_benches.py from benches/stim.py: do not edit.",
              "* Inputs: a source with 0.1 ns edges into a kit buffer on the bench supply;",
@@ -192,12 +184,45 @@ class Bench:
         # point has no floating VDDP to search for)
         L.append(".ic v(xdut.vddp)=0")
         L += extra_lines
-        L.append(f".tran 50p {self.tstop_ns:.1f}n 0 {tmax_ns}n")
+        L += sense_steps("xdut.xcore.xctl.")
+        if options:
+            L.append(f".option {options}")
+        L.append(".save " + " ".join(save[1:]))
+        # Every node the operating point would solve either has its .ic or
+        # starts at 0 V with the periphery unpowered, so uic skips it.
+        L.append(f".tran 50p {self.tstop_ns:.1f}n 0 {tmax_ns}n uic")
         L += measure_lines
         L += [".control", "set wr_singlescale", "set wr_vecnames", "run"]
         L += list(after_run)
         L += [f"wrdata {save[0]} " + " ".join(save[1:]), ".endc", ".end"]
         return "\n".join(L) + "\n"
+
+
+# ---- step control at the sense ----
+SENSE_RIPPLE_GHZ = 3.125     # steps of about 20 ps while the latch regenerates
+SENSE_WINDOW_PS = 150        # the ripple's decay after the tap fires
+
+
+def sense_steps(ctrl):
+    """Lines of a bench-side ripple that keeps ngspice's steps short while a
+    read's sense latch regenerates.  `ctrl` is the control block's instance
+    path with a trailing dot.
+
+    The kit's PSP model has no voltage limiting.  A step of 80 to 170 ps into
+    the latch's regeneration sent Newton to tens of volts, the model returned
+    NaN there, and ngspice retried every shorter step from that NaN iterate,
+    so the run stopped with 'timestep too small'.  The ripple starts when the
+    sense-enable tap fires in a read (x and y both low) and dies away within a
+    few hundred ps; its 1 pF keeps its charge above chgtol, so the step
+    control follows it.  It senses x and y only and loads nothing."""
+    x, y = f"V({ctrl}x)", f"V({ctrl}y)"
+    low = lambda v: f"(1 - tanh(20 * ({v} - {{vdd}} / 2) / {{vdd}}))"
+    return ["* step control at the sense, a probe on the tap mux and the read gate",
+            f"BSTEPW stepw 0 V = {{vdd}} * 0.25 * {low(x)} * {low(y)}",
+            f"RSTEPL stepw stepl {SENSE_WINDOW_PS}",   # ohms into 1 pF, so the decay in ps
+            "CSTEPL stepl 0 1p",
+            f"BSTEPR stepr 0 V = max(V(stepw) - V(stepl), 0) * sin(6.2831853 * {SENSE_RIPPLE_GHZ}e9 * time)",
+            "CSTEPR stepr 0 1p"]
 
 
 # ---- access: a far-end word read both ways, then FAST toggled over idle cycles ----
@@ -207,14 +232,21 @@ ACCESS_NEAR = word_addr(14, 3)    # another row, same columns
 
 def access_schedule(start=FIRST_ACCESS_EDGE):
     e = start
-    acc = [Access(e, "w", ACCESS_FAR, 0xF), Access(e + 1, "w", ACCESS_NEAR, 0x0),
-           Access(e + 2, "r", ACCESS_NEAR, 0x0, tag="prime"),
-           Access(e + 3, "r", ACCESS_FAR, 0xF, tag="measure"),     # every bit 0 -> 1
-           Access(e + 4, "r", ACCESS_NEAR, 0x0, tag="measure")]    # every bit 1 -> 0
+    acc = [Access(e, "r", ACCESS_NEAR, 0x0, tag="prime"),
+           Access(e + 1, "r", ACCESS_FAR, 0xF, tag="measure"),     # every bit 0 -> 1
+           Access(e + 2, "r", ACCESS_NEAR, 0x0, tag="measure")]    # every bit 1 -> 0
     # idle cycles: FAST flips to the other mode and back twice; Q must hold
     for i, f in enumerate((0, 1, 0, 1, 1)):
-        acc.append(Access(e + 5 + i, "n", fast=f, tag="hold"))
+        acc.append(Access(e + 3 + i, "n", fast=f, tag="hold"))
     return acc
+
+
+def access_background():
+    """bits[row][col] the access bench starts from: the far-end word 1111, every other cell 0."""
+    bits = [[0] * 16 for _ in range(16)]
+    for b in range(4):
+        bits[ACCESS_FAR >> 2][4 * b + (ACCESS_FAR & 3)] = 1
+    return bits
 
 
 # ---- power: write word k, read it, k through the checker's words ----
@@ -293,12 +325,13 @@ SLEEP_MARGIN_NS = 20.0                 # the header turns off a little after its
 RANDOM_SEED = 2027
 RANDOM_ACCESSES = 44
 # The pins must change no sooner than the largest hold that make setuphold
-# found (142.7 ps, CE and WE at ss, -40 C) plus 50 ps after the CLK pin.  The
-# CLK pin's buffer is slower than an input's by up to 0.1 ns, so the sources
-# change that much later; random_reads prints the offset met at the pins.
-RANDOM_HOLD_NS = 0.143
+# found (206.3 ps, CE and WE at ss, -40 C, the core behind its header) plus
+# 50 ps after the CLK pin.  The CLK pin's buffer lags an input's by 25 to 45
+# ps over the corners, so the sources change 45 ps later; random_reads prints
+# the offset met at the pins.
+RANDOM_HOLD_NS = 0.207
 RANDOM_PIN_AFTER_NS = RANDOM_HOLD_NS + 0.05
-RANDOM_CHANGE_AFTER_NS = RANDOM_PIN_AFTER_NS + 0.10
+RANDOM_CHANGE_AFTER_NS = RANDOM_PIN_AFTER_NS + 0.045
 INPUT_PINS = ["CE", "WE"] + ADDR_PINS + DATA_PINS + ["FAST"]
 
 

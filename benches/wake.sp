@@ -66,7 +66,14 @@ CWQ0 q0 0 10f
 .ic v(xdut.xcore.xarr.xc14_0.q)=0 v(xdut.xcore.xarr.xc14_0.qb)={vdd} v(xdut.xcore.xarr.xc14_1.q)={vdd} v(xdut.xcore.xarr.xc14_1.qb)=0 v(xdut.xcore.xarr.xc14_2.q)=0 v(xdut.xcore.xarr.xc14_2.qb)={vdd} v(xdut.xcore.xarr.xc14_3.q)={vdd} v(xdut.xcore.xarr.xc14_3.qb)=0 v(xdut.xcore.xarr.xc14_4.q)={vdd} v(xdut.xcore.xarr.xc14_4.qb)=0 v(xdut.xcore.xarr.xc14_5.q)=0 v(xdut.xcore.xarr.xc14_5.qb)={vdd} v(xdut.xcore.xarr.xc14_6.q)={vdd} v(xdut.xcore.xarr.xc14_6.qb)=0 v(xdut.xcore.xarr.xc14_7.q)=0 v(xdut.xcore.xarr.xc14_7.qb)={vdd} v(xdut.xcore.xarr.xc14_8.q)=0 v(xdut.xcore.xarr.xc14_8.qb)={vdd} v(xdut.xcore.xarr.xc14_9.q)={vdd} v(xdut.xcore.xarr.xc14_9.qb)=0 v(xdut.xcore.xarr.xc14_10.q)=0 v(xdut.xcore.xarr.xc14_10.qb)={vdd} v(xdut.xcore.xarr.xc14_11.q)={vdd} v(xdut.xcore.xarr.xc14_11.qb)=0 v(xdut.xcore.xarr.xc14_12.q)={vdd} v(xdut.xcore.xarr.xc14_12.qb)=0 v(xdut.xcore.xarr.xc14_13.q)=0 v(xdut.xcore.xarr.xc14_13.qb)={vdd} v(xdut.xcore.xarr.xc14_14.q)={vdd} v(xdut.xcore.xarr.xc14_14.qb)=0 v(xdut.xcore.xarr.xc14_15.q)=0 v(xdut.xcore.xarr.xc14_15.qb)={vdd}
 .ic v(xdut.xcore.xarr.xc15_0.q)={vdd} v(xdut.xcore.xarr.xc15_0.qb)=0 v(xdut.xcore.xarr.xc15_1.q)=0 v(xdut.xcore.xarr.xc15_1.qb)={vdd} v(xdut.xcore.xarr.xc15_2.q)={vdd} v(xdut.xcore.xarr.xc15_2.qb)=0 v(xdut.xcore.xarr.xc15_3.q)=0 v(xdut.xcore.xarr.xc15_3.qb)={vdd} v(xdut.xcore.xarr.xc15_4.q)=0 v(xdut.xcore.xarr.xc15_4.qb)={vdd} v(xdut.xcore.xarr.xc15_5.q)={vdd} v(xdut.xcore.xarr.xc15_5.qb)=0 v(xdut.xcore.xarr.xc15_6.q)=0 v(xdut.xcore.xarr.xc15_6.qb)={vdd} v(xdut.xcore.xarr.xc15_7.q)={vdd} v(xdut.xcore.xarr.xc15_7.qb)=0 v(xdut.xcore.xarr.xc15_8.q)={vdd} v(xdut.xcore.xarr.xc15_8.qb)=0 v(xdut.xcore.xarr.xc15_9.q)=0 v(xdut.xcore.xarr.xc15_9.qb)={vdd} v(xdut.xcore.xarr.xc15_10.q)={vdd} v(xdut.xcore.xarr.xc15_10.qb)=0 v(xdut.xcore.xarr.xc15_11.q)=0 v(xdut.xcore.xarr.xc15_11.qb)={vdd} v(xdut.xcore.xarr.xc15_12.q)=0 v(xdut.xcore.xarr.xc15_12.qb)={vdd} v(xdut.xcore.xarr.xc15_13.q)={vdd} v(xdut.xcore.xarr.xc15_13.qb)=0 v(xdut.xcore.xarr.xc15_14.q)=0 v(xdut.xcore.xarr.xc15_14.qb)={vdd} v(xdut.xcore.xarr.xc15_15.q)={vdd} v(xdut.xcore.xarr.xc15_15.qb)=0
 .ic v(xdut.xcore.bl0)=0 v(xdut.xcore.bl1)=0 v(xdut.xcore.bl2)=0 v(xdut.xcore.bl3)=0 v(xdut.xcore.bl4)=0 v(xdut.xcore.bl5)=0 v(xdut.xcore.bl6)=0 v(xdut.xcore.bl7)=0 v(xdut.xcore.bl8)=0 v(xdut.xcore.bl9)=0 v(xdut.xcore.bl10)=0 v(xdut.xcore.bl11)=0 v(xdut.xcore.bl12)=0 v(xdut.xcore.bl13)=0 v(xdut.xcore.bl14)=0 v(xdut.xcore.bl15)=0 v(xdut.xcore.blb0)=0 v(xdut.xcore.blb1)=0 v(xdut.xcore.blb2)=0 v(xdut.xcore.blb3)=0 v(xdut.xcore.blb4)=0 v(xdut.xcore.blb5)=0 v(xdut.xcore.blb6)=0 v(xdut.xcore.blb7)=0 v(xdut.xcore.blb8)=0 v(xdut.xcore.blb9)=0 v(xdut.xcore.blb10)=0 v(xdut.xcore.blb11)=0 v(xdut.xcore.blb12)=0 v(xdut.xcore.blb13)=0 v(xdut.xcore.blb14)=0 v(xdut.xcore.blb15)=0 v(xdut.xcore.dl0)=0 v(xdut.xcore.dlb0)=0 v(xdut.xcore.dl1)=0 v(xdut.xcore.dlb1)=0 v(xdut.xcore.dl2)=0 v(xdut.xcore.dlb2)=0 v(xdut.xcore.dl3)=0 v(xdut.xcore.dlb3)=0
-.tran 50p 2186.0n 0 1.0n
+* step control at the sense, a probe on the tap mux and the read gate
+BSTEPW stepw 0 V = {vdd} * 0.25 * (1 - tanh(20 * (V(xdut.xcore.xctl.x) - {vdd} / 2) / {vdd})) * (1 - tanh(20 * (V(xdut.xcore.xctl.y) - {vdd} / 2) / {vdd}))
+RSTEPL stepw stepl 150
+CSTEPL stepl 0 1p
+BSTEPR stepr 0 V = max(V(stepw) - V(stepl), 0) * sin(6.2831853 * 3.125e9 * time)
+CSTEPR stepr 0 1p
+.save v(vdd) v(q3) v(q2) v(q1) v(q0) v(clk) v(ready) v(sleep) v(xdut.vddp) v(xdut.hm_n) i(vdd) v(xdut.xcore.enl) v(xdut.xcore.cel) v(xdut.xcore.pre_n) v(xdut.xcore.dl0) v(xdut.xcore.dlb0) v(xdut.xcore.dl1) v(xdut.xcore.dlb1) v(xdut.xcore.dl2) v(xdut.xcore.dlb2) v(xdut.xcore.dl3) v(xdut.xcore.dlb3) v(xdut.xcore.xq0.m) v(xdut.xcore.xq0.mb) v(xdut.xcore.xq1.m) v(xdut.xcore.xq1.mb) v(xdut.xcore.xq2.m) v(xdut.xcore.xq2.mb) v(xdut.xcore.xq3.m) v(xdut.xcore.xq3.mb)
+.tran 50p 2186.0n 0 5.0n uic
 .control
 set wr_singlescale
 set wr_vecnames

@@ -20,7 +20,8 @@ module tb_access;
     .FAST(fast), .SLEEP(sleep), .RST_N(rst_n), .READY(ready)
   );
 
-  // schedule: one access a line, "edge op addr data fast tag"
+  // schedule: one access a line, "edge op addr data fast tag"; op "p" puts
+  // the word into the model's array before the run, as a deck's .ic does
   int    edges[$], addrs[$], datas[$], fasts[$];
   string ops[$], tags[$];
   int    mode;
@@ -34,7 +35,10 @@ module tb_access;
     if (fd == 0) $fatal(1, "tb_access: cannot open %s", path);
     while (!$feof(fd)) begin
       n = $fscanf(fd, "%d %s %d %d %d %s\n", edge_number, op, addr, data, fast_level, tag);
-      if (n == 6) begin
+      if (n == 6 && op == "p") begin
+        if (addr < 0 || addr > 63) $fatal(1, "tb_access: no word %0d", addr);
+        dut.memory[addr] = data;
+      end else if (n == 6) begin
         edges.push_back(edge_number); ops.push_back(op); addrs.push_back(addr);
         datas.push_back(data); fasts.push_back(fast_level); tags.push_back(tag);
       end else if (n > 0) $fatal(1, "tb_access: unreadable line in %s", path);

@@ -1,7 +1,8 @@
-"""Puts the work tree on sys.path (the tests import layout.* as a package); runs layout scripts."""
+"""Shared test setup"""
 import sys
 from pathlib import Path
 
+# the tests import layout.* as a package
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import subprocess  # noqa: E402

@@ -1,5 +1,4 @@
-"""Tests of layout/waffle_cell.py and layout/lvs.py: the drawn waffle against
-the waffle function."""
+"""Tests of layout/waffle_cell.py and layout/lvs.py"""
 
 from pathlib import Path
 

@@ -1,12 +1,4 @@
-"""Tests of benches/measure.py on synthetic waveform tables.
-
-Each table is written in the wrdata format (wr_singlescale, wr_vecnames: a
-header `time v(vdd) ...`, then one row per time point, in seconds, volts,
-amperes) and read back through measure.Table, so the parser is under test
-too.  The signals are piecewise linear with their corners on the time grid,
-so the linear interpolation of the measurement is exact and every known
-answer is checked to within 1 ps, 1 nW, 1 nA or 1 uV.
-"""
+"""Tests of benches/measure.py"""
 import bisect
 import math
 import subprocess
@@ -69,7 +61,10 @@ def const(v):
 
 
 def grid(stop_ns, step_ns, signals):
-    """A uniform grid in whole ps, plus every corner of the signals' waves."""
+    """A uniform grid in whole ps, plus every corner of the signals' waves.
+
+    With every corner on the grid the measurement's linear interpolation is
+    exact, so known answers hold to 1 ps, 1 nW, 1 nA or 1 uV."""
     ps = set(range(0, round(stop_ns * 1000) + 1, round(step_ns * 1000)))
     for w in signals.values():
         if isinstance(w, Wave):

@@ -1,5 +1,6 @@
-"""Tests of the model bench's characterisation (benches/model.py)."""
+"""Tests of benches/model.py"""
 import math
+import os
 import sys
 from pathlib import Path
 
@@ -11,7 +12,7 @@ sys.path.insert(0, str(ROOT / "tests"))
 import model  # noqa: E402
 import stim  # noqa: E402
 from measure import MeasureError  # noqa: E402
-from test_measure import Wave, const, table  # noqa: E402
+from test_measure import CLK_DELAY, Wave, clock, const, q_name, table  # noqa: E402
 
 VDD = 1.08
 PS = 1e-3
@@ -107,34 +108,67 @@ def test_bitline_no_drop_raises(tmp_path):
         model.bitline(t)
 
 
-def test_energies_known_answer(tmp_path):
-    # 1 mA during writes, 2 mA during reads, 0.5 mA while idle
-    sched = stim.access_schedule()
+def op_current(schedule, per_op):
+    """A supply current (negative: drawn from VDD) that moves to per_op[op]
+    over 2 ps centred ENERGY_BEFORE_EDGE_NS ahead of each access's edge."""
+    wave = Wave(0.0)
+    for a in schedule:
+        t0 = stim.edge_ns(a.edge) - model.ENERGY_BEFORE_EDGE_NS
+        wave.ramp(t0 - 0.001, t0 + 0.001, -per_op[a.op])
+    return wave
+
+
+@pytest.mark.parametrize("mode, kinds", [("fast", "wrn"), ("low", "wr")])
+def test_energies_known_answer(tmp_path, mode, kinds):
+    # 1 mA during the write, 2 mA during the reads, 0.5 mA while idle
+    sched = model.PATH_SCHEDULES[mode]
     per_op = {"w": 1e-3, "r": 2e-3, "n": 0.5e-3}
-    bounds = [(stim.edge_ns(a.edge) - model.ENERGY_BEFORE_EDGE_NS, per_op[a.op]) for a in sched]
-
-    def current(t):
-        t_ns = t * 1e9
-        value = 0.0
-        for t0, i in bounds:
-            if t_ns >= t0:
-                value = i
-        return -value
-    stop = stim.edge_ns(sched[-1].edge + 2)
-    points = {"v(vdd)": const(VDD), "i(vdd)": current}
-    t = table(tmp_path, points, stop, 0.5)
-    got = model.energies(t, sched)
+    points = {"v(vdd)": const(VDD), "i(vdd)": op_current(sched, per_op)}
+    t = table(tmp_path, points, model.path_stop_ns(sched), 0.1)
+    got = model.energies(t, sched, kinds)
     cycle_pj = VDD * stim.PERIOD_NS * 1e-9 * 1e12
-    assert got["e_write_pj"] == pytest.approx(1e-3 * cycle_pj, rel=0.02)
-    assert got["e_read_pj"] == pytest.approx(2e-3 * cycle_pj, rel=0.02)
-    assert got["e_idle_pj"] == pytest.approx(0.5e-3 * cycle_pj, rel=0.02)
+    assert got["e_write_pj"] == pytest.approx(1e-3 * cycle_pj, rel=1e-3)
+    assert got["e_read_pj"] == pytest.approx(2e-3 * cycle_pj, rel=1e-3)
+    if "n" in kinds:
+        assert got["e_idle_pj"] == pytest.approx(0.5e-3 * cycle_pj, rel=1e-3)
+    else:
+        assert "e_idle_pj" not in got
+    mean_ma = sum(per_op[a.op] for a in sched) / len(sched)
+    assert got["power_uw"] == pytest.approx(mean_ma * VDD * 1e6, rel=1e-3)
 
 
-def test_energies_without_idle_cycles_raises(tmp_path):
-    sched = [a for a in stim.access_schedule() if a.op != "n"]
-    t = table(tmp_path, {"v(vdd)": const(VDD), "i(vdd)": const(-1e-3)}, 200.0, 0.5)
+def test_energies_in_the_reverse_order_of_kinds(tmp_path):
+    # the write draws more than the reads this time: no kind is taken for another
+    sched = model.PATH_SCHEDULES["fast"]
+    per_op = {"w": 3e-3, "r": 1e-3, "n": 0.2e-3}
+    t = table(tmp_path, {"v(vdd)": const(VDD), "i(vdd)": op_current(sched, per_op)},
+              model.path_stop_ns(sched), 0.1)
+    got = model.energies(t, sched, "wrn")
+    cycle_pj = VDD * stim.PERIOD_NS * 1e-9 * 1e12
+    assert got["e_write_pj"] == pytest.approx(3e-3 * cycle_pj, rel=1e-3)
+    assert got["e_read_pj"] == pytest.approx(1e-3 * cycle_pj, rel=1e-3)
+    assert got["e_idle_pj"] == pytest.approx(0.2e-3 * cycle_pj, rel=1e-3)
+
+
+def test_energies_without_an_idle_cycle_raises(tmp_path):
+    sched = model.PATH_SCHEDULES["low"]
+    t = table(tmp_path, {"v(vdd)": const(VDD), "i(vdd)": const(-1e-3)}, model.path_stop_ns(sched), 0.5)
     with pytest.raises(MeasureError):
-        model.energies(t, sched)
+        model.energies(t, sched, "wrn")
+
+
+def test_energies_of_a_run_that_ends_early_raises(tmp_path):
+    sched = model.PATH_SCHEDULES["fast"]
+    t = table(tmp_path, {"v(vdd)": const(VDD), "i(vdd)": const(-1e-3)}, model.path_stop_ns(sched) - 2.0, 0.5)
+    with pytest.raises(MeasureError):
+        model.energies(t, sched, "wrn")
+
+
+def test_energies_without_the_supply_current_raises(tmp_path):
+    sched = model.PATH_SCHEDULES["low"]
+    t = table(tmp_path, {"v(vdd)": const(VDD)}, model.path_stop_ns(sched), 0.5)
+    with pytest.raises(MeasureError):
+        model.energies(t, sched, "wr")
 
 
 def test_sleep_current_known_answer(tmp_path):
@@ -251,8 +285,8 @@ PATH_TIMES = {"clk": 0.10, "ckw": 0.30, "taps": 0.60, "tapl": 1.26, "sae": 0.95,
 
 
 def test_path_known_answer(tmp_path):
-    sig = path_signals(model.PATH_READS, PATH_TIMES, 1.0, 0.05)
-    stop = stim.edge_ns(model.PATH_READS[-1][0]) + stim.PERIOD_NS
+    sig = path_signals(model.path_reads(), PATH_TIMES, 1.0, 0.05)
+    stop = stim.edge_ns(model.path_reads()[-1][0]) + stim.PERIOD_NS
     t = table(tmp_path, sig, stop, 0.01)
     got = model.path(t)
     assert got["t_clock"] == pytest.approx(0.20, abs=PS)
@@ -268,10 +302,10 @@ def test_path_known_answer(tmp_path):
 
 
 def test_path_split_that_never_grows_raises(tmp_path):
-    sig = path_signals(model.PATH_READS, PATH_TIMES, 1.0, 0.05)
+    sig = path_signals(model.path_reads(), PATH_TIMES, 1.0, 0.05)
     sig[f"v(xdut.dl{model.PATH_BIT})"] = const(VDD)
     sig[f"v(xdut.dlb{model.PATH_BIT})"] = const(VDD)
-    stop = stim.edge_ns(model.PATH_READS[-1][0]) + stim.PERIOD_NS
+    stop = stim.edge_ns(model.path_reads()[-1][0]) + stim.PERIOD_NS
     t = table(tmp_path, sig, stop, 0.01)
     with pytest.raises(MeasureError):
         model.path(t)
@@ -279,6 +313,266 @@ def test_path_split_that_never_grows_raises(tmp_path):
 
 def test_path_bits_hold_the_read_words():
     bits = model.path_bits()
-    for _edge, addr, word in model.PATH_READS:
+    for _edge, addr, word in model.path_reads():
         row, mux = addr >> 2, addr & 3
         assert sum(bits[row][4 * b + mux] << b for b in range(4)) == word
+
+
+# ---- the transistors' access on the path decks ----------------------------------------
+
+UP, DOWN = [a for a in model.PATH_ACCESSES if a.tag == "measure"]
+PATH_STOP_NS = stim.edge_ns(DOWN.edge + 1) + 1.0
+
+
+def path_q_signals(rise, fall):
+    """Q bit i crosses 90% of VDD rise[i] ns after the CLK 50% crossing of the
+    0-to-1 read, and 10% of VDD fall[i] ns after that of the 1-to-0 read."""
+    assert (model.PATH_Q_START, UP.data, DOWN.data) == (0x0, 0xF, 0x0)
+    sig = {"v(vdd)": const(VDD), "v(clk)": clock(DOWN.edge + 1)}
+    for i in range(4):
+        sig[q_name(i)] = (Wave(0.0)
+                          .cross(stim.edge_ns(UP.edge) + CLK_DELAY + rise[i], VDD)
+                          .cross(stim.edge_ns(DOWN.edge) + CLK_DELAY + fall[i], 0.0))
+    return sig
+
+
+@pytest.mark.parametrize("rise, fall, want", [
+    ([1.234, 0.800, 1.100, 0.900], [0.700, 0.950, 1.000, 0.600], 1.234),   # the 0-to-1 read is slower
+    ([0.900, 0.800, 1.100, 0.700], [0.700, 0.950, 1.000, 1.567], 1.567),   # the 1-to-0 read is slower
+    ([0.900, 1.345, 1.100, 0.700], [0.700, 0.950, 1.000, 0.600], 1.345),   # neither Q3 nor Q0
+])
+def test_path_access_known_delay(tmp_path, rise, fall, want):
+    t = table(tmp_path, path_q_signals(rise, fall), PATH_STOP_NS, 0.5)
+    assert model.path_access(t) == pytest.approx(want, abs=PS)
+
+
+def test_path_access_bit_crossing_the_wrong_way_raises(tmp_path):
+    sig = path_q_signals([1.0] * 4, [1.0] * 4)
+    # Q2 starts high and falls at the 0-to-1 read, then stays low
+    sig[q_name(1)] = Wave(VDD).cross(stim.edge_ns(UP.edge) + CLK_DELAY + 1.0, 0.0)
+    with pytest.raises(MeasureError):
+        model.path_access(table(tmp_path, sig, PATH_STOP_NS, 0.5))
+
+
+def test_path_access_bit_already_on_its_new_rail_raises(tmp_path):
+    # Q3 starts high, against the output latches' .ic, and only falls at the 1-to-0 read
+    sig = path_q_signals([1.0] * 4, [1.0] * 4)
+    sig[q_name(0)] = Wave(VDD).cross(stim.edge_ns(DOWN.edge) + CLK_DELAY + 1.0, 0.0)
+    with pytest.raises(MeasureError):
+        model.path_access(table(tmp_path, sig, PATH_STOP_NS, 0.5))
+
+
+def test_path_access_bit_that_never_falls_raises(tmp_path):
+    sig = path_q_signals([1.0] * 4, [1.0] * 4)
+    sig[q_name(2)] = Wave(0.0).cross(stim.edge_ns(UP.edge) + CLK_DELAY + 1.0, VDD)
+    with pytest.raises(MeasureError):
+        model.path_access(table(tmp_path, sig, PATH_STOP_NS, 0.5))
+
+
+def test_path_access_without_a_q_vector_raises(tmp_path):
+    sig = path_q_signals([1.0] * 4, [1.0] * 4)
+    del sig[q_name(3)]
+    with pytest.raises(MeasureError):
+        model.path_access(table(tmp_path, sig, PATH_STOP_NS, 0.5))
+
+
+def test_path_access_without_a_measured_read_raises(tmp_path):
+    t = table(tmp_path, path_q_signals([1.0] * 4, [1.0] * 4), PATH_STOP_NS, 0.5)
+    with pytest.raises(MeasureError):
+        model.path_access(t, [a for a in model.PATH_ACCESSES if a.tag != "measure"])
+
+
+# ---- the path decks' stimulus and state ------------------------------------------------
+
+def test_path_schedules_cover_what_the_figures_need():
+    fast, low = model.PATH_SCHEDULES["fast"], model.PATH_SCHEDULES["low"]
+    assert [a.op for a in fast] == ["r", "r", "w", "n"] and [a.op for a in low] == ["r", "r", "w"]
+    assert [a.edge for a in fast] == [0, 1, 2, 3]
+    # every bit of the far-end word reads 0 to 1, then 1 to 0
+    assert (model.PATH_Q_START, fast[0].data, fast[1].data) == (0x0, 0xF, 0x0)
+    assert fast[0].addr == stim.ACCESS_FAR and stim.ACCESS_FAR & 3 == 3
+    # the write flips two of the far-end word's four cells
+    assert bin(fast[2].data ^ fast[0].data).count("1") == 2
+
+
+def test_path_memory_holds_the_read_words_and_their_complement():
+    words = model.path_memory()
+    assert words[stim.ACCESS_FAR] == 0xF and words[stim.ACCESS_NEAR] == 0x0
+    # the far-end word's row-mates hold 0000, the other row's 1111
+    assert [words[stim.ACCESS_FAR - k] for k in (1, 2, 3)] == [0x0] * 3
+    assert [words[stim.ACCESS_NEAR - k] for k in (1, 2, 3)] == [0xF] * 3
+    assert words[0] == 0 and len(words) == 64
+
+
+def test_path_pins_known_levels():
+    pins = model.path_pins(model.PATH_SCHEDULES["fast"])
+
+    def level(pin, t_ns):
+        points = pins[pin].points
+        return [v for t, v in points if t <= t_ns][-1]
+    setup = stim.SETUP_NS
+    # CE high through the accesses, low from SETUP ahead of the idle edge
+    assert level("CE", 0.0) == 1 and level("CE", stim.edge_ns(3) - setup - 0.01) == 1
+    assert level("CE", stim.edge_ns(3) - setup + 0.2) == 0
+    # WE only for the write
+    assert level("WE", stim.edge_ns(2) - setup - 0.01) == 0 and level("WE", stim.edge_ns(2) - setup + 0.2) == 1
+    assert level("WE", stim.edge_ns(3) - setup + 0.2) == 0
+    # A2 tells row 15 from row 14; the idle cycle keeps the far-end address
+    assert [level("A2", stim.edge_ns(k) - 0.5) for k in range(4)] == [1, 0, 1, 1]
+    # D3..D0 = 0101 from the write on
+    assert [level(p, stim.edge_ns(2) - 0.5) for p in stim.DATA_PINS] == [0, 1, 0, 1]
+    assert [level(p, stim.edge_ns(1) - 0.5) for p in stim.DATA_PINS] == [0, 0, 0, 0]
+
+
+def sequencer_netlist(last_output="READY"):
+    return f"""* sequencer
+.subckt miyo_wake CLK RST_N SLEEP HW_N HM_N CLAMP EN READY VDD VSS
+X1 n10 CLK VDD VSS sg13g2_inv_1
+X10 rst_q1 nc21 CLK n19 RST_N VDD VSS sg13g2_dfrbp_1
+X11 rst_n_s nc23 CLK rst_q1 RST_N VDD VSS sg13g2_dfrbp_1
+X12 nc24 HW_N CLK n18 rst_n_s VDD VSS sg13g2_dfrbp_1
+X13 nc25 HM_N CLK n17 rst_n_s VDD VSS sg13g2_dfrbp_1
+X14 nc26 CLAMP CLK n17 rst_n_s VDD VSS sg13g2_dfrbp_1
+X15 {last_output} nc27 CLK next_0 rst_n_s VDD VSS sg13g2_dfrbp_1
+X16 nc28 EN n10 READY rst_n_s VDD VSS sg13g2_dfrbp_1
+.ends miyo_wake
+.subckt other A
+X1 q qn CLK D R VDD VSS sg13g2_dfrbp_1
+.ends other
+"""
+
+
+def test_sequencer_on_ic_known_answer():
+    lines = model.sequencer_on_ic(sequencer_netlist())
+    assert len(lines) == 7
+    # Q = 1: READY itself, and HW_N on Q_N low
+    assert ".ic v(xseq.x15.net5)={vdd} v(xseq.x15.net2)=0" in lines
+    assert ".ic v(xseq.x12.net5)={vdd} v(xseq.x12.net2)=0" in lines
+    # Q = 0: EN high on Q_N
+    assert ".ic v(xseq.x16.net5)=0 v(xseq.x16.net2)={vdd}" in lines
+
+
+def test_sequencer_on_ic_unknown_output_raises():
+    with pytest.raises(MeasureError):
+        model.sequencer_on_ic(sequencer_netlist(last_output="spare"))
+
+
+def test_sequencer_on_ic_without_the_sequencer_raises():
+    text = sequencer_netlist().replace("miyo_wake", "miyo_sleep")
+    with pytest.raises(MeasureError):
+        model.sequencer_on_ic(text)
+
+
+# ---- the model on the path decks' pattern, in Icarus ------------------------------------
+
+def test_model_on_the_path_pattern_reads_the_preloaded_words(tmp_path):
+    sched = model.PATH_SCHEDULES["fast"]
+    reads, wrong, power = model.icarus(tmp_path, {}, 1, sched, "path",
+                                       preload=model.path_memory(), offset=model.MODEL_FIRST_EDGE)
+    assert wrong == 0 and set(reads) == {1}
+    # the slower read is the far-end word's 0 to 1, at the model's defaults
+    text = (tmp_path / "path_1.log").read_text()
+    times = {int(w[1]): float(w[3]) for w in (line.split() for line in text.splitlines()) if w[:1] == ["read"]}
+    assert sorted(times) == [model.MODEL_FIRST_EDGE, model.MODEL_FIRST_EDGE + 1]
+    assert reads[1] == times[model.MODEL_FIRST_EDGE] > times[model.MODEL_FIRST_EDGE + 1] > 0.5
+    # two reads, a write and an idle cycle at the defaults, over four periods
+    e = {"r": 1.980, "w": 2.087, "n": 0.657}
+    want = sum(e[a.op] for a in sched) / (len(sched) * stim.PERIOD_NS * 1e-9) * 1e-6
+    assert power == pytest.approx(want, rel=1e-3)
+
+
+@pytest.mark.parametrize("change, wrong", [(0x3, 1), (None, 2)])
+def test_model_on_the_path_pattern_with_the_wrong_array_misreads(tmp_path, change, wrong):
+    words = model.path_memory()
+    if change is None:
+        words = []                       # nothing preloaded: both reads find X
+    else:
+        words[stim.ACCESS_FAR] = change
+    _, got, _ = model.icarus(tmp_path, {}, 1, model.PATH_SCHEDULES["fast"], "path",
+                             preload=words, offset=model.MODEL_FIRST_EDGE)
+    assert got == wrong
+
+
+def test_model_on_the_path_pattern_before_the_wake_misreads(tmp_path):
+    # without the offset the reads come before READY and are refused: Q stays
+    # 0000, which the far-end word's read finds wrong, and never moves
+    reads, wrong, _ = model.icarus(tmp_path, {}, 1, model.PATH_SCHEDULES["fast"], "path",
+                                   preload=model.path_memory(), offset=0)
+    assert wrong == 1 and reads == {1: 0.0}
+
+
+def test_model_preload_of_a_missing_word_fails(tmp_path):
+    words = model.path_memory() + [0x5]          # a 65th word
+    with pytest.raises(MeasureError):
+        model.icarus(tmp_path, {}, 1, model.PATH_SCHEDULES["fast"], "path",
+                     preload=words, offset=model.MODEL_FIRST_EDGE)
+
+
+# ---- parameters ----------------------------------------------------------------------
+
+def block_figures(idle=True):
+    path = {"t_clock": 0.2, "t_taps": 0.3, "t_tapl": 0.9, "t_sae_after_taps": 0.35, "t_sae_after_tapl": -0.25,
+            "t_wlen": 0.15, "t_wordline": 0.18, "slope_v_ns": 0.8, "onset_ns": 0.06, "split_mv": 250.0}
+    low = dict(path, t_wordline=0.18 + math.log(2) * 0.1 / 2, t_sae_after_tapl=0.37)
+    sense_times = ({1: [(100.0, 0.20, 0.31), (400.0, 0.12, 0.31)], 0: [(100.0, 0.19, 0.25), (400.0, 0.11, 0.25)]},
+                   {1: 0.34, 0: 0.28})
+    fast_energy = {"e_read_pj": 1.9, "e_write_pj": 2.1, "e_idle_pj": 0.6, "power_uw": 150.0}
+    if not idle:
+        del fast_energy["e_idle_pj"]
+    low_energy = {"e_read_pj": 2.0, "e_write_pj": 2.0, "power_uw": 190.0}
+    return ({"fast": path, "low": low}, sense_times, {1: 590.0, 0: 600.0}, 48.0,
+            {"fast": fast_energy, "low": low_energy}, 0.01, VDD)
+
+
+def test_parameters_take_each_mode_from_its_own_run():
+    got = model.parameters(*block_figures())
+    assert (got["E_READ_FAST_PJ"], got["E_READ_LOW_PJ"]) == (1.9, 2.0)
+    assert (got["E_WRITE_FAST_PJ"], got["E_WRITE_LOW_PJ"]) == (2.1, 2.0)
+    assert got["E_IDLE_PJ"] == 0.6
+    assert got["T_TAP_SAE_NS"] == pytest.approx((0.35 + 0.37) / 2)
+    assert got["TAU_WORDLINE_NS"] == pytest.approx(0.1) and got["T_DRIVER_NS"] == pytest.approx(0.18 - math.log(2) * 0.05)
+
+
+def test_parameters_without_an_idle_cycle_raise():
+    with pytest.raises(MeasureError):
+        model.parameters(*block_figures(idle=False))
+
+
+@pytest.mark.parametrize("mode, stop, edges", [("fast", 44.6, 4), ("low", 34.6, 3)])
+def test_path_deck_runs_each_cycle_and_saves_what_the_figures_read(mode, stop, edges):
+    text = model.path_deck("H", "N", 1 if mode == "fast" else 0, model.PATH_SCHEDULES[mode], [".ic SEQUENCER"])
+    lines = text.split("\n")
+    assert f".tran 50p {stop}n 0 0.2n uic" in lines and ".ic SEQUENCER" in lines
+    clock = next(line for line in lines if line.startswith("VCLK "))
+    assert clock.count("{vdd}") == 2 * edges
+    # Q starts at 0000: each output latch's m low and mb high
+    assert all(f".ic v(xdut.xq{b}.m)=0 v(xdut.xq{b}.mb)={{vdd}}" in text for b in range(4))
+    saved = next(line for line in lines if line.startswith("wrdata")).split()[2:]
+    for name in ["i(vdd)", "v(clk)", "v(xdut.sae)", "v(xdut.wl15)", "v(xdut.wl14)", "v(q3)", "v(q2)", "v(q1)", "v(q0)"]:
+        assert name in saved
+
+
+# ---- ngspice runs ---------------------------------------------------------------------
+
+def fake_ngspice(tmp_path, monkeypatch, body):
+    """An ngspice on PATH that runs `body` in sh."""
+    bin_dir = tmp_path / "bin"
+    bin_dir.mkdir()
+    exe = bin_dir / "ngspice"
+    exe.write_text(f"#!/bin/sh\n{body}\n")
+    exe.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{bin_dir}:{os.environ['PATH']}")
+
+
+def test_ngspice_writes_the_deck_and_reports_its_cpu(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch, 'i=0; while [ $i -lt 20000 ]; do i=$((i+1)); done; echo "ran $2"')
+    folder, cpu = model.ngspice(tmp_path / "run", "* deck\n.end\n", "deck")
+    assert (folder / "deck.sp").read_text() == "* deck\n.end\n"
+    assert (folder / "deck.log").read_text() == "ran deck.sp\n"
+    assert 0.0 < cpu < 60.0
+
+
+def test_ngspice_that_fails_raises(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch, "exit 3")
+    with pytest.raises(MeasureError, match="exit 3"):
+        model.ngspice(tmp_path / "run", "* deck\n.end\n", "deck")

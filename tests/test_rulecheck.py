@@ -1,5 +1,4 @@
-"""Known-answer tests of layout/rulecheck.py: LU.b and the wide-metal space
-rules, each once passing and once failing, on layouts drawn here."""
+"""Tests of layout/rulecheck.py"""
 
 from pathlib import Path
 

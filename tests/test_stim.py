@@ -92,7 +92,9 @@ def test_checker_all_neighbours_reads_every_other_word_of_every_row():
 
 def test_access_measured_reads_switch_every_bit_both_ways():
     acc = stim.access_schedule()
-    mem, q, seen = {}, None, []
+    bits = stim.access_background()
+    mem = {addr: sum(bits[addr >> 2][4 * b + (addr & 3)] << b for b in range(4)) for addr in range(64)}
+    q, seen = None, []
     for a in acc:
         if a.op == "w":
             mem[a.addr] = a.data

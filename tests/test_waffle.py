@@ -1,9 +1,4 @@
-"""Tests of layout/waffle.py and layout/rules.py.
-
-(a) a hand-worked case, (b) a case that catches swapped hg/vg or a lost gc
-term, (c) garbled input, (d) the waffle numbers of spice/writedrv.sp are the
-function's; plus checks of the rule table against the kit.
-"""
+"""Tests of layout/waffle.py and layout/rules.py"""
 
 import json
 import math
