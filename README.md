@@ -151,31 +151,43 @@ The inputs are latched by LCK, which rises one gate after the CLK pin's first in
 only when CKD falls, after the far-end wordline is down. Each latch's input inverter has a long
 channel so that the data arrives no earlier than LCK closes the gate. Setup and hold of each input
 class, at the macro's pins against CLK at 50%, are in the table below. They come from `make
-setuphold` (benches/setuphold.py through `signoff sim benches/sweeps.toml setuphold`), on the
-core circuit (the macro without its sequencer and header, VDDP tied to VDD, the slice
-extracted), at the default reltol, one access a trial. A trial passes when the intended access
-leaves every one of the 256 cells as expected (a write) or Q shows the right word (a read), in
-both orders of the pair (for instance CE rising and CE falling). The search halves its interval
-four times, so a setup figure is good to 62.5 ps and a hold figure to 37.5 ps, rounded up.
+setuphold` (benches/setuphold.py through `signoff sim benches/sweeps.toml setuphold`), on the core
+circuit behind its power header (both legs on, the periphery on VDDP from the header), with the
+wake sequencer loading the CLK pin and the slice extracted, at the default reltol, one access a
+trial. CLK is driven by a kit sg13g2_buf_2 and every input by a kit sg13g2_buf_1. A trial passes
+when the intended access leaves every one of the 256 cells as expected (a write) or Q shows the
+right word (a read), in both orders of the pair (for instance CE rising and CE falling). The
+search halves its interval four times, so a setup figure is good to 62.5 ps and a hold figure to
+37.5 ps, rounded up. A trial that stopped with 'timestep too small' (13 of them, all at a read's
+sense, doc/failures.md item 20) is run once more at reltol 1e-4; each of the 11 reruns ran
+through, and the other two stops ended the first ss, -40 C run, which predates the rerun.
 
 | input class | ss, -40 C | ss, 85 C | ff | sf | fs |
 |---|---|---|---|---|---|
-| CE | 140 / 143 | 200 / 104 | 141 / 23 | 79 / 102 | 201 / 108 |
-| WE | 140 / 143 | 140 / 104 | 141 / 23 | 79 / 102 | 140 / 108 |
-| A[5:0] | 140 / 141 | 140 / 103 | 140 / 23 | 143 / 100 | 136 / 104 |
-| D[3:0] | 140 / 141 | 198 / 103 | 140 / 23 | 143 / 100 | 197 / 104 |
-| FAST | below -237 / below -162 | below -238 / below -162 | below -241 / below -164 | below -236 / below -166 | below -240 / below -158 |
+| CE | 59 / 207 | 123 / 169 | 101 / 79 | 51 / 140 | 183 / 139 |
+| WE | 59 / 207 | 123 / 169 | 101 / 79 | 51 / 140 | 118 / 139 |
+| A[5:0] | 55 / 204 | 122 / 167 | 101 / 38 | 50 / 139 | 112 / 135 |
+| D[3:0] | 55 / 203 | 122 / 167 | 101 / 38 | 50 / 138 | 112 / 135 |
+| FAST | below -192 / below -206 | below -189 / below -204 | below -214 / below -187 | below -200 / below -199 | below -200 / below -200 |
 
-Each cell gives setup / hold in ps, both at the pins, from `make setuphold` (extracted slice);
-FAST at ss comes from a second run of that class alone, because the first stopped at FAST's
-setup before the script printed such a class as a bound. The largest hold is 143 ps, at ss,
--40 C.
+Each cell gives setup / hold in ps, both at the pins (extracted slice). The ss, -40 C column
+comes from two runs on the same trial code: CE, WE, A and D from the whole run, FAST from a run of
+that class alone, because the first run stopped on a FAST trial before the script reran stopped
+trials. The largest hold is 207 ps (206.3), for CE and WE at ss, -40 C. FAST only picks the
+sense-enable tap and the second driver legs, so a read comes out right in either mode: its search
+passed at every offset it tried, and its figure is a bound, not a limit.
 
-FAST only picks the sense-enable tap and the second driver legs, so a read comes out right in
-either mode: its search passed at every offset it tried, and its figure is a bound, not a
-limit. The hold at ff, 23 ps, is below the 119 ps fastest clock-to-Q of the kit's
-sg13g2_dfrbp_1 in its fast Liberty (1.32 V, -40 C), so kit flip-flops on the same clock can drive
-the macro without hold buffers.
+The holds are 60 to 70 ps longer than the search without the header and sequencer found (143 ps
+at ss, -40 C). The sequencer's clock inputs slow the CLK pin's edge from 53 ps to 178 ps (10 to
+90%, ss, -40 C), which closes the latches 56 ps later against the pin's 50% point, and the
+header's droop adds about 11 ps. A faster CLK edge at the pin shortens the hold.
+
+A kit sg13g2_dfrbp_1 clocked from the same CLK pin, its Q loaded like an input pin (a kit
+buffer's input and 10 fF), has a shortest clock-to-Q (either edge) of 393 ps at ss, -40 C, 384 ps
+at ss, 85 C, 165 ps at ff, 312 ps at sf and 299 ps at fs, from the same `make setuphold`. Every
+hold is shorter than that at its condition, by 86 ps at least (CE and WE at ff), so kit flip-flops
+on the macro's clock can drive its inputs without hold buffers. tests/test_setuphold.py checks
+the search, the offset and the clock-to-Q measurement on tables with known answers.
 
 ## Runs outside CI
 

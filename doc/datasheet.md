@@ -136,21 +136,27 @@ slice; the runs are listed in doc/plots/CAPTIONS.md). Access grows by 0.6 ns (fa
 ## Setup and hold
 
 At the pins against CLK at 50%, from `make setuphold` (benches/setuphold.py, the core circuit
-without the sequencer and header, extracted slice). Each cell gives setup / hold in ps. A setup
-figure is good to 62.5 ps and a hold figure to 37.5 ps, rounded up.
+behind its power header with both legs on, the wake sequencer loading the CLK pin, extracted
+slice). CLK is driven by a kit sg13g2_buf_2 and every input by a kit sg13g2_buf_1. Each cell gives
+setup / hold in ps. A setup figure is good to 62.5 ps and a hold figure to 37.5 ps, rounded up.
 
 | input | ss, -40 C | ss, 85 C | ff | sf | fs |
 |---|---|---|---|---|---|
-| CE | 140 / 143 | 200 / 104 | 141 / 23 | 79 / 102 | 201 / 108 |
-| WE | 140 / 143 | 140 / 104 | 141 / 23 | 79 / 102 | 140 / 108 |
-| A[5:0] | 140 / 141 | 140 / 103 | 140 / 23 | 143 / 100 | 136 / 104 |
-| D[3:0] | 140 / 141 | 198 / 103 | 140 / 23 | 143 / 100 | 197 / 104 |
-| FAST | below -237 / below -162 | below -238 / below -162 | below -241 / below -164 | below -236 / below -166 | below -240 / below -158 |
+| CE | 59 / 207 | 123 / 169 | 101 / 79 | 51 / 140 | 183 / 139 |
+| WE | 59 / 207 | 123 / 169 | 101 / 79 | 51 / 140 | 118 / 139 |
+| A[5:0] | 55 / 204 | 122 / 167 | 101 / 38 | 50 / 139 | 112 / 135 |
+| D[3:0] | 55 / 203 | 122 / 167 | 101 / 38 | 50 / 138 | 112 / 135 |
+| FAST | below -192 / below -206 | below -189 / below -204 | below -214 / below -187 | below -200 / below -199 | below -200 / below -200 |
 
 FAST only changes timing, so a read is right whichever mode the search lands on; its figures are
-bounds. The largest hold, 143 ps at ss, -40 C, is what you must guarantee after the CLK pin. At
-ff the hold is 23 ps, below the 119 ps fastest clock-to-Q of the kit's sg13g2_dfrbp_1, so kit
-flip-flops on CLK can drive MIYO without hold buffers.
+bounds. The largest hold, 207 ps for CE and WE at ss, -40 C, is what you must guarantee after
+the CLK pin. The hold depends on the CLK pin's edge: the sequencer's clock inputs slow it to
+178 ps (10 to 90%) at ss, -40 C from the bench's buffer, and a faster edge shortens the hold.
+
+A kit sg13g2_dfrbp_1 clocked from the same CLK pin, its Q loaded like one of MIYO's inputs, has a
+shortest clock-to-Q of 393 ps (ss, -40 C), 384 ps (ss, 85 C), 165 ps (ff), 312 ps (sf) and 299
+ps (fs). That exceeds every hold at the same condition by at least 86 ps (CE and WE at ff), so
+kit flip-flops on CLK can drive MIYO without hold buffers.
 
 ## Wake-up
 

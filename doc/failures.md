@@ -70,7 +70,7 @@ showed it. Items 1 to 8 are schematic runs from before the slice was drawn.
 - Cause: the reduced decks had been put back on the default reltol (1e-3) to save time; at that
   reltol SG13G2's MOS models stall on some mismatch draws, as in failure 1.
 - Fix: the reduced decks (benches/gen_reduced.py) keep the project's gear, reltol 1e-4 and KLU. A
-  nominal split at ss then takes about 12 s a run.
+  nominal split at ss then takes about 12 s a run. Item 20 gives the cause that was found later.
 
 ## 8. The sequencer's netlist kept the every-corner rows from running
 - Seen: the same run: the checker, wake and neighbours rows (every corner, no reason) ended in
@@ -133,7 +133,8 @@ showed it. Items 1 to 8 are schematic runs from before the slice was drawn.
   (stopped at 776.0 ns, 13 minutes); the default reltol with itl4 = 40 (stopped at the same
   instant); reltol 3e-4 (ran through, 32 correct reads, 23 minutes of CPU against about 26 at
   1e-4, on a loaded machine).
-- Fix: none yet; every whole-macro run stays at reltol 1e-4 (signoff/pending, ci-time).
+- Fix: none yet at the time; every whole-macro run stayed at reltol 1e-4. Item 20 gives the cause
+  and the fix.
 
 ## 13. The waffle under the kit's Gat.f rule has the larger drain junction
 - Seen: a 2 x 2 waffle with its gate crossings on active is one non-rectangular gate (Gat.f in the
@@ -221,3 +222,54 @@ showed it. Items 1 to 8 are schematic runs from before the slice was drawn.
   its 5% budget. Reaching 0.5 uA needs the array's leakage cut (a source-biased array, with a VSS
   footer and a clamp, or longer-channel cells) and a sequencer with fewer flops, both larger
   changes than this stage holds (signoff/pending, sleep-stretch).
+
+## 20. At the default reltol, runs stopped at a read's sense
+- Seen: at the default reltol (gear, KLU) the split at ss, 85 C, low-power mode, mismatch sample
+  14 stopped at 17.095 ns with 'timestep too small', trouble with node xbclk.net1, as SAE began to
+  rise; sample 27 at ss, -40 C, fast mode stopped at 6.283 ns with KLU and with Sparse alike. Of
+  the whole-macro checkers at ss and tt in both modes, three of four stopped with KLU and three of
+  four with Sparse, each 1.0 to 2.0 ns after the CLK rise of a read. Items 1, 7 and 12 have the
+  same signature.
+- Cause: two things together. The step control took a step of 80 to 170 ps into the sense
+  latch's regeneration, and Newton did not converge on it with either solver. The kit's PSP model
+  has no voltage limiting, so the iterates ran away: in sample 14 the first runaway iterate put DL
+  at 12.9 V and DLB at -9.9 V, and a later one put the column predecoder's Y2 at 1e7 V, where the
+  model took the square root of -6.5e-9 and returned NaN. Then ngspice retried the step from that
+  iterate, because it evaluates the PSP (OSDI) devices at the last iterate even when it predicts a
+  new step, so every shorter step failed as well, down to 2.5e-22 s. With the whole solution NaN,
+  the node it names is only the first unknown that no source fixes. At reltol 1e-4 the steps at
+  the sense are 17 to 25 ps, which is why those runs went through. These were runs outside the
+  project's benches: ngspice under gdb with floating-point traps (the first invalid operation was
+  the square root, in the model's evaluation of the predecoder's PMOS xcol.xi2p), and a shim
+  around the model's evaluation that logged each device's terminal voltages in the failing step.
+- Not enough on their own, each tried on the failing samples and then on the checkers: uic, the
+  Sparse solver, a larger pivot tolerance, itl4 up to 5000, tmax 100 ps (one of four checkers
+  stopped), and a probe on the sense enable that keeps the step short only once SAE moves.
+- Fix, in the deck: every deck carries a ripple on a 1 pF probe (benches/stim.py,
+  sense_steps()), driven by a behavioural source that senses the control block's tap mux output x
+  and read gate y. It starts when a read's sense-enable tap fires and dies away over a few hundred
+  ps, and the step control follows it, so the steps stay near 20 ps while the latch regenerates.
+  It loads nothing. Its 1 pF keeps its charge above chgtol; an earlier probe of 2 fF changed no
+  step. With it, at the default reltol, none of 210 split runs stopped (ss at both ends and sf,
+  both modes' rows, 30 samples each), including samples 14 and 27, at about 10% more Newton
+  iterations than without it; CHECKER_RESULT.
+- The access deck and the reduced decks still set reltol 1e-4 on their own .option line, because
+  their figures move at the default reltol: the access by 3% (2.123 against 2.057 ns at ss, -40 C,
+  fast mode; 1e-4 is within 0.6% of 5e-5) and the split by up to 35 mV, sense enable landing up to
+  35 ps early. The checker, decoder, wake, power and sleep decks, whose figures hold, run at the
+  default reltol (the README's run-time section has the figures before and after).
+
+## 21. The hold was measured without the header
+- Seen: design review H1. The largest hold, 143 ps at ss, -40 C, came from a search on the core
+  with VDDP tied to VDD and nothing but the bench's buffer on CLK. On the whole macro at ss, -40 C,
+  fast mode, a seeded random sequence whose inputs changed 0.188 ns after the CLK pin read 9 of 27
+  words wrong, and one at 0.207 ns read all right.
+- Cause: in the macro the sequencer's clock inputs load the CLK pin, which slows its edge from
+  53 ps to 178 ps (10 to 90%, ss, -40 C), and the periphery runs from VDDP behind the header,
+  which droops during an access. In one trial at ss, -40 C the sequencer moved LCK's close 56 ps
+  later against the pin's 50% point and the header about 11 ps.
+- Fix: benches/setuphold.py builds its trials with benches/core_deck.py, the core behind the
+  header with the sequencer on CLK, the same lines that the model bench's path deck uses. The
+  largest hold is now 206.3 ps (CE and WE at ss, -40 C). A kit sg13g2_dfrbp_1 on the same CLK has
+  at least 86 ps of margin over every hold (CE and WE at ff), so no circuit change was needed. The
+  random sweep's inputs follow the new hold (RANDOM_HOLD_NS).
