@@ -12,6 +12,23 @@ import stim  # noqa: E402
 import gen_array  # noqa: E402
 
 Q_SAVE = ["v(vdd)", "v(q3)", "v(q2)", "v(q1)", "v(q0)", "v(clk)", "v(ready)"]
+SEQUENCER_NETLIST = ROOT / "build" / "miyo_wake.sp"
+
+
+def awake_state():
+    """.ic lines of a deck that starts in ON, as long after a wake: the
+    sequencer's flip-flops, VDDP, the bitlines and data lines precharged, and
+    the output latches holding Q = 0000."""
+    L = ["* awake from the start: the sequencer in ON, VDDP up, the lines precharged, Q at 0000"]
+    L += stim.sequencer_on_ic(SEQUENCER_NETLIST.read_text(), instance="xdut.xseq")
+    nodes = ["xdut.vddp"] + [f"xdut.xcore.{n}{c}" for n in ("bl", "blb") for c in range(16)]
+    nodes += [f"xdut.xcore.{n}{b}" for b in range(4) for n in ("dl", "dlb")]
+    L.append(".ic " + " ".join(f"v({n})={{vdd}}" for n in nodes))
+    for b in range(4):
+        latch = f"xdut.xcore.xq{b}"
+        L.append(f".ic v({latch}.m)=0 v({latch}.mb)={{vdd}} v({latch}.sn)={{vdd}} "
+                 f"v({latch}.rn)={{vdd}} v({latch}.isob)={{vdd}}")
+    return L
 
 
 def schedule_bench(title, sched, name, save=Q_SAVE, options=None, bits=None, **kw):

@@ -83,40 +83,6 @@ PATH_BIT = 3                 # bit 3's column 15 is the far end of the wordline
 # k + MODEL_FIRST_EDGE.
 MODEL_FIRST_EDGE = stim.FIRST_ACCESS_EDGE
 
-# the sequencer's flip-flops in ON: its outputs, and the synchroniser's two
-# flops with reset released
-SEQUENCER_ON = {"hw_n": 0, "hm_n": 0, "clamp": 0, "ready": 1, "en": 1, "rst_q1": 1, "rst_n_s": 1}
-# the kit flip-flop's pins, and its slave latch: Q follows net5, net2 is its complement
-FLOP_CELL = "sg13g2_dfrbp_1"
-FLOP_PINS = ["q", "q_n", "clk", "d", "reset_b", "vdd", "vss"]
-FLOP_LATCH = ("net5", "net2")
-
-
-def sequencer_on_ic(netlist_text, instance="xseq"):
-    """.ic lines that start every flip-flop of the miyo_wake subcircuit in
-    `netlist_text` in the ON state, each from the output net it drives."""
-    lines, inside = [], False
-    for line in netlist_text.lower().splitlines():
-        words = line.split()
-        if words[:2] == [".subckt", "miyo_wake"]:
-            inside = True
-        elif inside and words[:1] == [".ends"]:
-            break
-        elif inside and words and words[0].startswith("x") and words[-1] == FLOP_CELL:
-            pins = dict(zip(FLOP_PINS, words[1:-1]))
-            if pins["q"] in SEQUENCER_ON:
-                q = SEQUENCER_ON[pins["q"]]
-            elif pins["q_n"] in SEQUENCER_ON:
-                q = 1 - SEQUENCER_ON[pins["q_n"]]
-            else:
-                raise MeasureError(f"the sequencer's flip-flop {words[0]} drives no known net")
-            latch, latch_b = (f"v({instance}.{words[0]}.{n})" for n in FLOP_LATCH)
-            lines.append(f".ic {latch}={'{vdd}' if q else 0} {latch_b}={0 if q else '{vdd}'}")
-    if len(lines) != len(SEQUENCER_ON):
-        raise MeasureError(f"found {len(lines)} of the sequencer's {len(SEQUENCER_ON)} flip-flops")
-    return lines
-
-
 def path_reads(schedule=None):
     """(edge, address, word) of each read of a path deck."""
     schedule = PATH_ACCESSES if schedule is None else schedule
@@ -602,7 +568,7 @@ def main(argv=None):
     except KeyError as e:
         raise MeasureError(f"{e.args[0]} is not set: run through signoff")
 
-    sequencer_ic = sequencer_on_ic(pathlib.Path(netlist).read_text())
+    sequencer_ic = stim.sequencer_on_ic(pathlib.Path(netlist).read_text())
     decks = {f"path_{mode}": (path_deck(header, netlist, level, PATH_SCHEDULES[mode], sequencer_ic), "path")
              for mode, level in MODES.items()}
     decks.update({"sleep": (sleep_deck(header, netlist), "sleep"),
@@ -654,6 +620,6 @@ def main(argv=None):
 if __name__ == "__main__":
     try:
         main()
-    except (MeasureError, subprocess.CalledProcessError) as e:
+    except (MeasureError, ValueError, subprocess.CalledProcessError) as e:
         print(f"model: {e}", file=sys.stderr)
         sys.exit(1)

@@ -105,13 +105,15 @@ class Bench:
     title: str
     tstop_ns: float
     fast_param: bool = True
+    awake: bool = False    # start in ON from .ic lines, not from reset
     pins: dict = field(default_factory=dict)
 
     def __post_init__(self):
         for p in ["CE", "WE"] + ADDR_PINS + DATA_PINS + ["SLEEP"]:
             self.pins[p] = Pwl(0)
-        self.pins["RST_N"] = Pwl(0)
-        self.pins["RST_N"].set(RST_RELEASE_NS, 1)
+        self.pins["RST_N"] = Pwl(int(self.awake))
+        if not self.awake:
+            self.pins["RST_N"].set(RST_RELEASE_NS, 1)
         self.clk = []          # (start_ns, stop_ns) ranges where CLK runs
 
     def run_clock(self, first_edge, last_edge):
@@ -180,22 +182,57 @@ class Bench:
             L.append(f"XF{q} {n}_ff {n}_ffb 0 {n} rst_n vbuf 0 sg13g2_dfrbp_1")
             L.append(f"CW{q} {n} 0 10f")
         # the periphery starts unpowered, as after power-up with the header
-        # off in reset; the wake sequence then charges it (and the operating
-        # point has no floating VDDP to search for)
-        L.append(".ic v(xdut.vddp)=0")
+        # off in reset; the wake sequence then charges it.  An awake deck
+        # brings its own state in extra_lines.
+        if not self.awake:
+            L.append(".ic v(xdut.vddp)=0")
         L += extra_lines
         L += sense_steps("xdut.xcore.xctl.")
         if options:
             L.append(f".option {options}")
         L.append(".save " + " ".join(save[1:]))
         # Every node the operating point would solve either has its .ic or
-        # starts at 0 V with the periphery unpowered, so uic skips it.
+        # starts at 0 V and settles before the first edge, so uic skips it.
         L.append(f".tran 50p {self.tstop_ns:.1f}n 0 {tmax_ns}n uic")
         L += measure_lines
         L += [".control", "set wr_singlescale", "set wr_vecnames", "run"]
         L += list(after_run)
         L += [f"wrdata {save[0]} " + " ".join(save[1:]), ".endc", ".end"]
         return "\n".join(L) + "\n"
+
+
+# ---- the sequencer in ON, for decks that start awake ----
+# its outputs, and the synchroniser's two flops with reset released
+SEQUENCER_ON = {"hw_n": 0, "hm_n": 0, "clamp": 0, "ready": 1, "en": 1, "rst_q1": 1, "rst_n_s": 1}
+# the kit flip-flop's pins, and its slave latch: Q follows net5, net2 is its complement
+FLOP_CELL = "sg13g2_dfrbp_1"
+FLOP_PINS = ["q", "q_n", "clk", "d", "reset_b", "vdd", "vss"]
+FLOP_LATCH = ("net5", "net2")
+
+
+def sequencer_on_ic(netlist_text, instance="xseq"):
+    """.ic lines that start every flip-flop of the miyo_wake subcircuit in
+    `netlist_text` in the ON state, each from the output net it drives."""
+    lines, inside = [], False
+    for line in netlist_text.lower().splitlines():
+        words = line.split()
+        if words[:2] == [".subckt", "miyo_wake"]:
+            inside = True
+        elif inside and words[:1] == [".ends"]:
+            break
+        elif inside and words and words[0].startswith("x") and words[-1] == FLOP_CELL:
+            pins = dict(zip(FLOP_PINS, words[1:-1]))
+            if pins["q"] in SEQUENCER_ON:
+                q = SEQUENCER_ON[pins["q"]]
+            elif pins["q_n"] in SEQUENCER_ON:
+                q = 1 - SEQUENCER_ON[pins["q_n"]]
+            else:
+                raise ValueError(f"the sequencer's flip-flop {words[0]} drives no known net")
+            latch, latch_b = (f"v({instance}.{words[0]}.{n})" for n in FLOP_LATCH)
+            lines.append(f".ic {latch}={'{vdd}' if q else 0} {latch_b}={0 if q else '{vdd}'}")
+    if len(lines) != len(SEQUENCER_ON):
+        raise ValueError(f"found {len(lines)} of the sequencer's {len(SEQUENCER_ON)} flip-flops")
+    return lines
 
 
 # ---- step control at the sense ----

@@ -443,7 +443,7 @@ X1 q qn CLK D R VDD VSS sg13g2_dfrbp_1
 
 
 def test_sequencer_on_ic_known_answer():
-    lines = model.sequencer_on_ic(sequencer_netlist())
+    lines = stim.sequencer_on_ic(sequencer_netlist())
     assert len(lines) == 7
     # Q = 1: READY itself, and HW_N on Q_N low
     assert ".ic v(xseq.x15.net5)={vdd} v(xseq.x15.net2)=0" in lines
@@ -453,14 +453,14 @@ def test_sequencer_on_ic_known_answer():
 
 
 def test_sequencer_on_ic_unknown_output_raises():
-    with pytest.raises(MeasureError):
-        model.sequencer_on_ic(sequencer_netlist(last_output="spare"))
+    with pytest.raises(ValueError):
+        stim.sequencer_on_ic(sequencer_netlist(last_output="spare"))
 
 
 def test_sequencer_on_ic_without_the_sequencer_raises():
     text = sequencer_netlist().replace("miyo_wake", "miyo_sleep")
-    with pytest.raises(MeasureError):
-        model.sequencer_on_ic(text)
+    with pytest.raises(ValueError):
+        stim.sequencer_on_ic(text)
 
 
 # ---- the model on the path decks' pattern, in Icarus ------------------------------------
