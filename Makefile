@@ -13,7 +13,7 @@ netlists: spice/array.sp spice/array_ic.sp
 spice/array.sp spice/array_ic.sp: scripts/gen_array.py
 	python3 scripts/gen_array.py
 
-BENCH_DECKS = benches/checker.sp benches/decoder.sp benches/access.sp \
+BENCH_DECKS = benches/checker.sp benches/access.sp \
               benches/power.sp benches/wake.sp benches/sleep.sp benches/random.sp
 BENCH_DECKS += benches/inrush.sp benches/sleep_parts.sp
 REDUCED_DECKS = benches/split.sp benches/order.sp benches/disturb.sp benches/write.sp

@@ -13,6 +13,8 @@ import gen_array  # noqa: E402
 
 Q_SAVE = ["v(vdd)", "v(q3)", "v(q2)", "v(q1)", "v(q0)", "v(clk)", "v(ready)"]
 SEQUENCER_NETLIST = ROOT / "build" / "miyo_wake.sp"
+CHECKER_OPTIONS = "trtol=15"
+CHECKER_TMAX_NS = 0.5
 
 
 def awake_state():
@@ -43,14 +45,31 @@ def schedule_bench(title, sched, name, save=Q_SAVE, options=None, bits=None, **k
     return b.deck(gen_array.ic_lines(bits), [], [f"{name}.dat"] + save, options=options, includes=())
 
 
+def cell_nodes():
+    """The storage nodes of every cell, row by row."""
+    return [[f"v({gen_array.IC_PATH}.{gen_array.cell(r, c)}.{n})" for c in range(16) for n in ("q", "qb")]
+            for r in range(16)]
+
+
 def checker():
-    return schedule_bench("MIYO checker: checkerboard and inverse on 16 words, then one other word of each row",
-                          stim.checker_schedule(), "checker")
+    sched = stim.checker_schedule()
+    last = sched[-1].edge
+    # the last read's Q is sampled just before edge last + 1
+    b = stim.Bench("MIYO checker: checkerboard and inverse on 16 words, every cell read out at the end",
+                   tstop_ns=stim.edge_ns(last + 1) - 0.2, awake=True)
+    b.run_clock(0, last)
 
+    # inputs change with CLK's fall, so that their edges share its breakpoints
+    b.apply(sched, change_after_ns=stim.PERIOD_NS / 2)
 
-def decoder():
-    return schedule_bench("MIYO decoder: 16 words written, then all three other words of every row read",
-                          stim.decoder_schedule(), "decoder")
+    # print every cell's nodes at the last time point
+    rows = cell_nodes()
+    after = ["let last = length(time) - 1"]
+    for r, nodes in enumerate(rows):
+        after.append("print " + " ".join(f"{n}[last]" for n in nodes)
+                     + (" > " if r == 0 else " >> ") + "checker_cells.txt")
+    return b.deck(awake_state(), [], ["checker.dat"] + Q_SAVE, after_run=after,
+                  keep=[n for nodes in rows for n in nodes], options=CHECKER_OPTIONS, tmax_ns=CHECKER_TMAX_NS)
 
 
 def access():
@@ -290,7 +309,7 @@ def inrush():
           "wrdata inrush.dat " + " ".join(INRUSH_SAVE), ".endc", ".end"]
     return "\n".join(L) + "\n"
 
-DECKS = {"checker": checker, "decoder": decoder, "access": access, "power": power,
+DECKS = {"checker": checker, "access": access, "power": power,
          "wake": wake, "sleep": sleep, "sleep_parts": sleep_parts, "random": random_deck,
          "inrush": inrush}
 

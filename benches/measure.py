@@ -7,8 +7,10 @@ import pathlib
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "scripts"))
 import stim  # noqa: E402
 import gen_reduced  # noqa: E402
+import gen_array  # noqa: E402
 
 SAMPLE_BEFORE_EDGE_NS = 0.3   # Q is read just before the next rising edge
 RAIL_FRACTION = 0.1           # a logic level must lie within 10% of its rail
@@ -103,22 +105,58 @@ def read_word(table, edge, vdd):
     return word
 
 
+def cell_values(path):
+    """{node: volts} from the lines 'v(NODE)[last] = VALUE' that a deck prints."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise MeasureError(f"no cell values {path}")
+    values = {}
+    for n, line in enumerate(path.read_text().split("\n"), start=1):
+        if not line.strip():
+            continue
+        name, eq, value = line.partition("=")
+        name = name.strip()
+        if not eq or not name.endswith("[last]"):
+            raise MeasureError(f"{path}:{n}: not a line 'v(NODE)[last] = VALUE'")
+        try:
+            v = float(value)
+        except ValueError:
+            raise MeasureError(f"{path}:{n}: the value is not a number")
+        if not math.isfinite(v):
+            raise MeasureError(f"{path}:{n}: the value is not a finite number")
+        values[name[:-len("[last]")].lower()] = v
+    return values
+
+
+def cell_errors(values, bits, vdd, path=gen_array.IC_PATH):
+    """(row, col) of every cell whose q and qb do not both sit within 10% of
+    their rails as bits[row][col] says."""
+    wrong = []
+    for r in range(16):
+        for c in range(16):
+            name = f"v({path}.{gen_array.cell(r, c)}"
+            try:
+                q, qb = values[f"{name}.q)"], values[f"{name}.qb)"]
+            except KeyError:
+                raise MeasureError(f"no value for the cell at row {r}, column {c}")
+            if (level(q, vdd), level(qb, vdd)) != (bits[r][c], 1 - bits[r][c]):
+                wrong.append((r, c))
+    return wrong
+
+
 def checker(table, schedule=None):
-    """correct_reads: reads of the two passes that return the expected word;
-    neighbour_errors: reads of other words of each row that do not return the
-    background (0)."""
+    """correct_reads: reads that return the expected word; cell_errors: cells
+    that at the end do not hold what the writes left (the 16 words their last
+    data, the other 48 the background); unwritten_cell_errors: those of them
+    in the 48 words never written."""
     schedule = stim.checker_schedule() if schedule is None else schedule
     vdd = table.supply()
-    correct = errors = 0
-    for a in schedule:
-        if a.op != "r":
-            continue
-        ok = read_word(table, a.edge, vdd) == a.data
-        if a.tag == "pass":
-            correct += ok
-        elif a.tag == "neighbour":
-            errors += not ok
-    return {"correct_reads": correct, "neighbour_errors": errors}
+    correct = sum(read_word(table, a.edge, vdd) == a.data for a in schedule if a.op == "r" and a.tag == "pass")
+    values = cell_values(table.path.parent / "checker_cells.txt")
+    wrong = cell_errors(values, stim.array_after(schedule), vdd)
+    written = {a.addr for a in schedule if a.op == "w"}
+    unwritten = [(r, c) for r, c in wrong if (r << 2 | c % 4) not in written]
+    return {"correct_reads": correct, "cell_errors": len(wrong), "unwritten_cell_errors": len(unwritten)}
 
 
 def random_reads(table, plan=None):
@@ -406,13 +444,6 @@ def split(table):
     return {"dv_mv": min(dv0, dv1) * 1e3, "dv_read0_mv": dv0 * 1e3, "dv_read1_mv": dv1 * 1e3}
 
 
-def decoder(table, schedule=None):
-    """neighbour_errors: of the 48 reads of the words that the decoder run did
-    not write, those that do not return the background (0)."""
-    schedule = stim.decoder_schedule() if schedule is None else schedule
-    return {"neighbour_errors": checker(table, schedule)["neighbour_errors"]}
-
-
 def one_crossing(table, name, frac, rising, t0, t1, vdd):
     """The single crossing of frac * VDD in [t0, t1]; none or more raises."""
     c = crossings(table, name, frac * vdd, rising, t0, t1)
@@ -602,7 +633,6 @@ BENCHES = {
     "order": ("order.dat", order),
     "split": ("split.dat", split),
     "checker": ("checker.dat", checker),
-    "decoder": ("decoder.dat", decoder),
     "access": ("access.dat", access),
     "power": ("power.dat", power),
     "wake": ("wake.dat", wake),

@@ -9,6 +9,9 @@ RST_RELEASE_NS = 12.0   # RST_N rises between edge 0 and edge 1
 # Reset release passes two synchroniser flops (edges 1, 2), WEAK at edge 3,
 # ON at edge 4, EN at its falling edge, first accepted access at edge 5.
 FIRST_ACCESS_EDGE = 6   # one edge of margin after the plan's w + 2
+# An awake deck settles from its .ic state over edge 0: a write at edge 0
+# was lost in a trial, so its first access comes at edge 1.
+CHECKER_FIRST_EDGE = 1
 
 ADDR_PINS = ["A5", "A4", "A3", "A2", "A1", "A0"]
 DATA_PINS = ["D3", "D2", "D1", "D0"]
@@ -29,7 +32,7 @@ class Access:
     addr: int = 0
     data: int = 0          # write data, or the data a read expects
     fast: int = None       # FAST pin for this access; None keeps the bench's {fast}
-    tag: str = ""          # what the read checks: 'pass', 'neighbour', ...
+    tag: str = ""          # what the read checks: 'pass', 'measure', ...
 
 
 def word_addr(row, mux):
@@ -46,37 +49,30 @@ def checker_data(k):
     return 0b0101 if k % 2 == 0 else 0b1010
 
 
-def checker_schedule(start=FIRST_ACCESS_EDGE, all_neighbours=False, passes=True):
-    """Write 16, read 16, write the inverse, read 16 in reverse order, then
-    read the background of other words of each row: one each (the mux offset
-    turning 1, 2, 3 from row to row, so no fixed offset hides a dead address
-    bit), or all three when all_neighbours is set.  Without passes, only the
-    first writes come before the reads of the background."""
+def checker_schedule(start=CHECKER_FIRST_EDGE):
+    """Write 16, read 16, write the inverse, read 16 in reverse order."""
     words = checker_words()
     acc, e = [], start
     for k, a in enumerate(words):
         acc.append(Access(e, "w", a, checker_data(k))); e += 1
-    if passes:
-        for k, a in enumerate(words):
-            acc.append(Access(e, "r", a, checker_data(k), tag="pass")); e += 1
-        for k, a in enumerate(words):
-            acc.append(Access(e, "w", a, checker_data(k) ^ 0xF)); e += 1
-        for k in reversed(range(16)):
-            acc.append(Access(e, "r", words[k], checker_data(k) ^ 0xF, tag="pass")); e += 1
     for k, a in enumerate(words):
-        mux = a & 3
-        offsets = (1, 2, 3) if all_neighbours else (1 + k % 3,)
-        for off in offsets:
-            acc.append(Access(e, "r", word_addr(k, (mux + off) % 4), 0, tag="neighbour")); e += 1
+        acc.append(Access(e, "r", a, checker_data(k), tag="pass")); e += 1
+    for k, a in enumerate(words):
+        acc.append(Access(e, "w", a, checker_data(k) ^ 0xF)); e += 1
+    for k in reversed(range(16)):
+        acc.append(Access(e, "r", words[k], checker_data(k) ^ 0xF, tag="pass")); e += 1
     return acc
 
 
-def decoder_schedule(start=FIRST_ACCESS_EDGE):
-    """The decoder's run: the 16 words written, then all three other words of
-    every row read back as background (48 reads).  A dead or stuck address bit
-    folds one word onto another's cell, which one of those reads then finds
-    holding data; the decode does not change with the corner, so it runs at tt."""
-    return checker_schedule(start, all_neighbours=True, passes=False)
+def array_after(accesses, bits=None):
+    """bits[row][col] after the writes of `accesses`, from bits (or all 0)."""
+    bits = [row[:] for row in bits] if bits else [[0] * 16 for _ in range(16)]
+    for a in accesses:
+        if a.op == "w":
+            row, mux = a.addr >> 2, a.addr & 3
+            for b in range(4):
+                bits[row][4 * b + mux] = (a.data >> b) & 1
+    return bits
 
 
 class Pwl:
@@ -151,7 +147,8 @@ class Bench:
         return f"VCLK clk_s 0 PWL({body})"
 
     def deck(self, extra_lines, measure_lines, save, tmax_ns=0.5, includes=("spice/array_ic.sp",),
-             after_run=(), options=None):
+             after_run=(), options=None, keep=()):
+        """keep: nodes saved for after_run's lines but not written to save[0]."""
         L = [f"* {self.title}",
              "* Typed out by benches/gen_benches.py from benches/stim.py: do not edit.",
              "* Inputs: a source with 0.1 ns edges into a kit buffer on the bench supply;",
@@ -190,7 +187,7 @@ class Bench:
         L += sense_steps("xdut.xcore.xctl.")
         if options:
             L.append(f".option {options}")
-        L.append(".save " + " ".join(save[1:]))
+        L.append(".save " + " ".join(list(save[1:]) + list(keep)))
         # Every node the operating point would solve either has its .ic or
         # starts at 0 V and settles before the first edge, so uic skips it.
         L.append(f".tran 50p {self.tstop_ns:.1f}n 0 {tmax_ns}n uic")

@@ -212,30 +212,63 @@ def checker_signals(schedule, wrong=None):
     return sig, stim.edge_ns(schedule[-1].edge + 1) + 1
 
 
-def checker_table(tmp_path, wrong=None, schedule=None, name="bench.dat"):
+def cells_file(folder, bits, changed=None):
+    """The deck's printout of every cell's q and qb for bits[row][col];
+    changed maps (row, col) to the (q, qb) volts printed instead."""
+    changed = changed or {}
+    lines = []
+    for r in range(16):
+        for c in range(16):
+            q, qb = changed.get((r, c), (VDD * bits[r][c], VDD * (1 - bits[r][c])))
+            node = f"v(xdut.xcore.xarr.xc{r}_{c}"
+            lines += [f"{node}.q)[last] = {q:e}", f"{node}.qb)[last] = {qb:e}"]
+    path = Path(folder) / "checker_cells.txt"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def checker_table(tmp_path, wrong=None, schedule=None, name="bench.dat", changed=None):
     schedule = stim.checker_schedule() if schedule is None else schedule
     sig, stop = checker_signals(schedule, wrong)
+    cells_file(tmp_path, stim.array_after(schedule), changed)
     return table(tmp_path, sig, stop, 0.5, name)
 
 
 PASS = [a for a in stim.checker_schedule() if a.tag == "pass"]
-NEIGHBOUR = [a for a in stim.checker_schedule() if a.tag == "neighbour"]
+RIGHT = {"correct_reads": 32, "cell_errors": 0, "unwritten_cell_errors": 0}
+# row 2's written word sits at mux 2; mux 0 of that row is never written
+WRITTEN_CELL, UNWRITTEN_CELL = (2, 4 * 1 + 2), (2, 4 * 3 + 0)
 
 
 def test_checker_all_right(tmp_path):
-    assert measure.checker(checker_table(tmp_path)) == {"correct_reads": 32, "neighbour_errors": 0}
+    assert measure.checker(checker_table(tmp_path)) == RIGHT
 
 
 @pytest.mark.parametrize("k", [0, 5, 20, 31])   # both passes, first and last read
 def test_checker_one_wrong_bit_costs_one_read(tmp_path, k):
     a = PASS[k]
     t = checker_table(tmp_path, {a.edge: levels(a.data ^ 0b0010)})
-    assert measure.checker(t) == {"correct_reads": 31, "neighbour_errors": 0}
+    assert measure.checker(t) == dict(RIGHT, correct_reads=31)
 
 
-def test_checker_neighbour_not_background_is_one_error(tmp_path):
-    t = checker_table(tmp_path, {NEIGHBOUR[7].edge: levels(0b0100)})
-    assert measure.checker(t) == {"correct_reads": 32, "neighbour_errors": 1}
+@pytest.mark.parametrize("level", [1.0, 0.5])   # flipped, or between the rails
+def test_checker_cell_in_an_unwritten_word(tmp_path, level):
+    t = checker_table(tmp_path, changed={UNWRITTEN_CELL: (level * VDD, (1 - level) * VDD)})
+    assert measure.checker(t) == dict(RIGHT, cell_errors=1, unwritten_cell_errors=1)
+
+
+def test_checker_cell_in_a_written_word(tmp_path):
+    bits = stim.array_after(stim.checker_schedule())
+    r, c = WRITTEN_CELL
+    assert stim.word_addr(r, c % 4) in stim.checker_words()
+    flipped = (VDD * (1 - bits[r][c]), VDD * bits[r][c])
+    t = checker_table(tmp_path, changed={WRITTEN_CELL: flipped})
+    assert measure.checker(t) == dict(RIGHT, cell_errors=1, unwritten_cell_errors=0)
+
+
+def test_checker_cell_with_both_nodes_high_is_an_error(tmp_path):
+    t = checker_table(tmp_path, changed={UNWRITTEN_CELL: (0.95 * VDD, 0.95 * VDD)})
+    assert measure.checker(t)["cell_errors"] == 1
 
 
 @pytest.mark.parametrize("pin, frac, right", [
@@ -251,28 +284,36 @@ def test_checker_level_between_rails_is_wrong(tmp_path, pin, frac, right):
     assert measure.checker(t)["correct_reads"] == (32 if right else 31)
 
 
-def test_checker_neighbour_between_rails_is_an_error(tmp_path):
-    t = checker_table(tmp_path, {NEIGHBOUR[0].edge: [0, 0, 0.5 * VDD, 0]})
-    assert measure.checker(t)["neighbour_errors"] == 1
+def test_checker_without_the_cells_file_fails(tmp_path):
+    t = checker_table(tmp_path)
+    (tmp_path / "checker_cells.txt").unlink()
+    with pytest.raises(MeasureError):
+        measure.checker(t)
+
+
+@pytest.mark.parametrize("edit", ["drop", "garble", "nan", "no_index"])
+def test_checker_bad_cells_file_fails(tmp_path, edit):
+    t = checker_table(tmp_path)
+    path = tmp_path / "checker_cells.txt"
+    lines = path.read_text().splitlines()
+    if edit == "drop":
+        lines = lines[:-1]
+    elif edit == "garble":
+        lines[7] = lines[7].replace("=", ":")
+    elif edit == "nan":
+        lines[7] = lines[7].split("=")[0] + "= nan"
+    else:
+        lines[7] = lines[7].replace("[last]", "")
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(MeasureError):
+        measure.checker(t)
 
 
 def test_main_checker_prints_its_figures(tmp_path, capsys):
-    checker_table(tmp_path, {PASS[3].edge: levels(PASS[3].data ^ 0b1000),
-                             NEIGHBOUR[2].edge: levels(0b0001),
-                             NEIGHBOUR[9].edge: levels(0b1000)}, name="checker.dat")
-    assert run_main("checker", tmp_path, capsys) == {"correct_reads": 31, "neighbour_errors": 2}
-
-
-def test_main_decoder_reads_all_three_neighbours(tmp_path, capsys):
-    full = stim.decoder_schedule()
-    nb = [a for a in full if a.tag == "neighbour"]
-    assert len(nb) == 48 and not [a for a in full if a.tag == "pass"]
-    default = {a.addr for a in NEIGHBOUR}
-    extra = [a for a in nb if a.addr not in default]
-    assert len(extra) == 32 and extra[-1] == full[-1]
-    checker_table(tmp_path, {extra[0].edge: levels(0b0010), extra[-1].edge: levels(0b0001)},
-                  schedule=full, name="decoder.dat")
-    assert run_main("decoder", tmp_path, capsys) == {"neighbour_errors": 2}
+    checker_table(tmp_path, {PASS[3].edge: levels(PASS[3].data ^ 0b1000)}, name="checker.dat",
+                  changed={UNWRITTEN_CELL: (VDD, 0.0), (15, 14): (VDD, 0.0)})
+    assert run_main("checker", tmp_path, capsys) == {"correct_reads": 31, "cell_errors": 2,
+                                                     "unwritten_cell_errors": 1}
 
 
 # ---- access ------------------------------------------------------------------

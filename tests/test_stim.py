@@ -39,53 +39,57 @@ def test_checker_words_tie_no_row_address_bits_to_the_mux():
     assert len({((a >> 2) // 4, a & 3) for a in w}) == 16
 
 
-@pytest.mark.parametrize("all_neighbours", [False, True])
-def test_checker_schedule_one_access_an_edge(all_neighbours):
-    acc = stim.checker_schedule(all_neighbours=all_neighbours)
-    assert [a.edge for a in acc] == list(range(stim.FIRST_ACCESS_EDGE, stim.FIRST_ACCESS_EDGE + len(acc)))
+def test_checker_schedule_one_access_an_edge():
+    acc = stim.checker_schedule()
+    first = stim.CHECKER_FIRST_EDGE
+    assert first >= 1                      # edge 0 is left for the awake deck to settle
+    assert [a.edge for a in acc] == list(range(first, first + 64))
     assert len(reads(acc, "pass")) == 32
-    assert len(reads(acc, "neighbour")) == (48 if all_neighbours else 16)
+    assert len([a for a in acc if a.op == "w"]) == 32
 
 
-@pytest.mark.parametrize("all_neighbours", [False, True])
-def test_checker_reads_expect_what_was_written(all_neighbours):
+def test_checker_reads_expect_what_was_written():
     mem = {}
-    for a in stim.checker_schedule(all_neighbours=all_neighbours):
+    for a in stim.checker_schedule():
         if a.op == "w":
             mem[a.addr] = a.data
-        elif a.tag == "pass":
-            assert a.data == mem[a.addr]
         else:
-            assert a.tag == "neighbour" and a.addr not in mem and a.data == 0   # the background
+            assert a.tag == "pass" and a.data == mem[a.addr]
 
 
-def test_checker_every_pass_read_differs_from_the_read_before():
+def test_checker_every_read_differs_from_the_read_before():
     r = reads(stim.checker_schedule())
     for prev, a in zip(r, r[1:]):
-        if a.tag == "pass" or prev.tag == "pass":
-            assert a.data != prev.data, (prev, a)
+        assert a.data != prev.data, (prev, a)
 
 
-def test_checker_neighbours_are_other_words_of_the_row():
+def test_array_after_one_write_by_hand():
+    # row 3, mux 2: bits 0..3 on columns 2, 6, 10, 14
+    bits = stim.array_after([stim.Access(1, "w", stim.word_addr(3, 2), 0b1001)])
+    ones = [(r, c) for r in range(16) for c in range(16) if bits[r][c]]
+    assert ones == [(3, 2), (3, 14)]
+
+
+def test_array_after_keeps_the_start_and_the_last_write():
+    start = [[0] * 16 for _ in range(16)]
+    start[0][0] = 1
+    acc = [stim.Access(1, "w", stim.word_addr(5, 1), 0b1111), stim.Access(2, "r", stim.word_addr(5, 1), 0b1111),
+           stim.Access(3, "w", stim.word_addr(5, 1), 0b0100)]
+    bits = stim.array_after(acc, start)
+    assert bits[0][0] == 1 and start[5][9] == 0          # the start is not changed
+    assert [bits[5][4 * b + 1] for b in range(4)] == [0, 0, 1, 0]
+
+
+def test_checker_leaves_the_inverse_in_its_words_and_the_background_elsewhere():
+    bits = stim.array_after(stim.checker_schedule())
     words = stim.checker_words()
-    nb = reads(stim.checker_schedule(), "neighbour")
-    assert len(nb) == 16
-    offsets = []
-    for k, a in enumerate(nb):
-        assert a.addr >> 2 == words[k] >> 2 and a.addr != words[k]
-        offsets.append(((a.addr & 3) - (words[k] & 3)) % 4)
-    assert offsets == [1, 2, 3] * 5 + [1]      # no fixed offset hides a dead address bit
-
-
-def test_checker_all_neighbours_reads_every_other_word_of_every_row():
-    words = stim.checker_words()
-    nb = reads(stim.checker_schedule(all_neighbours=True), "neighbour")
-    by_row = {}
-    for a in nb:
-        by_row.setdefault(a.addr >> 2, []).append(a.addr)
-    for w in words:
-        row = w >> 2
-        assert sorted(by_row[row]) == sorted(stim.word_addr(row, m) for m in range(4) if m != (w & 3))
+    for addr in range(64):
+        row, mux = addr >> 2, addr & 3
+        word = sum(bits[row][4 * b + mux] << b for b in range(4))
+        if addr in words:
+            assert word == stim.checker_data(words.index(addr)) ^ 0xF
+        else:
+            assert word == 0
 
 
 # ---- access ------------------------------------------------------------------
