@@ -5,23 +5,23 @@
 .include spice/miyo_top.sp
 VDD vdd 0 {vdd}
 VBUF vbuf 0 {vdd}
-VCLK clk_s 0 PWL(0.0000n 0 4.9500n 0 5.0500n {vdd} 9.9500n {vdd} 10.0500n 0 14.9500n 0 15.0500n {vdd} 19.9500n {vdd} 20.0500n 0 24.9500n 0 25.0500n {vdd} 29.9500n {vdd} 30.0500n 0 34.9500n 0 35.0500n {vdd} 39.9500n {vdd} 40.0500n 0 44.9500n 0 45.0500n {vdd} 49.9500n {vdd} 50.0500n 0 54.9500n 0 55.0500n {vdd} 59.9500n {vdd} 60.0500n 0 64.9500n 0 65.0500n {vdd} 69.9500n {vdd} 70.0500n 0 74.9500n 0 75.0500n {vdd} 79.9500n {vdd} 80.0500n 0 84.9500n 0 85.0500n {vdd} 89.9500n {vdd} 90.0500n 0 94.9500n 0 95.0500n {vdd} 99.9500n {vdd} 100.0500n 0 104.9500n 0 105.0500n {vdd} 109.9500n {vdd} 110.0500n 0 114.9500n 0 115.0500n {vdd} 119.9500n {vdd} 120.0500n 0 124.9500n 0 125.0500n {vdd} 129.9500n {vdd} 130.0500n 0 134.9500n 0 135.0500n {vdd} 139.9500n {vdd} 140.0500n 0 144.9500n 0 145.0500n {vdd} 149.9500n {vdd} 150.0500n 0)
+VCLK clk_s 0 PWL(0.0000n 0 4.9500n 0 5.0500n {vdd} 9.9500n {vdd} 10.0500n 0 14.9500n 0 15.0500n {vdd} 19.9500n {vdd} 20.0500n 0 24.9500n 0 25.0500n {vdd} 29.9500n {vdd} 30.0500n 0 34.9500n 0 35.0500n {vdd} 39.9500n {vdd} 40.0500n 0 44.9500n 0 45.0500n {vdd} 49.9500n {vdd} 50.0500n 0 54.9500n 0 55.0500n {vdd} 59.9500n {vdd} 60.0500n 0 64.9500n 0 65.0500n {vdd} 69.9500n {vdd} 70.0500n 0 74.9500n 0 75.0500n {vdd} 79.9500n {vdd} 80.0500n 0)
 XBCLK clk clk_s vbuf 0 sg13g2_buf_2
-VCE ce_s 0 PWL(0.0000n 0 61.0000n 0 61.1000n {vdd} 91.0000n {vdd} 91.1000n 0)
+VCE ce_s 0 PWL(0.0000n 0 11.0000n 0 11.1000n {vdd} 31.0000n {vdd} 31.1000n 0)
 XBCE ce ce_s vbuf 0 sg13g2_buf_1
 VWE we_s 0 PWL(0.0000n 0)
 XBWE we we_s vbuf 0 sg13g2_buf_1
-VA5 a5_s 0 PWL(0.0000n 0 61.0000n 0 61.1000n {vdd} 91.0000n {vdd} 91.1000n 0)
+VA5 a5_s 0 PWL(0.0000n 0 11.0000n 0 11.1000n {vdd} 31.0000n {vdd} 31.1000n 0)
 XBA5 a5 a5_s vbuf 0 sg13g2_buf_1
-VA4 a4_s 0 PWL(0.0000n 0 61.0000n 0 61.1000n {vdd} 91.0000n {vdd} 91.1000n 0)
+VA4 a4_s 0 PWL(0.0000n 0 11.0000n 0 11.1000n {vdd} 31.0000n {vdd} 31.1000n 0)
 XBA4 a4 a4_s vbuf 0 sg13g2_buf_1
-VA3 a3_s 0 PWL(0.0000n 0 61.0000n 0 61.1000n {vdd} 91.0000n {vdd} 91.1000n 0)
+VA3 a3_s 0 PWL(0.0000n 0 11.0000n 0 11.1000n {vdd} 31.0000n {vdd} 31.1000n 0)
 XBA3 a3 a3_s vbuf 0 sg13g2_buf_1
-VA2 a2_s 0 PWL(0.0000n 0 71.0000n 0 71.1000n {vdd} 81.0000n {vdd} 81.1000n 0)
+VA2 a2_s 0 PWL(0.0000n 0 11.0000n 0 11.1000n {vdd} 21.0000n {vdd} 21.1000n 0)
 XBA2 a2 a2_s vbuf 0 sg13g2_buf_1
-VA1 a1_s 0 PWL(0.0000n 0 61.0000n 0 61.1000n {vdd} 91.0000n {vdd} 91.1000n 0)
+VA1 a1_s 0 PWL(0.0000n 0 11.0000n 0 11.1000n {vdd} 31.0000n {vdd} 31.1000n 0)
 XBA1 a1 a1_s vbuf 0 sg13g2_buf_1
-VA0 a0_s 0 PWL(0.0000n 0 61.0000n 0 61.1000n {vdd} 91.0000n {vdd} 91.1000n 0)
+VA0 a0_s 0 PWL(0.0000n 0 11.0000n 0 11.1000n {vdd} 31.0000n {vdd} 31.1000n 0)
 XBA0 a0 a0_s vbuf 0 sg13g2_buf_1
 VD3 d3_s 0 PWL(0.0000n 0)
 XBD3 d3 d3_s vbuf 0 sg13g2_buf_1
@@ -33,9 +33,9 @@ VD0 d0_s 0 PWL(0.0000n 0)
 XBD0 d0 d0_s vbuf 0 sg13g2_buf_1
 VSLEEP sleep_s 0 PWL(0.0000n 0)
 XBSLEEP sleep sleep_s vbuf 0 sg13g2_buf_1
-VRST_N rst_n_s 0 PWL(0.0000n 0 12.0000n 0 12.1000n {vdd})
+VRST_N rst_n_s 0 PWL(0.0000n {vdd})
 XBRST_N rst_n rst_n_s vbuf 0 sg13g2_buf_1
-VFAST fast_s 0 PWL(0.0000n {fast*vdd} 91.0000n {fast*vdd} 91.1000n {(1-fast)*vdd} 101.0000n {(1-fast)*vdd} 101.1000n {fast*vdd} 111.0000n {fast*vdd} 111.1000n {(1-fast)*vdd} 121.0000n {(1-fast)*vdd} 121.1000n {fast*vdd})
+VFAST fast_s 0 PWL(0.0000n {fast*vdd} 31.0000n {fast*vdd} 31.1000n {(1-fast)*vdd} 41.0000n {(1-fast)*vdd} 41.1000n {fast*vdd} 51.0000n {fast*vdd} 51.1000n {(1-fast)*vdd} 61.0000n {(1-fast)*vdd} 61.1000n {fast*vdd})
 XBFAST fast fast_s vbuf 0 sg13g2_buf_1
 XDUT clk ce we a5 a4 a3 a2 a1 a0 d3 d2 d1 d0 q3 q2 q1 q0 fast sleep rst_n ready vdd 0 miyo
 XFQ3 q3_ff q3_ffb 0 q3 rst_n vbuf 0 sg13g2_dfrbp_1
@@ -46,7 +46,23 @@ XFQ1 q1_ff q1_ffb 0 q1 rst_n vbuf 0 sg13g2_dfrbp_1
 CWQ1 q1 0 10f
 XFQ0 q0_ff q0_ffb 0 q0 rst_n vbuf 0 sg13g2_dfrbp_1
 CWQ0 q0 0 10f
-.ic v(xdut.vddp)=0
+* awake from the start: the sequencer in ON, VDDP up, the lines precharged, Q at 0000
+.ic v(xdut.xseq.x10.net5)={vdd} v(xdut.xseq.x10.net2)=0
+.ic v(xdut.xseq.x11.net5)={vdd} v(xdut.xseq.x11.net2)=0
+.ic v(xdut.xseq.x12.net5)={vdd} v(xdut.xseq.x12.net2)=0
+.ic v(xdut.xseq.x13.net5)={vdd} v(xdut.xseq.x13.net2)=0
+.ic v(xdut.xseq.x14.net5)={vdd} v(xdut.xseq.x14.net2)=0
+.ic v(xdut.xseq.x15.net5)={vdd} v(xdut.xseq.x15.net2)=0
+.ic v(xdut.xseq.x16.net5)={vdd} v(xdut.xseq.x16.net2)=0
+.ic v(xdut.vddp)={vdd} v(xdut.xcore.bl0)={vdd} v(xdut.xcore.bl1)={vdd} v(xdut.xcore.bl2)={vdd} v(xdut.xcore.bl3)={vdd} v(xdut.xcore.bl4)={vdd} v(xdut.xcore.bl5)={vdd} v(xdut.xcore.bl6)={vdd} v(xdut.xcore.bl7)={vdd} v(xdut.xcore.bl8)={vdd} v(xdut.xcore.bl9)={vdd} v(xdut.xcore.bl10)={vdd} v(xdut.xcore.bl11)={vdd} v(xdut.xcore.bl12)={vdd} v(xdut.xcore.bl13)={vdd} v(xdut.xcore.bl14)={vdd} v(xdut.xcore.bl15)={vdd} v(xdut.xcore.blb0)={vdd} v(xdut.xcore.blb1)={vdd} v(xdut.xcore.blb2)={vdd} v(xdut.xcore.blb3)={vdd} v(xdut.xcore.blb4)={vdd} v(xdut.xcore.blb5)={vdd} v(xdut.xcore.blb6)={vdd} v(xdut.xcore.blb7)={vdd} v(xdut.xcore.blb8)={vdd} v(xdut.xcore.blb9)={vdd} v(xdut.xcore.blb10)={vdd} v(xdut.xcore.blb11)={vdd} v(xdut.xcore.blb12)={vdd} v(xdut.xcore.blb13)={vdd} v(xdut.xcore.blb14)={vdd} v(xdut.xcore.blb15)={vdd} v(xdut.xcore.dl0)={vdd} v(xdut.xcore.dlb0)={vdd} v(xdut.xcore.dl1)={vdd} v(xdut.xcore.dlb1)={vdd} v(xdut.xcore.dl2)={vdd} v(xdut.xcore.dlb2)={vdd} v(xdut.xcore.dl3)={vdd} v(xdut.xcore.dlb3)={vdd}
+.ic v(xdut.xcore.xq0.m)=0 v(xdut.xcore.xq0.mb)={vdd} v(xdut.xcore.xq0.sn)={vdd} v(xdut.xcore.xq0.rn)={vdd} v(xdut.xcore.xq0.isob)={vdd}
+.ic v(xdut.xcore.xq1.m)=0 v(xdut.xcore.xq1.mb)={vdd} v(xdut.xcore.xq1.sn)={vdd} v(xdut.xcore.xq1.rn)={vdd} v(xdut.xcore.xq1.isob)={vdd}
+.ic v(xdut.xcore.xq2.m)=0 v(xdut.xcore.xq2.mb)={vdd} v(xdut.xcore.xq2.sn)={vdd} v(xdut.xcore.xq2.rn)={vdd} v(xdut.xcore.xq2.isob)={vdd}
+.ic v(xdut.xcore.xq3.m)=0 v(xdut.xcore.xq3.mb)={vdd} v(xdut.xcore.xq3.sn)={vdd} v(xdut.xcore.xq3.rn)={vdd} v(xdut.xcore.xq3.isob)={vdd}
+* step control from CLK to Q over the measured reads
+VSTEPA stepa 0 PWL(0 0 14.9000n 0 15.0000n 1 18.5000n 1 18.6000n 0 24.9000n 0 25.0000n 1 28.5000n 1 28.6000n 0)
+BSTEPB stepb 0 V = V(stepa) * {vdd} / 2 * sin(6.2831853 * 6.25e9 * time)
+CSTEPB stepb 0 1p
 .ic v(xdut.xcore.xarr.xc0_0.q)=0 v(xdut.xcore.xarr.xc0_0.qb)={vdd} v(xdut.xcore.xarr.xc0_1.q)=0 v(xdut.xcore.xarr.xc0_1.qb)={vdd} v(xdut.xcore.xarr.xc0_2.q)=0 v(xdut.xcore.xarr.xc0_2.qb)={vdd} v(xdut.xcore.xarr.xc0_3.q)=0 v(xdut.xcore.xarr.xc0_3.qb)={vdd} v(xdut.xcore.xarr.xc0_4.q)=0 v(xdut.xcore.xarr.xc0_4.qb)={vdd} v(xdut.xcore.xarr.xc0_5.q)=0 v(xdut.xcore.xarr.xc0_5.qb)={vdd} v(xdut.xcore.xarr.xc0_6.q)=0 v(xdut.xcore.xarr.xc0_6.qb)={vdd} v(xdut.xcore.xarr.xc0_7.q)=0 v(xdut.xcore.xarr.xc0_7.qb)={vdd} v(xdut.xcore.xarr.xc0_8.q)=0 v(xdut.xcore.xarr.xc0_8.qb)={vdd} v(xdut.xcore.xarr.xc0_9.q)=0 v(xdut.xcore.xarr.xc0_9.qb)={vdd} v(xdut.xcore.xarr.xc0_10.q)=0 v(xdut.xcore.xarr.xc0_10.qb)={vdd} v(xdut.xcore.xarr.xc0_11.q)=0 v(xdut.xcore.xarr.xc0_11.qb)={vdd} v(xdut.xcore.xarr.xc0_12.q)=0 v(xdut.xcore.xarr.xc0_12.qb)={vdd} v(xdut.xcore.xarr.xc0_13.q)=0 v(xdut.xcore.xarr.xc0_13.qb)={vdd} v(xdut.xcore.xarr.xc0_14.q)=0 v(xdut.xcore.xarr.xc0_14.qb)={vdd} v(xdut.xcore.xarr.xc0_15.q)=0 v(xdut.xcore.xarr.xc0_15.qb)={vdd}
 .ic v(xdut.xcore.xarr.xc1_0.q)=0 v(xdut.xcore.xarr.xc1_0.qb)={vdd} v(xdut.xcore.xarr.xc1_1.q)=0 v(xdut.xcore.xarr.xc1_1.qb)={vdd} v(xdut.xcore.xarr.xc1_2.q)=0 v(xdut.xcore.xarr.xc1_2.qb)={vdd} v(xdut.xcore.xarr.xc1_3.q)=0 v(xdut.xcore.xarr.xc1_3.qb)={vdd} v(xdut.xcore.xarr.xc1_4.q)=0 v(xdut.xcore.xarr.xc1_4.qb)={vdd} v(xdut.xcore.xarr.xc1_5.q)=0 v(xdut.xcore.xarr.xc1_5.qb)={vdd} v(xdut.xcore.xarr.xc1_6.q)=0 v(xdut.xcore.xarr.xc1_6.qb)={vdd} v(xdut.xcore.xarr.xc1_7.q)=0 v(xdut.xcore.xarr.xc1_7.qb)={vdd} v(xdut.xcore.xarr.xc1_8.q)=0 v(xdut.xcore.xarr.xc1_8.qb)={vdd} v(xdut.xcore.xarr.xc1_9.q)=0 v(xdut.xcore.xarr.xc1_9.qb)={vdd} v(xdut.xcore.xarr.xc1_10.q)=0 v(xdut.xcore.xarr.xc1_10.qb)={vdd} v(xdut.xcore.xarr.xc1_11.q)=0 v(xdut.xcore.xarr.xc1_11.qb)={vdd} v(xdut.xcore.xarr.xc1_12.q)=0 v(xdut.xcore.xarr.xc1_12.qb)={vdd} v(xdut.xcore.xarr.xc1_13.q)=0 v(xdut.xcore.xarr.xc1_13.qb)={vdd} v(xdut.xcore.xarr.xc1_14.q)=0 v(xdut.xcore.xarr.xc1_14.qb)={vdd} v(xdut.xcore.xarr.xc1_15.q)=0 v(xdut.xcore.xarr.xc1_15.qb)={vdd}
 .ic v(xdut.xcore.xarr.xc2_0.q)=0 v(xdut.xcore.xarr.xc2_0.qb)={vdd} v(xdut.xcore.xarr.xc2_1.q)=0 v(xdut.xcore.xarr.xc2_1.qb)={vdd} v(xdut.xcore.xarr.xc2_2.q)=0 v(xdut.xcore.xarr.xc2_2.qb)={vdd} v(xdut.xcore.xarr.xc2_3.q)=0 v(xdut.xcore.xarr.xc2_3.qb)={vdd} v(xdut.xcore.xarr.xc2_4.q)=0 v(xdut.xcore.xarr.xc2_4.qb)={vdd} v(xdut.xcore.xarr.xc2_5.q)=0 v(xdut.xcore.xarr.xc2_5.qb)={vdd} v(xdut.xcore.xarr.xc2_6.q)=0 v(xdut.xcore.xarr.xc2_6.qb)={vdd} v(xdut.xcore.xarr.xc2_7.q)=0 v(xdut.xcore.xarr.xc2_7.qb)={vdd} v(xdut.xcore.xarr.xc2_8.q)=0 v(xdut.xcore.xarr.xc2_8.qb)={vdd} v(xdut.xcore.xarr.xc2_9.q)=0 v(xdut.xcore.xarr.xc2_9.qb)={vdd} v(xdut.xcore.xarr.xc2_10.q)=0 v(xdut.xcore.xarr.xc2_10.qb)={vdd} v(xdut.xcore.xarr.xc2_11.q)=0 v(xdut.xcore.xarr.xc2_11.qb)={vdd} v(xdut.xcore.xarr.xc2_12.q)=0 v(xdut.xcore.xarr.xc2_12.qb)={vdd} v(xdut.xcore.xarr.xc2_13.q)=0 v(xdut.xcore.xarr.xc2_13.qb)={vdd} v(xdut.xcore.xarr.xc2_14.q)=0 v(xdut.xcore.xarr.xc2_14.qb)={vdd} v(xdut.xcore.xarr.xc2_15.q)=0 v(xdut.xcore.xarr.xc2_15.qb)={vdd}
@@ -69,9 +85,8 @@ RSTEPL stepw stepl 150
 CSTEPL stepl 0 1p
 BSTEPR stepr 0 V = max(V(stepw) - V(stepl), 0) * sin(6.2831853 * 3.125e9 * time)
 CSTEPR stepr 0 1p
-.option reltol=1e-4
 .save v(vdd) v(q3) v(q2) v(q1) v(q0) v(clk) v(ready)
-.tran 50p 146.0n 0 0.5n uic
+.tran 50p 74.8n 0 0.5n uic
 .control
 set wr_singlescale
 set wr_vecnames

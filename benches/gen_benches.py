@@ -53,12 +53,27 @@ def decoder():
                           stim.decoder_schedule(), "decoder")
 
 
+def awake_bench(title, sched, name, save=Q_SAVE, options=None, bits=None, stop_ns=None, extra=()):
+    """A deck of the schedule that starts in ON (awake_state()); the array
+    starts from bits[row][col], or all 0.  The run ends at stop_ns, or 1 ns
+    after the edge that follows the schedule."""
+    last = sched[-1].edge + 1
+    b = stim.Bench(title, tstop_ns=stim.edge_ns(last) + 1.0 if stop_ns is None else stop_ns, awake=True)
+    b.run_clock(0, last)
+    b.apply(sched)
+    b.apply([stim.Access(last, "n")])
+    ic = awake_state() + list(extra)
+    if bits is None:
+        return b.deck(ic, [], [f"{name}.dat"] + save, options=options)
+    return b.deck(ic + gen_array.ic_lines(bits), [], [f"{name}.dat"] + save, options=options, includes=())
+
+
 def access():
-    # At the default reltol the access lands 3% late against 1e-4 (1e-4 is
-    # within 0.6% of 5e-5), so this deck keeps the tighter setting.
-    return schedule_bench("MIYO access: far-end word read 0 to 1 and 1 to 0, then FAST toggled while idle",
-                          stim.access_schedule(), "access", options="reltol=1e-4",
-                          bits=stim.access_background())
+    sched = stim.access_schedule()
+    steps = stim.access_steps([a.edge for a in sched if a.tag == "measure"])
+    return awake_bench("MIYO access: far-end word read 0 to 1 and 1 to 0, then FAST toggled while idle",
+                       sched, "access", bits=stim.access_background(), extra=steps,
+                       stop_ns=stim.edge_ns(sched[-1].edge + 1) - stim.STOP_BEFORE_EDGE_NS)
 
 
 def power():

@@ -202,30 +202,33 @@ def word_valid_time(table, edge, word, vdd, t_from=None):
     return latest
 
 
-def access(table, schedule=None):
+def access(table, schedule=None, start=stim.ACCESS_Q_START):
     """t_access_ns: CLK at 50% to the last Q bit within 10% of its expected rail,
     the slower of the 0-to-1 and the 1-to-0 read; q_hold_errors: Q bits that
-    leave their rail while FAST toggles over idle cycles."""
+    leave their rail while FAST toggles over idle cycles.  Q holds `start`
+    before the first read."""
     schedule = stim.access_schedule() if schedule is None else schedule
     vdd = table.supply()
     worst = None
-    previous = None
+    previous = start
     for a in schedule:
         if a.op != "r":
             continue
         if a.tag == "measure":
-            if previous is None:
-                raise MeasureError("a measured read has no read before it")
             t_edge = clock_edge(table, a.edge, vdd)
             # a bit that changes must start on its old rail: one already on the
             # new rail at the edge would be timed at zero without switching
             for i, q in enumerate(stim.Q_PINS):
-                old, new = (previous.data >> (3 - i)) & 1, (a.data >> (3 - i)) & 1
+                old, new = (previous >> (3 - i)) & 1, (a.data >> (3 - i)) & 1
                 if old != new and level(table.at(f"v({q})", t_edge), vdd) != old:
                     raise MeasureError(f"{q} is not on its old rail at the read at edge {a.edge}")
-            t = word_valid_time(table, a.edge, a.data, vdd, t_from=t_edge) - t_edge
-            worst = t if worst is None else max(worst, t)
-        previous = a
+            t_valid = word_valid_time(table, a.edge, a.data, vdd, t_from=t_edge)
+            # past the deck's step control the time would come from long steps
+            if t_valid > (stim.edge_ns(a.edge) + stim.ACCESS_WINDOW_NS[1]) * 1e-9:
+                raise MeasureError(f"Q is valid {(t_valid - t_edge) * 1e9:.3f} ns after the edge {a.edge}, "
+                                   "past the step control's window (stim.ACCESS_WINDOW_NS)")
+            worst = t_valid - t_edge if worst is None else max(worst, t_valid - t_edge)
+        previous = a.data
     if worst is None:
         raise MeasureError("the schedule has no measured read")
     hold = [a for a in schedule if a.tag == "hold"]

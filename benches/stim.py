@@ -265,17 +265,44 @@ def sense_steps(ctrl):
 # ---- access: a far-end word read both ways, then FAST toggled over idle cycles ----
 ACCESS_FAR = word_addr(15, 3)     # row 15, mux 3: bit 3 sits on column 15, the far end
 ACCESS_NEAR = word_addr(14, 3)    # another row, same columns
+# Decks that start awake leave edge 0 idle while the nodes that start at 0 V
+# settle; a write at edge 0 was lost in a trial.
+AWAKE_FIRST_EDGE = 1
+ACCESS_Q_START = 0x0              # Q as an awake deck starts
+STOP_BEFORE_EDGE_NS = 0.2         # a run can end here: Q is read 0.3 ns before the edge
 
 
-def access_schedule(start=FIRST_ACCESS_EDGE):
+def access_schedule(start=AWAKE_FIRST_EDGE):
     e = start
-    acc = [Access(e, "r", ACCESS_NEAR, 0x0, tag="prime"),
-           Access(e + 1, "r", ACCESS_FAR, 0xF, tag="measure"),     # every bit 0 -> 1
-           Access(e + 2, "r", ACCESS_NEAR, 0x0, tag="measure")]    # every bit 1 -> 0
+    acc = [Access(e, "r", ACCESS_FAR, 0xF, tag="measure"),         # every bit 0 -> 1
+           Access(e + 1, "r", ACCESS_NEAR, 0x0, tag="measure")]    # every bit 1 -> 0
     # idle cycles: FAST flips to the other mode and back twice; Q must hold
-    for i, f in enumerate((0, 1, 0, 1, 1)):
-        acc.append(Access(e + 3 + i, "n", fast=f, tag="hold"))
+    for i, f in enumerate((0, 1, 0, 1)):
+        acc.append(Access(e + 2 + i, "n", fast=f, tag="hold"))
     return acc
+
+
+# Step control over the measured reads.  At the default reltol the access
+# came out 1.9% late (ss, 85 C, fast mode), because the steps from CLK to Q
+# were too long: with steps held near 15 ps there it lands within 0.1% of
+# reltol 1e-4, and the idle cycles keep the default steps.
+ACCESS_RIPPLE_GHZ = 6.25
+ACCESS_WINDOW_NS = (0.1, 3.5)     # from before each measured edge to after it
+
+
+def access_steps(edges):
+    """Lines of a bench-side ripple on a 1 pF probe, the same device as
+    sense_steps(), switched on from ACCESS_WINDOW_NS[0] before each of the
+    given CLK edges to ACCESS_WINDOW_NS[1] after it; it loads nothing."""
+    before, after = ACCESS_WINDOW_NS
+    points = ["0 0"]
+    for e in edges:
+        t0, t1 = edge_ns(e) - before, edge_ns(e) + after
+        points += [f"{t0:.4f}n 0", f"{t0 + EDGE_NS:.4f}n 1", f"{t1:.4f}n 1", f"{t1 + EDGE_NS:.4f}n 0"]
+    return ["* step control from CLK to Q over the measured reads",
+            f"VSTEPA stepa 0 PWL({' '.join(points)})",
+            f"BSTEPB stepb 0 V = V(stepa) * {{vdd}} / 2 * sin(6.2831853 * {ACCESS_RIPPLE_GHZ}e9 * time)",
+            "CSTEPB stepb 0 1p"]
 
 
 def access_background():

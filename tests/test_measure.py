@@ -302,7 +302,7 @@ def access_table(tmp_path, sig, name="bench.dat"):
     ([1.234, 0.800, 1.100, 0.900], [0.700, 0.950, 1.000, 0.600], 1.234),   # the 0-to-1 read is slower
     ([0.900, 0.800, 1.100, 0.700], [0.700, 0.950, 1.000, 1.567], 1.567),   # the 1-to-0 read is slower
     ([0.900, 1.345, 1.100, 0.700], [0.700, 0.950, 1.000, 0.600], 1.345),   # the slowest bit is not Q3 or Q0
-    ([0.900, 0.800, 1.100, 0.700], [0.700, 9.200, 1.000, 0.600], 9.200),   # late in the cycle, before the sample
+    ([0.900, 0.800, 1.100, 0.700], [0.700, 3.200, 1.000, 0.600], 3.200),   # just inside the step control's window
 ])
 def test_access_known_delay(tmp_path, rise, fall, want):
     f = measure.access(access_table(tmp_path, access_signals(rise, fall)))
@@ -352,6 +352,29 @@ def test_access_bit_already_on_its_new_rail_raises(tmp_path):
     sig[q_name(0)] = Wave(VDD).cross(stim.edge_ns(DOWN.edge) + CLK_DELAY + 1.0, 0.0)
     with pytest.raises(MeasureError):
         measure.access(access_table(tmp_path, sig))
+
+
+@pytest.mark.parametrize("read", ["up", "down"])
+def test_access_past_the_step_control_window_raises(tmp_path, read):
+    # Q valid 3.3 ns after CLK at 50%, 3.55 ns after the planned edge: the
+    # deck's short steps end 3.5 ns after it
+    late = [1.0, 1.0, 3.3, 1.0]
+    sig = access_signals(late if read == "up" else [1.0] * 4, late if read == "down" else [1.0] * 4)
+    assert stim.ACCESS_WINDOW_NS[1] == 3.5
+    with pytest.raises(MeasureError):
+        measure.access(access_table(tmp_path, sig))
+
+
+def test_access_first_read_starts_from_the_given_word(tmp_path):
+    # Q starts at 1111: with that as the start, the 0-to-1 read has no bit to
+    # switch and its bits are not on their old rail, which raises
+    sig = access_signals([1.0] * 4, [1.0] * 4)
+    for i in range(4):
+        sig[q_name(i)] = Wave(VDD).cross(stim.edge_ns(DOWN.edge) + CLK_DELAY + 1.0, 0.0)
+    table_ = access_table(tmp_path, sig)
+    with pytest.raises(MeasureError):
+        measure.access(table_)
+    assert measure.access(table_, start=0xF)["t_access_ns"] == pytest.approx(1.0, abs=PS)
 
 
 def test_access_no_clock_edge_raises(tmp_path):

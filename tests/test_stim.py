@@ -94,7 +94,7 @@ def test_access_measured_reads_switch_every_bit_both_ways():
     acc = stim.access_schedule()
     bits = stim.access_background()
     mem = {addr: sum(bits[addr >> 2][4 * b + (addr & 3)] << b for b in range(4)) for addr in range(64)}
-    q, seen = None, []
+    q, seen = stim.ACCESS_Q_START, []
     for a in acc:
         if a.op == "w":
             mem[a.addr] = a.data
@@ -115,6 +115,35 @@ def test_access_idle_cycles_toggle_fast_both_ways():
     assert hold[0].edge == reads(acc, "measure")[-1].edge + 1 and acc[-1] == hold[-1]
     f = [1] + [a.fast for a in hold]
     assert (1, 0) in zip(f, f[1:]) and (0, 1) in zip(f, f[1:]) and f[-1] == 1
+
+
+# ---- access: step control over the measured reads --------------------------
+
+def pwl_level(line, t_ns):
+    """The value of a PWL source line at t_ns (linear between its points)."""
+    body = line[line.index("PWL(") + 4:line.rindex(")")].split()
+    pts = [(float(t.rstrip("n")), float(v)) for t, v in zip(body[::2], body[1::2])]
+    for (t0, v0), (t1, v1) in zip(pts, pts[1:]):
+        if t0 <= t_ns <= t1:
+            return v0 if t1 == t0 else v0 + (v1 - v0) * (t_ns - t0) / (t1 - t0)
+    return pts[-1][1]
+
+
+def test_access_steps_cover_each_measured_read_only():
+    measured = [a.edge for a in stim.access_schedule() if a.tag == "measure"]
+    lines = stim.access_steps(measured)
+    window = next(x for x in lines if x.startswith("VSTEPA"))
+    before, after = stim.ACCESS_WINDOW_NS
+    assert (before, after) == (0.1, 3.5)
+    for e in measured:
+        t = stim.edge_ns(e)
+        assert pwl_level(window, t - before - 0.01) == 0
+        assert pwl_level(window, t - before + stim.EDGE_NS) == 1
+        assert pwl_level(window, t + after) == 1
+        assert pwl_level(window, t + after + stim.EDGE_NS + 0.01) == 0
+    hold = [a.edge for a in stim.access_schedule() if a.tag == "hold"]
+    assert all(pwl_level(window, stim.edge_ns(e) + 1.0) == 0 for e in hold)
+    assert any("V(stepa)" in x and f"{stim.ACCESS_RIPPLE_GHZ}e9" in x for x in lines)
 
 
 # ---- wake --------------------------------------------------------------------
