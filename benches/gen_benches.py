@@ -77,8 +77,11 @@ def access():
 
 
 def power():
-    return schedule_bench("MIYO power: write word k, read it, 16 words, 100 MHz",
-                          stim.power_schedule(), "power", save=Q_SAVE + ["i(vdd)"])
+    # the run ends just after the edge of the last write, whose inputs the
+    # last averaged cycle carries
+    sched = stim.power_schedule()
+    return awake_bench("MIYO power: write word k, read it, 9 words, 100 MHz",
+                       sched, "power", save=Q_SAVE + ["i(vdd)"], stop_ns=stim.edge_ns(sched[-1].edge) + 0.5)
 
 
 def wake():

@@ -261,13 +261,15 @@ def integrate(t, y, t0, t1):
 
 
 def power(table, schedule=None):
-    """avg_uw: average power drawn from VDD over whole cycles after the first
-    two accesses (i(vdd) is the source's current, negative when it supplies)."""
+    """avg_uw: average power drawn from VDD over the whole cycles of the
+    accesses tagged 'power', from the first one's edge to the edge after the
+    last (i(vdd) is the source's current, negative when it supplies)."""
     schedule = stim.power_schedule() if schedule is None else schedule
+    averaged = [a.edge for a in schedule if a.tag == "power"]
+    if not averaged:
+        raise MeasureError("the schedule has no access to average over")
     vdd = table.supply()
-    first = schedule[stim.POWER_SKIP_ACCESSES].edge
-    last = schedule[-1].edge + 1
-    t0, t1 = stim.edge_ns(first) * 1e-9, stim.edge_ns(last) * 1e-9
+    t0, t1 = stim.edge_ns(averaged[0]) * 1e-9, stim.edge_ns(averaged[-1] + 1) * 1e-9
     charge = -integrate(table.t, table["i(vdd)"], t0, t1)
     return {"avg_uw": vdd * charge / (t1 - t0) * 1e6}
 

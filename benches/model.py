@@ -599,7 +599,7 @@ def main(argv=None):
     for mode, level in MODES.items():
         reads, wrong, power = icarus(work, params, level, PATH_SCHEDULES[mode], "path",
                                      preload=path_memory(), offset=MODEL_FIRST_EDGE)
-        _, wrong_alt, alternating = icarus(work, params, level, stim.power_schedule(), "alternating")
+        _, wrong_alt, alternating = icarus(work, params, level, stim.power_schedule(MODEL_FIRST_EDGE), "alternating")
         if wrong or wrong_alt:
             raise MeasureError(f"the model read {wrong + wrong_alt} wrong words, FAST = {level}")
         model_ns = reads[level]

@@ -313,16 +313,24 @@ def access_background():
     return bits
 
 
-# ---- power: write word k, read it, k through the checker's words ----
-def power_schedule(start=FIRST_ACCESS_EDGE):
+# ---- power: write word k, read it, over the first checker words ----
+POWER_PAIRS = 8     # pairs averaged, after a first pair that is not
+
+
+def power_schedule(start=AWAKE_FIRST_EDGE):
+    """Write word k, read it, for the first POWER_PAIRS + 1 checker words,
+    then the next word's write.  The pairs after the first are averaged (tag
+    'power').  Each cycle carries the input change for the next access, so
+    the last averaged cycle needs the write after it."""
+    words = checker_words()
     acc, e = [], start
-    for k, a in enumerate(checker_words()):
-        acc.append(Access(e, "w", a, checker_data(k))); e += 1
-        acc.append(Access(e, "r", a, checker_data(k), tag="power")); e += 1
+    for k in range(POWER_PAIRS + 1):
+        tag = "power" if k else "lead"
+        acc.append(Access(e, "w", words[k], checker_data(k), tag=tag)); e += 1
+        acc.append(Access(e, "r", words[k], checker_data(k), tag=tag)); e += 1
+    k = POWER_PAIRS + 1
+    acc.append(Access(e, "w", words[k], checker_data(k), tag="next"))
     return acc
-
-
-POWER_SKIP_ACCESSES = 2   # power is averaged over whole cycles after the first two
 
 
 # ---- wake: two wakes, each with refused writes before READY ----

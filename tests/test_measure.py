@@ -182,7 +182,7 @@ def test_main_reads_the_folder_from_signoff_dir(tmp_path, monkeypatch, capsys):
     power_table(tmp_path, name="power.dat")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     measure.main(["power"])
-    assert capsys.readouterr().out.split() == ["avg_uw", "=", "72"]
+    assert capsys.readouterr().out.split() == ["avg_uw", "=", "87.75"]
 
 
 def test_script_fails_with_a_message_on_a_missing_table(tmp_path):
@@ -403,41 +403,47 @@ def test_access_hold_errors(tmp_path, glitches, errors, cycle):
 # ---- power -------------------------------------------------------------------
 
 def power_signals(sign=1.0):
-    """-50 uA all along; -1 mA pulses over 82..88 ns and 383..389 ns, which
-    straddle the window [edge 8, edge 38] = [85, 385] ns and put 3 pC and 2 pC
-    into it; -5 mA before the window.  Charge in the window: 15 + 5 = 20 pC."""
-    sched = stim.power_schedule()
-    assert stim.edge_ns(sched[stim.POWER_SKIP_ACCESSES].edge) == 85.0
-    assert stim.edge_ns(sched[-1].edge + 1) == 385.0
-    amps = (Wave(-50e-6).ramp(10, 10.1, -5.05e-3).ramp(70, 70.1, -50e-6)
-            .ramp(81.95, 82.05, -1.05e-3).ramp(87.95, 88.05, -50e-6)
-            .ramp(382.95, 383.05, -1.05e-3).ramp(388.95, 389.05, -50e-6))
+    """-50 uA all along; -1 mA pulses over 32..38 ns and 193..199 ns, which
+    straddle the window [edge 3, edge 19] = [35, 195] ns and put 3 pC and 2 pC
+    into it; -5 mA before the window.  Charge in the window: 8 + 5 = 13 pC."""
+    averaged = [a.edge for a in stim.power_schedule() if a.tag == "power"]
+    assert stim.edge_ns(averaged[0]) == 35.0
+    assert stim.edge_ns(averaged[-1] + 1) == 195.0
+    amps = (Wave(-50e-6).ramp(10, 10.1, -5.05e-3).ramp(20, 20.1, -50e-6)
+            .ramp(31.95, 32.05, -1.05e-3).ramp(37.95, 38.05, -50e-6)
+            .ramp(192.95, 193.05, -1.05e-3).ramp(198.95, 199.05, -50e-6))
     return {"v(vdd)": const(VDD), "i(vdd)": amps.scaled(sign)}
 
 
 def power_table(tmp_path, sign=1.0, name="bench.dat"):
-    return table(tmp_path, power_signals(sign), 400, 1, name)
+    return table(tmp_path, power_signals(sign), 210, 1, name)
 
 
 def test_power_known_charge(tmp_path):
-    # 20 pC in 300 ns at 1.08 V: 1.08 * 20e-12 / 300e-9 = 72 uW
-    assert measure.power(power_table(tmp_path))["avg_uw"] == pytest.approx(72.0, abs=1e-3)
+    # 13 pC in 160 ns at 1.08 V: 1.08 * 13e-12 / 160e-9 = 87.75 uW
+    assert measure.power(power_table(tmp_path))["avg_uw"] == pytest.approx(87.75, abs=1e-3)
 
 
 def test_power_sign(tmp_path):
     # a source that sinks current is not drawing power
-    assert measure.power(power_table(tmp_path, sign=-1.0))["avg_uw"] == pytest.approx(-72.0, abs=1e-3)
+    assert measure.power(power_table(tmp_path, sign=-1.0))["avg_uw"] == pytest.approx(-87.75, abs=1e-3)
 
 
 def test_main_power_prints_its_figure(tmp_path, capsys):
     power_table(tmp_path, name="power.dat")
-    assert run_main("power", tmp_path, capsys) == {"avg_uw": pytest.approx(72.0, abs=1e-3)}
+    assert run_main("power", tmp_path, capsys) == {"avg_uw": pytest.approx(87.75, abs=1e-3)}
+
+
+def test_power_schedule_with_nothing_to_average_raises(tmp_path):
+    untagged = [stim.Access(a.edge, a.op, a.addr, a.data) for a in stim.power_schedule()]
+    with pytest.raises(MeasureError):
+        measure.power(power_table(tmp_path), untagged)
 
 
 def test_power_run_shorter_than_the_window_raises(tmp_path):
     sig = {"v(vdd)": const(VDD), "i(vdd)": const(-50e-6)}
     with pytest.raises(MeasureError):
-        measure.power(table(tmp_path, sig, 380, 1))
+        measure.power(table(tmp_path, sig, 190, 1))
 
 
 # ---- wake --------------------------------------------------------------------

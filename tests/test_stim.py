@@ -146,6 +146,27 @@ def test_access_steps_cover_each_measured_read_only():
     assert any("V(stepa)" in x and f"{stim.ACCESS_RIPPLE_GHZ}e9" in x for x in lines)
 
 
+# ---- power -------------------------------------------------------------------
+
+def test_power_alternates_write_and_read_of_each_word():
+    acc = stim.power_schedule()
+    assert [a.edge for a in acc] == list(range(stim.AWAKE_FIRST_EDGE, stim.AWAKE_FIRST_EDGE + len(acc)))
+    for w, r in zip(acc[::2], acc[1::2]):
+        assert (w.op, r.op) == ("w", "r") and (w.addr, w.data) == (r.addr, r.data) and w.tag == r.tag
+    assert acc[-1].op == "w" and acc[-1].tag == "next"
+
+
+def test_power_averages_pairs_after_the_first_and_both_data_alike():
+    acc = stim.power_schedule()
+    words = stim.checker_words()
+    averaged = [a for a in acc if a.tag == "power"]
+    assert [a.tag for a in acc[:2]] == ["lead", "lead"] and acc[2:-1] == averaged
+    writes = [a for a in averaged if a.op == "w"]
+    assert len(writes) == stim.POWER_PAIRS == 8
+    assert [a.addr for a in writes] == words[1:9] and acc[-1].addr == words[9]
+    assert Counter(a.data for a in writes) == {0b0101: 4, 0b1010: 4}
+
+
 # ---- wake --------------------------------------------------------------------
 
 RELEASES, WAKE_ACC, SLEEP_EDGE, STOP_EDGE, RESTART_EDGE = stim.wake_plan()
