@@ -88,16 +88,20 @@ def wake():
     releases, acc, sleep_edge, stop_edge, restart_edge = stim.wake_plan()
     last = acc[-1].edge + 1
     b = stim.Bench("MIYO wake: first correct read after sleep release, from power-up and after 2 us asleep",
-                   tstop_ns=stim.edge_ns(last) + 1.0)
+                   tstop_ns=stim.edge_ns(last) - stim.STOP_BEFORE_EDGE_NS)
     b.run_clock(0, stop_edge)
     b.run_clock(restart_edge, last)
-    b.set_pin("SLEEP", 0.0, 1)
+
+    # reset released before edge 0, SLEEP high from power-up to the first release
+    b.pins["RST_N"] = stim.Pwl(0)
+    b.set_pin("RST_N", stim.WAKE_RST_RELEASE_NS, 1)
     b.pins["SLEEP"] = stim.Pwl(1)
     b.set_pin("SLEEP", releases[0][0], 0)
     b.set_pin("SLEEP", stim.edge_ns(sleep_edge) - stim.SETUP_NS, 1)
     b.set_pin("SLEEP", releases[1][0], 0)
     b.apply(acc)
     b.apply([stim.Access(last, "n")])
+
     bits = [[stim.pattern_bit(r, c) for c in range(16)] for r in range(16)]
     ic = ["* the state after a long sleep: the array holds its pattern, VDDP and the",
           "* bitlines and data lines have discharged"]
@@ -106,7 +110,8 @@ def wake():
     nodes += [f"xdut.xcore.{n}{b}" for b in range(4) for n in ("dl", "dlb")]
     ic.append(".ic " + " ".join(f"v({n})=0" for n in nodes))
     save = Q_SAVE + ["v(sleep)", "v(xdut.vddp)", "v(xdut.hm_n)", "i(vdd)"] + stim.POWERUP_NODES
-    return b.deck(ic, [], ["wake.dat"] + save, tmax_ns=5.0, includes=())
+    # the 2 us with CLK stopped is a slow decay, which 20 ns steps follow
+    return b.deck(ic, [], ["wake.dat"] + save, tmax_ns=20.0, includes=())
 
 
 def sleep_bench(title):

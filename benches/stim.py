@@ -335,9 +335,14 @@ def power_schedule(start=AWAKE_FIRST_EDGE):
 
 # ---- wake: two wakes, each with refused writes before READY ----
 WAKE_WORD = word_addr(15, 3)
-WAKE_RST_EDGE = 3          # SLEEP released 0.5 ns after this edge (reset long done)
+WAKE_RST_RELEASE_NS = 2.0  # RST_N rises before edge 0, so the synchroniser frees the sequencer at edge 1
+WAKE_RST_EDGE = 1          # SLEEP released 0.5 ns after this edge (reset done)
 WAKE_RELEASE_AFTER_NS = 0.5
 WAKE_SLEEP_US = 2.0        # clock stopped this long in the second sleep
+# Reads of each wake: a read at w + 4 starts 49.5 ns after the release, so
+# its Q could not be valid within the 50 ns limit, and two reads time every
+# wake that can pass.
+WAKE_READS = 2
 # latched state at the end of WEAK: input latches, precharge, sense and output latches
 POWERUP_NODES = (["v(xdut.xcore.enl)", "v(xdut.xcore.cel)", "v(xdut.xcore.pre_n)"]
                  + [f"v(xdut.xcore.{n}{b})" for b in range(4) for n in ("dl", "dlb")]
@@ -364,18 +369,19 @@ def wake_plan():
     w = rel1 + 1                                 # edge w: first edge after the release
     acc += [Access(w, "w", WAKE_WORD, p1 ^ 0xF, tag="refused"),
             Access(w + 1, "w", WAKE_WORD, p1 ^ 0xF, tag="refused")]
-    acc += [Access(w + 2 + i, "r", WAKE_WORD, p1, tag="wake1") for i in range(3)]
-    e = w + 5
+    acc += [Access(w + 2 + i, "r", WAKE_WORD, p1, tag="wake1") for i in range(WAKE_READS)]
+    # The edge that sees SLEEP enters DRAIN and completes its access, so the
+    # data that the second wake must find is written there.
+    sleep_edge = w + 2 + WAKE_READS
     p2 = p1 ^ 0xF
-    acc.append(Access(e, "w", WAKE_WORD, p2))    # the data the second wake must find
-    sleep_edge = e + 1                           # SLEEP seen here; OFF at the next edge
-    acc.append(Access(sleep_edge, "n"))
-    stop_edge = sleep_edge + 2                   # CLK stops after this edge (OFF reached)
+    acc.append(Access(sleep_edge, "w", WAKE_WORD, p2))
+    stop_edge = sleep_edge + 1                   # OFF reached here; CLK stops after it
+    acc.append(Access(stop_edge, "n"))
     restart_edge = stop_edge + int(round(WAKE_SLEEP_US * 1000 / PERIOD_NS))
     w2 = restart_edge + 1
     acc += [Access(w2, "w", WAKE_WORD, p2 ^ 0xF, tag="refused"),
             Access(w2 + 1, "w", WAKE_WORD, p2 ^ 0xF, tag="refused")]
-    acc += [Access(w2 + 2 + i, "r", WAKE_WORD, p2, tag="wake2") for i in range(3)]
+    acc += [Access(w2 + 2 + i, "r", WAKE_WORD, p2, tag="wake2") for i in range(WAKE_READS)]
     releases = [(edge_ns(rel1) + WAKE_RELEASE_AFTER_NS, "wake1"),
                 (edge_ns(restart_edge) + WAKE_RELEASE_AFTER_NS, "wake2")]
     return releases, acc, sleep_edge, stop_edge, restart_edge

@@ -5,35 +5,35 @@
 .include spice/miyo_top.sp
 VDD vdd 0 {vdd}
 VBUF vbuf 0 {vdd}
-VCLK clk_s 0 PWL(0.0000n 0 4.9500n 0 5.0500n {vdd} 9.9500n {vdd} 10.0500n 0 14.9500n 0 15.0500n {vdd} 19.9500n {vdd} 20.0500n 0 24.9500n 0 25.0500n {vdd} 29.9500n {vdd} 30.0500n 0 34.9500n 0 35.0500n {vdd} 39.9500n {vdd} 40.0500n 0 44.9500n 0 45.0500n {vdd} 49.9500n {vdd} 50.0500n 0 54.9500n 0 55.0500n {vdd} 59.9500n {vdd} 60.0500n 0 64.9500n 0 65.0500n {vdd} 69.9500n {vdd} 70.0500n 0 74.9500n 0 75.0500n {vdd} 79.9500n {vdd} 80.0500n 0 84.9500n 0 85.0500n {vdd} 89.9500n {vdd} 90.0500n 0 94.9500n 0 95.0500n {vdd} 99.9500n {vdd} 100.0500n 0 104.9500n 0 105.0500n {vdd} 109.9500n {vdd} 110.0500n 0 114.9500n 0 115.0500n {vdd} 119.9500n {vdd} 120.0500n 0 124.9500n 0 125.0500n {vdd} 129.9500n {vdd} 130.0500n 0 2124.9500n 0 2125.0500n {vdd} 2129.9500n {vdd} 2130.0500n 0 2134.9500n 0 2135.0500n {vdd} 2139.9500n {vdd} 2140.0500n 0 2144.9500n 0 2145.0500n {vdd} 2149.9500n {vdd} 2150.0500n 0 2154.9500n 0 2155.0500n {vdd} 2159.9500n {vdd} 2160.0500n 0 2164.9500n 0 2165.0500n {vdd} 2169.9500n {vdd} 2170.0500n 0 2174.9500n 0 2175.0500n {vdd} 2179.9500n {vdd} 2180.0500n 0 2184.9500n 0 2185.0500n {vdd} 2189.9500n {vdd} 2190.0500n 0)
+VCLK clk_s 0 PWL(0.0000n 0 4.9500n 0 5.0500n {vdd} 9.9500n {vdd} 10.0500n 0 14.9500n 0 15.0500n {vdd} 19.9500n {vdd} 20.0500n 0 24.9500n 0 25.0500n {vdd} 29.9500n {vdd} 30.0500n 0 34.9500n 0 35.0500n {vdd} 39.9500n {vdd} 40.0500n 0 44.9500n 0 45.0500n {vdd} 49.9500n {vdd} 50.0500n 0 54.9500n 0 55.0500n {vdd} 59.9500n {vdd} 60.0500n 0 64.9500n 0 65.0500n {vdd} 69.9500n {vdd} 70.0500n 0 74.9500n 0 75.0500n {vdd} 79.9500n {vdd} 80.0500n 0 2074.9500n 0 2075.0500n {vdd} 2079.9500n {vdd} 2080.0500n 0 2084.9500n 0 2085.0500n {vdd} 2089.9500n {vdd} 2090.0500n 0 2094.9500n 0 2095.0500n {vdd} 2099.9500n {vdd} 2100.0500n 0 2104.9500n 0 2105.0500n {vdd} 2109.9500n {vdd} 2110.0500n 0 2114.9500n 0 2115.0500n {vdd} 2119.9500n {vdd} 2120.0500n 0 2124.9500n 0 2125.0500n {vdd} 2129.9500n {vdd} 2130.0500n 0)
 XBCLK clk clk_s vbuf 0 sg13g2_buf_2
-VCE ce_s 0 PWL(0.0000n 0 41.0000n 0 41.1000n {vdd} 101.0000n {vdd} 101.1000n 0 2131.0000n 0 2131.1000n {vdd} 2181.0000n {vdd} 2181.1000n 0)
+VCE ce_s 0 PWL(0.0000n 0 21.0000n 0 21.1000n {vdd} 71.0000n {vdd} 71.1000n 0 2081.0000n 0 2081.1000n {vdd} 2121.0000n {vdd} 2121.1000n 0)
 XBCE ce ce_s vbuf 0 sg13g2_buf_1
-VWE we_s 0 PWL(0.0000n 0 41.0000n 0 41.1000n {vdd} 61.0000n {vdd} 61.1000n 0 91.0000n 0 91.1000n {vdd} 101.0000n {vdd} 101.1000n 0 2131.0000n 0 2131.1000n {vdd} 2151.0000n {vdd} 2151.1000n 0)
+VWE we_s 0 PWL(0.0000n 0 21.0000n 0 21.1000n {vdd} 41.0000n {vdd} 41.1000n 0 61.0000n 0 61.1000n {vdd} 71.0000n {vdd} 71.1000n 0 2081.0000n 0 2081.1000n {vdd} 2101.0000n {vdd} 2101.1000n 0)
 XBWE we we_s vbuf 0 sg13g2_buf_1
-VA5 a5_s 0 PWL(0.0000n 0 41.0000n 0 41.1000n {vdd} 101.0000n {vdd} 101.1000n 0 2131.0000n 0 2131.1000n {vdd} 2181.0000n {vdd} 2181.1000n 0)
+VA5 a5_s 0 PWL(0.0000n 0 21.0000n 0 21.1000n {vdd} 71.0000n {vdd} 71.1000n 0 2081.0000n 0 2081.1000n {vdd} 2121.0000n {vdd} 2121.1000n 0)
 XBA5 a5 a5_s vbuf 0 sg13g2_buf_1
-VA4 a4_s 0 PWL(0.0000n 0 41.0000n 0 41.1000n {vdd} 101.0000n {vdd} 101.1000n 0 2131.0000n 0 2131.1000n {vdd} 2181.0000n {vdd} 2181.1000n 0)
+VA4 a4_s 0 PWL(0.0000n 0 21.0000n 0 21.1000n {vdd} 71.0000n {vdd} 71.1000n 0 2081.0000n 0 2081.1000n {vdd} 2121.0000n {vdd} 2121.1000n 0)
 XBA4 a4 a4_s vbuf 0 sg13g2_buf_1
-VA3 a3_s 0 PWL(0.0000n 0 41.0000n 0 41.1000n {vdd} 101.0000n {vdd} 101.1000n 0 2131.0000n 0 2131.1000n {vdd} 2181.0000n {vdd} 2181.1000n 0)
+VA3 a3_s 0 PWL(0.0000n 0 21.0000n 0 21.1000n {vdd} 71.0000n {vdd} 71.1000n 0 2081.0000n 0 2081.1000n {vdd} 2121.0000n {vdd} 2121.1000n 0)
 XBA3 a3 a3_s vbuf 0 sg13g2_buf_1
-VA2 a2_s 0 PWL(0.0000n 0 41.0000n 0 41.1000n {vdd} 101.0000n {vdd} 101.1000n 0 2131.0000n 0 2131.1000n {vdd} 2181.0000n {vdd} 2181.1000n 0)
+VA2 a2_s 0 PWL(0.0000n 0 21.0000n 0 21.1000n {vdd} 71.0000n {vdd} 71.1000n 0 2081.0000n 0 2081.1000n {vdd} 2121.0000n {vdd} 2121.1000n 0)
 XBA2 a2 a2_s vbuf 0 sg13g2_buf_1
-VA1 a1_s 0 PWL(0.0000n 0 41.0000n 0 41.1000n {vdd} 101.0000n {vdd} 101.1000n 0 2131.0000n 0 2131.1000n {vdd} 2181.0000n {vdd} 2181.1000n 0)
+VA1 a1_s 0 PWL(0.0000n 0 21.0000n 0 21.1000n {vdd} 71.0000n {vdd} 71.1000n 0 2081.0000n 0 2081.1000n {vdd} 2121.0000n {vdd} 2121.1000n 0)
 XBA1 a1 a1_s vbuf 0 sg13g2_buf_1
-VA0 a0_s 0 PWL(0.0000n 0 41.0000n 0 41.1000n {vdd} 101.0000n {vdd} 101.1000n 0 2131.0000n 0 2131.1000n {vdd} 2181.0000n {vdd} 2181.1000n 0)
+VA0 a0_s 0 PWL(0.0000n 0 21.0000n 0 21.1000n {vdd} 71.0000n {vdd} 71.1000n 0 2081.0000n 0 2081.1000n {vdd} 2121.0000n {vdd} 2121.1000n 0)
 XBA0 a0 a0_s vbuf 0 sg13g2_buf_1
-VD3 d3_s 0 PWL(0.0000n 0 2131.0000n 0 2131.1000n {vdd})
+VD3 d3_s 0 PWL(0.0000n 0 2081.0000n 0 2081.1000n {vdd})
 XBD3 d3 d3_s vbuf 0 sg13g2_buf_1
-VD2 d2_s 0 PWL(0.0000n 0 41.0000n 0 41.1000n {vdd} 2131.0000n {vdd} 2131.1000n 0)
+VD2 d2_s 0 PWL(0.0000n 0 21.0000n 0 21.1000n {vdd} 2081.0000n {vdd} 2081.1000n 0)
 XBD2 d2 d2_s vbuf 0 sg13g2_buf_1
-VD1 d1_s 0 PWL(0.0000n 0 2131.0000n 0 2131.1000n {vdd})
+VD1 d1_s 0 PWL(0.0000n 0 2081.0000n 0 2081.1000n {vdd})
 XBD1 d1 d1_s vbuf 0 sg13g2_buf_1
-VD0 d0_s 0 PWL(0.0000n 0 41.0000n 0 41.1000n {vdd} 2131.0000n {vdd} 2131.1000n 0)
+VD0 d0_s 0 PWL(0.0000n 0 21.0000n 0 21.1000n {vdd} 2081.0000n {vdd} 2081.1000n 0)
 XBD0 d0 d0_s vbuf 0 sg13g2_buf_1
-VSLEEP sleep_s 0 PWL(0.0000n {vdd} 35.5000n {vdd} 35.6000n 0 101.0000n 0 101.1000n {vdd} 2125.5000n {vdd} 2125.6000n 0)
+VSLEEP sleep_s 0 PWL(0.0000n {vdd} 15.5000n {vdd} 15.6000n 0 61.0000n 0 61.1000n {vdd} 2075.5000n {vdd} 2075.6000n 0)
 XBSLEEP sleep sleep_s vbuf 0 sg13g2_buf_1
-VRST_N rst_n_s 0 PWL(0.0000n 0 12.0000n 0 12.1000n {vdd})
+VRST_N rst_n_s 0 PWL(0.0000n 0 2.0000n 0 2.1000n {vdd})
 XBRST_N rst_n rst_n_s vbuf 0 sg13g2_buf_1
 VFAST fast_s 0 {fast*vdd}
 XBFAST fast fast_s vbuf 0 sg13g2_buf_1
@@ -73,7 +73,7 @@ CSTEPL stepl 0 1p
 BSTEPR stepr 0 V = max(V(stepw) - V(stepl), 0) * sin(6.2831853 * 3.125e9 * time)
 CSTEPR stepr 0 1p
 .save v(vdd) v(q3) v(q2) v(q1) v(q0) v(clk) v(ready) v(sleep) v(xdut.vddp) v(xdut.hm_n) i(vdd) v(xdut.xcore.enl) v(xdut.xcore.cel) v(xdut.xcore.pre_n) v(xdut.xcore.dl0) v(xdut.xcore.dlb0) v(xdut.xcore.dl1) v(xdut.xcore.dlb1) v(xdut.xcore.dl2) v(xdut.xcore.dlb2) v(xdut.xcore.dl3) v(xdut.xcore.dlb3) v(xdut.xcore.xq0.m) v(xdut.xcore.xq0.mb) v(xdut.xcore.xq1.m) v(xdut.xcore.xq1.mb) v(xdut.xcore.xq2.m) v(xdut.xcore.xq2.mb) v(xdut.xcore.xq3.m) v(xdut.xcore.xq3.mb)
-.tran 50p 2186.0n 0 5.0n uic
+.tran 50p 2124.8n 0 20.0n uic
 .control
 set wr_singlescale
 set wr_vecnames

@@ -487,11 +487,16 @@ def first_read(tag, k):
     return [a.edge for a in WAKE_READS if a.tag == tag][k]
 
 
+def ready_up():
+    """READY up 8 ns before each wake's first read."""
+    return {tag: stim.edge_ns(first_read(tag, 0)) - 8 for tag in ("wake1", "wake2")}
+
+
 @pytest.mark.parametrize("low, high", [("wake1", "wake2"), ("wake2", "wake1")])
 def test_wake_header_steps(tmp_path, low, high):
     # VDDP reaches 80% (one wake) and 95% (the other) of VDD at the end of WEAK,
     # and VDD sources a 3 mA (one) and a 2 mA (other) peak in WEAK or ON
-    up = {"wake1": 50.0, "wake2": stim.edge_ns(first_read("wake2", 0)) - 8}
+    up = ready_up()
     sig = wake_signals(up, {"wake1": 1.0, "wake2": 1.0})
     vddp, amps = Wave(0.0), Wave(-1e-4)
     steps = {low: (0.80, 3e-3), high: (0.95, 2e-3)}
@@ -519,7 +524,7 @@ def weak_end_ns(tag):
 def test_wake_unresolved_node_at_the_end_of_weak(tmp_path, worse, better):
     # ENL sits 0.27 V above ground in one wake, PRE_N 0.108 V below VDDP in
     # the other (VDDP at 0.972 V there): the worst is 0.27 V, 25% of 1.08 V
-    up = {"wake1": 50.0, "wake2": stim.edge_ns(first_read("wake2", 0)) - 8}
+    up = ready_up()
     sig = wake_signals(up, {"wake1": 1.0, "wake2": 1.0})
     assert VDD == pytest.approx(1.08)
     enl, pre, vddp = Wave(0.0), Wave(VDD), Wave(VDD)
@@ -537,7 +542,7 @@ def test_wake_unresolved_node_at_the_end_of_weak(tmp_path, worse, better):
 
 
 def test_wake_missing_powerup_node_raises(tmp_path):
-    up = {"wake1": 50.0, "wake2": stim.edge_ns(first_read("wake2", 0)) - 8}
+    up = ready_up()
     sig = wake_signals(up, {"wake1": 1.0, "wake2": 1.0})
     del sig["v(xdut.xcore.xq2.mb)"]
     with pytest.raises(MeasureError):
@@ -545,13 +550,13 @@ def test_wake_missing_powerup_node_raises(tmp_path):
 
 
 def test_wake_plan_as_the_tests_assume():
-    assert [a.data for a in WAKE_READS] == [0b1010] * 3 + [0b0101] * 3
-    assert REL == {"wake1": 35.5, "wake2": stim.edge_ns(RESTART_EDGE) + 0.5}
+    assert [a.data for a in WAKE_READS] == [0b1010] * 2 + [0b0101] * 2
+    assert REL == {"wake1": 15.5, "wake2": stim.edge_ns(RESTART_EDGE) + 0.5}
 
 
 @pytest.mark.parametrize("d1, d2", [(2.5, 1.2), (1.0, 2.8)])   # the later wake first, then second
 def test_wake_known_times(tmp_path, d1, d2):
-    up = {"wake1": 50.0, "wake2": stim.edge_ns(first_read("wake2", 0)) - 8}
+    up = ready_up()
     f = measure.wake(wake_table(tmp_path, wake_signals(up, {"wake1": d1, "wake2": d2})))
     w1 = stim.edge_ns(first_read("wake1", 0)) + CLK_DELAY + d1 - REL["wake1"]
     w2 = stim.edge_ns(first_read("wake2", 0)) + CLK_DELAY + d2 - REL["wake2"]
@@ -573,11 +578,13 @@ def test_wake_read_before_ready_is_not_counted(tmp_path, after_ns):
 
 
 def test_main_wake_prints_its_figures(tmp_path, capsys):
-    up = {"wake1": 50.0, "wake2": stim.edge_ns(first_read("wake2", 0)) - 8}
+    up = ready_up()
     wake_table(tmp_path, wake_signals(up, {"wake1": 2.0, "wake2": 1.0}), name="wake.dat")
     out = run_main("wake", tmp_path, capsys)
-    assert out == {"first_read_ns": pytest.approx(65 + CLK_DELAY + 2.0 - 35.5, abs=PS),
-                   "first_read_power_up_ns": pytest.approx(65 + CLK_DELAY + 2.0 - 35.5, abs=PS),
+    w1 = stim.edge_ns(first_read("wake1", 0)) + CLK_DELAY + 2.0 - REL["wake1"]
+    assert w1 == pytest.approx(31.75)
+    assert out == {"first_read_ns": pytest.approx(w1, abs=PS),
+                   "first_read_power_up_ns": pytest.approx(w1, abs=PS),
                    "first_read_after_sleep_ns": pytest.approx(
                        stim.edge_ns(first_read("wake2", 0)) + CLK_DELAY + 1.0 - REL["wake2"], abs=PS),
                    "vddp_weak_end_pct": pytest.approx(100.0, abs=1e-6),
@@ -588,17 +595,17 @@ def test_main_wake_prints_its_figures(tmp_path, capsys):
 @pytest.mark.parametrize("tag, k, word", [
     ("wake2", 0, 0b1010),   # the first accepted read after sleep shows the refused writes' data
     ("wake1", 0, 0b1011),   # the first accepted read after power-up: one bit wrong
-    ("wake1", 2, 0b1000),   # a later accepted read: one bit wrong
+    ("wake1", 1, 0b1000),   # a later accepted read: one bit wrong
 ])
 def test_wake_accepted_read_with_wrong_data_raises(tmp_path, tag, k, word):
-    up = {"wake1": 50.0, "wake2": stim.edge_ns(first_read("wake2", 0)) - 8}
+    up = ready_up()
     sig = wake_signals(up, {"wake1": 1.5, "wake2": 1.5}, words={first_read(tag, k): word})
     with pytest.raises(MeasureError):
         measure.wake(wake_table(tmp_path, sig))
 
 
 def test_wake_no_read_accepted_raises(tmp_path):
-    up = {"wake1": 50.0, "wake2": WAKE_STOP_NS + 10}        # READY never rises after the sleep
+    up = {"wake1": ready_up()["wake1"], "wake2": WAKE_STOP_NS + 10}   # READY never rises after the sleep
     sig = wake_signals(up, {"wake1": 1.5, "wake2": 1.5})
     with pytest.raises(MeasureError):
         measure.wake(wake_table(tmp_path, sig))

@@ -189,10 +189,26 @@ def test_wake_refused_writes_of_other_data_come_before_the_reads(n):
 def test_wake_reads_expect_the_data_from_before_the_sleep():
     (t1, tag1), (t2, tag2) = RELEASES
     assert {a.data for a in reads(WAKE_ACC, tag1)} == {stim.pattern_word(stim.WAKE_WORD)}
-    before = [a for a in WAKE_ACC if a.op == "w" and a.tag != "refused" and a.edge < SLEEP_EDGE]
+    # the write at the edge that sees SLEEP completes in DRAIN
+    before = [a for a in WAKE_ACC if a.op == "w" and a.tag != "refused" and a.edge <= SLEEP_EDGE]
     assert {a.data for a in reads(WAKE_ACC, tag2)} == {before[-1].data}
     assert before[-1].data != stim.pattern_word(stim.WAKE_WORD)
     assert max(a.edge for a in reads(WAKE_ACC, tag1)) < SLEEP_EDGE < STOP_EDGE < RESTART_EDGE
     assert stim.edge_ns(RESTART_EDGE) < t2 < stim.edge_ns(RESTART_EDGE + 1)
     sleeping = (STOP_EDGE, RESTART_EDGE)
     assert not [a for a in WAKE_ACC if sleeping[0] < a.edge <= sleeping[1]]
+
+
+def test_wake_one_more_read_could_not_pass():
+    # a read at the edge after the last starts 49.5 ns after the release, so
+    # with any access over 0.5 ns it misses the 50 ns limit
+    for t_rel, tag in RELEASES:
+        wake_reads = reads(WAKE_ACC, tag)
+        assert len(wake_reads) == stim.WAKE_READS
+        assert stim.edge_ns(wake_reads[-1].edge + 1) - t_rel == pytest.approx(49.5)
+
+
+def test_wake_sleep_entry_takes_a_write_then_no_access():
+    sleep_entry = [a for a in WAKE_ACC if a.edge in (SLEEP_EDGE, STOP_EDGE)]
+    assert [(a.edge, a.op) for a in sleep_entry] == [(SLEEP_EDGE, "w"), (STOP_EDGE, "n")]
+    assert STOP_EDGE == SLEEP_EDGE + 1
