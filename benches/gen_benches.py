@@ -130,8 +130,16 @@ SLEEP_SAVE = ["v(vdd)", "v(xdut.vddp)", "v(xdut.hm_n)", "i(vdd)"]
 
 
 def sleep():
-    b = sleep_bench("MIYO sleep: idle current with the periphery off and CLK stopped")
-    return b.deck([], [], ["sleep.dat"] + SLEEP_SAVE, tmax_ns=10.0)
+    edge = stim.SLEEP_AWAKE_EDGE
+    b = stim.Bench("MIYO sleep: idle current with the periphery off and CLK stopped",
+                   tstop_ns=stim.edge_ns(edge + 1) + 5 * stim.SLEEP_TAU_NS + stim.SLEEP_WINDOW_NS
+                   + stim.SLEEP_MARGIN_NS,
+                   fast_param=False, awake=True)
+    b.run_clock(0, stim.SLEEP_AWAKE_STOP_EDGE)
+    b.apply([stim.Access(edge, "w", stim.checker_words()[0], 0b0101), stim.Access(edge + 1, "n")])
+    b.set_pin("SLEEP", stim.edge_ns(edge) - stim.SETUP_NS, 1)
+    # the current settles with VDDP over microseconds, so 20 ns steps suffice once CLK stops
+    return b.deck(awake_state(), [], ["sleep.dat"] + SLEEP_SAVE, tmax_ns=20.0)
 
 
 # ---- sleep_parts: where the sleep current enters from VDD ----

@@ -6,11 +6,11 @@
 .include spice/array_ic.sp
 VDD vdd 0 {vdd}
 VBUF vbuf 0 {vdd}
-VCLK clk_s 0 PWL(0.0000n 0 4.9500n 0 5.0500n {vdd} 9.9500n {vdd} 10.0500n 0 14.9500n 0 15.0500n {vdd} 19.9500n {vdd} 20.0500n 0 24.9500n 0 25.0500n {vdd} 29.9500n {vdd} 30.0500n 0 34.9500n 0 35.0500n {vdd} 39.9500n {vdd} 40.0500n 0 44.9500n 0 45.0500n {vdd} 49.9500n {vdd} 50.0500n 0 54.9500n 0 55.0500n {vdd} 59.9500n {vdd} 60.0500n 0 64.9500n 0 65.0500n {vdd} 69.9500n {vdd} 70.0500n 0 74.9500n 0 75.0500n {vdd} 79.9500n {vdd} 80.0500n 0 84.9500n 0 85.0500n {vdd} 89.9500n {vdd} 90.0500n 0 94.9500n 0 95.0500n {vdd} 99.9500n {vdd} 100.0500n 0)
+VCLK clk_s 0 PWL(0.0000n 0 4.9500n 0 5.0500n {vdd} 9.9500n {vdd} 10.0500n 0 14.9500n 0 15.0500n {vdd} 19.9500n {vdd} 20.0500n 0 24.9500n 0 25.0500n {vdd} 29.9500n {vdd} 30.0500n 0 34.9500n 0 35.0500n {vdd} 39.9500n {vdd} 40.0500n 0)
 XBCLK clk clk_s vbuf 0 sg13g2_buf_2
-VCE ce_s 0 PWL(0.0000n 0 61.0000n 0 61.1000n {vdd} 71.0000n {vdd} 71.1000n 0)
+VCE ce_s 0 PWL(0.0000n 0 11.0000n 0 11.1000n {vdd} 21.0000n {vdd} 21.1000n 0)
 XBCE ce ce_s vbuf 0 sg13g2_buf_1
-VWE we_s 0 PWL(0.0000n 0 61.0000n 0 61.1000n {vdd} 71.0000n {vdd} 71.1000n 0)
+VWE we_s 0 PWL(0.0000n 0 11.0000n 0 11.1000n {vdd} 21.0000n {vdd} 21.1000n 0)
 XBWE we we_s vbuf 0 sg13g2_buf_1
 VA5 a5_s 0 PWL(0.0000n 0)
 XBA5 a5 a5_s vbuf 0 sg13g2_buf_1
@@ -26,15 +26,15 @@ VA0 a0_s 0 PWL(0.0000n 0)
 XBA0 a0 a0_s vbuf 0 sg13g2_buf_1
 VD3 d3_s 0 PWL(0.0000n 0)
 XBD3 d3 d3_s vbuf 0 sg13g2_buf_1
-VD2 d2_s 0 PWL(0.0000n 0 61.0000n 0 61.1000n {vdd})
+VD2 d2_s 0 PWL(0.0000n 0 11.0000n 0 11.1000n {vdd})
 XBD2 d2 d2_s vbuf 0 sg13g2_buf_1
 VD1 d1_s 0 PWL(0.0000n 0)
 XBD1 d1 d1_s vbuf 0 sg13g2_buf_1
-VD0 d0_s 0 PWL(0.0000n 0 61.0000n 0 61.1000n {vdd})
+VD0 d0_s 0 PWL(0.0000n 0 11.0000n 0 11.1000n {vdd})
 XBD0 d0 d0_s vbuf 0 sg13g2_buf_1
-VSLEEP sleep_s 0 PWL(0.0000n 0 71.0000n 0 71.1000n {vdd})
+VSLEEP sleep_s 0 PWL(0.0000n 0 11.0000n 0 11.1000n {vdd})
 XBSLEEP sleep sleep_s vbuf 0 sg13g2_buf_1
-VRST_N rst_n_s 0 PWL(0.0000n 0 12.0000n 0 12.1000n {vdd})
+VRST_N rst_n_s 0 PWL(0.0000n {vdd})
 XBRST_N rst_n rst_n_s vbuf 0 sg13g2_buf_1
 VFAST fast_s 0 0
 XBFAST fast fast_s vbuf 0 sg13g2_buf_1
@@ -47,7 +47,19 @@ XFQ1 q1_ff q1_ffb 0 q1 rst_n vbuf 0 sg13g2_dfrbp_1
 CWQ1 q1 0 10f
 XFQ0 q0_ff q0_ffb 0 q0 rst_n vbuf 0 sg13g2_dfrbp_1
 CWQ0 q0 0 10f
-.ic v(xdut.vddp)=0
+* awake from the start: the sequencer in ON, VDDP up, the lines precharged, Q at 0000
+.ic v(xdut.xseq.x10.net5)={vdd} v(xdut.xseq.x10.net2)=0
+.ic v(xdut.xseq.x11.net5)={vdd} v(xdut.xseq.x11.net2)=0
+.ic v(xdut.xseq.x12.net5)={vdd} v(xdut.xseq.x12.net2)=0
+.ic v(xdut.xseq.x13.net5)={vdd} v(xdut.xseq.x13.net2)=0
+.ic v(xdut.xseq.x14.net5)={vdd} v(xdut.xseq.x14.net2)=0
+.ic v(xdut.xseq.x15.net5)={vdd} v(xdut.xseq.x15.net2)=0
+.ic v(xdut.xseq.x16.net5)={vdd} v(xdut.xseq.x16.net2)=0
+.ic v(xdut.vddp)={vdd} v(xdut.xcore.bl0)={vdd} v(xdut.xcore.bl1)={vdd} v(xdut.xcore.bl2)={vdd} v(xdut.xcore.bl3)={vdd} v(xdut.xcore.bl4)={vdd} v(xdut.xcore.bl5)={vdd} v(xdut.xcore.bl6)={vdd} v(xdut.xcore.bl7)={vdd} v(xdut.xcore.bl8)={vdd} v(xdut.xcore.bl9)={vdd} v(xdut.xcore.bl10)={vdd} v(xdut.xcore.bl11)={vdd} v(xdut.xcore.bl12)={vdd} v(xdut.xcore.bl13)={vdd} v(xdut.xcore.bl14)={vdd} v(xdut.xcore.bl15)={vdd} v(xdut.xcore.blb0)={vdd} v(xdut.xcore.blb1)={vdd} v(xdut.xcore.blb2)={vdd} v(xdut.xcore.blb3)={vdd} v(xdut.xcore.blb4)={vdd} v(xdut.xcore.blb5)={vdd} v(xdut.xcore.blb6)={vdd} v(xdut.xcore.blb7)={vdd} v(xdut.xcore.blb8)={vdd} v(xdut.xcore.blb9)={vdd} v(xdut.xcore.blb10)={vdd} v(xdut.xcore.blb11)={vdd} v(xdut.xcore.blb12)={vdd} v(xdut.xcore.blb13)={vdd} v(xdut.xcore.blb14)={vdd} v(xdut.xcore.blb15)={vdd} v(xdut.xcore.dl0)={vdd} v(xdut.xcore.dlb0)={vdd} v(xdut.xcore.dl1)={vdd} v(xdut.xcore.dlb1)={vdd} v(xdut.xcore.dl2)={vdd} v(xdut.xcore.dlb2)={vdd} v(xdut.xcore.dl3)={vdd} v(xdut.xcore.dlb3)={vdd}
+.ic v(xdut.xcore.xq0.m)=0 v(xdut.xcore.xq0.mb)={vdd} v(xdut.xcore.xq0.sn)={vdd} v(xdut.xcore.xq0.rn)={vdd} v(xdut.xcore.xq0.isob)={vdd}
+.ic v(xdut.xcore.xq1.m)=0 v(xdut.xcore.xq1.mb)={vdd} v(xdut.xcore.xq1.sn)={vdd} v(xdut.xcore.xq1.rn)={vdd} v(xdut.xcore.xq1.isob)={vdd}
+.ic v(xdut.xcore.xq2.m)=0 v(xdut.xcore.xq2.mb)={vdd} v(xdut.xcore.xq2.sn)={vdd} v(xdut.xcore.xq2.rn)={vdd} v(xdut.xcore.xq2.isob)={vdd}
+.ic v(xdut.xcore.xq3.m)=0 v(xdut.xcore.xq3.mb)={vdd} v(xdut.xcore.xq3.sn)={vdd} v(xdut.xcore.xq3.rn)={vdd} v(xdut.xcore.xq3.isob)={vdd}
 * step control at the sense, a probe on the tap mux and the read gate
 BSTEPW stepw 0 V = {vdd} * 0.25 * (1 - tanh(20 * (V(xdut.xcore.xctl.x) - {vdd} / 2) / {vdd})) * (1 - tanh(20 * (V(xdut.xcore.xctl.y) - {vdd} / 2) / {vdd}))
 RSTEPL stepw stepl 150
@@ -55,7 +67,7 @@ CSTEPL stepl 0 1p
 BSTEPR stepr 0 V = max(V(stepw) - V(stepl), 0) * sin(6.2831853 * 3.125e9 * time)
 CSTEPR stepr 0 1p
 .save v(vdd) v(xdut.vddp) v(xdut.hm_n) i(vdd)
-.tran 50p 4605.0n 0 10.0n uic
+.tran 50p 4545.0n 0 20.0n uic
 .control
 set wr_singlescale
 set wr_vecnames

@@ -388,7 +388,15 @@ def wake_plan():
 
 
 # ---- sleep: write, sleep, stop the clock, wait for VDDP to settle ----
-SLEEP_EDGE = FIRST_ACCESS_EDGE + 1     # SLEEP seen at this edge; header off at the next
+# The sleep bench starts awake: the edge that sees SLEEP takes a write, which
+# completes in DRAIN, and OFF is reached at the next edge.  CLK stops one edge
+# later: stopped at the OFF edge itself, the current in the window moved by
+# 0.05%, because VDDP settles through leakage and still shows that edge.
+SLEEP_AWAKE_EDGE = AWAKE_FIRST_EDGE
+SLEEP_AWAKE_STOP_EDGE = SLEEP_AWAKE_EDGE + 2
+# The sleep_parts deck starts from reset: SLEEP seen at SLEEP_EDGE, header off
+# at the next edge.
+SLEEP_EDGE = FIRST_ACCESS_EDGE + 1
 SLEEP_STOP_EDGE = SLEEP_EDGE + 2       # last edge before CLK stops
 # VDDP's decay time constant at ff, 1.32 V, 85 C after the header turns off:
 # VDDP fell from 1.32 V to 1/e of the way to where it settles (46 mV) in about
