@@ -72,33 +72,55 @@ def checker():
                   keep=[n for nodes in rows for n in nodes], options=CHECKER_OPTIONS, tmax_ns=CHECKER_TMAX_NS)
 
 
+def awake_bench(title, sched, name, save=Q_SAVE, options=None, bits=None, stop_ns=None, extra=()):
+    """A deck of the schedule that starts in ON (awake_state()); the array
+    starts from bits[row][col], or all 0.  The run ends at stop_ns, or 1 ns
+    after the edge that follows the schedule."""
+    last = sched[-1].edge + 1
+    b = stim.Bench(title, tstop_ns=stim.edge_ns(last) + 1.0 if stop_ns is None else stop_ns, awake=True)
+    b.run_clock(0, last)
+    b.apply(sched)
+    b.apply([stim.Access(last, "n")])
+    ic = awake_state() + list(extra)
+    if bits is None:
+        return b.deck(ic, [], [f"{name}.dat"] + save, options=options)
+    return b.deck(ic + gen_array.ic_lines(bits), [], [f"{name}.dat"] + save, options=options, includes=())
+
+
 def access():
-    # At the default reltol the access lands 3% late against 1e-4 (1e-4 is
-    # within 0.6% of 5e-5), so this deck keeps the tighter setting.
-    return schedule_bench("MIYO access: far-end word read 0 to 1 and 1 to 0, then FAST toggled while idle",
-                          stim.access_schedule(), "access", options="reltol=1e-4",
-                          bits=stim.access_background())
+    sched = stim.access_schedule()
+    steps = stim.access_steps([a.edge for a in sched if a.tag == "measure"])
+    return awake_bench("MIYO access: far-end word read 0 to 1 and 1 to 0, then FAST toggled while idle",
+                       sched, "access", bits=stim.access_background(), extra=steps,
+                       stop_ns=stim.edge_ns(sched[-1].edge + 1) - stim.STOP_BEFORE_EDGE_NS)
 
 
 def power():
-    return schedule_bench("MIYO power: write word k, read it, 16 words, 100 MHz",
-                          stim.power_schedule(), "power", save=Q_SAVE + ["i(vdd)"])
+    # the run ends just after the edge of the last write, whose inputs the
+    # last averaged cycle carries
+    sched = stim.power_schedule()
+    return awake_bench("MIYO power: write word k, read it, 9 words, 100 MHz",
+                       sched, "power", save=Q_SAVE + ["i(vdd)"], stop_ns=stim.edge_ns(sched[-1].edge) + 0.5)
 
 
 def wake():
     releases, acc, sleep_edge, stop_edge, restart_edge = stim.wake_plan()
     last = acc[-1].edge + 1
     b = stim.Bench("MIYO wake: first correct read after sleep release, from power-up and after 2 us asleep",
-                   tstop_ns=stim.edge_ns(last) + 1.0)
+                   tstop_ns=stim.edge_ns(last) - stim.STOP_BEFORE_EDGE_NS)
     b.run_clock(0, stop_edge)
     b.run_clock(restart_edge, last)
-    b.set_pin("SLEEP", 0.0, 1)
+
+    # reset released before edge 0, SLEEP high from power-up to the first release
+    b.pins["RST_N"] = stim.Pwl(0)
+    b.set_pin("RST_N", stim.WAKE_RST_RELEASE_NS, 1)
     b.pins["SLEEP"] = stim.Pwl(1)
     b.set_pin("SLEEP", releases[0][0], 0)
     b.set_pin("SLEEP", stim.edge_ns(sleep_edge) - stim.SETUP_NS, 1)
     b.set_pin("SLEEP", releases[1][0], 0)
     b.apply(acc)
     b.apply([stim.Access(last, "n")])
+
     bits = [[stim.pattern_bit(r, c) for c in range(16)] for r in range(16)]
     ic = ["* the state after a long sleep: the array holds its pattern, VDDP and the",
           "* bitlines and data lines have discharged"]
@@ -107,7 +129,8 @@ def wake():
     nodes += [f"xdut.xcore.{n}{b}" for b in range(4) for n in ("dl", "dlb")]
     ic.append(".ic " + " ".join(f"v({n})=0" for n in nodes))
     save = Q_SAVE + ["v(sleep)", "v(xdut.vddp)", "v(xdut.hm_n)", "i(vdd)"] + stim.POWERUP_NODES
-    return b.deck(ic, [], ["wake.dat"] + save, tmax_ns=5.0, includes=())
+    # the 2 us with CLK stopped is a slow decay, which 20 ns steps follow
+    return b.deck(ic, [], ["wake.dat"] + save, tmax_ns=20.0, includes=())
 
 
 def sleep_bench(title):
@@ -126,8 +149,16 @@ SLEEP_SAVE = ["v(vdd)", "v(xdut.vddp)", "v(xdut.hm_n)", "i(vdd)"]
 
 
 def sleep():
-    b = sleep_bench("MIYO sleep: idle current with the periphery off and CLK stopped")
-    return b.deck([], [], ["sleep.dat"] + SLEEP_SAVE, tmax_ns=10.0)
+    edge = stim.SLEEP_AWAKE_EDGE
+    b = stim.Bench("MIYO sleep: idle current with the periphery off and CLK stopped",
+                   tstop_ns=stim.edge_ns(edge + 1) + 5 * stim.SLEEP_TAU_NS + stim.SLEEP_WINDOW_NS
+                   + stim.SLEEP_MARGIN_NS,
+                   fast_param=False, awake=True)
+    b.run_clock(0, stim.SLEEP_AWAKE_STOP_EDGE)
+    b.apply([stim.Access(edge, "w", stim.checker_words()[0], 0b0101), stim.Access(edge + 1, "n")])
+    b.set_pin("SLEEP", stim.edge_ns(edge) - stim.SETUP_NS, 1)
+    # the current settles with VDDP over microseconds, so 20 ns steps suffice once CLK stops
+    return b.deck(awake_state(), [], ["sleep.dat"] + SLEEP_SAVE, tmax_ns=20.0)
 
 
 # ---- sleep_parts: where the sleep current enters from VDD ----

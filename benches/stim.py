@@ -262,17 +262,44 @@ def sense_steps(ctrl):
 # ---- access: a far-end word read both ways, then FAST toggled over idle cycles ----
 ACCESS_FAR = word_addr(15, 3)     # row 15, mux 3: bit 3 sits on column 15, the far end
 ACCESS_NEAR = word_addr(14, 3)    # another row, same columns
+# Decks that start awake leave edge 0 idle while the nodes that start at 0 V
+# settle; a write at edge 0 was lost in a trial.
+AWAKE_FIRST_EDGE = 1
+ACCESS_Q_START = 0x0              # Q as an awake deck starts
+STOP_BEFORE_EDGE_NS = 0.2         # a run can end here: Q is read 0.3 ns before the edge
 
 
-def access_schedule(start=FIRST_ACCESS_EDGE):
+def access_schedule(start=AWAKE_FIRST_EDGE):
     e = start
-    acc = [Access(e, "r", ACCESS_NEAR, 0x0, tag="prime"),
-           Access(e + 1, "r", ACCESS_FAR, 0xF, tag="measure"),     # every bit 0 -> 1
-           Access(e + 2, "r", ACCESS_NEAR, 0x0, tag="measure")]    # every bit 1 -> 0
+    acc = [Access(e, "r", ACCESS_FAR, 0xF, tag="measure"),         # every bit 0 -> 1
+           Access(e + 1, "r", ACCESS_NEAR, 0x0, tag="measure")]    # every bit 1 -> 0
     # idle cycles: FAST flips to the other mode and back twice; Q must hold
-    for i, f in enumerate((0, 1, 0, 1, 1)):
-        acc.append(Access(e + 3 + i, "n", fast=f, tag="hold"))
+    for i, f in enumerate((0, 1, 0, 1)):
+        acc.append(Access(e + 2 + i, "n", fast=f, tag="hold"))
     return acc
+
+
+# Step control over the measured reads.  At the default reltol the access
+# came out 1.9% late (ss, 85 C, fast mode), because the steps from CLK to Q
+# were too long: with steps held near 15 ps there it lands within 0.1% of
+# reltol 1e-4, and the idle cycles keep the default steps.
+ACCESS_RIPPLE_GHZ = 6.25
+ACCESS_WINDOW_NS = (0.1, 3.5)     # from before each measured edge to after it
+
+
+def access_steps(edges):
+    """Lines of a bench-side ripple on a 1 pF probe, the same device as
+    sense_steps(), switched on from ACCESS_WINDOW_NS[0] before each of the
+    given CLK edges to ACCESS_WINDOW_NS[1] after it; it loads nothing."""
+    before, after = ACCESS_WINDOW_NS
+    points = ["0 0"]
+    for e in edges:
+        t0, t1 = edge_ns(e) - before, edge_ns(e) + after
+        points += [f"{t0:.4f}n 0", f"{t0 + EDGE_NS:.4f}n 1", f"{t1:.4f}n 1", f"{t1 + EDGE_NS:.4f}n 0"]
+    return ["* step control from CLK to Q over the measured reads",
+            f"VSTEPA stepa 0 PWL({' '.join(points)})",
+            f"BSTEPB stepb 0 V = V(stepa) * {{vdd}} / 2 * sin(6.2831853 * {ACCESS_RIPPLE_GHZ}e9 * time)",
+            "CSTEPB stepb 0 1p"]
 
 
 def access_background():
@@ -283,23 +310,36 @@ def access_background():
     return bits
 
 
-# ---- power: write word k, read it, k through the checker's words ----
-def power_schedule(start=FIRST_ACCESS_EDGE):
+# ---- power: write word k, read it, over the first checker words ----
+POWER_PAIRS = 8     # pairs averaged, after a first pair that is not
+
+
+def power_schedule(start=AWAKE_FIRST_EDGE):
+    """Write word k, read it, for the first POWER_PAIRS + 1 checker words,
+    then the next word's write.  The pairs after the first are averaged (tag
+    'power').  Each cycle carries the input change for the next access, so
+    the last averaged cycle needs the write after it."""
+    words = checker_words()
     acc, e = [], start
-    for k, a in enumerate(checker_words()):
-        acc.append(Access(e, "w", a, checker_data(k))); e += 1
-        acc.append(Access(e, "r", a, checker_data(k), tag="power")); e += 1
+    for k in range(POWER_PAIRS + 1):
+        tag = "power" if k else "lead"
+        acc.append(Access(e, "w", words[k], checker_data(k), tag=tag)); e += 1
+        acc.append(Access(e, "r", words[k], checker_data(k), tag=tag)); e += 1
+    k = POWER_PAIRS + 1
+    acc.append(Access(e, "w", words[k], checker_data(k), tag="next"))
     return acc
-
-
-POWER_SKIP_ACCESSES = 2   # power is averaged over whole cycles after the first two
 
 
 # ---- wake: two wakes, each with refused writes before READY ----
 WAKE_WORD = word_addr(15, 3)
-WAKE_RST_EDGE = 3          # SLEEP released 0.5 ns after this edge (reset long done)
+WAKE_RST_RELEASE_NS = 2.0  # RST_N rises before edge 0, so the synchroniser frees the sequencer at edge 1
+WAKE_RST_EDGE = 1          # SLEEP released 0.5 ns after this edge (reset done)
 WAKE_RELEASE_AFTER_NS = 0.5
 WAKE_SLEEP_US = 2.0        # clock stopped this long in the second sleep
+# Reads of each wake: a read at w + 4 starts 49.5 ns after the release, so
+# its Q could not be valid within the 50 ns limit, and two reads time every
+# wake that can pass.
+WAKE_READS = 2
 # latched state at the end of WEAK: input latches, precharge, sense and output latches
 POWERUP_NODES = (["v(xdut.xcore.enl)", "v(xdut.xcore.cel)", "v(xdut.xcore.pre_n)"]
                  + [f"v(xdut.xcore.{n}{b})" for b in range(4) for n in ("dl", "dlb")]
@@ -326,25 +366,34 @@ def wake_plan():
     w = rel1 + 1                                 # edge w: first edge after the release
     acc += [Access(w, "w", WAKE_WORD, p1 ^ 0xF, tag="refused"),
             Access(w + 1, "w", WAKE_WORD, p1 ^ 0xF, tag="refused")]
-    acc += [Access(w + 2 + i, "r", WAKE_WORD, p1, tag="wake1") for i in range(3)]
-    e = w + 5
+    acc += [Access(w + 2 + i, "r", WAKE_WORD, p1, tag="wake1") for i in range(WAKE_READS)]
+    # The edge that sees SLEEP enters DRAIN and completes its access, so the
+    # data that the second wake must find is written there.
+    sleep_edge = w + 2 + WAKE_READS
     p2 = p1 ^ 0xF
-    acc.append(Access(e, "w", WAKE_WORD, p2))    # the data the second wake must find
-    sleep_edge = e + 1                           # SLEEP seen here; OFF at the next edge
-    acc.append(Access(sleep_edge, "n"))
-    stop_edge = sleep_edge + 2                   # CLK stops after this edge (OFF reached)
+    acc.append(Access(sleep_edge, "w", WAKE_WORD, p2))
+    stop_edge = sleep_edge + 1                   # OFF reached here; CLK stops after it
+    acc.append(Access(stop_edge, "n"))
     restart_edge = stop_edge + int(round(WAKE_SLEEP_US * 1000 / PERIOD_NS))
     w2 = restart_edge + 1
     acc += [Access(w2, "w", WAKE_WORD, p2 ^ 0xF, tag="refused"),
             Access(w2 + 1, "w", WAKE_WORD, p2 ^ 0xF, tag="refused")]
-    acc += [Access(w2 + 2 + i, "r", WAKE_WORD, p2, tag="wake2") for i in range(3)]
+    acc += [Access(w2 + 2 + i, "r", WAKE_WORD, p2, tag="wake2") for i in range(WAKE_READS)]
     releases = [(edge_ns(rel1) + WAKE_RELEASE_AFTER_NS, "wake1"),
                 (edge_ns(restart_edge) + WAKE_RELEASE_AFTER_NS, "wake2")]
     return releases, acc, sleep_edge, stop_edge, restart_edge
 
 
 # ---- sleep: write, sleep, stop the clock, wait for VDDP to settle ----
-SLEEP_EDGE = FIRST_ACCESS_EDGE + 1     # SLEEP seen at this edge; header off at the next
+# The sleep bench starts awake: the edge that sees SLEEP takes a write, which
+# completes in DRAIN, and OFF is reached at the next edge.  CLK stops one edge
+# later: stopped at the OFF edge itself, the current in the window moved by
+# 0.05%, because VDDP settles through leakage and still shows that edge.
+SLEEP_AWAKE_EDGE = AWAKE_FIRST_EDGE
+SLEEP_AWAKE_STOP_EDGE = SLEEP_AWAKE_EDGE + 2
+# The sleep_parts deck starts from reset: SLEEP seen at SLEEP_EDGE, header off
+# at the next edge.
+SLEEP_EDGE = FIRST_ACCESS_EDGE + 1
 SLEEP_STOP_EDGE = SLEEP_EDGE + 2       # last edge before CLK stops
 # VDDP's decay time constant at ff, 1.32 V, 85 C after the header turns off:
 # VDDP fell from 1.32 V to 1/e of the way to where it settles (46 mV) in about

@@ -182,7 +182,7 @@ def test_main_reads_the_folder_from_signoff_dir(tmp_path, monkeypatch, capsys):
     power_table(tmp_path, name="power.dat")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     measure.main(["power"])
-    assert capsys.readouterr().out.split() == ["avg_uw", "=", "72"]
+    assert capsys.readouterr().out.split() == ["avg_uw", "=", "87.75"]
 
 
 def test_script_fails_with_a_message_on_a_missing_table(tmp_path):
@@ -343,7 +343,7 @@ def access_table(tmp_path, sig, name="bench.dat"):
     ([1.234, 0.800, 1.100, 0.900], [0.700, 0.950, 1.000, 0.600], 1.234),   # the 0-to-1 read is slower
     ([0.900, 0.800, 1.100, 0.700], [0.700, 0.950, 1.000, 1.567], 1.567),   # the 1-to-0 read is slower
     ([0.900, 1.345, 1.100, 0.700], [0.700, 0.950, 1.000, 0.600], 1.345),   # the slowest bit is not Q3 or Q0
-    ([0.900, 0.800, 1.100, 0.700], [0.700, 9.200, 1.000, 0.600], 9.200),   # late in the cycle, before the sample
+    ([0.900, 0.800, 1.100, 0.700], [0.700, 3.200, 1.000, 0.600], 3.200),   # just inside the step control's window
 ])
 def test_access_known_delay(tmp_path, rise, fall, want):
     f = measure.access(access_table(tmp_path, access_signals(rise, fall)))
@@ -395,6 +395,29 @@ def test_access_bit_already_on_its_new_rail_raises(tmp_path):
         measure.access(access_table(tmp_path, sig))
 
 
+@pytest.mark.parametrize("read", ["up", "down"])
+def test_access_past_the_step_control_window_raises(tmp_path, read):
+    # Q valid 3.3 ns after CLK at 50%, 3.55 ns after the planned edge: the
+    # deck's short steps end 3.5 ns after it
+    late = [1.0, 1.0, 3.3, 1.0]
+    sig = access_signals(late if read == "up" else [1.0] * 4, late if read == "down" else [1.0] * 4)
+    assert stim.ACCESS_WINDOW_NS[1] == 3.5
+    with pytest.raises(MeasureError):
+        measure.access(access_table(tmp_path, sig))
+
+
+def test_access_first_read_starts_from_the_given_word(tmp_path):
+    # Q starts at 1111: with that as the start, the 0-to-1 read has no bit to
+    # switch and its bits are not on their old rail, which raises
+    sig = access_signals([1.0] * 4, [1.0] * 4)
+    for i in range(4):
+        sig[q_name(i)] = Wave(VDD).cross(stim.edge_ns(DOWN.edge) + CLK_DELAY + 1.0, 0.0)
+    table_ = access_table(tmp_path, sig)
+    with pytest.raises(MeasureError):
+        measure.access(table_)
+    assert measure.access(table_, start=0xF)["t_access_ns"] == pytest.approx(1.0, abs=PS)
+
+
 def test_access_no_clock_edge_raises(tmp_path):
     sig = access_signals([1.0] * 4, [1.0] * 4)
     sig["v(clk)"] = const(0.0)
@@ -421,41 +444,47 @@ def test_access_hold_errors(tmp_path, glitches, errors, cycle):
 # ---- power -------------------------------------------------------------------
 
 def power_signals(sign=1.0):
-    """-50 uA all along; -1 mA pulses over 82..88 ns and 383..389 ns, which
-    straddle the window [edge 8, edge 38] = [85, 385] ns and put 3 pC and 2 pC
-    into it; -5 mA before the window.  Charge in the window: 15 + 5 = 20 pC."""
-    sched = stim.power_schedule()
-    assert stim.edge_ns(sched[stim.POWER_SKIP_ACCESSES].edge) == 85.0
-    assert stim.edge_ns(sched[-1].edge + 1) == 385.0
-    amps = (Wave(-50e-6).ramp(10, 10.1, -5.05e-3).ramp(70, 70.1, -50e-6)
-            .ramp(81.95, 82.05, -1.05e-3).ramp(87.95, 88.05, -50e-6)
-            .ramp(382.95, 383.05, -1.05e-3).ramp(388.95, 389.05, -50e-6))
+    """-50 uA all along; -1 mA pulses over 32..38 ns and 193..199 ns, which
+    straddle the window [edge 3, edge 19] = [35, 195] ns and put 3 pC and 2 pC
+    into it; -5 mA before the window.  Charge in the window: 8 + 5 = 13 pC."""
+    averaged = [a.edge for a in stim.power_schedule() if a.tag == "power"]
+    assert stim.edge_ns(averaged[0]) == 35.0
+    assert stim.edge_ns(averaged[-1] + 1) == 195.0
+    amps = (Wave(-50e-6).ramp(10, 10.1, -5.05e-3).ramp(20, 20.1, -50e-6)
+            .ramp(31.95, 32.05, -1.05e-3).ramp(37.95, 38.05, -50e-6)
+            .ramp(192.95, 193.05, -1.05e-3).ramp(198.95, 199.05, -50e-6))
     return {"v(vdd)": const(VDD), "i(vdd)": amps.scaled(sign)}
 
 
 def power_table(tmp_path, sign=1.0, name="bench.dat"):
-    return table(tmp_path, power_signals(sign), 400, 1, name)
+    return table(tmp_path, power_signals(sign), 210, 1, name)
 
 
 def test_power_known_charge(tmp_path):
-    # 20 pC in 300 ns at 1.08 V: 1.08 * 20e-12 / 300e-9 = 72 uW
-    assert measure.power(power_table(tmp_path))["avg_uw"] == pytest.approx(72.0, abs=1e-3)
+    # 13 pC in 160 ns at 1.08 V: 1.08 * 13e-12 / 160e-9 = 87.75 uW
+    assert measure.power(power_table(tmp_path))["avg_uw"] == pytest.approx(87.75, abs=1e-3)
 
 
 def test_power_sign(tmp_path):
     # a source that sinks current is not drawing power
-    assert measure.power(power_table(tmp_path, sign=-1.0))["avg_uw"] == pytest.approx(-72.0, abs=1e-3)
+    assert measure.power(power_table(tmp_path, sign=-1.0))["avg_uw"] == pytest.approx(-87.75, abs=1e-3)
 
 
 def test_main_power_prints_its_figure(tmp_path, capsys):
     power_table(tmp_path, name="power.dat")
-    assert run_main("power", tmp_path, capsys) == {"avg_uw": pytest.approx(72.0, abs=1e-3)}
+    assert run_main("power", tmp_path, capsys) == {"avg_uw": pytest.approx(87.75, abs=1e-3)}
+
+
+def test_power_schedule_with_nothing_to_average_raises(tmp_path):
+    untagged = [stim.Access(a.edge, a.op, a.addr, a.data) for a in stim.power_schedule()]
+    with pytest.raises(MeasureError):
+        measure.power(power_table(tmp_path), untagged)
 
 
 def test_power_run_shorter_than_the_window_raises(tmp_path):
     sig = {"v(vdd)": const(VDD), "i(vdd)": const(-50e-6)}
     with pytest.raises(MeasureError):
-        measure.power(table(tmp_path, sig, 380, 1))
+        measure.power(table(tmp_path, sig, 190, 1))
 
 
 # ---- wake --------------------------------------------------------------------
@@ -499,11 +528,16 @@ def first_read(tag, k):
     return [a.edge for a in WAKE_READS if a.tag == tag][k]
 
 
+def ready_up():
+    """READY up 8 ns before each wake's first read."""
+    return {tag: stim.edge_ns(first_read(tag, 0)) - 8 for tag in ("wake1", "wake2")}
+
+
 @pytest.mark.parametrize("low, high", [("wake1", "wake2"), ("wake2", "wake1")])
 def test_wake_header_steps(tmp_path, low, high):
     # VDDP reaches 80% (one wake) and 95% (the other) of VDD at the end of WEAK,
     # and VDD sources a 3 mA (one) and a 2 mA (other) peak in WEAK or ON
-    up = {"wake1": 50.0, "wake2": stim.edge_ns(first_read("wake2", 0)) - 8}
+    up = ready_up()
     sig = wake_signals(up, {"wake1": 1.0, "wake2": 1.0})
     vddp, amps = Wave(0.0), Wave(-1e-4)
     steps = {low: (0.80, 3e-3), high: (0.95, 2e-3)}
@@ -531,7 +565,7 @@ def weak_end_ns(tag):
 def test_wake_unresolved_node_at_the_end_of_weak(tmp_path, worse, better):
     # ENL sits 0.27 V above ground in one wake, PRE_N 0.108 V below VDDP in
     # the other (VDDP at 0.972 V there): the worst is 0.27 V, 25% of 1.08 V
-    up = {"wake1": 50.0, "wake2": stim.edge_ns(first_read("wake2", 0)) - 8}
+    up = ready_up()
     sig = wake_signals(up, {"wake1": 1.0, "wake2": 1.0})
     assert VDD == pytest.approx(1.08)
     enl, pre, vddp = Wave(0.0), Wave(VDD), Wave(VDD)
@@ -549,7 +583,7 @@ def test_wake_unresolved_node_at_the_end_of_weak(tmp_path, worse, better):
 
 
 def test_wake_missing_powerup_node_raises(tmp_path):
-    up = {"wake1": 50.0, "wake2": stim.edge_ns(first_read("wake2", 0)) - 8}
+    up = ready_up()
     sig = wake_signals(up, {"wake1": 1.0, "wake2": 1.0})
     del sig["v(xdut.xcore.xq2.mb)"]
     with pytest.raises(MeasureError):
@@ -557,13 +591,13 @@ def test_wake_missing_powerup_node_raises(tmp_path):
 
 
 def test_wake_plan_as_the_tests_assume():
-    assert [a.data for a in WAKE_READS] == [0b1010] * 3 + [0b0101] * 3
-    assert REL == {"wake1": 35.5, "wake2": stim.edge_ns(RESTART_EDGE) + 0.5}
+    assert [a.data for a in WAKE_READS] == [0b1010] * 2 + [0b0101] * 2
+    assert REL == {"wake1": 15.5, "wake2": stim.edge_ns(RESTART_EDGE) + 0.5}
 
 
 @pytest.mark.parametrize("d1, d2", [(2.5, 1.2), (1.0, 2.8)])   # the later wake first, then second
 def test_wake_known_times(tmp_path, d1, d2):
-    up = {"wake1": 50.0, "wake2": stim.edge_ns(first_read("wake2", 0)) - 8}
+    up = ready_up()
     f = measure.wake(wake_table(tmp_path, wake_signals(up, {"wake1": d1, "wake2": d2})))
     w1 = stim.edge_ns(first_read("wake1", 0)) + CLK_DELAY + d1 - REL["wake1"]
     w2 = stim.edge_ns(first_read("wake2", 0)) + CLK_DELAY + d2 - REL["wake2"]
@@ -585,11 +619,13 @@ def test_wake_read_before_ready_is_not_counted(tmp_path, after_ns):
 
 
 def test_main_wake_prints_its_figures(tmp_path, capsys):
-    up = {"wake1": 50.0, "wake2": stim.edge_ns(first_read("wake2", 0)) - 8}
+    up = ready_up()
     wake_table(tmp_path, wake_signals(up, {"wake1": 2.0, "wake2": 1.0}), name="wake.dat")
     out = run_main("wake", tmp_path, capsys)
-    assert out == {"first_read_ns": pytest.approx(65 + CLK_DELAY + 2.0 - 35.5, abs=PS),
-                   "first_read_power_up_ns": pytest.approx(65 + CLK_DELAY + 2.0 - 35.5, abs=PS),
+    w1 = stim.edge_ns(first_read("wake1", 0)) + CLK_DELAY + 2.0 - REL["wake1"]
+    assert w1 == pytest.approx(31.75)
+    assert out == {"first_read_ns": pytest.approx(w1, abs=PS),
+                   "first_read_power_up_ns": pytest.approx(w1, abs=PS),
                    "first_read_after_sleep_ns": pytest.approx(
                        stim.edge_ns(first_read("wake2", 0)) + CLK_DELAY + 1.0 - REL["wake2"], abs=PS),
                    "vddp_weak_end_pct": pytest.approx(100.0, abs=1e-6),
@@ -600,17 +636,17 @@ def test_main_wake_prints_its_figures(tmp_path, capsys):
 @pytest.mark.parametrize("tag, k, word", [
     ("wake2", 0, 0b1010),   # the first accepted read after sleep shows the refused writes' data
     ("wake1", 0, 0b1011),   # the first accepted read after power-up: one bit wrong
-    ("wake1", 2, 0b1000),   # a later accepted read: one bit wrong
+    ("wake1", 1, 0b1000),   # a later accepted read: one bit wrong
 ])
 def test_wake_accepted_read_with_wrong_data_raises(tmp_path, tag, k, word):
-    up = {"wake1": 50.0, "wake2": stim.edge_ns(first_read("wake2", 0)) - 8}
+    up = ready_up()
     sig = wake_signals(up, {"wake1": 1.5, "wake2": 1.5}, words={first_read(tag, k): word})
     with pytest.raises(MeasureError):
         measure.wake(wake_table(tmp_path, sig))
 
 
 def test_wake_no_read_accepted_raises(tmp_path):
-    up = {"wake1": 50.0, "wake2": WAKE_STOP_NS + 10}        # READY never rises after the sleep
+    up = {"wake1": ready_up()["wake1"], "wake2": WAKE_STOP_NS + 10}   # READY never rises after the sleep
     sig = wake_signals(up, {"wake1": 1.5, "wake2": 1.5})
     with pytest.raises(MeasureError):
         measure.wake(wake_table(tmp_path, sig))

@@ -98,7 +98,7 @@ def test_access_measured_reads_switch_every_bit_both_ways():
     acc = stim.access_schedule()
     bits = stim.access_background()
     mem = {addr: sum(bits[addr >> 2][4 * b + (addr & 3)] << b for b in range(4)) for addr in range(64)}
-    q, seen = None, []
+    q, seen = stim.ACCESS_Q_START, []
     for a in acc:
         if a.op == "w":
             mem[a.addr] = a.data
@@ -119,6 +119,56 @@ def test_access_idle_cycles_toggle_fast_both_ways():
     assert hold[0].edge == reads(acc, "measure")[-1].edge + 1 and acc[-1] == hold[-1]
     f = [1] + [a.fast for a in hold]
     assert (1, 0) in zip(f, f[1:]) and (0, 1) in zip(f, f[1:]) and f[-1] == 1
+
+
+# ---- access: step control over the measured reads --------------------------
+
+def pwl_level(line, t_ns):
+    """The value of a PWL source line at t_ns (linear between its points)."""
+    body = line[line.index("PWL(") + 4:line.rindex(")")].split()
+    pts = [(float(t.rstrip("n")), float(v)) for t, v in zip(body[::2], body[1::2])]
+    for (t0, v0), (t1, v1) in zip(pts, pts[1:]):
+        if t0 <= t_ns <= t1:
+            return v0 if t1 == t0 else v0 + (v1 - v0) * (t_ns - t0) / (t1 - t0)
+    return pts[-1][1]
+
+
+def test_access_steps_cover_each_measured_read_only():
+    measured = [a.edge for a in stim.access_schedule() if a.tag == "measure"]
+    lines = stim.access_steps(measured)
+    window = next(x for x in lines if x.startswith("VSTEPA"))
+    before, after = stim.ACCESS_WINDOW_NS
+    assert (before, after) == (0.1, 3.5)
+    for e in measured:
+        t = stim.edge_ns(e)
+        assert pwl_level(window, t - before - 0.01) == 0
+        assert pwl_level(window, t - before + stim.EDGE_NS) == 1
+        assert pwl_level(window, t + after) == 1
+        assert pwl_level(window, t + after + stim.EDGE_NS + 0.01) == 0
+    hold = [a.edge for a in stim.access_schedule() if a.tag == "hold"]
+    assert all(pwl_level(window, stim.edge_ns(e) + 1.0) == 0 for e in hold)
+    assert any("V(stepa)" in x and f"{stim.ACCESS_RIPPLE_GHZ}e9" in x for x in lines)
+
+
+# ---- power -------------------------------------------------------------------
+
+def test_power_alternates_write_and_read_of_each_word():
+    acc = stim.power_schedule()
+    assert [a.edge for a in acc] == list(range(stim.AWAKE_FIRST_EDGE, stim.AWAKE_FIRST_EDGE + len(acc)))
+    for w, r in zip(acc[::2], acc[1::2]):
+        assert (w.op, r.op) == ("w", "r") and (w.addr, w.data) == (r.addr, r.data) and w.tag == r.tag
+    assert acc[-1].op == "w" and acc[-1].tag == "next"
+
+
+def test_power_averages_pairs_after_the_first_and_both_data_alike():
+    acc = stim.power_schedule()
+    words = stim.checker_words()
+    averaged = [a for a in acc if a.tag == "power"]
+    assert [a.tag for a in acc[:2]] == ["lead", "lead"] and acc[2:-1] == averaged
+    writes = [a for a in averaged if a.op == "w"]
+    assert len(writes) == stim.POWER_PAIRS == 8
+    assert [a.addr for a in writes] == words[1:9] and acc[-1].addr == words[9]
+    assert Counter(a.data for a in writes) == {0b0101: 4, 0b1010: 4}
 
 
 # ---- wake --------------------------------------------------------------------
@@ -143,10 +193,26 @@ def test_wake_refused_writes_of_other_data_come_before_the_reads(n):
 def test_wake_reads_expect_the_data_from_before_the_sleep():
     (t1, tag1), (t2, tag2) = RELEASES
     assert {a.data for a in reads(WAKE_ACC, tag1)} == {stim.pattern_word(stim.WAKE_WORD)}
-    before = [a for a in WAKE_ACC if a.op == "w" and a.tag != "refused" and a.edge < SLEEP_EDGE]
+    # the write at the edge that sees SLEEP completes in DRAIN
+    before = [a for a in WAKE_ACC if a.op == "w" and a.tag != "refused" and a.edge <= SLEEP_EDGE]
     assert {a.data for a in reads(WAKE_ACC, tag2)} == {before[-1].data}
     assert before[-1].data != stim.pattern_word(stim.WAKE_WORD)
     assert max(a.edge for a in reads(WAKE_ACC, tag1)) < SLEEP_EDGE < STOP_EDGE < RESTART_EDGE
     assert stim.edge_ns(RESTART_EDGE) < t2 < stim.edge_ns(RESTART_EDGE + 1)
     sleeping = (STOP_EDGE, RESTART_EDGE)
     assert not [a for a in WAKE_ACC if sleeping[0] < a.edge <= sleeping[1]]
+
+
+def test_wake_one_more_read_could_not_pass():
+    # a read at the edge after the last starts 49.5 ns after the release, so
+    # with any access over 0.5 ns it misses the 50 ns limit
+    for t_rel, tag in RELEASES:
+        wake_reads = reads(WAKE_ACC, tag)
+        assert len(wake_reads) == stim.WAKE_READS
+        assert stim.edge_ns(wake_reads[-1].edge + 1) - t_rel == pytest.approx(49.5)
+
+
+def test_wake_sleep_entry_takes_a_write_then_no_access():
+    sleep_entry = [a for a in WAKE_ACC if a.edge in (SLEEP_EDGE, STOP_EDGE)]
+    assert [(a.edge, a.op) for a in sleep_entry] == [(SLEEP_EDGE, "w"), (STOP_EDGE, "n")]
+    assert STOP_EDGE == SLEEP_EDGE + 1
