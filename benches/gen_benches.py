@@ -13,8 +13,8 @@ import gen_array  # noqa: E402
 
 Q_SAVE = ["v(vdd)", "v(q3)", "v(q2)", "v(q1)", "v(q0)", "v(clk)", "v(ready)"]
 SEQUENCER_NETLIST = ROOT / "build" / "miyo_wake.sp"
-CHECKER_OPTIONS = "trtol=15"
-CHECKER_TMAX_NS = 0.5
+# the checker's ripple ends as its reads resolve
+CHECKER_SENSE = {"outputs": ([(f"xdut.xcore.so{b}", f"xdut.xcore.sob{b}") for b in range(4)], "xdut.xcore.sae")}
 
 
 def awake_state():
@@ -33,18 +33,6 @@ def awake_state():
     return L
 
 
-def schedule_bench(title, sched, name, save=Q_SAVE, options=None, bits=None, **kw):
-    """A deck of the schedule; the array starts from bits[row][col], or all 0."""
-    last = sched[-1].edge + 1
-    b = stim.Bench(title, tstop_ns=stim.edge_ns(last) + 1.0, **kw)
-    b.run_clock(0, last)
-    b.apply(sched)
-    b.apply([stim.Access(last, "n")])
-    if bits is None:
-        return b.deck([], [], [f"{name}.dat"] + save, options=options)
-    return b.deck(gen_array.ic_lines(bits), [], [f"{name}.dat"] + save, options=options, includes=())
-
-
 def cell_nodes():
     """The storage nodes of every cell, row by row."""
     return [[f"v({gen_array.IC_PATH}.{gen_array.cell(r, c)}.{n})" for c in range(16) for n in ("q", "qb")]
@@ -52,39 +40,38 @@ def cell_nodes():
 
 
 def checker():
-    sched = stim.checker_schedule()
-    last = sched[-1].edge
-    # the last read's Q is sampled just before edge last + 1
-    b = stim.Bench("MIYO checker: checkerboard and inverse on 16 words, every cell read out at the end",
-                   tstop_ns=stim.edge_ns(last + 1) - 0.2, awake=True)
-    b.run_clock(0, last)
-
-    # inputs change with CLK's fall, so that their edges share its breakpoints
-    b.apply(sched, change_after_ns=stim.PERIOD_NS / 2)
-
     # print every cell's nodes at the last time point
     rows = cell_nodes()
     after = ["let last = length(time) - 1"]
     for r, nodes in enumerate(rows):
         after.append("print " + " ".join(f"{n}[last]" for n in nodes)
                      + (" > " if r == 0 else " >> ") + "checker_cells.txt")
-    return b.deck(awake_state(), [], ["checker.dat"] + Q_SAVE, after_run=after,
-                  keep=[n for nodes in rows for n in nodes], options=CHECKER_OPTIONS, tmax_ns=CHECKER_TMAX_NS)
+
+    # inputs change with CLK's fall, so that their edges share its breakpoints
+    sched = stim.checker_schedule()
+    return awake_bench("MIYO checker: checkerboard and inverse on 16 words, every cell read out at the end",
+                       sched, "checker",
+                       stop_ns=stim.edge_ns(sched[-1].edge + 1) - stim.STOP_BEFORE_EDGE_NS,
+                       change_after_ns=stim.PERIOD_NS / 2, after_run=after,
+                       keep=[n for nodes in rows for n in nodes], sense=CHECKER_SENSE)
 
 
-def awake_bench(title, sched, name, save=Q_SAVE, options=None, bits=None, stop_ns=None, extra=()):
+def awake_bench(title, sched, name, save=Q_SAVE, options=None, bits=None, stop_ns=None, extra=(),
+                change_after_ns=None, **deck_kw):
     """A deck of the schedule that starts in ON (awake_state()); the array
     starts from bits[row][col], or all 0.  The run ends at stop_ns, or 1 ns
-    after the edge that follows the schedule."""
+    after the edge that follows the schedule.  The inputs change as
+    stim.Bench.apply() sets them; deck_kw goes to stim.Bench.deck()."""
     last = sched[-1].edge + 1
     b = stim.Bench(title, tstop_ns=stim.edge_ns(last) + 1.0 if stop_ns is None else stop_ns, awake=True)
     b.run_clock(0, last)
-    b.apply(sched)
-    b.apply([stim.Access(last, "n")])
+    b.apply(sched, change_after_ns)
+    b.apply([stim.Access(last, "n")], change_after_ns)
     ic = awake_state() + list(extra)
     if bits is None:
-        return b.deck(ic, [], [f"{name}.dat"] + save, options=options)
-    return b.deck(ic + gen_array.ic_lines(bits), [], [f"{name}.dat"] + save, options=options, includes=())
+        return b.deck(ic, [], [f"{name}.dat"] + save, options=options, **deck_kw)
+    return b.deck(ic + gen_array.ic_lines(bits), [], [f"{name}.dat"] + save, options=options, includes=(),
+                  **deck_kw)
 
 
 def access():

@@ -9,9 +9,9 @@ RST_RELEASE_NS = 12.0   # RST_N rises between edge 0 and edge 1
 # Reset release passes two synchroniser flops (edges 1, 2), WEAK at edge 3,
 # ON at edge 4, EN at its falling edge, first accepted access at edge 5.
 FIRST_ACCESS_EDGE = 6   # one edge of margin after the plan's w + 2
-# An awake deck settles from its .ic state over edge 0: a write at edge 0
-# was lost in a trial, so its first access comes at edge 1.
-CHECKER_FIRST_EDGE = 1
+# Decks that start awake leave edge 0 idle while the nodes that start at 0 V
+# settle; a write at edge 0 was lost in a trial.
+AWAKE_FIRST_EDGE = 1
 
 ADDR_PINS = ["A5", "A4", "A3", "A2", "A1", "A0"]
 DATA_PINS = ["D3", "D2", "D1", "D0"]
@@ -49,7 +49,7 @@ def checker_data(k):
     return 0b0101 if k % 2 == 0 else 0b1010
 
 
-def checker_schedule(start=CHECKER_FIRST_EDGE):
+def checker_schedule(start=AWAKE_FIRST_EDGE):
     """Write 16, read 16, write the inverse, read 16 in reverse order."""
     words = checker_words()
     acc, e = [], start
@@ -147,8 +147,9 @@ class Bench:
         return f"VCLK clk_s 0 PWL({body})"
 
     def deck(self, extra_lines, measure_lines, save, tmax_ns=0.5, includes=("spice/array_ic.sp",),
-             after_run=(), options=None, keep=()):
-        """keep: nodes saved for after_run's lines but not written to save[0]."""
+             after_run=(), options=None, keep=(), sense=None):
+        """keep: nodes saved for after_run's lines but not written to save[0];
+        sense: keywords for sense_steps()."""
         L = [f"* {self.title}",
              "* Typed out by benches/gen_benches.py from benches/stim.py: do not edit.",
              "* Inputs: a source with 0.1 ns edges into a kit buffer on the bench supply;",
@@ -184,7 +185,7 @@ class Bench:
         if not self.awake:
             L.append(".ic v(xdut.vddp)=0")
         L += extra_lines
-        L += sense_steps("xdut.xcore.xctl.")
+        L += sense_steps("xdut.xcore.xctl.", **(sense or {}))
         if options:
             L.append(f".option {options}")
         L.append(".save " + " ".join(list(save[1:]) + list(keep)))
@@ -237,10 +238,12 @@ SENSE_RIPPLE_GHZ = 3.125     # steps of about 20 ps while the latch regenerates
 SENSE_WINDOW_PS = 150        # the ripple's decay after the tap fires
 
 
-def sense_steps(ctrl):
+def sense_steps(ctrl, outputs=None):
     """Lines of a bench-side ripple that keeps ngspice's steps short while a
     read's sense latch regenerates.  `ctrl` is the control block's instance
-    path with a trailing dot.
+    path with a trailing dot.  With outputs, the sense outputs' (SO, SOB)
+    node pairs and SAE, the ripple also stops once SAE is high and every pair
+    has resolved, rather than only as it decays.
 
     The kit's PSP model has no voltage limiting.  A step of 80 to 170 ps into
     the latch's regeneration sent Newton to tens of volts, the model returned
@@ -251,20 +254,24 @@ def sense_steps(ctrl):
     control follows it.  It senses x and y only and loads nothing."""
     x, y = f"V({ctrl}x)", f"V({ctrl}y)"
     low = lambda v: f"(1 - tanh(20 * ({v} - {{vdd}} / 2) / {{vdd}}))"
+    gate = ""
+    if outputs:
+        pairs, sae = outputs
+        done = " * ".join([f"0.5 * (1 + tanh(20 * (V({sae}) - 0.9 * {{vdd}}) / {{vdd}}))"]
+                          + [f"0.5 * (1 + tanh(20 * (abs(V({so}) - V({sob})) - 0.8 * {{vdd}}) / {{vdd}}))"
+                             for so, sob in pairs])
+        gate = f" * (1 - {done})"
     return ["* step control at the sense, a probe on the tap mux and the read gate",
             f"BSTEPW stepw 0 V = {{vdd}} * 0.25 * {low(x)} * {low(y)}",
             f"RSTEPL stepw stepl {SENSE_WINDOW_PS}",   # ohms into 1 pF, so the decay in ps
             "CSTEPL stepl 0 1p",
-            f"BSTEPR stepr 0 V = max(V(stepw) - V(stepl), 0) * sin(6.2831853 * {SENSE_RIPPLE_GHZ}e9 * time)",
+            f"BSTEPR stepr 0 V = max(V(stepw) - V(stepl), 0){gate} * sin(6.2831853 * {SENSE_RIPPLE_GHZ}e9 * time)",
             "CSTEPR stepr 0 1p"]
 
 
 # ---- access: a far-end word read both ways, then FAST toggled over idle cycles ----
 ACCESS_FAR = word_addr(15, 3)     # row 15, mux 3: bit 3 sits on column 15, the far end
 ACCESS_NEAR = word_addr(14, 3)    # another row, same columns
-# Decks that start awake leave edge 0 idle while the nodes that start at 0 V
-# settle; a write at edge 0 was lost in a trial.
-AWAKE_FIRST_EDGE = 1
 ACCESS_Q_START = 0x0              # Q as an awake deck starts
 STOP_BEFORE_EDGE_NS = 0.2         # a run can end here: Q is read 0.3 ns before the edge
 

@@ -41,7 +41,7 @@ def test_checker_words_tie_no_row_address_bits_to_the_mux():
 
 def test_checker_schedule_one_access_an_edge():
     acc = stim.checker_schedule()
-    first = stim.CHECKER_FIRST_EDGE
+    first = stim.AWAKE_FIRST_EDGE
     assert first >= 1                      # edge 0 is left for the awake deck to settle
     assert [a.edge for a in acc] == list(range(first, first + 64))
     assert len(reads(acc, "pass")) == 32
