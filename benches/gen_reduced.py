@@ -24,6 +24,7 @@ DISTURB = ([(0, "w", 3, 0), (1, "r", 3, 0), (2, "w", 3, 1), (3, "r", 3, 1),
            + [(8, "r", 0, 0), (9, "r", 1, 1), (10, "r", 2, 0), (11, "r", 3, 1)])
 WRITE = [(0, "w", 3, 0), (1, "r", 3, 0), (2, "w", 3, 1), (3, "r", 3, 1)]
 SENSE_SAVE = ["v(vdd)", "v(clk)", "v(sae)", "v(so)", "v(sob)", "v(xdut.wl15)"]
+PINS = ["CEL", "WEL", "ENL", "EN", "AL0", "AL1", "D"]
 
 
 def cell_save(cols):
@@ -57,18 +58,62 @@ def ic_lines():
     return lines
 
 
-def deck(title, accesses, save, datafile, whole_last_cycle=True):
+def clock_source(first, last):
+    pts = [(0.0, 0)]
+    for k in range(first, last + 1):
+        t = stim.reduced_edge_ns(k)
+        pts += [(t - stim.EDGE_NS / 2, 0), (t + stim.EDGE_NS / 2, 1),
+                (t + stim.PERIOD_NS / 2 - stim.EDGE_NS / 2, 1), (t + stim.PERIOD_NS / 2 + stim.EDGE_NS / 2, 0)]
+    body = " ".join(f"{t:.4f}n {'{vdd}' if v else 0}" for t, v in pts)
+    return f"VCLK clk_s 0 PWL({body})"
+
+
+def idle_levels(levels):
+    """Node levels with CLK low before the first edge: precharge on, every
+    enable low, the delay chains at rest.  `levels` holds the first access's
+    pin levels (1, 0 or "fast").  Stack nodes between two off devices are
+    left out."""
+    inv = {1: 0, 0: 1, "fast": "slow"}
+    nodes = {"clk_s": 0, "clk": 0, "xbclk.net1": 1}
+    for pin, v in levels.items():
+        n = pin.lower()
+        nodes.update({f"{n}_s": v, n: v, f"xb{n}.net1": inv[v]})
+    nodes.update({"sae": 0, "so": 0, "sob": 0, "dl": 1, "dlb": 1})
+    top = {"wlen": 0, "colen": 0, "wden": 0, "pre_n": 0, "lck": 0}
+    top.update({f"wl{r}": 0 for r in range(16)})
+    top.update({f"y{c}": 0 for c in range(4)})
+    top.update({f"yb{c}": 1 for c in range(4)})
+    top.update({f"{b}{c}": 1 for b in ("bl", "blb") for c in ROW_COLS})
+    welb = inv[levels["WEL"]]
+    ctrl = {"ckn": 1, "ck": 0, "ckwn": 1, "ckw": 0, "clampb": 1, "acclb": 0, "a1": 0,
+            "accl": 1, "accb": 0, "a3": 0, "acc": 1, "welb": welb, "xd1.m": 1, "taps": 0,
+            "xd2.m": 1, "d2": 0, "xd3.m": 1, "tapl": 0, "fastlb": inv[levels["FASTL"]],
+            "x": 1, "xp": 1, "y": 1, "saer": 0, "s1": 1, "saeb": 1, "wb": 1, "w1": 0,
+            "w2": 0, "wdb": 1, "rb": 1, "r1": 0, "r2": 0, "rwl": 0, "rd1": 1, "rd2": 0,
+            "xrd3.m": 1, "repl": 0, "ckdbr": 1, "k2": 0, "k1": 1, "p1": 1, "lk1": 0}
+    if welb:
+        ctrl.update({"y1": 0, "y2": 0})
+    nodes.update({f"{DUT}.{n}": v for n, v in top.items()})
+    nodes.update({f"{DUT}.xctl.{n}": v for n, v in ctrl.items()})
+    return nodes
+
+
+def nodeset_lines(levels):
+    value = {1: "{vdd}", 0: "0", "fast": "{fast*vdd}", "slow": "{(1-fast)*vdd}"}
+    parts = [f"v({n})={value[v]}" for n, v in idle_levels(levels).items()]
+    return [".nodeset " + " ".join(parts[i:i + 6]) for i in range(0, len(parts), 6)]
+
+
+def deck(title, accesses, save, datafile, end_after_edge_ns=stim.PERIOD_NS):
     held = {}
     for edge, op, col, value in accesses:
         if op == "w":
             held[col] = value
         assert held.get(col, stored(ROW, col)) == value
     last = accesses[-1][0]
-    # the whole last cycle, its falling edge too, or its CLK-high phase alone
-    tstop = stim.edge_ns(last) + (stim.PERIOD_NS if whole_last_cycle else stim.PERIOD_NS / 2)
-    clock = stim.Bench("", tstop)
-    clock.run_clock(accesses[0][0], last)
-    # drive the latched levels through kit buffers
+    tstop = stim.reduced_edge_ns(last) + end_after_edge_ns
+
+    # the latched levels through kit buffers
     first = accesses[0]
     pins = {p: stim.Pwl(v) for p, v in [("CEL", 1), ("ENL", 1), ("EN", 1)]}
     pins["WEL"] = stim.Pwl(1 if first[1] == "w" else 0)
@@ -76,12 +121,15 @@ def deck(title, accesses, save, datafile, whole_last_cycle=True):
     pins["AL0"] = stim.Pwl(first[2] & 1)
     pins["AL1"] = stim.Pwl(first[2] >> 1 & 1)
     for edge, op, col, value in accesses[1:]:
-        t = stim.edge_ns(edge) - stim.SETUP_NS
+        t = stim.reduced_edge_ns(edge) - stim.SETUP_NS
         pins["WEL"].set(t, 1 if op == "w" else 0)
         if op == "w":
             pins["D"].set(t, value)
         pins["AL0"].set(t, col & 1)
         pins["AL1"].set(t, col >> 1 & 1)
+    levels = {p: pins[p].points[0][1] for p in PINS}
+    levels["FASTL"] = "fast"
+
     L = [f"* MIYO {title}",
          "* Typed out by benches/gen_reduced.py: do not edit.",
          "* Inputs: a source with 0.1 ns edges into a kit buffer on the bench supply;",
@@ -93,9 +141,9 @@ def deck(title, accesses, save, datafile, whole_last_cycle=True):
          ".include spice/reduced.sp",
          "VDD vdd 0 {vdd}",
          "VBUF vbuf 0 {vdd}",
-         clock.clock_source(),
+         clock_source(accesses[0][0], last),
          "XBCLK clk clk_s vbuf 0 sg13g2_buf_1"]
-    for p in ["CEL", "WEL", "ENL", "EN", "AL0", "AL1", "D"]:
+    for p in PINS:
         n = p.lower()
         L.append(pins[p].spice(p, f"{n}_s"))
         L.append(f"XB{p} {n} {n}_s vbuf 0 sg13g2_buf_1")
@@ -104,11 +152,17 @@ def deck(title, accesses, save, datafile, whole_last_cycle=True):
     L.append(f"{DUT.upper()} clk cel wel enl en fastl al0 al1 d sae dl dlb so sob vdd 0 reduced")
     L.append("* every cell of the reduced circuit from a defined state")
     L += ic_lines()
+    # A guess of the idle state lets Newton find the operating point in a few
+    # dozen iterations; without it ngspice falls back to gmin stepping, which
+    # took ten times as many.
+    L.append("* the operating point's starting guess, the idle state")
+    L += nodeset_lines(levels)
     # Gear at reltol 1e-4 is set here, whatever signoff's [spice] options say,
     # because at the default reltol sense enable lands up to 35 ps early and
     # the split moves by up to 35 mV (doc/failures.md, item 20).
     L.append(".option method=gear reltol=1e-4 klu")
     L += stim.sense_steps(f"{DUT}.xctl.")
+    L.append(".save " + " ".join(save))
     L.append(f".tran 50p {tstop:.1f}n 0 0.2n")
     L += [".control", "set wr_singlescale", "set wr_vecnames", "run",
           f"wrdata {datafile} " + " ".join(save), ".endc", ".end"]
@@ -124,7 +178,8 @@ def main():
         "* expected-high minus the expected-low of DL/DLB when SAE crosses 10% of\n"
         "* VDD.  Bit 0's other rows hold the complement of row 15, so they leak\n"
         "* from the line each read expects high.",
-        SPLIT, ["v(vdd)", "v(sae)", "v(dl)", "v(dlb)"], "split.dat", whole_last_cycle=False))
+        SPLIT, ["v(vdd)", "v(sae)", "v(dl)", "v(dlb)"], "split.dat",
+        end_after_edge_ns=stim.PERIOD_NS / 2))
     (ROOT / "benches" / "order.sp").write_text(deck(
         "order: the order of the control edges, on the reduced circuit.\n"
         "* A write of 1 to row 15, column 0, then a read of row 15, column 3.",

@@ -441,7 +441,7 @@ def order(table, accesses=None):
     margins = {"pre_before_wl_ps": [], "latch_open_after_wl_ps": [],
                "pre_after_wden_ps": [], "pre_after_sae_ps": []}
     for edge, op, _col, _value in accesses:
-        t0 = (stim.edge_ns(edge) - ORDER_WINDOW_BEFORE_NS) * 1e-9
+        t0 = (stim.reduced_edge_ns(edge) - ORDER_WINDOW_BEFORE_NS) * 1e-9
         t1 = t0 + stim.PERIOD_NS * 1e-9
 
         def at(name, frac, rising):
@@ -484,7 +484,7 @@ def cell_state(table, col, t, vdd):
 def cycle(edge):
     """The access window of edge `edge`, in s: from just before the edge to
     just before the next one."""
-    t0 = (stim.edge_ns(edge) - ORDER_WINDOW_BEFORE_NS) * 1e-9
+    t0 = (stim.reduced_edge_ns(edge) - ORDER_WINDOW_BEFORE_NS) * 1e-9
     return t0, t0 + stim.PERIOD_NS * 1e-9
 
 
@@ -519,7 +519,7 @@ def disturb(table, accesses=None):
             wrong += sensed_bit(table, t0, t1, vdd) != value
 
         # every cell of the row just before the next edge
-        t_check = (stim.edge_ns(edge + 1) - SAMPLE_BEFORE_EDGE_NS) * 1e-9
+        t_check = (stim.reduced_edge_ns(edge + 1) - SAMPLE_BEFORE_EDGE_NS) * 1e-9
         for c in gen_reduced.ROW_COLS:
             if cell_state(table, c, t_check, vdd) != held[c]:
                 bad_cells.add(c)
@@ -563,7 +563,7 @@ def write(table, accesses=None):
         margins[value] = min(margins.get(value, math.inf), (q - qb) if value else (qb - q))
         t_flip = flip_time(table, col, value, t0, t1)
         times[value] = min(times.get(value, math.inf), t_fall - (t1 if t_flip is None else t_flip))
-        t_check = (stim.edge_ns(edge + 1) - SAMPLE_BEFORE_EDGE_NS) * 1e-9
+        t_check = (stim.reduced_edge_ns(edge + 1) - SAMPLE_BEFORE_EDGE_NS) * 1e-9
         errors += cell_state(table, col, t_check, vdd) != value
     if set(margins) != {0, 1}:
         raise MeasureError("the bench must write the cell both ways")

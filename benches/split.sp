@@ -15,7 +15,7 @@
 .include spice/reduced.sp
 VDD vdd 0 {vdd}
 VBUF vbuf 0 {vdd}
-VCLK clk_s 0 PWL(0.0000n 0 4.9500n 0 5.0500n {vdd} 9.9500n {vdd} 10.0500n 0 14.9500n 0 15.0500n {vdd} 19.9500n {vdd} 20.0500n 0)
+VCLK clk_s 0 PWL(0.0000n 0 0.9500n 0 1.0500n {vdd} 5.9500n {vdd} 6.0500n 0 10.9500n 0 11.0500n {vdd} 15.9500n {vdd} 16.0500n 0)
 XBCLK clk clk_s vbuf 0 sg13g2_buf_1
 VCEL cel_s 0 PWL(0.0000n {vdd})
 XBCEL cel cel_s vbuf 0 sg13g2_buf_1
@@ -25,9 +25,9 @@ VENL enl_s 0 PWL(0.0000n {vdd})
 XBENL enl enl_s vbuf 0 sg13g2_buf_1
 VEN en_s 0 PWL(0.0000n {vdd})
 XBEN en en_s vbuf 0 sg13g2_buf_1
-VAL0 al0_s 0 PWL(0.0000n 0 11.0000n 0 11.1000n {vdd})
+VAL0 al0_s 0 PWL(0.0000n 0 7.0000n 0 7.1000n {vdd})
 XBAL0 al0 al0_s vbuf 0 sg13g2_buf_1
-VAL1 al1_s 0 PWL(0.0000n 0 11.0000n 0 11.1000n {vdd})
+VAL1 al1_s 0 PWL(0.0000n 0 7.0000n 0 7.1000n {vdd})
 XBAL1 al1 al1_s vbuf 0 sg13g2_buf_1
 VD d_s 0 PWL(0.0000n 0)
 XBD d d_s vbuf 0 sg13g2_buf_1
@@ -54,6 +54,30 @@ XDUT clk cel wel enl en fastl al0 al1 d sae dl dlb so sob vdd 0 reduced
 .ic v(xdut.xc15_4.q)=0 v(xdut.xc15_4.qb)={vdd} v(xdut.xc15_5.q)={vdd} v(xdut.xc15_5.qb)=0 v(xdut.xc15_6.q)=0 v(xdut.xc15_6.qb)={vdd} v(xdut.xc15_7.q)={vdd} v(xdut.xc15_7.qb)=0
 .ic v(xdut.xc15_8.q)=0 v(xdut.xc15_8.qb)={vdd} v(xdut.xc15_9.q)={vdd} v(xdut.xc15_9.qb)=0 v(xdut.xc15_10.q)=0 v(xdut.xc15_10.qb)={vdd} v(xdut.xc15_11.q)={vdd} v(xdut.xc15_11.qb)=0
 .ic v(xdut.xc15_12.q)=0 v(xdut.xc15_12.qb)={vdd} v(xdut.xc15_13.q)={vdd} v(xdut.xc15_13.qb)=0 v(xdut.xc15_14.q)=0 v(xdut.xc15_14.qb)={vdd} v(xdut.xc15_15.q)={vdd} v(xdut.xc15_15.qb)=0
+* the operating point's starting guess, the idle state
+.nodeset v(clk_s)=0 v(clk)=0 v(xbclk.net1)={vdd} v(cel_s)={vdd} v(cel)={vdd} v(xbcel.net1)=0
+.nodeset v(wel_s)=0 v(wel)=0 v(xbwel.net1)={vdd} v(enl_s)={vdd} v(enl)={vdd} v(xbenl.net1)=0
+.nodeset v(en_s)={vdd} v(en)={vdd} v(xben.net1)=0 v(al0_s)=0 v(al0)=0 v(xbal0.net1)={vdd}
+.nodeset v(al1_s)=0 v(al1)=0 v(xbal1.net1)={vdd} v(d_s)=0 v(d)=0 v(xbd.net1)={vdd}
+.nodeset v(fastl_s)={fast*vdd} v(fastl)={fast*vdd} v(xbfastl.net1)={(1-fast)*vdd} v(sae)=0 v(so)=0 v(sob)=0
+.nodeset v(dl)={vdd} v(dlb)={vdd} v(xdut.wlen)=0 v(xdut.colen)=0 v(xdut.wden)=0 v(xdut.pre_n)=0
+.nodeset v(xdut.lck)=0 v(xdut.wl0)=0 v(xdut.wl1)=0 v(xdut.wl2)=0 v(xdut.wl3)=0 v(xdut.wl4)=0
+.nodeset v(xdut.wl5)=0 v(xdut.wl6)=0 v(xdut.wl7)=0 v(xdut.wl8)=0 v(xdut.wl9)=0 v(xdut.wl10)=0
+.nodeset v(xdut.wl11)=0 v(xdut.wl12)=0 v(xdut.wl13)=0 v(xdut.wl14)=0 v(xdut.wl15)=0 v(xdut.y0)=0
+.nodeset v(xdut.y1)=0 v(xdut.y2)=0 v(xdut.y3)=0 v(xdut.yb0)={vdd} v(xdut.yb1)={vdd} v(xdut.yb2)={vdd}
+.nodeset v(xdut.yb3)={vdd} v(xdut.bl0)={vdd} v(xdut.bl1)={vdd} v(xdut.bl2)={vdd} v(xdut.bl3)={vdd} v(xdut.bl4)={vdd}
+.nodeset v(xdut.bl5)={vdd} v(xdut.bl6)={vdd} v(xdut.bl7)={vdd} v(xdut.bl8)={vdd} v(xdut.bl9)={vdd} v(xdut.bl10)={vdd}
+.nodeset v(xdut.bl11)={vdd} v(xdut.bl12)={vdd} v(xdut.bl13)={vdd} v(xdut.bl14)={vdd} v(xdut.bl15)={vdd} v(xdut.blb0)={vdd}
+.nodeset v(xdut.blb1)={vdd} v(xdut.blb2)={vdd} v(xdut.blb3)={vdd} v(xdut.blb4)={vdd} v(xdut.blb5)={vdd} v(xdut.blb6)={vdd}
+.nodeset v(xdut.blb7)={vdd} v(xdut.blb8)={vdd} v(xdut.blb9)={vdd} v(xdut.blb10)={vdd} v(xdut.blb11)={vdd} v(xdut.blb12)={vdd}
+.nodeset v(xdut.blb13)={vdd} v(xdut.blb14)={vdd} v(xdut.blb15)={vdd} v(xdut.xctl.ckn)={vdd} v(xdut.xctl.ck)=0 v(xdut.xctl.ckwn)={vdd}
+.nodeset v(xdut.xctl.ckw)=0 v(xdut.xctl.clampb)={vdd} v(xdut.xctl.acclb)=0 v(xdut.xctl.a1)=0 v(xdut.xctl.accl)={vdd} v(xdut.xctl.accb)=0
+.nodeset v(xdut.xctl.a3)=0 v(xdut.xctl.acc)={vdd} v(xdut.xctl.welb)={vdd} v(xdut.xctl.xd1.m)={vdd} v(xdut.xctl.taps)=0 v(xdut.xctl.xd2.m)={vdd}
+.nodeset v(xdut.xctl.d2)=0 v(xdut.xctl.xd3.m)={vdd} v(xdut.xctl.tapl)=0 v(xdut.xctl.fastlb)={(1-fast)*vdd} v(xdut.xctl.x)={vdd} v(xdut.xctl.xp)={vdd}
+.nodeset v(xdut.xctl.y)={vdd} v(xdut.xctl.saer)=0 v(xdut.xctl.s1)={vdd} v(xdut.xctl.saeb)={vdd} v(xdut.xctl.wb)={vdd} v(xdut.xctl.w1)=0
+.nodeset v(xdut.xctl.w2)=0 v(xdut.xctl.wdb)={vdd} v(xdut.xctl.rb)={vdd} v(xdut.xctl.r1)=0 v(xdut.xctl.r2)=0 v(xdut.xctl.rwl)=0
+.nodeset v(xdut.xctl.rd1)={vdd} v(xdut.xctl.rd2)=0 v(xdut.xctl.xrd3.m)={vdd} v(xdut.xctl.repl)=0 v(xdut.xctl.ckdbr)={vdd} v(xdut.xctl.k2)=0
+.nodeset v(xdut.xctl.k1)={vdd} v(xdut.xctl.p1)={vdd} v(xdut.xctl.lk1)=0 v(xdut.xctl.y1)=0 v(xdut.xctl.y2)=0
 .option method=gear reltol=1e-4 klu
 * step control at the sense, a probe on the tap mux and the read gate
 BSTEPW stepw 0 V = {vdd} * 0.25 * (1 - tanh(20 * (V(xdut.xctl.x) - {vdd} / 2) / {vdd})) * (1 - tanh(20 * (V(xdut.xctl.y) - {vdd} / 2) / {vdd}))
@@ -61,7 +85,8 @@ RSTEPL stepw stepl 150
 CSTEPL stepl 0 1p
 BSTEPR stepr 0 V = max(V(stepw) - V(stepl), 0) * sin(6.2831853 * 3.125e9 * time)
 CSTEPR stepr 0 1p
-.tran 50p 20.0n 0 0.2n
+.save v(vdd) v(sae) v(dl) v(dlb)
+.tran 50p 16.0n 0 0.2n
 .control
 set wr_singlescale
 set wr_vecnames

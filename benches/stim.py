@@ -361,3 +361,11 @@ def random_plan(seed=RANDOM_SEED, count=RANDOM_ACCESSES, start=FIRST_ACCESS_EDGE
 # Accesses to row 15: (edge, op, mux position = column of bit 0, data).
 REDUCED_SPLIT = [(0, "r", 0, 0), (1, "r", 3, 1)]   # reads of a stored 0, then a stored 1
 REDUCED_ORDER = [(0, "w", 0, 1), (1, "r", 3, 1)]   # a write, then a read
+# These decks start from an operating point with CLK low, which needs no
+# settling before the first edge.
+REDUCED_FIRST_EDGE_NS = 1.0
+
+
+def reduced_edge_ns(k):
+    """Time of rising CLK edge k in the reduced circuit's decks."""
+    return REDUCED_FIRST_EDGE_NS + k * PERIOD_NS

@@ -756,17 +756,21 @@ def test_split_sae_count_raises(tmp_path, rises):
 
 # ---- order -------------------------------------------------------------------
 
+ORDER_EDGES = (stim.reduced_edge_ns(0), stim.reduced_edge_ns(1))
+
+
 def order_signals(pre_wl=(0.050, 0.020), ckd=(0.400, 3.900), pre_end=(0.700, 0.800)):
-    """The order bench's two cycles: a write at edge 0 (5 ns), a read at edge 1
-    (15 ns).  Each margin (ns) is placed exactly: pre_wl between PRE_N's rise
+    """The order bench's two cycles: a write at edge 0 (1 ns), a read at edge 1
+    (11 ns).  Each margin (ns) is placed exactly: pre_wl between PRE_N's rise
     through 90% and the wordline's rise through 10%; ckd between the wordline's
     fall through 10% and CKD's fall through 90%; pre_end between WDEN's (write)
     or SAE's (read) fall through 10% and PRE_N's fall through 90%."""
     pre, wl, ckd_w = Wave(0.0), Wave(0.0), Wave(0.0)
     wden, sae = Wave(0.0), Wave(0.0)
-    wl_fall = (10.40, 17.00)          # the write's wordline falls with CK, the read's at SAE
-    end = (10.30, 20.20)              # WDEN falls with CK; SAE falls with CK
-    for k, edge in enumerate((5.0, 15.0)):
+    e0, e1 = ORDER_EDGES
+    wl_fall = (e0 + 5.40, e1 + 2.00)  # the write's wordline falls with CK, the read's at SAE
+    end = (e0 + 5.30, e1 + 5.20)      # WDEN falls with CK; SAE falls with CK
+    for k, edge in enumerate(ORDER_EDGES):
         pre.cross(edge + 0.40, VDD, 0.9)                      # 90% rising at +0.40
         wl.cross(edge + 0.40 + pre_wl[k], VDD, 0.1)           # 10% rising
         ckd_w.cross(edge + 0.30, VDD, 0.5)
@@ -785,7 +789,7 @@ def order_table(tmp_path, sig, name="bench.dat"):
 
 def test_order_schedule_as_the_tests_assume():
     assert [(e, op) for e, op, _c, _d in stim.REDUCED_ORDER] == [(0, "w"), (1, "r")]
-    assert stim.edge_ns(0) == 5.0 and stim.edge_ns(1) == 15.0
+    assert ORDER_EDGES == (1.0, 11.0)
 
 
 @pytest.mark.parametrize("pre_wl, ckd", [((0.050, 0.020), (0.400, 3.900)),
@@ -825,9 +829,10 @@ def test_order_glitch_raises(tmp_path):
     pre = sig["v(xdut.pre_n)"]
     # precharge turns on and off again within the write cycle
     glitch = Wave(0.0)
-    glitch.pts = [p for p in pre.pts if p[0] < 6.0]
-    glitch.ramp(7.0, 7.1, 0.0).ramp(7.2, 7.3, VDD)
-    glitch.pts += [p for p in pre.pts if p[0] > 7.3]
+    e0 = ORDER_EDGES[0]
+    glitch.pts = [p for p in pre.pts if p[0] < e0 + 1.0]
+    glitch.ramp(e0 + 2.0, e0 + 2.1, 0.0).ramp(e0 + 2.2, e0 + 2.3, VDD)
+    glitch.pts += [p for p in pre.pts if p[0] > e0 + 2.3]
     sig["v(xdut.pre_n)"] = glitch
     with pytest.raises(MeasureError):
         measure.order(order_table(tmp_path, sig))
@@ -927,7 +932,7 @@ def stability_signals(accesses, cols, bumps=None, flips=(), misread=(), at_fall=
     qb = {c: Wave(VDD * (1 - held[c])) for c in cols}
     wl, sae, so, sob = Wave(0.0), Wave(0.0), Wave(0.0), Wave(0.0)
     for edge, op, col, value in accesses:
-        t = stim.edge_ns(edge)
+        t = stim.reduced_edge_ns(edge)
         wl.ramp(t + 0.4, t + 0.5, VDD).cross(t + 5.3, 0.0, 0.5)
         if op == "r":
             bit = value ^ (edge in misread)
@@ -949,15 +954,23 @@ def stability_signals(accesses, cols, bumps=None, flips=(), misread=(), at_fall=
                 held[c] ^= 1
                 q[c].ramp(t + 2.0, t + 2.2, VDD * held[c])
                 qb[c].ramp(t + 2.0, t + 2.2, VDD * (1 - held[c]))
-    sig = {"v(vdd)": const(VDD), "v(clk)": clock(accesses[-1][0]), "v(sae)": sae,
+    sig = {"v(vdd)": const(VDD), "v(clk)": reduced_clock(accesses[-1][0]), "v(sae)": sae,
            "v(so)": so, "v(sob)": sob, "v(xdut.wl15)": wl}
     for c in cols:
         sig[cell_node(c, "q")], sig[cell_node(c, "qb")] = q[c], qb[c]
     return sig
 
 
+def reduced_clock(last_edge):
+    w = Wave(0.0)
+    for k in range(last_edge + 1):
+        t = stim.reduced_edge_ns(k) + CLK_DELAY
+        w.ramp(t - 0.05, t + 0.05, VDD).ramp(t + 4.95, t + 5.05, 0.0)
+    return w
+
+
 def stability_table(tmp_path, sig, accesses, name="bench.dat", short_ns=0.0):
-    stop = stim.edge_ns(accesses[-1][0]) + stim.PERIOD_NS - short_ns
+    stop = stim.reduced_edge_ns(accesses[-1][0]) + stim.PERIOD_NS - short_ns
     return table(tmp_path, sig, stop, 0.1, name)
 
 
@@ -984,11 +997,11 @@ def test_stability_schedules_as_the_tests_assume():
     assert gen_reduced.stored(15, 3) == 1
 
 
-def test_stability_decks_match_their_generator(tmp_path, monkeypatch):
+def test_reduced_decks_match_their_generator(tmp_path, monkeypatch):
     (tmp_path / "benches").mkdir()
     monkeypatch.setattr(gen_reduced, "ROOT", tmp_path)
     gen_reduced.main()
-    for name in ("disturb.sp", "write.sp"):
+    for name in ("split.sp", "order.sp", "disturb.sp", "write.sp"):
         deck = (tmp_path / "benches" / name).read_text()
         assert deck == (ROOT / "benches" / name).read_text(), name
         assert "{fast*vdd}" in deck and "VDD vdd 0 {vdd}" in deck
@@ -1023,7 +1036,7 @@ def test_disturb_wrong_read(tmp_path):
 
 def test_main_disturb_prints_its_figures(tmp_path, capsys):
     sig = stability_signals(gen_reduced.DISTURB, range(16))
-    stop = stim.edge_ns(gen_reduced.DISTURB[-1][0]) + stim.PERIOD_NS
+    stop = stim.reduced_edge_ns(gen_reduced.DISTURB[-1][0]) + stim.PERIOD_NS
     write_table(tmp_path / "disturb.dat", sig, grid(stop, 0.1, sig))
     out = run_main("disturb", tmp_path, capsys)
     assert set(out) == {"disturb_errors", "wrong_reads", "cell_errors", "read_margin_mv"}
@@ -1105,7 +1118,7 @@ def test_write_wrong_read(tmp_path):
 
 def test_main_write_prints_its_figures(tmp_path, capsys):
     sig = write_signals()
-    stop = stim.edge_ns(gen_reduced.WRITE[-1][0]) + stim.PERIOD_NS
+    stop = stim.reduced_edge_ns(gen_reduced.WRITE[-1][0]) + stim.PERIOD_NS
     write_table(tmp_path / "write.dat", sig, grid(stop, 0.1, sig))
     out = run_main("write", tmp_path, capsys)
     assert set(out) == {"write_errors", "write_margin_mv", "write0_margin_mv", "write1_margin_mv",
