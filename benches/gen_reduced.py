@@ -25,6 +25,10 @@ DISTURB = ([(0, "w", 3, 0), (1, "r", 3, 0), (2, "w", 3, 1), (3, "r", 3, 1),
 WRITE = [(0, "w", 3, 0), (1, "r", 3, 0), (2, "w", 3, 1), (3, "r", 3, 1)]
 SENSE_SAVE = ["v(vdd)", "v(clk)", "v(sae)", "v(so)", "v(sob)", "v(xdut.wl15)"]
 PINS = ["CEL", "WEL", "ENL", "EN", "AL0", "AL1", "D"]
+READ_RIPPLE_GHZ = 6.25     # steps of about 15 ps from a read's CLK rise to SAE
+# the split deck's last read ends once SAE has risen (at most 2.1 ns after
+# the edge, at ss, 85 C, low-power mode)
+SPLIT_END_AFTER_EDGE_NS = 2.6
 
 
 def cell_save(cols):
@@ -104,7 +108,21 @@ def nodeset_lines(levels):
     return [".nodeset " + " ".join(parts[i:i + 6]) for i in range(0, len(parts), 6)]
 
 
-def deck(title, accesses, save, datafile, end_after_edge_ns=stim.PERIOD_NS):
+def read_steps():
+    """A bench-side ripple that keeps the steps near 15 ps from each read's
+    CLK rise until SAE rises.  At the default reltol alone SAE landed up to
+    40 ps late and the split moved by up to 35 mV; with the ripple the split
+    lies within 0.5 mV of a run at reltol 1e-5 and 15 ps steps.  It senses
+    CLK and SAE only and loads nothing."""
+    high = f"(1 + tanh(20 * (V(clk) - {{vdd}} / 2) / {{vdd}}))"
+    low = f"(1 - tanh(20 * (V(sae) - {{vdd}} / 2) / {{vdd}}))"
+    return ["* step control while a read's split builds, a probe on CLK and SAE",
+            f"BSTEPD stepd 0 V = {{vdd}} * 0.25 * {high} * {low} * sin(6.2831853 * {READ_RIPPLE_GHZ}e9 * time)",
+            "CSTEPD stepd 0 1p"]
+
+
+def deck(title, accesses, save, datafile, end_after_edge_ns=stim.PERIOD_NS, read_probe=False,
+         reltol=None):
     held = {}
     for edge, op, col, value in accesses:
         if op == "w":
@@ -157,11 +175,10 @@ def deck(title, accesses, save, datafile, end_after_edge_ns=stim.PERIOD_NS):
     # took ten times as many.
     L.append("* the operating point's starting guess, the idle state")
     L += nodeset_lines(levels)
-    # Gear at reltol 1e-4 is set here, whatever signoff's [spice] options say,
-    # because at the default reltol sense enable lands up to 35 ps early and
-    # the split moves by up to 35 mV (doc/failures.md, item 20).
-    L.append(".option method=gear reltol=1e-4 klu")
+    L.append(".option method=gear klu" if reltol is None else f".option method=gear reltol={reltol} klu")
     L += stim.sense_steps(f"{DUT}.xctl.")
+    if read_probe:
+        L += read_steps()
     L.append(".save " + " ".join(save))
     L.append(f".tran 50p {tstop:.1f}n 0 0.2n")
     L += [".control", "set wr_singlescale", "set wr_vecnames", "run",
@@ -179,23 +196,26 @@ def main():
         "* VDD.  Bit 0's other rows hold the complement of row 15, so they leak\n"
         "* from the line each read expects high.",
         SPLIT, ["v(vdd)", "v(sae)", "v(dl)", "v(dlb)"], "split.dat",
-        end_after_edge_ns=stim.PERIOD_NS / 2))
+        end_after_edge_ns=SPLIT_END_AFTER_EDGE_NS, read_probe=True))
+    # Order keeps reltol 1e-4: at the default its margins moved by up to 13 ps
+    # (SAE's fall to precharge, tt, low-power mode), at 1e-4 by 1.3 ps from
+    # a run at 1e-5.
     (ROOT / "benches" / "order.sp").write_text(deck(
         "order: the order of the control edges, on the reduced circuit.\n"
         "* A write of 1 to row 15, column 0, then a read of row 15, column 3.",
-        ORDER, ORDER_SAVE, "order.dat"))
+        ORDER, ORDER_SAVE, "order.dat", reltol="1e-4"))
     (ROOT / "benches" / "disturb.sp").write_text(deck(
         "disturb: read stability of row 15's half-selected cells, on the reduced circuit.\n"
         "* Row 15, column 3 is written 0, read, written 1, read, twice over, then\n"
         "* columns 0, 1 and 2 of row 15 are read and column 3 again.  Each write\n"
         "* holds the wordline for the whole CLK-high phase over the other 15 cells\n"
         "* of the row, whose storage nodes are saved for the measurement.",
-        DISTURB, SENSE_SAVE + cell_save(ROW_COLS), "disturb.dat"))
+        DISTURB, SENSE_SAVE + cell_save(ROW_COLS), "disturb.dat", reltol="1e-4"))
     (ROOT / "benches" / "write.sp").write_text(deck(
         "write: writeability of the far-end cell, on the reduced circuit.\n"
         "* Row 15, column 3 (holding 1) is written 0 and read back, then written 1\n"
         "* and read back.",
-        WRITE, SENSE_SAVE + cell_save([FAR_COL]), "write.dat"))
+        WRITE, SENSE_SAVE + cell_save([FAR_COL]), "write.dat", reltol="1e-4"))
 
 
 if __name__ == "__main__":
