@@ -204,18 +204,21 @@ def main():
         "order: the order of the control edges, on the reduced circuit.\n"
         "* A write of 1 to row 15, column 0, then a read of row 15, column 3.",
         ORDER, ORDER_SAVE, "order.dat", reltol="1e-4"))
+    # The stability decks run at the default reltol: against 1e-4, the read
+    # margin moved by at most 1 mV (sample sigma 3.8 mV at fs) and the write
+    # time margin by at most 5 ps (sigma 16 ps at sf).
     (ROOT / "benches" / "disturb.sp").write_text(deck(
         "disturb: read stability of row 15's half-selected cells, on the reduced circuit.\n"
         "* Row 15, column 3 is written 0, read, written 1, read, twice over, then\n"
         "* columns 0, 1 and 2 of row 15 are read and column 3 again.  Each write\n"
         "* holds the wordline for the whole CLK-high phase over the other 15 cells\n"
         "* of the row, whose storage nodes are saved for the measurement.",
-        DISTURB, SENSE_SAVE + cell_save(ROW_COLS), "disturb.dat", reltol="1e-4"))
+        DISTURB, SENSE_SAVE + cell_save(ROW_COLS), "disturb.dat"))
     (ROOT / "benches" / "write.sp").write_text(deck(
         "write: writeability of the far-end cell, on the reduced circuit.\n"
         "* Row 15, column 3 (holding 1) is written 0 and read back, then written 1\n"
         "* and read back.",
-        WRITE, SENSE_SAVE + cell_save([FAR_COL]), "write.dat", reltol="1e-4"))
+        WRITE, SENSE_SAVE + cell_save([FAR_COL]), "write.dat"))
 
 
 if __name__ == "__main__":

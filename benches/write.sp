@@ -74,7 +74,7 @@ XDUT clk cel wel enl en fastl al0 al1 d sae dl dlb so sob vdd 0 reduced
 .nodeset v(xdut.xctl.w2)=0 v(xdut.xctl.wdb)={vdd} v(xdut.xctl.rb)={vdd} v(xdut.xctl.r1)=0 v(xdut.xctl.r2)=0 v(xdut.xctl.rwl)=0
 .nodeset v(xdut.xctl.rd1)={vdd} v(xdut.xctl.rd2)=0 v(xdut.xctl.xrd3.m)={vdd} v(xdut.xctl.repl)=0 v(xdut.xctl.ckdbr)={vdd} v(xdut.xctl.k2)=0
 .nodeset v(xdut.xctl.k1)={vdd} v(xdut.xctl.p1)={vdd} v(xdut.xctl.lk1)=0
-.option method=gear reltol=1e-4 klu
+.option method=gear klu
 * step control at the sense, a probe on the tap mux and the read gate
 BSTEPW stepw 0 V = {vdd} * 0.25 * (1 - tanh(20 * (V(xdut.xctl.x) - {vdd} / 2) / {vdd})) * (1 - tanh(20 * (V(xdut.xctl.y) - {vdd} / 2) / {vdd}))
 RSTEPL stepw stepl 150

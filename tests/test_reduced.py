@@ -162,7 +162,7 @@ def test_other_decks_run_the_whole_last_cycle(name, accesses):
     assert stop == pytest.approx(stim.reduced_edge_ns(accesses[-1][0]) + stim.PERIOD_NS)
 
 
-@pytest.mark.parametrize("name, reltol", [("split", None), ("order", "1e-4"), ("disturb", "1e-4"), ("write", "1e-4")])
+@pytest.mark.parametrize("name, reltol", [("split", None), ("order", "1e-4"), ("disturb", None), ("write", None)])
 def test_solver_options(name, reltol):
     option = lines_of(deck(name), ".option ")
     assert len(option) == 1
