@@ -77,7 +77,7 @@ def idle_levels(levels):
     enable low, the delay chains at rest.  `levels` holds the first access's
     pin levels (1, 0 or "fast").  Stack nodes between two off devices are
     left out."""
-    inv = {1: 0, 0: 1, "fast": "slow"}
+    inv = {1: 0, 0: 1, "fast": "not fast"}
     nodes = {"clk_s": 0, "clk": 0, "xbclk.net1": 1}
     for pin, v in levels.items():
         n = pin.lower()
@@ -103,17 +103,17 @@ def idle_levels(levels):
 
 
 def nodeset_lines(levels):
-    value = {1: "{vdd}", 0: "0", "fast": "{fast*vdd}", "slow": "{(1-fast)*vdd}"}
+    value = {1: "{vdd}", 0: "0", "fast": "{fast*vdd}", "not fast": "{(1-fast)*vdd}"}
     parts = [f"v({n})={value[v]}" for n, v in idle_levels(levels).items()]
     return [".nodeset " + " ".join(parts[i:i + 6]) for i in range(0, len(parts), 6)]
 
 
 def read_steps():
     """A bench-side ripple that keeps the steps near 15 ps from each read's
-    CLK rise until SAE rises.  At the default reltol alone SAE landed up to
-    40 ps late and the split moved by up to 35 mV; with the ripple the split
-    lies within 0.5 mV of a run at reltol 1e-5 and 15 ps steps.  It senses
-    CLK and SAE only and loads nothing."""
+    CLK rise until SAE rises.  At the default reltol alone SAE landed 39 ps
+    late at ss, -40 C in low-power mode; with the ripple the split lies
+    within 0.7 mV of a run at reltol 1e-5 with steps of at most 20 ps.  It
+    senses CLK and SAE only and loads nothing."""
     high = f"(1 + tanh(20 * (V(clk) - {{vdd}} / 2) / {{vdd}}))"
     low = f"(1 - tanh(20 * (V(sae) - {{vdd}} / 2) / {{vdd}}))"
     return ["* step control while a read's split builds, a probe on CLK and SAE",
