@@ -105,40 +105,18 @@ def read_word(table, edge, vdd):
     return word
 
 
-def cell_values(path):
-    """{node: volts} from the lines 'v(NODE)[last] = VALUE' that a deck prints."""
-    path = pathlib.Path(path)
-    if not path.is_file():
-        raise MeasureError(f"no cell values {path}")
-    values = {}
-    for n, line in enumerate(path.read_text().split("\n"), start=1):
-        if not line.strip():
-            continue
-        name, eq, value = line.partition("=")
-        name = name.strip()
-        if not eq or not name.endswith("[last]"):
-            raise MeasureError(f"{path}:{n}: not a line 'v(NODE)[last] = VALUE'")
-        try:
-            v = float(value)
-        except ValueError:
-            raise MeasureError(f"{path}:{n}: the value is not a number")
-        if not math.isfinite(v):
-            raise MeasureError(f"{path}:{n}: the value is not a finite number")
-        values[name[:-len("[last]")].lower()] = v
-    return values
+def cell_printout(r, c, path=gen_array.IC_PATH):
+    """The names under which a deck prints the cell's q and qb at its last point."""
+    return [f"v({path}.{gen_array.cell(r, c)}.{n})[last]" for n in ("q", "qb")]
 
 
-def cell_errors(values, bits, vdd, path=gen_array.IC_PATH):
+def cell_errors(values, bits, vdd):
     """(row, col) of every cell whose q and qb do not both sit within 10% of
     their rails as bits[row][col] says."""
     wrong = []
     for r in range(16):
         for c in range(16):
-            name = f"v({path}.{gen_array.cell(r, c)}"
-            try:
-                q, qb = values[f"{name}.q)"], values[f"{name}.qb)"]
-            except KeyError:
-                raise MeasureError(f"no value for the cell at row {r}, column {c}")
+            q, qb = (values[n] for n in cell_printout(r, c))
             if (level(q, vdd), level(qb, vdd)) != (bits[r][c], 1 - bits[r][c]):
                 wrong.append((r, c))
     return wrong
@@ -152,7 +130,8 @@ def checker(table, schedule=None):
     schedule = stim.checker_schedule() if schedule is None else schedule
     vdd = table.supply()
     correct = sum(read_word(table, a.edge, vdd) == a.data for a in schedule if a.op == "r" and a.tag == "pass")
-    values = cell_values(table.path.parent / "checker_cells.txt")
+    names = [n for r in range(16) for c in range(16) for n in cell_printout(r, c)]
+    values = read_figures(table.path.parent / "checker_cells.txt", names)
     wrong = cell_errors(values, stim.array_after(schedule), vdd)
     written = {a.addr for a in schedule if a.op == "w"}
     unwritten = [(r, c) for r, c in wrong if (r << 2 | c % 4) not in written]

@@ -86,10 +86,10 @@ def table(tmp_path, signals, stop_ns, step_ns, name="bench.dat"):
     return measure.Table(write_table(tmp_path / name, signals, grid(stop_ns, step_ns, signals)))
 
 
-def clock(last_edge):
+def clock(last_edge, edge_ns=stim.edge_ns):
     w = Wave(0.0)
     for k in range(last_edge + 1):
-        t = stim.edge_ns(k) + CLK_DELAY
+        t = edge_ns(k) + CLK_DELAY
         w.ramp(t - 0.05, t + 0.05, VDD).ramp(t + 4.95, t + 5.05, 0.0)
     return w
 
@@ -1039,11 +1039,7 @@ def stability_signals(accesses, cols, bumps=None, flips=(), misread=(), at_fall=
 
 
 def reduced_clock(last_edge):
-    w = Wave(0.0)
-    for k in range(last_edge + 1):
-        t = stim.reduced_edge_ns(k) + CLK_DELAY
-        w.ramp(t - 0.05, t + 0.05, VDD).ramp(t + 4.95, t + 5.05, 0.0)
-    return w
+    return clock(last_edge, stim.reduced_edge_ns)
 
 
 def stability_table(tmp_path, sig, accesses, name="bench.dat", short_ns=0.0):
