@@ -1,8 +1,10 @@
 MIYO design review
 ==================
 
-The plan was reviewed twice: once before any circuit existed (findings O, L and B), and once after
-the whole macro had run at every corner on the schematic (findings P and R). Each finding below
+The plan was reviewed three times: before any circuit existed (findings O, L and B), after the
+whole macro had run at every corner on the schematic (findings P and R), and after the timed model
+and the drawn slice had landed (findings S and H, the last table). Findings S2 to S4 of that
+round concern the retention sleep and the idle clock, which are not built yet. Each finding below
 gives its failing case, its severity, the fix or the reason for none, and the test or run that
 covers it, with that run's result now. A result names its run and says whether it comes from the
 schematic or from the extracted slice. "Serious" findings could make a locked row pass on a part
@@ -23,9 +25,12 @@ meaning.
        4, one word a row, and three reads expected the data of the read before.
      - serious
      - Word k at row k, mux (k + k div 4) mod 4; data 0101 and 1010 alternating; the second pass
-       reversed; a .ic background; one other word of each row read back (benches/stim.py).
-     - checker (correct_reads) and own row ``neighbours`` at every corner, both modes; decoder at
-       tt (48 reads of unwritten words). Fixed: 32 correct reads and 0 neighbour errors at all 10 points; the decoder run reads all 48 unwritten words as background (CI run at commit 227a1f2, extracted slice).
+       reversed; a .ic background; every cell read from the array at the end of the run
+       (benches/stim.py, benches/gen_benches.py).
+     - checker (correct_reads) and own row ``neighbours`` (all 256 cells) at every corner, both
+       modes; own row ``decoder`` (the 192 cells of the 48 unwritten words) at tt. Fixed: 32
+       correct reads and 0 cells off their expected level at all 10 points (CI run at commit 5ee5537, extracted
+       slice).
    * - O2
      - The falling edge ended an access with no order: at ff the next write reached the driver
        while the old wordline was high; precharge could equalise the sense amplifier while dout
@@ -35,52 +40,52 @@ meaning.
        SAE and WDEN fall with the wordline clock; dout closes with SAE; EN latched and also ANDed
        raw (spice/ctrl.sp).
      - checker at ff; order bench (reduced circuit with the extracted slice, own rows
-       ``order_*``) at every corner, both modes. Fixed: the order bench puts every edge in order at every corner, worst at ff: precharge off 61.6 ps before the wordline rises, the latches open 244 ps after it falls, precharge starts 516 ps after WDEN and 402 ps after SAE fall (CI run at commit 227a1f2, extracted slice). The checker reads 32 of 32 at ff in both modes (same run).
+       ``order_*``) at every corner, both modes. Fixed: the order bench puts every edge in order at every corner, worst at ff: precharge off 61.6 ps before the wordline rises, the latches open 244 ps after it falls, precharge starts 516 ps after WDEN and 403 ps after SAE fall (CI run at commit 5ee5537, extracted slice). The checker reads 32 of 32 at ff in both modes (same run).
    * - O3
      - The access bench could time a Q that never switched.
      - serious
      - Each Q bit is timed to its expected rail, crossing the right way after the edge, or the
        figure is not measured (benches/measure.py).
      - access at ss, both temperatures and modes; tests/test_measure.py (three access cases).
-       Fixed: 2.057 / 2.138 ns fast and 2.555 / 2.731 ns low-power at ss, -40 / 85 C, every bit crossing to its expected rail (CI run at commit 227a1f2, extracted slice); the tests pass.
+       Fixed: 2.051 / 2.131 ns fast and 2.546 / 2.726 ns low-power at ss, -40 / 85 C, every bit crossing to its expected rail (CI run at commit 5ee5537, extracted slice); the tests pass.
    * - O4
      - Unwritten cells could start metastable and draw shoot-through current.
      - serious
      - scripts/gen_array.py writes a .ic background for all 256 cells; every bench that holds
        the array includes it.
-     - power and sleep within their limits. Fixed: sleep current 0.817 uA at ff (limit 2 uA) and power 206.0 uW at tt (limit 400 uW) (CI run at commit 227a1f2, extracted slice). The same figures at another reltol were not run.
+     - power and sleep within their limits. Fixed: sleep current 0.817 uA at ff (limit 2 uA) and power 206.8 uW at tt (limit 400 uW) (CI run at commit 5ee5537, extracted slice). The same figures at another reltol were not run.
    * - O5
      - The split bench measured latch gain and a signed difference.
      - serious
      - Split = expected-high minus expected-low line when SAE crosses 10% of VDD, both values
        read, the smaller kept.
      - split at ss, both temperatures, 30 samples each (locked ``split_lp`` and
-       ``slice_split_lp``). Fixed: 311.1 mV worst of 60 samples, low-power mode, in both configurations (CI run at commit 227a1f2, extracted slice).
+       ``slice_split_lp``). Fixed: 309.0 mV worst of 60 samples, low-power mode, in both configurations (CI run at commit 5ee5537, extracted slice).
    * - L1
      - Nothing saw a cell lose its data: read disturb at fs and write failure at sf were never
        tried.
      - serious
      - A read's wordline ends at SAE; stability benches on the reduced circuit (benches/disturb.sp
        at fs, fast mode; benches/write.sp at sf, low-power mode).
-     - own rows ``stability_*``, 30 samples. Fixed: 0 disturb errors in 30 samples at fs and 0 write errors in 30 samples at sf (CI run at commit 227a1f2, extracted slice).
+     - own rows ``disturb`` and ``write``, 30 samples each. Fixed: 0 disturb errors in 30 samples at fs and 0 write errors in 30 samples at sf (CI run at commit 5ee5537, extracted slice).
    * - L2
      - EN, retimed on the falling edge, could pulse a wordline at wake and write a refused
        access.
      - serious
      - EN enters through an input latch; the wake bench presents a write of other data at every
        edge until READY.
-     - wake at every corner: first correct read of the pre-sleep data. Fixed: first correct read of the pre-sleep data 31.02 to 32.20 ns at the five corners, no refused write taken (CI run at commit 227a1f2, extracted slice).
+     - wake at every corner: first correct read of the pre-sleep data. Fixed: first correct read of the pre-sleep data 31.06 to 32.25 ns at the five corners, no refused write taken (CI run at commit 5ee5537, extracted slice).
    * - L3
      - The fast-mode split was never measured, and its worst corner is sf.
      - serious
      - The split bench takes FAST; own rows on the fast split.
      - ``split_fast`` (ss, both temperatures) and ``split_fast_sf``, 30 samples each.
-       Fixed: 131.2 mV worst at ss, -40 C (185 mV at 85 C) and 143.9 mV at sf, 30 samples each; the worst corner is ss cold, not sf (CI run at commit 227a1f2, extracted slice).
+       Fixed: 131.2 mV worst at ss, -40 C (185 mV at 85 C) and 143.1 mV at sf, 30 samples each; the worst corner is ss cold, not sf (CI run at commit 5ee5537, extracted slice).
    * - L4
      - A change of FAST could raise SAE during precharge.
      - serious
      - SAE = tap AND the wordline clock AND a read; the tap is chosen by the FAST latch only.
-     - own row ``q_hold`` (access bench, FAST toggled over idle cycles). Fixed: q_hold_errors 0 at ss, -40 and 85 C, both modes (CI run at commit 227a1f2, extracted slice).
+     - own row ``q_hold`` (access bench, FAST toggled over idle cycles). Fixed: q_hold_errors 0 at ss, -40 and 85 C, both modes (CI run at commit 5ee5537, extracted slice).
    * - B1
      - The CI budget did not close.
      - moderate
@@ -97,7 +102,7 @@ meaning.
      - The weak header leg was sized cold and for the periphery alone.
      - moderate
      - Weak leg 2 um on the whole VDDP load.
-     - wake at every corner prints VDDP at the end of WEAK and the inrush peak. VDDP ends WEAK at 97.0% of VDD at ss and 97.7% at fs, 99.6% or more elsewhere; the inrush peak is 0.71 to 1.63 mA, highest at ff (CI run at commit 227a1f2, extracted slice). At ff, 1.32 V, -40 C the inrush bench (``make inrush``, extracted slice) peaks at 1.21 mA in the sequencer's two steps against 5.64 mA with both legs at once; the datasheet gives both.
+     - wake at every corner prints VDDP at the end of WEAK and the inrush peak. VDDP ends WEAK at 97.1% of VDD at ss and 97.8% at fs, 99.7% or more elsewhere; the inrush peak is 0.68 to 1.57 mA, highest at ff (CI run at commit 5ee5537, extracted slice). At ff, 1.32 V, -40 C the inrush bench (``make inrush``, extracted slice) peaks at 1.21 mA in the sequencer's two steps against 5.64 mA with both legs at once; the datasheet gives both.
    * - B4
      - The area and wire estimates used the kit's relaxed-rule cell.
      - moderate
@@ -107,7 +112,7 @@ meaning.
      - The power budget left out the half-selected bitlines.
      - moderate
      - Budget 1.2 pJ a cycle; a read's wordline ends at SAE.
-     - power at tt. Met: 206.0 uW at tt, fast mode, 100 MHz (CI run at commit 227a1f2, extracted slice).
+     - power at tt. Met: 206.8 uW at tt, fast mode, 100 MHz (CI run at commit 5ee5537, extracted slice).
    * - P1
      - The periphery powered up with its input latches closed and unresolved (ENL 0.41 V,
        CEL 0.47 V, PRE_N 0.31 V at ss, -40 C), VDDP sagged under the crowbar current, and a run
@@ -116,7 +121,7 @@ meaning.
      - While CLAMP is high, CKD and the latch clock LCK are held low (input latches transparent,
        precharge on) and the output latch is reset (spice/ctrl.sp, spice/dout.sp).
      - own row ``powerup_state`` (wake bench, every corner); ``make random`` with a seeded random
-       background. Fixed: every such node within 0.093% of VDD of a rail at the end of WEAK at every corner, low-power mode (CI run at commit 227a1f2, extracted slice); ``make random`` read 27 of 27 words right at all five corners in both modes (commit 6134cc7, extracted slice).
+       background. Fixed: every such node within 0.089% of VDD of a rail at the end of WEAK at every corner, low-power mode (CI run at commit 5ee5537, extracted slice); ``make random`` read 27 of 27 words right at all five corners in both modes (commit 5ee5537, extracted slice).
    * - P2
      - Precharge switched off only 13.4 ps before the wordline rose at ff; the drawn slice adds
        PRE_N wire.
@@ -124,14 +129,14 @@ meaning.
      - Wordline, sense and write timing start from CKW, two inverters after CK, while PRE_N
        stays on CK.
      - own row ``order_precharge_off``, at least 50 ps at every corner, extracted slice; the
-       planted fault ``ckd_from_wordline_clock``. Fixed: 61.6 ps at ff, 94 ps or more elsewhere (CI run at commit 227a1f2, extracted slice); the fault moves it to 11.9 ps at tt and is caught.
+       planted fault ``ckd_from_wordline_clock``. Fixed: 61.6 ps at ff, 94 ps or more elsewhere (CI run at commit 5ee5537, extracted slice); the fault moves it to 2.3 ps at ff (11.9 ps at tt) and is caught.
    * - R1
      - A waffle with its gate crossings on active is a non-rectangular gate (Gat.f), so the slice
        could never pass DRC.
      - serious
      - Each crossing sits over field oxide in a 0.39 um square Activ hole; the waffle function
        takes gc = 0 with notched openings (layout/waffle.py, layout/waffle_cell.py).
-     - DRC of a lone waffle (tests/cases/waffle.toml) and of the slice (miyo_slice). Fixed: DRC of the lone waffle and of the slice, zero errors (CI run at commit 227a1f2).
+     - DRC of a lone waffle (tests/cases/waffle.toml) and of the slice (miyo_slice). Fixed: DRC of the lone waffle and of the slice, zero errors (CI run at commit 5ee5537).
    * - R2
      - Magic extracts each gate piece as its own device; the schematic's single device, ideal
        capacitors in slice.sp and wire estimates counted twice would fail LVS or the figures.
@@ -144,20 +149,21 @@ meaning.
      - The CI budget did not close: 376 core-minutes before the second stage, more after it.
      - serious
      - One checker cycle profiled; the power-up event removed; the default reltol retried.
-     - the CI run's time and core-minutes in the README; pending row ``ci-time``. Not met after three recorded attempts (doc/failures.md, item 12): the default reltol still stops a tt checker at 776 ns, so the whole-macro runs stay at reltol 1e-4; the CI run at commit 227a1f2 took 114.3 minutes on 8 cores of its own, its runs about 700 core-minutes, a checker 39 to 42 minutes among them (signoff/pending, ci-time).
+     - the CI run's time and core-minutes in the README; pending row ``ci-time``. Not met: see
+       S1, whose fixes followed.
    * - R4
      - Hold was about 0.45 ns at ss: inputs changing 0.2 ns after CLK read 15 of 21 words wrong
        at tt.
      - serious
      - The input latches close on LCK, one gate after the clock pin's first inverter, and reopen
        with CKD; their input inverter is long-channel, which delays the data by about as much.
-     - ``make setuphold`` (core circuit, every input class, ss at both ends, ff, sf, fs) and
-       ``make random``. Fixed: hold at most 23 ps at ff, against the kit flip-flop's fastest clock-to-Q of 119 ps; at most 143 ps at ss, -40 C (``make setuphold``, extracted slice, table in the README). ``make random`` with every pin changing at least 251 ps after the CLK pin read every word right at all five corners in both modes (commit 6134cc7, extracted slice).
+     - ``make setuphold`` (every input class, ss at both ends, ff, sf, fs) and ``make random``.
+       Fixed: see H1, which measured the hold again behind the header.
    * - R5
      - Zero errors in 30 samples bound a cell's failure rate only below about 10%.
      - moderate
      - The stability benches print a margin each sample, judged at the mean minus three sigma.
-     - own rows ``stability_read_margin`` (fs) and ``stability_write_margin`` (sf). Met: read margin 934.1 mV and write margin 4,712 ps at mean - 3 sigma, 30 samples each (CI run at commit 227a1f2, extracted slice). The read margin is a dynamic separation, not a static noise margin. The datasheet gives the margins at the 4 sigma that a 256-cell array at 99% yield needs: 930.3 mV and 4,699 ps, from the same 30 samples.
+     - own rows ``read_margin`` (fs) and ``write_margin`` (sf). Met: read margin 933.7 mV and write margin 4,712 ps at mean - 3 sigma, 30 samples each (CI run at commit 5ee5537, extracted slice). The read margin is a dynamic separation, not a static noise margin. The datasheet gives the margins at the 4 sigma that a 256-cell array at 99% yield needs: 929.4 mV and 4,698 ps, from the same 30 samples.
 
 Cases found later
 -----------------
@@ -174,10 +180,13 @@ Cases found later
    * - C1
      - The checker passed with a row address bit dead: any fixed neighbour offset misses one.
      - serious
-     - A decoder bench reads all three other words of every row after the writes; the checker's
-       neighbour offset turns through 1, 2 and 3.
-     - own row ``decoder`` at tt: 0 errors in 48 reads (CI run at commit 227a1f2,
-       extracted slice).
+     - The checker reads every cell from the array at the end of its run, so a write that a dead
+       or stuck address bit sends into another word leaves a cell there off its background. An
+       earlier decoder bench read all 48 unwritten words back instead, for 17 minutes of CI.
+     - own row ``decoder`` at tt and ``neighbours`` at every corner; tests/test_measure.py
+       (a flipped cell in an unwritten word and in a written one). Fixed: 0 of the 192 cells of
+       the 48 unwritten words off their background at tt, and 0 of 256 at every corner in both
+       modes (CI run at commit 5ee5537, extracted slice).
    * - C2
      - The wake row passed when the first read accepted after READY returned wrong data.
      - serious
@@ -196,10 +205,11 @@ Cases found later
      - The model bench times the read path in place on the core behind the header with the
        sequencer's clock load, takes each tap's own delay, and lets a split past the output
        inverter's threshold reach Q from SAE directly (doc/failures.md, items 15 and 16).
-     - model bench at every corner (rows ``model_fast``, ``model_lp``). Met: at most 1.3% in fast
-       mode and 3.6% in low-power mode (sf) over the five corners (model bench in the CI run at
-       commit 227a1f2; transistors with the extracted slice). The planted fault
-       ``sense_taps_swapped`` moves the fast error to 25.7% at tt.
+     - model bench at every corner (rows ``model_fast``, ``model_lp``). Met: at most 1.5% in fast
+       mode (fs) and 3.0% in low-power mode (sf) over the five corners (model bench in the
+       CI run at commit 5ee5537; transistors with the extracted slice). The planted fault
+       ``sense_taps_swapped`` moved the fast error to 25.7% at tt (CI run at commit 227a1f2,
+       when that fault was aimed at ``model_fast``).
    * - C5
      - In the model a read still in flight when CLAMP rose landed after the reset, so Q showed
        stale data after the next wake.
@@ -209,9 +219,57 @@ Cases found later
      - ``seq_bench``: sleep entered with a read and with a write at edge s, and RST_N in ON and in
        DRAIN. Met: 11 scenarios, 0 failures.
    * - C6
-     - Low-power mode saves almost no power: a read costs about 3% more than in fast mode,
-       because the wordline stays up until the later sense enable.
+     - Low-power mode saves little power: a read costs as much as in fast mode, because the
+       wordline stays up until the later sense enable, and only the writes save, with the
+       driver's second leg off.
      - moderate
      - None in the circuit; the datasheet says so and gives the energies of both modes.
-     - model bench's energies at every corner: 201 against 203 uW at tt, 100 MHz, write and read
-       alternating (model bench in the CI run at commit 227a1f2).
+     - model bench's energies at every corner: 194 against 203 uW at tt, 100 MHz, write and read
+       alternating (model bench in the CI run at commit 5ee5537).
+
+Third review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 25 34
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by, and the result now
+   * - S1
+     - The CI budget did not add up: the reduced runs alone came to 80 to 105 core-minutes
+       against 40 planned, they stayed at reltol 1e-4 because some mismatch draws stalled at the
+       default, and the model's planted fault reran the model bench at five corners; the CI run
+       at commit 4b520dd took 122.7 minutes on 8 cores, past the 120-minute stop.
+     - serious
+     - The stall traced to a step across the sense latch's regeneration and mended in the decks
+       with a step ripple (doc/failures.md, item 20); the whole-macro decks start awake from .ic
+       lines; the checker makes 64 accesses and reads every cell at its end, so the decoder bench
+       folds into it; the model bench's transistor figure comes from its path decks; the access
+       and reduced decks run at the default reltol with short steps over what they time; the
+       planted faults run on the order and split benches. Looser step control on the checker was
+       tried at every corner and stopped some (item 22).
+     - the CI run's core-minutes and each bench's time in the README; pending row ``ci-time``.
+       Not met: the CI run at commit 5ee5537 took 35.3 minutes on 8 cores of its own, its runs 254
+       core-minutes against 200 (423 in the CI run at commit af4f929), the longest a checker of
+       14.3 minutes against 15; the ten checker runs are 131 of the 254.
+   * - H1
+     - The datasheet's largest hold, 143 ps at ss, -40 C, came from a search on the core with VDDP
+       tied to VDD. On the whole macro behind its header at ss, 1.08 V, -40 C, fast mode, a seeded
+       random sequence whose inputs changed 0.188 ns after the CLK pin read 9 of 27 words wrong,
+       24 of 27 at 0.158 ns and none at 0.207 ns.
+     - serious
+     - The setup and hold search runs on the core behind its header with the sequencer on CLK
+       (benches/core_deck.py, benches/setuphold.py); the datasheet takes its table; the random
+       sweep's pins change at the new hold plus 50 ps (doc/failures.md, item 21).
+     - ``make setuphold`` at ss (both ends), ff, sf and fs, and ``make random``;
+       tests/test_setuphold.py (the search, the offset and the clock-to-Q on tables with known
+       answers). Fixed: the largest hold is 207 ps (CE and WE at ss, -40 C); a kit sg13g2_dfrbp_1
+       on the same CLK pin has a shortest clock-to-Q at least 86 ps above the hold at every
+       corner (CE and WE at ff), so kit flip-flops need no hold buffers (extracted slice, table
+       in the README and the datasheet). ``make random`` with every pin changing at least 256 ps
+       after the CLK pin read 27 of 27 words right at all five corners in both modes (commit
+       5ee5537, extracted slice).

@@ -2,19 +2,34 @@
 """CI run times from sign-off run folders."""
 import argparse
 import pathlib
+import re
 import sys
 
 
+COMMAND_LINES = ("run.log.cmd", "command.log.cmd")   # a deck's run, a command bench's run
+CPU_LINE = re.compile(r"ngspice took ([0-9.]+) s of CPU in all")
+
+
 def run_folders(top):
-    """Every folder under top that holds a run's command line (run.log.cmd)."""
-    return sorted(p.parent for p in pathlib.Path(top).rglob("run.log.cmd"))
+    """Every folder under top that holds a run's command line, but for those
+    that hold other runs below them (a planted fault's whole sign-off run)."""
+    found = {p.parent for name in COMMAND_LINES for p in pathlib.Path(top).rglob(name)}
+    return sorted(f for f in found if not any(g != f and f in g.parents for g in found))
 
 
 def run_minutes(folder):
-    """Minutes from the run's command line to the newest file in its folder."""
-    start = (folder / "run.log.cmd").stat().st_mtime
+    """Core-minutes of a run: from its command line to the newest file in its
+    folder, or the CPU time that a command bench's log reports for its own
+    ngspice runs where that is more (they run side by side)."""
+    start = min((folder / n).stat().st_mtime for n in COMMAND_LINES if (folder / n).is_file())
     end = max(p.stat().st_mtime for p in folder.rglob("*") if p.is_file())
-    return (end - start) / 60.0
+    minutes = (end - start) / 60.0
+    log = folder / "command.log"
+    if log.is_file():
+        cpu = CPU_LINE.search(log.read_text())
+        if cpu:
+            minutes = max(minutes, float(cpu.group(1)) / 60.0)
+    return minutes
 
 
 def table(tops):

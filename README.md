@@ -50,7 +50,7 @@ latch is reset, whatever the phase of CLK.
 
 ## Results
 
-Every figure below comes from the CI run on a clean clone of commit 227a1f2 (`bash .ci/run` with
+Every figure below comes from the CI run on a clean clone of commit 5ee5537 (`bash .ci/run` with
 an empty HOME, 2026-12-26, 8 cores of its own), which ran `signoff run` on both configurations and
 ended SIGNOFF PASS for each. "Model" means the timed model (model/miyo_model.sv) with parameters
 from the model bench's block simulations at the same corner. "Extracted slice" means that the run simulated the column slice as Magic
@@ -62,19 +62,19 @@ value over the row's corners, conditions and samples.
 
 | row | limit | worst figure | where | status | from |
 |---|---|---|---|---|---|
-| access_fast | at most 4 ns | 2.138 ns (2.057 at -40 C) | ss, 85 C, fast mode | met | extracted slice |
-| access_fast_stretch (stretch) | at most 2.5 ns | 2.138 ns | ss, 85 C, fast mode | met | extracted slice |
-| access_lp | at most 8 ns | 2.731 ns (2.555 at -40 C) | ss, 85 C, low-power mode | met | extracted slice |
+| access_fast | at most 4 ns | 2.131 ns (2.051 at -40 C) | ss, 85 C, fast mode | met | extracted slice |
+| access_fast_stretch (stretch) | at most 2.5 ns | 2.131 ns | ss, 85 C, fast mode | met | extracted slice |
+| access_lp | at most 8 ns | 2.726 ns (2.546 at -40 C) | ss, 85 C, low-power mode | met | extracted slice |
 | function_typical | at least 32 reads | 32 reads | tt, fast mode | met | extracted slice |
 | checker | at least 32 reads | 32 reads at all 10 points | every corner, both modes | met | extracted slice |
-| split_lp | at least 100 mV | 311.1 mV (60 samples, 311 to 562 mV) | ss, -40 C, low-power mode | met | extracted slice, reduced circuit |
-| slice_split_lp (miyo_slice) | at least 100 mV | 311.1 mV (60 samples, 311 to 562 mV) | ss, -40 C, low-power mode | met | extracted slice, reduced circuit |
-| wake | at most 50 ns | 32.20 ns (31.02 to 32.20) | ss, low-power mode | met | extracted slice |
+| split_lp | at least 100 mV | 309.0 mV (60 samples, 309 to 559 mV) | ss, -40 C, low-power mode | met | extracted slice, reduced circuit |
+| slice_split_lp (miyo_slice) | at least 100 mV | 309.0 mV (60 samples, 309 to 559 mV) | ss, -40 C, low-power mode | met | extracted slice, reduced circuit |
+| wake | at most 50 ns | 32.25 ns (31.06 to 32.25) | ss, low-power mode | met | extracted slice |
 | sleep_current | at most 2 uA | 0.817 uA | ff | met | extracted slice |
 | sleep_current_stretch (stretch) | at most 0.5 uA | 0.817 uA | ff | missed (a stretch row gates nothing) | extracted slice |
-| power | at most 400 uW | 206.0 uW | tt, fast mode | met | extracted slice |
-| model_fast | within 10% | 1.33% (0.39 to 1.33%; 1.748 ns transistors, 1.725 ns model) | fs | met | model against the extracted slice |
-| model_lp | within 10% | 3.60% (1.10 to 3.60%; 2.082 ns transistors, 2.157 ns model) | sf | met | model against the extracted slice |
+| power | at most 400 uW | 206.8 uW | tt, fast mode | met | extracted slice |
+| model_fast | within 10% | 1.47% (0.99 to 1.47%; 1.770 ns transistors, 1.744 ns model) | fs | met | model against the extracted slice |
+| model_lp | within 10% | 2.97% (0.63 to 2.97%; 2.118 ns transistors, 2.180 ns model) | sf | met | model against the extracted slice |
 | seq_bench, seq_bench_scenarios | 0 failures, at least 6 scenarios | 0 failures in 11 scenarios | Icarus, RTL and model | met | RTL and model |
 | seq_reset | 0 unknown outputs | 0 in 79 samples | Icarus, RTL and model | met | RTL and model |
 | seq_route | 0 violations | 0 after detailed routing | the stock OpenROAD flow, ihp-sg13g2 | met | placed and routed sequencer |
@@ -85,35 +85,43 @@ The project's own rows (signoff/miyo.toml), from the same run:
 
 | row | limit | worst figure | where | status | from |
 |---|---|---|---|---|---|
-| neighbours | 0 errors | 0 at all 10 points | every corner, both modes | met | extracted slice |
-| decoder | 0 errors | 0 (48 reads of the unwritten words) | tt, fast mode | met | extracted slice |
+| neighbours | 0 cells | 0 of 256 at all 10 points | every corner, both modes | met | extracted slice |
+| decoder | 0 cells | 0 of the 192 cells of the 48 unwritten words | tt, fast mode | met | extracted slice |
 | q_hold | 0 bits | 0 at all 4 points | ss, -40 and 85 C, both modes | met | extracted slice |
-| powerup_state | at most 10% of VDD | 0.093% (VDDP at the end of WEAK: 97.0% to 99.9%) | ss | met | extracted slice |
+| powerup_state | at most 10% of VDD | 0.089% (VDDP at the end of WEAK: 97.1% to 100.0%) | ss | met | extracted slice |
 | order_precharge_off | at least 50 ps | 61.6 ps | ff, fast mode | met | extracted slice, reduced circuit |
 | order_latch_open | at least 0 ps | 244.2 ps | ff, low-power mode | met | extracted slice, reduced circuit |
 | order_write_end | at least 0 ps | 515.7 ps | ff, fast mode | met | extracted slice, reduced circuit |
-| order_sense_end | at least 0 ps | 401.7 ps | ff, fast mode | met | extracted slice, reduced circuit |
+| order_sense_end | at least 0 ps | 402.9 ps | ff, fast mode | met | extracted slice, reduced circuit |
 | disturb | 0 errors, 30 samples | 0 in every sample | fs, fast mode | met | extracted slice, reduced circuit |
-| read_margin | at least 0 mV at mean - 3 sigma | 934.1 mV (mean 946.7, sigma 4.1; worst sample 939.4) | fs, fast mode | met | extracted slice, reduced circuit |
+| read_margin | at least 0 mV at mean - 3 sigma | 933.7 mV (mean 946.6, sigma 4.3; worst sample 939.8) | fs, fast mode | met | extracted slice, reduced circuit |
 | write | 0 errors, 30 samples | 0 in every sample | sf, low-power mode | met | extracted slice, reduced circuit |
-| write_margin | at least 0 ps at mean - 3 sigma | 4712 ps (mean 4755, sigma 14; worst sample 4730) | sf, low-power mode | met | extracted slice, reduced circuit |
+| write_margin | at least 0 ps at mean - 3 sigma | 4712 ps (mean 4756, sigma 15; worst sample 4730) | sf, low-power mode | met | extracted slice, reduced circuit |
 | split_fast | at least 60 mV, 30 samples | 131.2 mV (-40 C, 131 to 173 mV; 185 to 226 mV at 85 C) | ss | met | extracted slice, reduced circuit |
-| split_fast_sf | at least 60 mV, 30 samples | 143.9 mV (144 to 190 mV) | sf | met | extracted slice, reduced circuit |
+| split_fast_sf | at least 60 mV, 30 samples | 143.1 mV (143 to 190 mV) | sf | met | extracted slice, reduced circuit |
 
 The four planted faults are caught, each a patch applied to a copy by `signoff run`:
 ckd_from_wordline_clock (CKD's gate on the wordline clock) fails order_precharge_off (2.3 ps at ff
-against 50); sense_taps_swapped (the sense-enable tap mux's inputs swapped) fails model_fast at every
-corner (19.6 to 32.2%); ready_one_state_early (READY raised in WEAK) fails seq_bench (129 failures);
+against 50); sense_taps_swapped (the sense-enable tap mux's inputs swapped) fails split_lp (71.1 mV
+at ss, -40 C, against 100; 30 of its 60 runs below the limit, all at -40 C, 116 to 153 mV at 85 C),
+and moves model_fast by 19.6 to 32.2% at every corner (CI run at commit 227a1f2, where it was aimed
+at that row); ready_one_state_early (READY raised in WEAK) fails seq_bench (129 failures);
 sense_pair_via (a forgotten via in the slice) fails the slice's LVS.
 
 The read margin is the smallest separation of a half-selected cell's storage nodes during the
 accesses, so it measures how far a cell is from flipping in this run, not a static noise margin.
 The write margin is the time from the written cell's flip to the wordline's fall. The model bench
 (benches/model.py) simulates the clock path, wordline, bitline and sense path in place on the core
-circuit behind the header, the sense latch and output stage alone, and the bitline's capacitance,
-writes the parameters, runs the model in Icarus on the access bench's pattern, and runs the access
-bench's own deck on the transistors beside it; doc/datasheet.md gives every corner's figures and
-parameters.
+circuit behind the header (its path decks, which start awake), the sense latch and output stage
+alone, and the bitline's capacitance, writes the parameters, and runs the model in Icarus on the
+path decks' own reads; the transistors' access that the model is held to comes from the same path
+decks. doc/datasheet.md gives every corner's figures and parameters.
+
+The checker starts awake (the sequencer's flip-flops in ON, VDDP up, the lines precharged, from
+.ic lines), writes and reads its 64 accesses from edge 1, and then prints every cell's storage
+nodes from the array at the last time point. The neighbours and decoder rows judge those 256 cells:
+a write that strayed, for instance through a dead or stuck address bit, leaves a cell of another
+word off its expected level. The wake bench alone judges the wake from reset and from sleep.
 
 ## Sign-off, and the tools this project needs
 
@@ -129,7 +137,7 @@ matplotlib, which CI does not use.
 
 ## Commands
 
-    make checker      # build, then the main job: the whole macro writes and reads the checker's pattern at tt, fast mode
+    make checker      # build, then the main job: the whole macro writes and reads the checker's pattern at tt, fast mode (about 14 minutes)
     make test         # build, pytest, the slice's own checks, both sign-off runs, the pending list (what .ci/run calls)
     make slice-check  # the project's KLayout LVS of the slice (waffle device rule) and its LU.b / wide-metal script
     make setuphold    # setup and hold of every input class, ss at both ends, ff, sf, fs (about 75 minutes on 6 cores)
@@ -194,21 +202,22 @@ the search, the offset and the clock-to-Q measurement on tables with known answe
 `make random` writes and reads a seeded random sequence through the whole macro (seed 2027, 44
 accesses, 27 reads, every read checked on all four bits): a random .ic background for all 256
 cells, random addresses, data and FAST levels, writes followed at once by a read of the same word,
-and every input changing 0.193 ns after the CLK rise before its own (the largest hold found, 143
-ps, plus 50 ps).
+and every input source changing 0.302 ns after the CLK source's rise, so that the pins change
+about 50 ps after the largest hold (207 ps, CE and WE at ss, -40 C).
 
-| corner | fast mode: wrong reads of 27 | low-power mode: wrong reads of 27 | soonest pin change after the CLK pin |
+| corner | fast mode: wrong reads of 27 | low-power mode: wrong reads of 27 | soonest pin change after the CLK pin, fast / low-power |
 |---|---|---|---|
-| tt | 0 | 0 | 262 ps |
-| ss | 0 | 0 | 251 ps |
-| ff | 0 | 0 | 268 ps |
-| sf | 0 | 0 | 258 ps |
-| fs | 0 | 0 | 253 ps |
+| tt | 0 | 0 | 272 / 272 ps |
+| ss | 0 | 0 | 259 / 256 ps |
+| ff | 0 | 0 | 279 / 277 ps |
+| sf | 0 | 0 | 264 / 264 ps |
+| fs | 0 | 0 | 261 / 257 ps |
 
-The last `make random` (commit 6134cc7, extracted slice, whole macro with its sequencer) read every
-word right at every corner in both modes. The first run of the sweep read 23 and 24 of 27 words
-wrong at ss, because the bench then changed its inputs only about 130 ps after the CLK pin, inside
-the measured hold; doc/failures.md (item 14) has the cause and the fix.
+The last `make random` (its command with six runs at a time, on commit 5ee5537, extracted slice,
+whole macro with its sequencer) read every word right at every corner in both modes. The first
+run of the sweep read 23 and 24 of 27 words wrong at ss, because the bench then changed its inputs
+only about 130 ps after the CLK pin, inside the measured hold; doc/failures.md (item 14) has the
+cause and the fix.
 
 `make crossings` runs each block's shortest bench (order and split on the reduced circuit, access
 on the whole macro) at slow and cold (ss, 1.08 V, -40 C) and at fast and hot at low supply (ff
@@ -290,37 +299,62 @@ times the perimeter of the four-finger folded device, and its drain capacitance 
 
 ## Run times
 
-The last run of `.ci/run` (a clean clone of commit 227a1f2, with an empty HOME, 8 cores of its
-own) ended SIGNOFF PASS for both miyo_slice and miyo and exited 0 after 6,857 s (114.3 minutes),
-6 minutes inside the CI's 120-minute stop. The load stood at 8 to 22 through the run, so its
-runs' times below are those of a busy machine; they add up to about 700 minutes of simulation
-(the model bench's runs each use four threads for part of their time), against the budget of
-200 core-minutes. The longest run, a checker, took 39 to 42 minutes there (about 27 alone),
-against 15. On a 2-core machine CI would not finish in 120 minutes.
+The last run of `.ci/run` (a clean clone of commit 5ee5537, with an empty HOME, the 8-core machine
+otherwise idle) ended SIGNOFF PASS for both miyo_slice and miyo and exited 0 after 2,116 s (35.3
+minutes). Its runs came to 254 core-minutes of simulation, against the budget of 200, and no run
+took more than 15 minutes (the longest, a checker, 14.3). The CI run at commit af4f929 had taken
+61.6 minutes and about 423 core-minutes. The table gives each bench's runs from that CI run, timed
+from each run folder's command line to its last file under CI's own load (`python3
+scripts/ci_times.py build/signoff/miyo_slice build/signoff/miyo` after `make test`). The model
+bench runs two ngspice jobs at once, so its core-minutes are the CPU time that it reports.
 
-| bench | circuit | one run in the CI run (8 cores, busy) | runs in CI |
-|---|---|---|---|
-| checker | whole macro, 87 cycles | 39 to 42 min | 10 |
-| decoder | whole macro | 27 min | 1 |
-| power | whole macro | 21 min | 1 |
-| model | access deck twice on the whole macro, path decks twice on the core, small block decks; 4 threads | 11.5 to 12.7 min | 5, and 5 more for the planted fault |
-| wake | whole macro, 2 us asleep | 7.8 to 9.0 min | 5 |
-| access | whole macro | 6.7 to 7.3 min | 4 (at ss) |
-| sleep | whole macro, asleep | 4.6 min | 1 (at ff) |
-| disturb | reduced circuit, 12 accesses | 0.9 to 1.2 min | 30 (at fs) |
-| write | reduced circuit, 4 accesses | 0.4 to 0.5 min | 30 (at sf) |
-| split | reduced circuit | 0.2 to 0.3 min | 150 in miyo (ss and sf), 60 in miyo_slice |
-| order | reduced circuit | 0.2 to 0.3 min | 10, and 10 more for the planted fault |
-| seq_flow | the stock OpenROAD flow, 2 threads | 1.0 min | 1 |
-| seq_bench, seq_reset | Icarus | under 1 s | 1 each |
+| bench | circuit | runs in CI | slowest run | core-minutes |
+|---|---|---|---|---|
+| checker | whole macro, awake, 64 accesses | 10 | 14.3 min | 131.2 |
+| split | reduced circuit, two reads | 150 in miyo, 60 in miyo_slice, 60 for the planted fault | 0.3 min | 47.8 |
+| disturb | reduced circuit, 12 accesses | 30 (at fs) | 0.7 min | 18.8 |
+| model | path decks on the core, four block decks, the model in Icarus | 5 | 3.0 min | 14.4 |
+| wake | whole macro, from reset and after 2 us asleep | 5 | 3.1 min | 14.2 |
+| write | reduced circuit, 4 accesses | 30 (at sf) | 0.3 min | 7.6 |
+| access | whole macro, awake, two measured reads | 4 (at ss) | 1.9 min | 7.1 |
+| power | whole macro, awake, nine write and read pairs | 1 | 5.5 min | 5.5 |
+| order | reduced circuit, a write and a read | 10, and 10 for the planted fault | 0.3 min | 5.1 |
+| sleep | whole macro, asleep | 1 (at ff) | 1.1 min | 1.1 |
+| seq_flow | the stock OpenROAD flow | 1 | 1.0 min | 1.0 |
+| seq_bench, seq_reset | Icarus | 1 each, and 1 for the planted fault | under 1 s | 0 |
+| whole | | 381 | 14.3 min | 253.7 |
 
-One whole-macro cycle was profiled with ngspice's rusage at tt (the checker's first writes): at
-reltol 1e-4 it costs 314 time points, 1,214 Newton iterations and 27.5 s, 98% of it in device
-evaluation and under 1% in the matrix solve, and each run's operating point costs 27 s more. At
-the default reltol the same cycle costs 552 iterations and 9.2 s, but a checker at tt then stops
-with 'timestep too small' at 776 ns (doc/failures.md, item 12), so every whole-macro run stays at
-reltol 1e-4. The CI's budget of 200 core-minutes and 15 minutes a run is not met, and stands in
-signoff/pending (ci-time).
+The budget is not met, and ci-time stays in signoff/pending. The ten checker runs alone take 131
+core-minutes: a whole-macro access cycle costs about 110 time points at the default tolerances
+(about 97 for a write, 123 for a read, whose sense ripple holds 20 ps steps until every bit has
+resolved), and a point costs about 0.1 s of CPU, 98% of it in the PSP devices' evaluation. Every
+looser setting tried on the checker stopped some corner with 'timestep too small'
+(doc/failures.md, item 22). A 2-core machine would need about as many core-minutes, so CI there
+would take close to its 120-minute stop.
+
+Solver settings and deck changes, each figure before and after from runs on the same tree (the
+before runs on the decks of commit af4f929):
+
+| deck | before | after | figure before | figure after |
+|---|---|---|---|---|
+| checker, tt, fast | 86 cycles from reset, 17.6 min alone | awake, 64 accesses, inputs with CLK's fall, 12.2 min beside five other runs | 32 reads, 0 neighbour errors | 32 reads, 0 cell errors |
+| access, ss, -40 C, fast / low-power | reltol 1e-4 | default reltol, 15 ps steps over the measured reads | 2.0517 / 2.5477 ns | 2.0514 / 2.5462 ns |
+| access, ss, 85 C, fast / low-power | reltol 1e-4 | as above | 2.1292 / 2.7239 ns | 2.1310 / 2.7256 ns |
+| split, ss, -40 C, low-power / fast, nominal | reltol 1e-4 | default reltol, 15 ps steps while the split builds | 353.73 / 152.95 mV | 352.51 / 152.64 mV |
+| split, ss, 85 C, low-power / fast, nominal | reltol 1e-4 | as above | 541.92 / 205.17 mV | 539.19 / 205.65 mV |
+| wake, tt / ss | from reset, six cycles to the first wake | reset released before edge 0 | 31.401 / 32.248 ns | 31.403 / 32.248 ns |
+| power, tt, fast | 16 pairs from reset | awake, 8 pairs averaged | 206.70 uW | 206.77 uW |
+
+The access moved by at most 0.1% and the wake by 2 ps. The low-power split moved by up to 2.7 mV
+nominal (up to 3.3 mV in five mismatch samples at each condition), more than the 2 mV that the
+split's run-to-run noise allows: against runs at reltol 1e-5 with steps of at most 20 ps, the old
+figures at reltol 1e-4 sat 1.3 to 2.9 mV high and the new ones lie within 0.7 mV, so the move is the
+old setting's error. The fast-mode split moved by at most 0.5 mV.
+
+`make checker` on a fresh clone of commit 5ee5537 with an empty HOME took 13 minutes 38 s of wall
+time on one core (816 s of CPU and 300 MB, the build and one checker run at tt, fast mode), with
+six runs of the random sweep on other cores, against the 10 minutes it should take; this is
+not met either, for the reason above.
 
 ## Layout of the repository
 
@@ -329,10 +363,11 @@ signoff/pending (ci-time).
 | spice/ | one block a file, hand-written: bitcell, inlatch, predec, wldrv, wlclamp, precharge, colmux4, writedrv, senseamp, dout, dly, ctrl, header; levels rowdec, slice, core, miyo, reduced (the split's and stability benches' circuit), miyo_top (the decks' include) |
 | spice/array.sp, spice/array_ic.sp | typed out by scripts/gen_array.py: 256 bitcells with wire-load estimates, and the all-zero .ic background |
 | rtl/miyo_wake.sv | the wake-up sequencer; scripts/synth_wake.tcl and scripts/netlist_spice.py make its kit-cell SPICE |
+| scripts/ci_times.py | each bench's runs and core-minutes from the sign-off run folders |
 | model/ | miyo_model.sv (the timed model), tb_access.sv (the model bench's testbench), tb_seq.sv (the sequencer's self-checking testbench), tb_reset.sv (the reset test) |
 | flow/ | seq_flow.py and miyo_wake/ (config.mk, constraint.sdc): the sequencer through the stock OpenROAD flow |
 | layout/ | rules.py (the rule table: width, space, overlap), waffle.py (the waffle function), waffle_cell.py (the waffle generator), slice.py (the slice), lvs.py (the project's LVS), rulecheck.py (LU.b and wide metal), drain_cap.py (waffle against folded), slice_png.py |
-| benches/ | the decks (typed out by gen_benches.py and gen_reduced.py from stim.py), measure.py (each deck's figures), model.py (the model bench), seq_logic.py (the sequencer's Icarus benches), setuphold.py and sweeps.toml (the sweeps outside CI) |
+| benches/ | the decks (typed out by gen_benches.py and gen_reduced.py from stim.py), measure.py (each deck's figures), model.py (the model bench), core_deck.py (the core circuit's deck for the model bench and the setup and hold search), seq_logic.py (the sequencer's Icarus benches), setuphold.py and sweeps.toml (the sweeps outside CI) |
 | signoff/ | miyo.toml and miyo_slice.toml (cells, benches, own rows, faults), the two locked limits files (unchanged copies), pending |
 | tests/ | pytest; tests/cases/ the project's own inputs (a lone waffle, its configurations), tests/faults/ the planted faults |
 | doc/ | datasheet.md (the user's guide and figures), design_review.rst (the review table), failures.md (each design failure, cause and fix), the PNGs and plots/ (the scripts that draw them) |

@@ -94,32 +94,34 @@ bit and a read that lowers every bit, on the far-end word (row 15, the column fa
 wordline driver).
 
 The specification's rows, from the access bench (the whole macro with its sequencer, extracted
-slice, CI run at commit 227a1f2):
+slice, CI run at commit 5ee5537):
 
 | mode | limit | ss, 1.08 V, -40 C | ss, 1.08 V, 85 C |
 |---|---|---|---|
-| fast | at most 4 ns | 2.057 ns | 2.138 ns |
-| low-power | at most 8 ns | 2.555 ns | 2.731 ns |
+| fast | at most 4 ns | 2.051 ns | 2.131 ns |
+| low-power | at most 8 ns | 2.546 ns | 2.726 ns |
 
 Every corner, from the model bench (benches/model.py through `signoff sim signoff/miyo.toml model
---corner C`, in the CI run at commit 227a1f2): the transistors' figure is the whole macro on the
-access bench's pattern (extracted slice), and the model's comes from the same pattern in Icarus
-with parameters from block simulations at that corner (extracted slice). The split is the
-transistors' split at the sense amplifier's input as SAE fires, on the core circuit.
+--corner C`, in the CI run at commit 5ee5537): the transistors' figure is the read of the far-end word
+on the core circuit behind its header (the model bench's path decks, extracted slice), and the
+model's comes from the same reads in Icarus with parameters from block simulations at that corner
+(extracted slice). The split is the transistors' split at the sense amplifier's input as SAE
+fires, on the same decks. At ss, -40 C the core's read is 41 ps (fast) and 68 ps (low-power)
+slower than the whole macro's in the access bench above, whose array holds another background.
 
 | corner | fast: transistors | fast: model | error | low-power: transistors | low-power: model | error | split at SAE, fast / low-power |
 |---|---|---|---|---|---|---|---|
-| tt (1.20 V, 25 C) | 1.347 ns | 1.331 ns | 1.2% | 1.761 ns | 1.795 ns | 1.9% | 254 / 682 mV |
-| ss (1.08 V, -40 C) | 2.057 ns | 2.049 ns | 0.4% | 2.555 ns | 2.628 ns | 2.9% | 148 / 338 mV |
-| ff (1.32 V, 85 C) | 1.003 ns | 0.993 ns | 1.0% | 1.444 ns | 1.460 ns | 1.1% | 377 / 993 mV |
-| sf (1.08 V, -40 C) | 1.651 ns | 1.637 ns | 0.8% | 2.082 ns | 2.157 ns | 3.6% | 164 / 374 mV |
-| fs (1.08 V, 85 C) | 1.748 ns | 1.725 ns | 1.3% | 2.298 ns | 2.331 ns | 1.4% | 243 / 663 mV |
+| tt (1.20 V, 25 C) | 1.363 ns | 1.344 ns | 1.3% | 1.795 ns | 1.821 ns | 1.5% | 253 / 714 mV |
+| ss (1.08 V, -40 C) | 2.092 ns | 2.064 ns | 1.3% | 2.614 ns | 2.652 ns | 1.5% | 146 / 337 mV |
+| ff (1.32 V, 85 C) | 1.017 ns | 1.007 ns | 1.0% | 1.480 ns | 1.490 ns | 0.6% | 377 / 1025 mV |
+| sf (1.08 V, -40 C) | 1.669 ns | 1.650 ns | 1.2% | 2.118 ns | 2.180 ns | 3.0% | 164 / 378 mV |
+| fs (1.08 V, 85 C) | 1.770 ns | 1.744 ns | 1.5% | 2.334 ns | 2.360 ns | 1.1% | 239 / 680 mV |
 
 At every corner low-power mode is 0.4 to 0.6 ns slower than fast mode and leaves two to three
 times the split, which is its margin against the sense amplifier's offset.
 
-The stretch goal of 2.5 ns for fast mode is met, with 0.36 ns to spare at the worst corner (ss,
-85 C). Low-power mode, at 2.731 ns there, would miss that goal by 0.23 ns.
+The stretch goal of 2.5 ns for fast mode is met, with 0.37 ns to spare at the worst corner (ss,
+85 C). Low-power mode, at 2.726 ns there, would miss that goal by 0.23 ns.
 
 The read of a 1 at ss, 1.08 V, -40 C, in both modes (the model bench's path deck on the core
 circuit behind the header, extracted slice):
@@ -161,11 +163,11 @@ kit flip-flops on CLK can drive MIYO without hold buffers.
 ## Wake-up
 
 From the release of SLEEP with a 100 MHz clock, the first read of data written before sleep is
-correct within 31.0 to 32.2 ns at the five corners, against the limit of 50 ns (wake bench, whole
-macro with its sequencer, CI run at commit 227a1f2, extracted slice); at ff, 1.32 V, -40 C it
+correct within 31.1 to 32.2 ns at the five corners, against the limit of 50 ns (wake bench, whole
+macro with its sequencer, CI run at commit 5ee5537, extracted slice); at ff, 1.32 V, -40 C it
 is 30.5 ns (`signoff sim signoff/miyo.toml wake --corner ff --at temp=-40`, extracted slice). The
 time is set by the sequencer: the release, then the edges w and w + 1, then the first accepted
-access at w + 2 and its access time. The weak leg brings VDDP to 97.0% of VDD or more by the end
+access at w + 2 and its access time. The weak leg brings VDDP to 97.1% of VDD or more by the end
 of WEAK at every corner (worst at ss), so the main leg closes the last few percent.
 
 The two steps limit the inrush current. At ff, 1.32 V, -40 C, the corner of the largest drive, the
@@ -186,32 +188,34 @@ with the sequencer's and the input latches' switching added.
 
 ## Energy and power
 
-Energy a cycle, drawn from VDD by the whole macro on the access bench's pattern, and the model's
-average power at 100 MHz with writes and reads alternating (the power bench's pattern), from the
-model bench (CI run at commit 227a1f2; energies from the transistors with the extracted
-slice, the average from the model):
+Energy a cycle, drawn from VDD on the model bench's path decks (the core behind its header), and
+the model's average power at 100 MHz with writes and reads alternating (the power bench's
+pattern: eight write and read pairs over eight of the checker's words), from the model bench
+(CI run at commit 5ee5537; energies from the transistors with the extracted slice, the average from the
+model):
 
 | corner | read, fast | read, low-power | write, fast | write, low-power | idle cycle | 100 MHz write and read, fast | 100 MHz write and read, low-power |
 |---|---|---|---|---|---|---|---|
-| tt | 1.98 pJ | 2.04 pJ | 2.09 pJ | 1.98 pJ | 0.66 pJ | 203 uW | 201 uW |
-| ss | 1.57 pJ | 1.61 pJ | 1.65 pJ | 1.57 pJ | 0.51 pJ | 161 uW | 159 uW |
-| ff | 2.55 pJ | 2.63 pJ | 2.66 pJ | 2.52 pJ | 0.90 pJ | 260 uW | 258 uW |
-| sf | 1.60 pJ | 1.64 pJ | 1.68 pJ | 1.60 pJ | 0.52 pJ | 164 uW | 162 uW |
-| fs | 1.61 pJ | 1.65 pJ | 1.69 pJ | 1.61 pJ | 0.53 pJ | 165 uW | 163 uW |
+| tt | 2.00 pJ | 2.00 pJ | 2.06 pJ | 1.89 pJ | 0.58 pJ | 203 uW | 194 uW |
+| ss | 1.57 pJ | 1.57 pJ | 1.63 pJ | 1.50 pJ | 0.44 pJ | 160 uW | 154 uW |
+| ff | 2.56 pJ | 2.58 pJ | 2.62 pJ | 2.42 pJ | 0.80 pJ | 259 uW | 250 uW |
+| sf | 1.61 pJ | 1.60 pJ | 1.66 pJ | 1.53 pJ | 0.46 pJ | 163 uW | 157 uW |
+| fs | 1.63 pJ | 1.63 pJ | 1.68 pJ | 1.54 pJ | 0.47 pJ | 166 uW | 158 uW |
 
-At tt in fast mode the power bench measures 206.0 uW on the transistors for the same pattern (CI run at commit 227a1f2, extracted slice), against the model's 203 uW and the limit of 400 uW.
+At tt in fast mode the power bench measures 206.8 uW on the whole macro for the same pattern
+(CI run at commit 5ee5537, extracted slice), against the model's 203 uW and the limit of 400 uW.
 
-Low-power mode saves little power. A write costs about 5% less, because the write driver's second
-leg stays off, but a read costs about 3% more, because the wordline stays up until the later sense
-enable and all 32 bitlines of the row discharge further. At 100 MHz with writes and reads
-alternating the two balance to a saving of about 1% (201 uW against 203 uW at tt). Choose
-low-power mode for its larger read split, not for average power.
-An idle cycle (CLK running, CE low) costs about a third of an access.
+Low-power mode saves little power. A write costs about 8% less, because the write driver's second
+leg stays off, and a read costs the same as in fast mode, because the wordline stays up until the
+later sense enable. At 100 MHz with writes and reads alternating that is a saving of about 4%
+(194 uW against 203 uW at tt). Choose low-power mode for its larger read split, not for average
+power. An idle cycle (CLK running, CE low) costs about 0.58 pJ at tt, over a quarter of an
+access.
 
 ## Sleep current
 
 With SLEEP high and CLK stopped, MIYO draws 0.817 uA at ff, 1.32 V, 85 C, against the limit of
-2 uA (sleep bench, whole macro, CI run at commit 227a1f2, extracted slice). The current is
+2 uA (sleep bench, whole macro, CI run at commit 5ee5537, extracted slice). The current is
 averaged over 0.5 us from 4 us after the header turns off, once VDDP has settled at about 46 mV.
 
 Where it enters from VDD, at the end of the same deck, from the terminal currents of each part's
@@ -239,12 +243,12 @@ tt and 0.12 uA at fs. At ff the same short run gives 0.822 uA, within 1% of the 
 The array's cells were run with the kit's fixed-seed mismatch, 30 samples, on the reduced circuit
 (the control block, one wordline driver with its full row, and bit 0's extracted slice with all
 16 rows of its four columns). Each sample prints a margin, and the row is judged at the mean minus
-three sigma (CI run at commit 227a1f2, extracted slice):
+three sigma (CI run at commit 5ee5537, extracted slice):
 
 | margin | corner, mode | mean | sigma | mean - 3 sigma | mean - 4 sigma | errors in 30 samples |
 |---|---|---|---|---|---|---|
-| read: smallest separation of a half-selected cell's nodes during the accesses | fs, fast | 946.7 mV | 4.1 mV | 934.1 mV | 930.3 mV | 0 |
-| write: the written cell's flip to the wordline's fall | sf, low-power | 4755 ps | 14 ps | 4712 ps | 4699 ps | 0 |
+| read: smallest separation of a half-selected cell's nodes during the accesses | fs, fast | 946.6 mV | 4.3 mV | 933.7 mV | 929.4 mV | 0 |
+| write: the written cell's flip to the wordline's fall | sf, low-power | 4756 ps | 15 ps | 4712 ps | 4698 ps | 0 |
 
 A 256-cell array at 99% yield needs each cell to fail less often than about 4e-5, which is about
 4 sigma of a normal spread; both margins stay positive at 4 sigma. Thirty samples estimate sigma
@@ -294,8 +298,9 @@ density.
 model/miyo_model.sv models the macro for your logic simulations: the array contents, both modes,
 sleep and wake through the product sequencer (rtl/miyo_wake.sv), refused accesses, Q isolated to
 0 while CLAMP is high, and access time built from the delays of the read path. Its parameters
-default to the tt figures; the model bench writes each corner's set to parameters.txt in its run
-folder. Compile it with the sequencer, for example `iverilog -g2012 model/miyo_model.sv
+default to the tt figures of an earlier model bench run (commit 227a1f2, within 14% of the table
+below); the model bench writes each corner's set to parameters.txt in its run folder, and the
+table gives them. Compile it with the sequencer, for example `iverilog -g2012 model/miyo_model.sv
 rtl/miyo_wake.sv your_tb.sv`.
 
 The read access of a bit is
@@ -315,29 +320,29 @@ The parameters at each corner, from the same runs:
 
 | parameter | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
-| T_CLOCK_NS | 0.1939 | 0.3092 | 0.1371 | 0.2453 | 0.2466 |
-| T_SHORT_TAP_NS | 0.3303 | 0.3807 | 0.3065 | 0.3256 | 0.4458 |
-| T_LONG_TAP_NS | 0.927 | 1.083 | 0.8527 | 0.9437 | 1.222 |
-| T_TAP_SAE_NS | 0.3344 | 0.5233 | 0.2331 | 0.4302 | 0.4209 |
-| T_WLEN_NS | 0.1465 | 0.2303 | 0.1085 | 0.1844 | 0.1924 |
-| T_DRIVER_NS | 0.1452 | 0.2507 | 0.09832 | 0.2037 | 0.1809 |
-| TAU_WORDLINE_NS | 0.1003 | 0.139 | 0.07597 | 0.1003 | 0.1431 |
-| I_CELL_UA | 41.34 | 21.14 | 64.79 | 25.51 | 30.35 |
+| T_CLOCK_NS | 0.2005 | 0.3179 | 0.1411 | 0.2517 | 0.2601 |
+| T_SHORT_TAP_NS | 0.3346 | 0.392 | 0.3098 | 0.3346 | 0.4508 |
+| T_LONG_TAP_NS | 0.9452 | 1.105 | 0.8715 | 0.9647 | 1.24 |
+| T_TAP_SAE_NS | 0.3316 | 0.5136 | 0.2335 | 0.4215 | 0.4175 |
+| T_WLEN_NS | 0.1518 | 0.2437 | 0.1134 | 0.1943 | 0.2014 |
+| T_DRIVER_NS | 0.1449 | 0.2423 | 0.09841 | 0.1967 | 0.1792 |
+| TAU_WORDLINE_NS | 0.1051 | 0.1616 | 0.08227 | 0.1145 | 0.1551 |
+| I_CELL_UA | 41.95 | 21.04 | 65.22 | 25.42 | 30.48 |
 | C_BITLINE_FF | 48.52 | 49.13 | 49.12 | 48.74 | 48.85 |
-| T_ONSET_NS | 0.0692 | 0.1069 | 0.04728 | 0.086 | 0.08422 |
-| TAU_LATCH_RISE_NS | 0.05708 | 0.09933 | 0.04118 | 0.08101 | 0.07477 |
-| SWING_RISE_MV | 3577 | 3594 | 2966 | 2844 | 3216 |
-| T_OUT_RISE_NS | 0.3152 | 0.4942 | 0.2271 | 0.3856 | 0.412 |
+| T_ONSET_NS | 0.07397 | 0.1024 | 0.0463 | 0.08456 | 0.08563 |
+| TAU_LATCH_RISE_NS | 0.05659 | 0.09871 | 0.04085 | 0.08043 | 0.07464 |
+| SWING_RISE_MV | 3687 | 3658 | 3046 | 2898 | 3223 |
+| T_OUT_RISE_NS | 0.3192 | 0.4959 | 0.2328 | 0.3896 | 0.4142 |
 | FLIP_RISE_MV | 592.2 | 549.2 | 651.9 | 501.2 | 565.8 |
-| T_DIRECT_RISE_NS | 0.3393 | 0.5469 | 0.2369 | 0.4237 | 0.4418 |
-| TAU_LATCH_FALL_NS | 0.0542 | 0.0943 | 0.03901 | 0.07736 | 0.07122 |
-| SWING_FALL_MV | 3934 | 3958 | 3237 | 3067 | 3499 |
-| T_OUT_FALL_NS | 0.2513 | 0.4 | 0.1807 | 0.3179 | 0.3217 |
+| T_DIRECT_RISE_NS | 0.3437 | 0.5487 | 0.2434 | 0.4276 | 0.4429 |
+| TAU_LATCH_FALL_NS | 0.0538 | 0.09372 | 0.03864 | 0.07685 | 0.07113 |
+| SWING_FALL_MV | 4044 | 4029 | 3335 | 3122 | 3502 |
+| T_OUT_FALL_NS | 0.2557 | 0.4011 | 0.1877 | 0.3204 | 0.3236 |
 | FLIP_FALL_MV | 592.2 | 549.3 | 651.9 | 501.2 | 565.8 |
-| T_DIRECT_FALL_NS | 0.2761 | 0.4541 | 0.1916 | 0.3572 | 0.351 |
-| E_READ_FAST_PJ | 1.98 | 1.568 | 2.552 | 1.596 | 1.607 |
-| E_READ_LOW_PJ | 2.035 | 1.606 | 2.633 | 1.637 | 1.652 |
-| E_WRITE_FAST_PJ | 2.087 | 1.655 | 2.658 | 1.684 | 1.693 |
-| E_WRITE_LOW_PJ | 1.983 | 1.572 | 2.524 | 1.602 | 1.607 |
-| E_IDLE_PJ | 0.6572 | 0.5063 | 0.9049 | 0.5241 | 0.5334 |
+| T_DIRECT_FALL_NS | 0.2808 | 0.4553 | 0.1976 | 0.3593 | 0.3534 |
+| E_READ_FAST_PJ | 1.999 | 1.57 | 2.561 | 1.607 | 1.632 |
+| E_READ_LOW_PJ | 2 | 1.569 | 2.578 | 1.605 | 1.629 |
+| E_WRITE_FAST_PJ | 2.059 | 1.626 | 2.616 | 1.658 | 1.676 |
+| E_WRITE_LOW_PJ | 1.892 | 1.505 | 2.425 | 1.53 | 1.537 |
+| E_IDLE_PJ | 0.5783 | 0.4438 | 0.7981 | 0.4586 | 0.4737 |
 | I_SLEEP_UA | 0.01131 | 0.0004748 | 0.8219 | 0.001868 | 0.1232 |

@@ -252,12 +252,36 @@ showed it. Items 1 to 8 are schematic runs from before the slice was drawn.
   It loads nothing. Its 1 pF keeps its charge above chgtol; an earlier probe of 2 fF changed no
   step. With it, at the default reltol, none of 210 split runs stopped (ss at both ends and sf,
   both modes' rows, 30 samples each), including samples 14 and 27, at about 10% more Newton
-  iterations than without it; CHECKER_RESULT.
-- The access deck and the reduced decks still set reltol 1e-4 on their own .option line, because
-  their figures move at the default reltol: the access by 3% (2.123 against 2.057 ns at ss, -40 C,
-  fast mode; 1e-4 is within 0.6% of 5e-5) and the split by up to 35 mV, sense enable landing up to
-  35 ps early. The checker, decoder, wake, power and sleep decks, whose figures hold, run at the
-  default reltol (the README's run-time section has the figures before and after).
+  iterations than without it, and every checker of the CI run at commit af4f929 ran through at
+  the default reltol.
+- At the default reltol the access and the split still moved, because the steps from CLK to Q
+  and over the split's build-up were too long: the access by 1.9% (ss, 85 C, fast mode) and the
+  split by up to 35 mV, sense enable landing up to 35 ps early. Each of those decks now holds its
+  steps near 15 ps over what it times with a second ripple of the same kind (access_steps() in
+  benches/stim.py over each measured read, and the split's probe in benches/gen_reduced.py while
+  CLK is high and SAE low) and runs at the default reltol: the access lands within 0.1% of its
+  reltol 1e-4 figure, and the split within 0.7 mV of a reference at reltol 1e-5 with steps of at
+  most 20 ps. The split at reltol 1e-4 sat 1.3 to 2.9 mV above that reference in low-power mode,
+  so the new deck moved those figures by up to 3.3 mV, towards it. The disturb and write decks run
+  at the default reltol with their margins within their noise (read margin within 1.0 mV, write
+  margin within 4.9 ps, five samples each). The order deck keeps reltol 1e-4, because its margins
+  moved by up to 13 ps at the default.
+
+## 22. Looser step control stopped the checker at other events
+- Seen: on the checker (whole macro, 64 accesses), trtol 15 cut the time points by about a
+  quarter and ran through at tt and ff in fast mode, but stopped with 'timestep too small' at ss in
+  low-power mode at 176.7 ns (a 197 ps step onto the first read's tap firing), at ss in fast mode
+  at 71.3 ns and at ff in low-power mode at 40.7 ns (0.7 to 1.3 ns after a write's CLK fall). trtol
+  20 stopped a write at ss in low-power mode at 26.0 ns, and trtol 10 stopped ff in low-power mode
+  at 496 ns while it saved under a tenth of the time elsewhere; trtol 15 with reltol 2e-3 stopped
+  at 15.8 ns, method=trap at 206 ns and chgtol 1e-13 at 10.8 ns, all at tt. A clock source without
+  breakpoints (a tanh square wave) stopped at 4.7 ns, at the first CLK rise.
+- Cause: the one of item 20. A step long enough to cross a regenerative event (the sense latch, a
+  written cell's flip, the latches that reopen after CLK falls) sends Newton off with no voltage
+  limiting, and a looser step control makes such steps at more events than one ripple guards.
+- Fix: none kept. The checker runs at the default tolerances; its cost came down instead by
+  starting awake, 64 accesses in place of 86 cycles, inputs that change with CLK's fall so that
+  their edges share its breakpoints, and a sense ripple that ends once every read has resolved.
 
 ## 21. The hold was measured without the header
 - Seen: design review H1. The largest hold, 143 ps at ss, -40 C, came from a search on the core
@@ -273,3 +297,12 @@ showed it. Items 1 to 8 are schematic runs from before the slice was drawn.
   largest hold is now 206.3 ps (CE and WE at ss, -40 C). A kit sg13g2_dfrbp_1 on the same CLK has
   at least 86 ps of margin over every hold (CE and WE at ff), so no circuit change was needed. The
   random sweep's inputs follow the new hold (RANDOM_HOLD_NS).
+
+## 23. An awake deck lost its first write
+- Seen: a trial checker of eight accesses at tt that started awake (the sequencer in ON, VDDP and
+  the lines from .ic, every other node at 0 V under uic) and wrote at edge 0 read that word back as
+  0000; the three other reads were right.
+- Cause: not traced. Edge 0 comes 5 ns after the start, and the nodes that uic leaves at 0 V may
+  still be settling then.
+- Fix: every awake deck leaves edge 0 idle and makes its first access at edge 1
+  (benches/stim.py, AWAKE_FIRST_EDGE).
