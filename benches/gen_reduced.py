@@ -62,16 +62,6 @@ def ic_lines():
     return lines
 
 
-def clock_source(first, last):
-    pts = [(0.0, 0)]
-    for k in range(first, last + 1):
-        t = stim.reduced_edge_ns(k)
-        pts += [(t - stim.EDGE_NS / 2, 0), (t + stim.EDGE_NS / 2, 1),
-                (t + stim.PERIOD_NS / 2 - stim.EDGE_NS / 2, 1), (t + stim.PERIOD_NS / 2 + stim.EDGE_NS / 2, 0)]
-    body = " ".join(f"{t:.4f}n {'{vdd}' if v else 0}" for t, v in pts)
-    return f"VCLK clk_s 0 PWL({body})"
-
-
 def idle_levels(levels):
     """Node levels with CLK low before the first edge: precharge on, every
     enable low, the delay chains at rest.  `levels` holds the first access's
@@ -117,8 +107,7 @@ def read_steps():
     high = f"(1 + tanh(20 * (V(clk) - {{vdd}} / 2) / {{vdd}}))"
     low = f"(1 - tanh(20 * (V(sae) - {{vdd}} / 2) / {{vdd}}))"
     return ["* step control while a read's split builds, a probe on CLK and SAE",
-            f"BSTEPD stepd 0 V = {{vdd}} * 0.25 * {high} * {low} * sin(6.2831853 * {READ_RIPPLE_GHZ}e9 * time)",
-            "CSTEPD stepd 0 1p"]
+            *stim.ripple("stepd", f"{{vdd}} * 0.25 * {high} * {low}", READ_RIPPLE_GHZ)]
 
 
 def deck(title, accesses, save, datafile, end_after_edge_ns=stim.PERIOD_NS, read_probe=False,
@@ -159,7 +148,7 @@ def deck(title, accesses, save, datafile, end_after_edge_ns=stim.PERIOD_NS, read
          ".include spice/reduced.sp",
          "VDD vdd 0 {vdd}",
          "VBUF vbuf 0 {vdd}",
-         clock_source(accesses[0][0], last),
+         stim.clock_source([(accesses[0][0], last)], stim.reduced_edge_ns),
          "XBCLK clk clk_s vbuf 0 sg13g2_buf_1"]
     for p in PINS:
         n = p.lower()

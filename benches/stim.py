@@ -95,6 +95,25 @@ class Pwl:
         return f"V{name} {node} 0 PWL({body})"
 
 
+def clock_source(ranges, edge=edge_ns):
+    """The CLK source: edges first..last of each (first, last) range, timed by edge(k)."""
+    pts = [(0.0, 0)]
+    for first, last in ranges:
+        for k in range(first, last + 1):
+            t = edge(k)
+            pts += [(t - EDGE_NS / 2, 0), (t + EDGE_NS / 2, 1),
+                    (t + PERIOD_NS / 2 - EDGE_NS / 2, 1), (t + PERIOD_NS / 2 + EDGE_NS / 2, 0)]
+    body = " ".join(f"{t:.4f}n {'{vdd}' if v else 0}" for t, v in pts)
+    return f"VCLK clk_s 0 PWL({body})"
+
+
+def ripple(node, amplitude, ghz):
+    """A behavioural sine of the given amplitude on a 1 pF probe at node: the
+    step control follows its charge, and it loads nothing."""
+    return [f"B{node.upper()} {node} 0 V = {amplitude} * sin(6.2831853 * {ghz}e9 * time)",
+            f"C{node.upper()} {node} 0 1p"]
+
+
 @dataclass
 class Bench:
     """A whole-macro bench: pin timelines, the DUT, its loads."""
@@ -137,14 +156,7 @@ class Bench:
         self.pins[pin].set(t_ns, level)
 
     def clock_source(self):
-        pts = [(0.0, 0)]
-        for first, last in self.clk:
-            for k in range(first, last + 1):
-                t = edge_ns(k)
-                pts += [(t - EDGE_NS / 2, 0), (t + EDGE_NS / 2, 1),
-                        (t + PERIOD_NS / 2 - EDGE_NS / 2, 1), (t + PERIOD_NS / 2 + EDGE_NS / 2, 0)]
-        body = " ".join(f"{t:.4f}n {'{vdd}' if v else 0}" for t, v in pts)
-        return f"VCLK clk_s 0 PWL({body})"
+        return clock_source(self.clk)
 
     def deck(self, extra_lines, measure_lines, save, tmax_ns=0.5, includes=("spice/array_ic.sp",),
              after_run=(), options=None, keep=(), sense=None):
@@ -265,8 +277,7 @@ def sense_steps(ctrl, outputs=None):
             f"BSTEPW stepw 0 V = {{vdd}} * 0.25 * {low(x)} * {low(y)}",
             f"RSTEPL stepw stepl {SENSE_WINDOW_PS}",   # ohms into 1 pF, so the decay in ps
             "CSTEPL stepl 0 1p",
-            f"BSTEPR stepr 0 V = max(V(stepw) - V(stepl), 0){gate} * sin(6.2831853 * {SENSE_RIPPLE_GHZ}e9 * time)",
-            "CSTEPR stepr 0 1p"]
+            *ripple("stepr", f"max(V(stepw) - V(stepl), 0){gate}", SENSE_RIPPLE_GHZ)]
 
 
 # ---- access: a far-end word read both ways, then FAST toggled over idle cycles ----
@@ -305,8 +316,7 @@ def access_steps(edges):
         points += [f"{t0:.4f}n 0", f"{t0 + EDGE_NS:.4f}n 1", f"{t1:.4f}n 1", f"{t1 + EDGE_NS:.4f}n 0"]
     return ["* step control from CLK to Q over the measured reads",
             f"VSTEPA stepa 0 PWL({' '.join(points)})",
-            f"BSTEPB stepb 0 V = V(stepa) * {{vdd}} / 2 * sin(6.2831853 * {ACCESS_RIPPLE_GHZ}e9 * time)",
-            "CSTEPB stepb 0 1p"]
+            *ripple("stepb", "V(stepa) * {vdd} / 2", ACCESS_RIPPLE_GHZ)]
 
 
 def access_background():
