@@ -1,7 +1,7 @@
 * MIYO access: far-end word read 0 to 1 and 1 to 0, then FAST toggled while idle
 * Typed out by benches/gen_benches.py from benches/stim.py: do not edit.
 * Inputs: a source with 0.1 ns edges into a kit buffer on the bench supply;
-* each Q drives a kit flip-flop's D input and 10 fF of wire.
+* each Q drives a kit flip-flop's D pin and 10 fF of wire.
 .include spice/miyo_top.sp
 VDD vdd 0 {vdd}
 VBUF vbuf 0 {vdd}
@@ -38,13 +38,13 @@ XBRST_N rst_n rst_n_s vbuf 0 sg13g2_buf_1
 VFAST fast_s 0 PWL(0.0000n {fast*vdd} 31.0000n {fast*vdd} 31.1000n {(1-fast)*vdd} 41.0000n {(1-fast)*vdd} 41.1000n {fast*vdd} 51.0000n {fast*vdd} 51.1000n {(1-fast)*vdd} 61.0000n {(1-fast)*vdd} 61.1000n {fast*vdd})
 XBFAST fast fast_s vbuf 0 sg13g2_buf_1
 XDUT clk ce we a5 a4 a3 a2 a1 a0 d3 d2 d1 d0 q3 q2 q1 q0 fast sleep rst_n ready vdd 0 miyo
-XFQ3 q3_ff q3_ffb 0 q3 rst_n vbuf 0 sg13g2_dfrbp_1
+CDQ3 q3 0 1.55f
 CWQ3 q3 0 10f
-XFQ2 q2_ff q2_ffb 0 q2 rst_n vbuf 0 sg13g2_dfrbp_1
+CDQ2 q2 0 1.55f
 CWQ2 q2 0 10f
-XFQ1 q1_ff q1_ffb 0 q1 rst_n vbuf 0 sg13g2_dfrbp_1
+CDQ1 q1 0 1.55f
 CWQ1 q1 0 10f
-XFQ0 q0_ff q0_ffb 0 q0 rst_n vbuf 0 sg13g2_dfrbp_1
+CDQ0 q0 0 1.55f
 CWQ0 q0 0 10f
 * awake from the start: the sequencer in ON, VDDP up, the lines precharged, Q at 0000
 .ic v(xdut.xseq.x10.net5)={vdd} v(xdut.xseq.x10.net2)=0
@@ -86,7 +86,7 @@ CSTEPL stepl 0 1p
 BSTEPR stepr 0 V = max(V(stepw) - V(stepl), 0) * sin(6.2831853 * 3.125e9 * time)
 CSTEPR stepr 0 1p
 .save v(vdd) v(q3) v(q2) v(q1) v(q0) v(clk) v(ready)
-.tran 50p 74.8n 0 0.5n uic
+.tran 50p 74.8n 0 2.0n uic
 .control
 set wr_singlescale
 set wr_vecnames

@@ -14,7 +14,7 @@ WAVE_PINS = ["CE", "WE"] + stim.ADDR_PINS + stim.DATA_PINS
 def core_lines(title, header, netlist, clock_source, waves, fast=None, options=(), sequencer_reset=True):
     """A deck's lines up to its initial conditions: the core behind the header
     (both legs on), the sequencer as the CLK pin's other load, each pin driven
-    through a kit buffer, each Q loaded by a kit flip-flop's D and 10 fF.
+    through a kit buffer, each Q loaded by a kit flip-flop's D pin and 10 fF (stim.q_load).
 
     waves holds a stim.Pwl for CE, WE, A[5:0], D[3:0] and, when fast is None,
     FAST; otherwise FAST is held at fast (a .param).  options go right after
@@ -52,6 +52,5 @@ def core_lines(title, header, netlist, clock_source, waves, fast=None, options=(
 
     # Q loads
     for q in stim.Q_PINS:
-        node = q.lower()
-        lines += [f"XF{q} {node}_ff {node}_ffb 0 {node} 0 vbuf 0 sg13g2_dfrbp_1", f"CW{q} {node} 0 10f"]
+        lines += stim.q_load(q)
     return lines + stim.sense_steps("xdut.xctl.")

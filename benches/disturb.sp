@@ -84,7 +84,7 @@ CSTEPL stepl 0 1p
 BSTEPR stepr 0 V = max(V(stepw) - V(stepl), 0) * sin(6.2831853 * 3.125e9 * time)
 CSTEPR stepr 0 1p
 .save v(vdd) v(clk) v(sae) v(so) v(sob) v(xdut.wl15) v(xdut.xc15_0.q) v(xdut.xc15_0.qb) v(xdut.xc15_1.q) v(xdut.xc15_1.qb) v(xdut.xc15_2.q) v(xdut.xc15_2.qb) v(xdut.xc15_3.q) v(xdut.xc15_3.qb) v(xdut.xc15_4.q) v(xdut.xc15_4.qb) v(xdut.xc15_5.q) v(xdut.xc15_5.qb) v(xdut.xc15_6.q) v(xdut.xc15_6.qb) v(xdut.xc15_7.q) v(xdut.xc15_7.qb) v(xdut.xc15_8.q) v(xdut.xc15_8.qb) v(xdut.xc15_9.q) v(xdut.xc15_9.qb) v(xdut.xc15_10.q) v(xdut.xc15_10.qb) v(xdut.xc15_11.q) v(xdut.xc15_11.qb) v(xdut.xc15_12.q) v(xdut.xc15_12.qb) v(xdut.xc15_13.q) v(xdut.xc15_13.qb) v(xdut.xc15_14.q) v(xdut.xc15_14.qb) v(xdut.xc15_15.q) v(xdut.xc15_15.qb)
-.tran 50p 121.0n 0 0.2n
+.tran 50p 121.0n 0 1n
 .control
 set wr_singlescale
 set wr_vecnames

@@ -312,8 +312,7 @@ def inrush():
     inputs = " ".join(["lo"] * (2 + len(stim.ADDR_PINS) + len(stim.DATA_PINS)))
     L.append(f"XDUT clk {inputs} q3 q2 q1 q0 lo clamp en vddp vdd 0 core")
     for q in stim.Q_PINS:
-        n = q.lower()
-        L += [f"XF{q} {n}_ff {n}_ffb 0 {n} 0 vbuf 0 sg13g2_dfrbp_1", f"CW{q} {n} 0 10f"]
+        L += stim.q_load(q)
 
     # start from the state after a long sleep, as the wake deck does
     bits = [[stim.pattern_bit(r, c) for c in range(16)] for r in range(16)]

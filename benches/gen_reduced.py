@@ -169,7 +169,7 @@ def deck(title, accesses, save, datafile, end_after_edge_ns=stim.PERIOD_NS, read
     if read_probe:
         L += read_steps()
     L.append(".save " + " ".join(save))
-    L.append(f".tran 50p {tstop:.1f}n 0 0.2n")
+    L.append(f".tran 50p {tstop:.1f}n 0 1n")
     L += [".control", "set wr_singlescale", "set wr_vecnames", "run",
           f"wrdata {datafile} " + " ".join(save), ".endc", ".end"]
     return "\n".join(L) + "\n"

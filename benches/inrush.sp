@@ -22,13 +22,13 @@ VEN en_s 0 PWL(0 0 {(15.0+(steps-1)*10.0+5.0)*1e-9} 0 {(15.0+(steps-1)*10.0+5.0+
 XBEN en en_s vdd 0 sg13g2_buf_1
 XHDR hw_n hm_n vdd vddp header
 XDUT clk lo lo lo lo lo lo lo lo lo lo lo lo q3 q2 q1 q0 lo clamp en vddp vdd 0 core
-XFQ3 q3_ff q3_ffb 0 q3 0 vbuf 0 sg13g2_dfrbp_1
+CDQ3 q3 0 1.55f
 CWQ3 q3 0 10f
-XFQ2 q2_ff q2_ffb 0 q2 0 vbuf 0 sg13g2_dfrbp_1
+CDQ2 q2 0 1.55f
 CWQ2 q2 0 10f
-XFQ1 q1_ff q1_ffb 0 q1 0 vbuf 0 sg13g2_dfrbp_1
+CDQ1 q1 0 1.55f
 CWQ1 q1 0 10f
-XFQ0 q0_ff q0_ffb 0 q0 0 vbuf 0 sg13g2_dfrbp_1
+CDQ0 q0 0 1.55f
 CWQ0 q0 0 10f
 .ic v(xdut.xarr.xc0_0.q)=0 v(xdut.xarr.xc0_0.qb)={vdd} v(xdut.xarr.xc0_1.q)={vdd} v(xdut.xarr.xc0_1.qb)=0 v(xdut.xarr.xc0_2.q)=0 v(xdut.xarr.xc0_2.qb)={vdd} v(xdut.xarr.xc0_3.q)={vdd} v(xdut.xarr.xc0_3.qb)=0 v(xdut.xarr.xc0_4.q)={vdd} v(xdut.xarr.xc0_4.qb)=0 v(xdut.xarr.xc0_5.q)=0 v(xdut.xarr.xc0_5.qb)={vdd} v(xdut.xarr.xc0_6.q)={vdd} v(xdut.xarr.xc0_6.qb)=0 v(xdut.xarr.xc0_7.q)=0 v(xdut.xarr.xc0_7.qb)={vdd} v(xdut.xarr.xc0_8.q)=0 v(xdut.xarr.xc0_8.qb)={vdd} v(xdut.xarr.xc0_9.q)={vdd} v(xdut.xarr.xc0_9.qb)=0 v(xdut.xarr.xc0_10.q)=0 v(xdut.xarr.xc0_10.qb)={vdd} v(xdut.xarr.xc0_11.q)={vdd} v(xdut.xarr.xc0_11.qb)=0 v(xdut.xarr.xc0_12.q)={vdd} v(xdut.xarr.xc0_12.qb)=0 v(xdut.xarr.xc0_13.q)=0 v(xdut.xarr.xc0_13.qb)={vdd} v(xdut.xarr.xc0_14.q)={vdd} v(xdut.xarr.xc0_14.qb)=0 v(xdut.xarr.xc0_15.q)=0 v(xdut.xarr.xc0_15.qb)={vdd}
 .ic v(xdut.xarr.xc1_0.q)={vdd} v(xdut.xarr.xc1_0.qb)=0 v(xdut.xarr.xc1_1.q)=0 v(xdut.xarr.xc1_1.qb)={vdd} v(xdut.xarr.xc1_2.q)={vdd} v(xdut.xarr.xc1_2.qb)=0 v(xdut.xarr.xc1_3.q)=0 v(xdut.xarr.xc1_3.qb)={vdd} v(xdut.xarr.xc1_4.q)=0 v(xdut.xarr.xc1_4.qb)={vdd} v(xdut.xarr.xc1_5.q)={vdd} v(xdut.xarr.xc1_5.qb)=0 v(xdut.xarr.xc1_6.q)=0 v(xdut.xarr.xc1_6.qb)={vdd} v(xdut.xarr.xc1_7.q)={vdd} v(xdut.xarr.xc1_7.qb)=0 v(xdut.xarr.xc1_8.q)={vdd} v(xdut.xarr.xc1_8.qb)=0 v(xdut.xarr.xc1_9.q)=0 v(xdut.xarr.xc1_9.qb)={vdd} v(xdut.xarr.xc1_10.q)={vdd} v(xdut.xarr.xc1_10.qb)=0 v(xdut.xarr.xc1_11.q)=0 v(xdut.xarr.xc1_11.qb)={vdd} v(xdut.xarr.xc1_12.q)=0 v(xdut.xarr.xc1_12.qb)={vdd} v(xdut.xarr.xc1_13.q)={vdd} v(xdut.xarr.xc1_13.qb)=0 v(xdut.xarr.xc1_14.q)=0 v(xdut.xarr.xc1_14.qb)={vdd} v(xdut.xarr.xc1_15.q)={vdd} v(xdut.xarr.xc1_15.qb)=0

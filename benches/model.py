@@ -153,7 +153,7 @@ def path_deck(header, netlist, fast, schedule, sequencer_ic):
 
     # The rest starts at 0 V and settles before edge 0 (the first read moves
     # by about 10 ps), which saves the operating point's gmin stepping.
-    L.append(f".tran 50p {stop:.1f}n 0 0.2n uic")
+    L.append(f".tran 50p {stop:.1f}n 0 1n uic")
     save = ["v(vdd)", "v(vddp)", "i(vdd)"] + list(PATH_NODES.values())
     save += [f"v(xdut.wl{addr >> 2})" for addr in dict.fromkeys(a for _e, a, _w in path_reads(schedule))]
     save += [f"v(xdut.dl{PATH_BIT})", f"v(xdut.dlb{PATH_BIT})",
@@ -197,8 +197,7 @@ def sense_deck(header, netlist):
         sob = "{vdd}" if split is None and not value else "0"
         ic.append(f"v(xq{b}.m)={m} v(xq{b}.mb)={mb} v(so{b})={so} v(sob{b})={sob}")
         L.append(f"XQ{b} so{b} sob{b} sae 0 q{b} vdd vdd 0 dout")
-        L.append(f"XF{b} q{b}_ff q{b}_ffb 0 q{b} 0 vbuf 0 sg13g2_dfrbp_1")
-        L.append(f"CWQ{b} q{b} 0 10f")
+        L += stim.q_load(f"Q{b}")
     L += [".ic " + x for x in ic]
 
     L.append(f".tran 10p {SENSE_STOP_NS}n 0 0.02n")
@@ -254,8 +253,7 @@ def sleep_deck(header, netlist):
          "XBHI hi hi_s vbuf 0 sg13g2_buf_1", "XBLO lo lo_s vbuf 0 sg13g2_buf_1",
          "XDUT lo lo lo lo lo lo lo lo lo lo lo lo lo q3 q2 q1 q0 lo hi lo ready vdd 0 miyo"]
     for q in stim.Q_PINS:
-        n = q.lower()
-        L += [f"XF{q} {n}_ff {n}_ffb 0 {n} 0 vbuf 0 sg13g2_dfrbp_1", f"CW{q} {n} 0 10f"]
+        L += stim.q_load(q)
     bits = [[stim.pattern_bit(r, c) for c in range(16)] for r in range(16)]
     # the operating point with the cells and VDDP held by .ic, then a short run
     # on from it; a floating VDDP left the operating point unsolved at ss

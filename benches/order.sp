@@ -81,7 +81,7 @@ CSTEPL stepl 0 1p
 BSTEPR stepr 0 V = max(V(stepw) - V(stepl), 0) * sin(6.2831853 * 3.125e9 * time)
 CSTEPR stepr 0 1p
 .save v(vdd) v(clk) v(sae) v(xdut.wden) v(xdut.wlen) v(xdut.wl15) v(xdut.lck) v(xdut.pre_n)
-.tran 50p 21.0n 0 0.2n
+.tran 50p 21.0n 0 1n
 .control
 set wr_singlescale
 set wr_vecnames

@@ -1,7 +1,7 @@
 * MIYO random: seeded background, addresses, data and modes; inputs change just after the hold
 * Typed out by benches/gen_benches.py from benches/stim.py: do not edit.
 * Inputs: a source with 0.1 ns edges into a kit buffer on the bench supply;
-* each Q drives a kit flip-flop's D input and 10 fF of wire.
+* each Q drives a kit flip-flop's D pin and 10 fF of wire.
 .include spice/miyo_top.sp
 VDD vdd 0 {vdd}
 VBUF vbuf 0 {vdd}
@@ -38,13 +38,13 @@ XBRST_N rst_n rst_n_s vbuf 0 sg13g2_buf_1
 VFAST fast_s 0 PWL(0.0000n {fast*vdd} 65.2520n {fast*vdd} 65.3520n {(1-fast)*vdd} 75.2520n {(1-fast)*vdd} 75.3520n {fast*vdd} 85.2520n {fast*vdd} 85.3520n {(1-fast)*vdd} 115.2520n {(1-fast)*vdd} 115.3520n {fast*vdd} 125.2520n {fast*vdd} 125.3520n {(1-fast)*vdd} 135.2520n {(1-fast)*vdd} 135.3520n {fast*vdd} 145.2520n {fast*vdd} 145.3520n {(1-fast)*vdd} 155.2520n {(1-fast)*vdd} 155.3520n {fast*vdd} 175.2520n {fast*vdd} 175.3520n {(1-fast)*vdd} 195.2520n {(1-fast)*vdd} 195.3520n {fast*vdd} 205.2520n {fast*vdd} 205.3520n {(1-fast)*vdd} 215.2520n {(1-fast)*vdd} 215.3520n {fast*vdd} 235.2520n {fast*vdd} 235.3520n {(1-fast)*vdd} 245.2520n {(1-fast)*vdd} 245.3520n {fast*vdd} 255.2520n {fast*vdd} 255.3520n {(1-fast)*vdd} 265.2520n {(1-fast)*vdd} 265.3520n {fast*vdd} 275.2520n {fast*vdd} 275.3520n {(1-fast)*vdd} 295.2520n {(1-fast)*vdd} 295.3520n {fast*vdd} 305.2520n {fast*vdd} 305.3520n {(1-fast)*vdd} 315.2520n {(1-fast)*vdd} 315.3520n {fast*vdd} 325.2520n {fast*vdd} 325.3520n {(1-fast)*vdd} 335.2520n {(1-fast)*vdd} 335.3520n {fast*vdd} 345.2520n {fast*vdd} 345.3520n {(1-fast)*vdd} 355.2520n {(1-fast)*vdd} 355.3520n {fast*vdd} 365.2520n {fast*vdd} 365.3520n {(1-fast)*vdd} 385.2520n {(1-fast)*vdd} 385.3520n {fast*vdd} 395.2520n {fast*vdd} 395.3520n {(1-fast)*vdd} 405.2520n {(1-fast)*vdd} 405.3520n {fast*vdd} 415.2520n {fast*vdd} 415.3520n {(1-fast)*vdd} 425.2520n {(1-fast)*vdd} 425.3520n {fast*vdd} 445.2520n {fast*vdd} 445.3520n {(1-fast)*vdd} 455.2520n {(1-fast)*vdd} 455.3520n {fast*vdd} 475.2520n {fast*vdd} 475.3520n {(1-fast)*vdd} 495.2520n {(1-fast)*vdd} 495.3520n {fast*vdd})
 XBFAST fast fast_s vbuf 0 sg13g2_buf_1
 XDUT clk ce we a5 a4 a3 a2 a1 a0 d3 d2 d1 d0 q3 q2 q1 q0 fast sleep rst_n ready vdd 0 miyo
-XFQ3 q3_ff q3_ffb 0 q3 rst_n vbuf 0 sg13g2_dfrbp_1
+CDQ3 q3 0 1.55f
 CWQ3 q3 0 10f
-XFQ2 q2_ff q2_ffb 0 q2 rst_n vbuf 0 sg13g2_dfrbp_1
+CDQ2 q2 0 1.55f
 CWQ2 q2 0 10f
-XFQ1 q1_ff q1_ffb 0 q1 rst_n vbuf 0 sg13g2_dfrbp_1
+CDQ1 q1 0 1.55f
 CWQ1 q1 0 10f
-XFQ0 q0_ff q0_ffb 0 q0 rst_n vbuf 0 sg13g2_dfrbp_1
+CDQ0 q0 0 1.55f
 CWQ0 q0 0 10f
 .ic v(xdut.vddp)=0
 * seeded random background (seed 2027)
@@ -71,7 +71,7 @@ CSTEPL stepl 0 1p
 BSTEPR stepr 0 V = max(V(stepw) - V(stepl), 0) * sin(6.2831853 * 3.125e9 * time)
 CSTEPR stepr 0 1p
 .save v(vdd) v(q3) v(q2) v(q1) v(q0) v(clk) v(ready) v(ce) v(we) v(a5) v(a4) v(a3) v(a2) v(a1) v(a0) v(d3) v(d2) v(d1) v(d0) v(fast)
-.tran 50p 506.0n 0 0.5n uic
+.tran 50p 506.0n 0 2.0n uic
 .control
 set wr_singlescale
 set wr_vecnames

@@ -89,7 +89,7 @@ CSTEPR stepr 0 1p
 BSTEPD stepd 0 V = {vdd} * 0.25 * (1 + tanh(20 * (V(clk) - {vdd} / 2) / {vdd})) * (1 - tanh(20 * (V(sae) - {vdd} / 2) / {vdd})) * sin(6.2831853 * 6.25e9 * time)
 CSTEPD stepd 0 1p
 .save v(vdd) v(sae) v(dl) v(dlb)
-.tran 50p 13.6n 0 0.2n
+.tran 50p 13.6n 0 1n
 .control
 set wr_singlescale
 set wr_vecnames

@@ -114,6 +114,17 @@ def ripple(node, amplitude, ghz):
             f"C{node.upper()} {node} 0 1p"]
 
 
+# Q's load: a kit sg13g2_dfrbp_1's D pin, as its typical Liberty gives it, and wire
+Q_LOAD_D_FF = 1.55
+Q_LOAD_WIRE_FF = 10
+
+
+def q_load(q, prefix=""):
+    """The load on Q pin q (node prefix + q in lower case)."""
+    n = prefix + q.lower()
+    return [f"CD{q} {n} 0 {Q_LOAD_D_FF}f", f"CW{q} {n} 0 {Q_LOAD_WIRE_FF}f"]
+
+
 @dataclass
 class Bench:
     """A whole-macro bench: pin timelines, the DUT, its loads."""
@@ -158,14 +169,14 @@ class Bench:
     def clock_source(self):
         return clock_source(self.clk)
 
-    def deck(self, extra_lines, measure_lines, save, tmax_ns=0.5, includes=("spice/array_ic.sp",),
+    def deck(self, extra_lines, measure_lines, save, tmax_ns=2.0, includes=("spice/array_ic.sp",),
              after_run=(), options=None, keep=(), sense=None):
         """keep: nodes saved for after_run's lines but not written to save[0];
         sense: keywords for sense_steps()."""
         L = [f"* {self.title}",
              "* Typed out by benches/gen_benches.py from benches/stim.py: do not edit.",
              "* Inputs: a source with 0.1 ns edges into a kit buffer on the bench supply;",
-             "* each Q drives a kit flip-flop's D input and 10 fF of wire.",
+             "* each Q drives a kit flip-flop's D pin and 10 fF of wire.",
              ".include spice/miyo_top.sp",
              ]
         L += [f".include {i}" for i in includes]
@@ -186,11 +197,7 @@ class Bench:
         L.append("XBFAST fast fast_s vbuf 0 sg13g2_buf_1")
         L.append("XDUT clk ce we a5 a4 a3 a2 a1 a0 d3 d2 d1 d0 q3 q2 q1 q0 fast sleep rst_n ready vdd 0 miyo")
         for q in Q_PINS:
-            n = q.lower()
-            # the load flip-flop is held in reset with the macro, so the
-            # operating point finds it in a defined state, not metastable
-            L.append(f"XF{q} {n}_ff {n}_ffb 0 {n} rst_n vbuf 0 sg13g2_dfrbp_1")
-            L.append(f"CW{q} {n} 0 10f")
+            L += q_load(q)
         # the periphery starts unpowered, as after power-up with the header
         # off in reset; the wake sequence then charges it.  An awake deck
         # brings its own state in extra_lines.

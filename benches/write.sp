@@ -82,7 +82,7 @@ CSTEPL stepl 0 1p
 BSTEPR stepr 0 V = max(V(stepw) - V(stepl), 0) * sin(6.2831853 * 3.125e9 * time)
 CSTEPR stepr 0 1p
 .save v(vdd) v(clk) v(sae) v(so) v(sob) v(xdut.wl15) v(xdut.xc15_3.q) v(xdut.xc15_3.qb)
-.tran 50p 41.0n 0 0.2n
+.tran 50p 41.0n 0 1n
 .control
 set wr_singlescale
 set wr_vecnames

@@ -542,7 +542,7 @@ def test_parameters_without_an_idle_cycle_raise():
 def test_path_deck_runs_each_cycle_and_saves_what_the_figures_read(mode, stop, edges):
     text = model.path_deck("H", "N", 1 if mode == "fast" else 0, model.PATH_SCHEDULES[mode], [".ic SEQUENCER"])
     lines = text.split("\n")
-    assert f".tran 50p {stop}n 0 0.2n uic" in lines and ".ic SEQUENCER" in lines
+    assert f".tran 50p {stop}n 0 1n uic" in lines and ".ic SEQUENCER" in lines
     clock = next(line for line in lines if line.startswith("VCLK "))
     assert clock.count("{vdd}") == 2 * edges
     # Q starts at 0000: each output latch's m low and mb high

@@ -218,8 +218,7 @@ def test_core_behind_the_header_with_the_sequencer_on_clk():
         assert f"XB{pin} {pin.lower()} {pin.lower()}_s vbuf 0 sg13g2_buf_1" in lines
     for q in stim.Q_PINS:
         n = q.lower()
-        assert f"XF{q} {n}_ff {n}_ffb 0 {n} 0 vbuf 0 sg13g2_dfrbp_1" in lines
-        assert f"CW{q} {n} 0 10f" in lines
+        assert f"CD{q} {n} 0 1.55f" in lines and f"CW{q} {n} 0 10f" in lines
 
 
 def test_options_follow_the_header_and_fast_can_be_a_parameter():

@@ -35,7 +35,8 @@ fs (1.08 V, 85 C), with ss also run at 85 C where a row asks for both temperatur
 | VDD, VSS | supply | one supply; the periphery's own supply VDDP is internal, behind the header |
 
 Drive the inputs from flip-flops on CLK's rising edge, or from any logic that meets the setup and
-hold times below. Q drives a flip-flop's D input and 10 fF of wire in every figure here.
+hold times below. Q drives 11.55 fF in every figure here: a kit flip-flop's D pin (1.55 fF in its
+typical Liberty) and 10 fF of wire.
 
 ## Operation
 

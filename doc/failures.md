@@ -28,6 +28,7 @@ showed it. Items 1 to 8 are schematic runs from before the slice was drawn.
   header off) and holds the load flip-flops in reset with the macro (benches/stim.py). The same
   run then converged after dynamic gmin stepping and finished; in the whole sign-off run at commit
   b168bda it gave 2.34 ns (low-power mode, ss, -40 C, schematic).
+  The load flip-flops have since given way to their D pin's capacitance (stim.q_load()).
 
 ## 3. Precharge was still on as the wordline rose
 - Seen: reduced circuit (spice/reduced.sp, benches/split.sp) at tt, ss, sf, fs and ff: PRE_N reached
@@ -282,6 +283,17 @@ showed it. Items 1 to 8 are schematic runs from before the slice was drawn.
 - Fix: none kept. The checker runs at the default tolerances; its cost came down instead by
   starting awake, 64 accesses in place of 86 cycles, inputs that change with CLK's fall so that
   their edges share its breakpoints, and a sense ripple that ends once every read has resolved.
+- Later trials, on a checker of eight accesses (four writes, four reads) with ngspice's `rusage`:
+  a point costs about 4.4 Newton iterations, and about 23% of the points tried are rejected. With
+  trtol 15 the points fell by 31% at ss in low-power mode but the iterations only by 14% (4,986
+  against about 5,800), since each longer step takes more of them; the run stopped at ff in
+  low-power mode 0.71 ns after a write's CLK fall, as the wordline, the column select and the
+  sense-enable chain's delay stage moved together, and at ss in fast mode at 66.5 ns. vntol 1e-5,
+  abstol 1e-10, both, and vntol 1e-4 with abstol 1e-9 changed the iterations by under 5%. What
+  was kept instead: tmax 2 ns on the whole-macro decks and 1 ns on the reduced ones (the quiet
+  parts of a cycle had been held to 0.5 and 0.2 ns steps), and each Q loaded by the kit
+  flip-flop's D-pin capacitance rather than the flip-flop, 136 fewer devices; the checker at tt
+  took 6,794 points against 7,165.
 
 ## 21. The hold was measured without the header
 - Seen: design review H1. The largest hold, 143 ps at ss, -40 C, came from a search on the core
