@@ -183,7 +183,7 @@ def sense_deck(header, netlist):
         L.append(f"XS{b} {bl} vdd vdd vdd {blb} vdd vdd vdd y0 0 0 0 yb0 vdd vdd vdd vdd 0 0 0 "
                  f"sae so{b} sob{b} dl{b} dlb{b} vdd 0 slice")
         for r in range(16):
-            L.append(f"XC{b}_{r} {bl} {blb} 0 vdd 0 bitcell")
+            L.append(f"XC{b}_{r} {bl} {blb} 0 vdd 0 0 bitcell")
             ic.append(f"v(xc{b}_{r}.q)={'{vdd}' if r % 2 else '0'} v(xc{b}_{r}.qb)={'0' if r % 2 else '{vdd}'}")
         L.append(f"CBL{b} {bl} 0 {gen_array.BL_FF:.3f}f")
         L.append(f"CBLB{b} {blb} 0 {gen_array.BL_FF:.3f}f")
@@ -229,7 +229,7 @@ def bitline_deck(header, netlist):
     ic = []
     for c in range(4):
         for r in range(16):
-            L.append(f"XC{r}_{c} bl{c} blb{c} 0 vdd 0 bitcell")
+            L.append(f"XC{r}_{c} bl{c} blb{c} 0 vdd 0 0 bitcell")
             one = gen_reduced.stored(r, c)
             ic.append(f"v(xc{r}_{c}.q)={'{vdd}' if one else '0'} v(xc{r}_{c}.qb)={'0' if one else '{vdd}'}")
         L.append(f"CBL{c} bl{c} 0 {gen_array.BL_FF:.3f}f")
