@@ -251,11 +251,13 @@ Third review
        folds into it; the model bench's transistor figure comes from its path decks; the access
        and reduced decks run at the default reltol with short steps over what they time; the
        planted faults run on the order and split benches. Looser step control on the checker was
-       tried at every corner and stopped some (item 22).
+       tried at every corner and stopped some (item 22). The decks' longest steps were raised
+       (2 ns whole-macro, 1 ns reduced) and each Q pin carries the kit flip-flop's D-pin
+       capacitance in place of the flip-flop.
      - the CI run's core-minutes and each bench's time in the README; pending row ``ci-time``.
-       Not met: the CI run at commit 5ee5537 took 35.3 minutes on 8 cores of its own, its runs 254
-       core-minutes against 200 (423 in the CI run at commit af4f929), the longest a checker of
-       14.3 minutes against 15; the ten checker runs are 131 of the 254.
+       Not met: the CI run at commit 2cea9bd took 29.5 minutes on 8 cores of its own, its runs 214
+       core-minutes against 200 (254 at commit 5ee5537, 423 at commit af4f929), the longest a
+       checker of 11.9 minutes against 15; the ten checker runs are 114 of the 214.
    * - H1
      - The datasheet's largest hold, 143 ps at ss, -40 C, came from a search on the core with VDDP
        tied to VDD. On the whole macro behind its header at ss, 1.08 V, -40 C, fast mode, a seeded

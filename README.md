@@ -50,7 +50,7 @@ latch is reset, whatever the phase of CLK.
 
 ## Results
 
-Every figure below comes from the CI run on a clean clone of commit 5ee5537 (`bash .ci/run` with
+Every figure below comes from the CI run on a clean clone of commit 2cea9bd (`bash .ci/run` with
 an empty HOME, 2026-12-26, 8 cores of its own), which ran `signoff run` on both configurations and
 ended SIGNOFF PASS for each. "Model" means the timed model (model/miyo_model.sv) with parameters
 from the model bench's block simulations at the same corner. "Extracted slice" means that the run simulated the column slice as Magic
@@ -62,9 +62,9 @@ value over the row's corners, conditions and samples.
 
 | row | limit | worst figure | where | status | from |
 |---|---|---|---|---|---|
-| access_fast | at most 4 ns | 2.131 ns (2.051 at -40 C) | ss, 85 C, fast mode | met | extracted slice |
-| access_fast_stretch (stretch) | at most 2.5 ns | 2.131 ns | ss, 85 C, fast mode | met | extracted slice |
-| access_lp | at most 8 ns | 2.726 ns (2.546 at -40 C) | ss, 85 C, low-power mode | met | extracted slice |
+| access_fast | at most 4 ns | 2.133 ns (2.054 at -40 C) | ss, 85 C, fast mode | met | extracted slice |
+| access_fast_stretch (stretch) | at most 2.5 ns | 2.133 ns | ss, 85 C, fast mode | met | extracted slice |
+| access_lp | at most 8 ns | 2.727 ns (2.549 at -40 C) | ss, 85 C, low-power mode | met | extracted slice |
 | function_typical | at least 32 reads | 32 reads | tt, fast mode | met | extracted slice |
 | checker | at least 32 reads | 32 reads at all 10 points | every corner, both modes | met | extracted slice |
 | split_lp | at least 100 mV | 309.0 mV (60 samples, 309 to 559 mV) | ss, -40 C, low-power mode | met | extracted slice, reduced circuit |
@@ -72,9 +72,9 @@ value over the row's corners, conditions and samples.
 | wake | at most 50 ns | 32.25 ns (31.06 to 32.25) | ss, low-power mode | met | extracted slice |
 | sleep_current | at most 2 uA | 0.817 uA | ff | met | extracted slice |
 | sleep_current_stretch (stretch) | at most 0.5 uA | 0.817 uA | ff | missed (a stretch row gates nothing) | extracted slice |
-| power | at most 400 uW | 206.8 uW | tt, fast mode | met | extracted slice |
-| model_fast | within 10% | 1.47% (0.99 to 1.47%; 1.770 ns transistors, 1.744 ns model) | fs | met | model against the extracted slice |
-| model_lp | within 10% | 2.97% (0.63 to 2.97%; 2.118 ns transistors, 2.180 ns model) | sf | met | model against the extracted slice |
+| power | at most 400 uW | 206.7 uW | tt, fast mode | met | extracted slice |
+| model_fast | within 10% | 1.39% (0.88 to 1.39%; 2.098 ns transistors, 2.068 ns model) | ss | met | model against the extracted slice |
+| model_lp | within 10% | 2.90% (0.57 to 2.90%; 2.123 ns transistors, 2.185 ns model) | sf | met | model against the extracted slice |
 | seq_bench, seq_bench_scenarios | 0 failures, at least 6 scenarios | 0 failures in 11 scenarios | Icarus, RTL and model | met | RTL and model |
 | seq_reset | 0 unknown outputs | 0 in 79 samples | Icarus, RTL and model | met | RTL and model |
 | seq_route | 0 violations | 0 after detailed routing | the stock OpenROAD flow, ihp-sg13g2 | met | placed and routed sequencer |
@@ -91,18 +91,18 @@ The project's own rows (signoff/miyo.toml), from the same run:
 | powerup_state | at most 10% of VDD | 0.089% (VDDP at the end of WEAK: 97.1% to 100.0%) | ss | met | extracted slice |
 | order_precharge_off | at least 50 ps | 61.6 ps | ff, fast mode | met | extracted slice, reduced circuit |
 | order_latch_open | at least 0 ps | 244.2 ps | ff, low-power mode | met | extracted slice, reduced circuit |
-| order_write_end | at least 0 ps | 515.7 ps | ff, fast mode | met | extracted slice, reduced circuit |
-| order_sense_end | at least 0 ps | 402.9 ps | ff, fast mode | met | extracted slice, reduced circuit |
+| order_write_end | at least 0 ps | 515.4 ps | ff, fast mode | met | extracted slice, reduced circuit |
+| order_sense_end | at least 0 ps | 403.1 ps | ff, fast mode | met | extracted slice, reduced circuit |
 | disturb | 0 errors, 30 samples | 0 in every sample | fs, fast mode | met | extracted slice, reduced circuit |
-| read_margin | at least 0 mV at mean - 3 sigma | 933.7 mV (mean 946.6, sigma 4.3; worst sample 939.8) | fs, fast mode | met | extracted slice, reduced circuit |
+| read_margin | at least 0 mV at mean - 3 sigma | 934.3 mV (mean 946.8, sigma 4.2; worst sample 940.3) | fs, fast mode | met | extracted slice, reduced circuit |
 | write | 0 errors, 30 samples | 0 in every sample | sf, low-power mode | met | extracted slice, reduced circuit |
-| write_margin | at least 0 ps at mean - 3 sigma | 4712 ps (mean 4756, sigma 15; worst sample 4730) | sf, low-power mode | met | extracted slice, reduced circuit |
+| write_margin | at least 0 ps at mean - 3 sigma | 4713 ps (mean 4756, sigma 14; worst sample 4730) | sf, low-power mode | met | extracted slice, reduced circuit |
 | split_fast | at least 60 mV, 30 samples | 131.2 mV (-40 C, 131 to 173 mV; 185 to 226 mV at 85 C) | ss | met | extracted slice, reduced circuit |
 | split_fast_sf | at least 60 mV, 30 samples | 143.1 mV (143 to 190 mV) | sf | met | extracted slice, reduced circuit |
 
 The four planted faults are caught, each a patch applied to a copy by `signoff run`:
-ckd_from_wordline_clock (CKD's gate on the wordline clock) fails order_precharge_off (2.3 ps at ff
-against 50); sense_taps_swapped (the sense-enable tap mux's inputs swapped) fails split_lp (71.1 mV
+ckd_from_wordline_clock (CKD's gate on the wordline clock) fails order_precharge_off (2.7 ps at ff
+against 50); sense_taps_swapped (the sense-enable tap mux's inputs swapped) fails split_lp (71.0 mV
 at ss, -40 C, against 100; 30 of its 60 runs below the limit, all at -40 C, 116 to 153 mV at 85 C),
 and moves model_fast by 19.6 to 32.2% at every corner (CI run at commit 227a1f2, where it was aimed
 at that row); ready_one_state_early (READY raised in WEAK) fails seq_bench (129 failures);
@@ -137,7 +137,7 @@ matplotlib, which CI does not use.
 
 ## Commands
 
-    make checker      # build, then the main job: the whole macro writes and reads the checker's pattern at tt, fast mode (about 14 minutes)
+    make checker      # build, then the main job: the whole macro writes and reads the checker's pattern at tt, fast mode (about 11 minutes)
     make test         # build, pytest, the slice's own checks, both sign-off runs, the pending list (what .ci/run calls)
     make slice-check  # the project's KLayout LVS of the slice (waffle device rule) and its LU.b / wide-metal script
     make setuphold    # setup and hold of every input class, ss at both ends, ff, sf, fs (about 75 minutes on 6 cores)
@@ -299,41 +299,69 @@ times the perimeter of the four-finger folded device, and its drain capacitance 
 
 ## Run times
 
-The last run of `.ci/run` (a clean clone of commit 5ee5537, with an empty HOME, the 8-core machine
-otherwise idle) ended SIGNOFF PASS for both miyo_slice and miyo and exited 0 after 2,116 s (35.3
-minutes). Its runs came to 254 core-minutes of simulation, against the budget of 200, and no run
-took more than 15 minutes (the longest, a checker, 14.3). The CI run at commit af4f929 had taken
-61.6 minutes and about 423 core-minutes. The table gives each bench's runs from that CI run, timed
-from each run folder's command line to its last file under CI's own load (`python3
-scripts/ci_times.py build/signoff/miyo_slice build/signoff/miyo` after `make test`). The model
-bench runs two ngspice jobs at once, so its core-minutes are the CPU time that it reports.
+The last run of `.ci/run` (a clean clone of commit 2cea9bd, with an empty HOME, the 8-core machine
+otherwise idle) ended SIGNOFF PASS for both miyo_slice and miyo and exited 0 after 1,772 s (29.5
+minutes). Its runs came to 214 core-minutes of simulation, against the budget of 200, and no run
+took more than 15 minutes (the longest, a checker, 11.9). The CI run at commit 5ee5537 had taken
+35.3 minutes and 254 core-minutes, and the one at commit af4f929 61.6 minutes and about 423. The
+table gives each bench's runs from the last CI run, timed from each run folder's command line to
+its last file under CI's own load (`python3 scripts/ci_times.py build/signoff/miyo_slice
+build/signoff/miyo` after `make test`). The model bench runs two ngspice jobs at once, so its
+core-minutes are the CPU time that it reports.
 
 | bench | circuit | runs in CI | slowest run | core-minutes |
 |---|---|---|---|---|
-| checker | whole macro, awake, 64 accesses | 10 | 14.3 min | 131.2 |
-| split | reduced circuit, two reads | 150 in miyo, 60 in miyo_slice, 60 for the planted fault | 0.3 min | 47.8 |
-| disturb | reduced circuit, 12 accesses | 30 (at fs) | 0.7 min | 18.8 |
-| model | path decks on the core, four block decks, the model in Icarus | 5 | 3.0 min | 14.4 |
-| wake | whole macro, from reset and after 2 us asleep | 5 | 3.1 min | 14.2 |
-| write | reduced circuit, 4 accesses | 30 (at sf) | 0.3 min | 7.6 |
-| access | whole macro, awake, two measured reads | 4 (at ss) | 1.9 min | 7.1 |
-| power | whole macro, awake, nine write and read pairs | 1 | 5.5 min | 5.5 |
-| order | reduced circuit, a write and a read | 10, and 10 for the planted fault | 0.3 min | 5.1 |
-| sleep | whole macro, asleep | 1 (at ff) | 1.1 min | 1.1 |
-| seq_flow | the stock OpenROAD flow | 1 | 1.0 min | 1.0 |
+| checker | whole macro, awake, 64 accesses | 10 | 11.9 min | 113.5 |
+| split | reduced circuit, two reads | 150 in miyo, 60 in miyo_slice, 60 for the planted fault | 0.3 min | 40.5 |
+| disturb | reduced circuit, 12 accesses | 30 (at fs) | 0.6 min | 15.3 |
+| wake | whole macro, from reset and after 2 us asleep | 5 | 2.4 min | 11.3 |
+| model | path decks on the core, four block decks, the model in Icarus | 5 | 2.2 min | 10.6 |
+| access | whole macro, awake, two measured reads | 4 (at ss) | 1.8 min | 6.9 |
+| write | reduced circuit, 4 accesses | 30 (at sf) | 0.2 min | 5.8 |
+| power | whole macro, awake, nine write and read pairs | 1 | 4.3 min | 4.3 |
+| order | reduced circuit, a write and a read | 10, and 10 for the planted fault | 0.2 min | 3.8 |
+| seq_flow | the stock OpenROAD flow | 1 | 0.9 min | 0.9 |
+| sleep | whole macro, asleep | 1 (at ff) | 0.8 min | 0.8 |
 | seq_bench, seq_reset | Icarus | 1 each, and 1 for the planted fault | under 1 s | 0 |
-| whole | | 381 | 14.3 min | 253.7 |
+| whole | | 381 | 11.9 min | 213.9 |
 
-The budget is not met, and ci-time stays in signoff/pending. The ten checker runs alone take 131
-core-minutes: a whole-macro access cycle costs about 110 time points at the default tolerances
-(about 97 for a write, 123 for a read, whose sense ripple holds 20 ps steps until every bit has
-resolved), and a point costs about 0.1 s of CPU, 98% of it in the PSP devices' evaluation. Every
-looser setting tried on the checker stopped some corner with 'timestep too small'
-(doc/failures.md, item 22). A 2-core machine would need about as many core-minutes, so CI there
-would take close to its 120-minute stop.
+The budget is not met, and ci-time stays in signoff/pending. The ten checker runs alone take 114
+core-minutes: a whole-macro access cycle costs about 105 time points at the default tolerances
+(about 90 for a write, 115 for a read, whose sense ripple holds 20 ps steps until every bit has
+resolved), a point about 4.4 Newton iterations, and an iteration about 14 ms, almost all of it in
+the PSP devices' evaluation (3,117 devices, 1,536 of them in the array). Every looser setting
+tried on the checker stopped some corner with 'timestep too small', and trtol 15, which cut the
+points by a third, cut the iterations by only a seventh (doc/failures.md, item 22). A 2-core
+machine would need about as many core-minutes, so CI there would take about 110 minutes of its
+120-minute stop.
 
-Solver settings and deck changes, each figure before and after from runs on the same tree (the
-before runs on the decks of commit af4f929):
+The cut from commit 5ee5537 to 2cea9bd: the whole-macro decks' longest step went from 0.5 to 2 ns
+and the reduced decks' from 0.2 to 1 ns (the quiet parts of each cycle had been held to those
+steps), the model's path decks' from 0.2 to 1 ns, and each Q pin is loaded by the kit flip-flop's
+D-pin capacitance instead of the flip-flop itself (136 devices fewer in every whole-macro deck).
+Each figure before (CI run at commit 5ee5537) and after (runs of one bench at a time on commit
+2cea9bd, the same figures as its CI run):
+
+| deck | figure before | figure after |
+|---|---|---|
+| access, ss, -40 C, fast / low-power | 2.0514 / 2.5462 ns | 2.0543 / 2.5489 ns |
+| access, ss, 85 C, fast / low-power | 2.1310 / 2.7256 ns | 2.1326 / 2.7272 ns |
+| split, ss, -40 C, low-power / fast, nominal | 352.51 / 152.64 mV | 352.50 / 152.64 mV |
+| split, ss, 85 C, low-power / fast, nominal | 539.19 / 205.65 mV | 539.19 / 205.64 mV |
+| wake, tt | 31.403 ns | 31.403 ns |
+| power, tt, fast | 206.77 uW | 206.69 uW |
+| order, worst of 10 points (four margins) | 61.6 / 244.2 / 515.7 / 402.9 ps | 61.6 / 244.2 / 515.4 / 403.1 ps |
+| disturb, fs, read margin, samples 1 to 5 | 941.08 to 951.41 mV | within 0.03 mV of before, each sample |
+| write, sf, time margin, samples 1 to 5 | 4730.22 to 4770.44 ps | within 0.8 ps of before, each sample |
+| model, tt, transistors' access fast / low-power | 1.3625 / 1.7948 ns | 1.3672 / 1.7986 ns |
+| checker, tt, fast | 32 reads, 0 cell errors, 7,165 points | 32 reads, 0 cell errors, 6,794 points |
+
+The access moved by at most 0.15% and the model's transistors' access by 0.35%, both from the
+lighter Q load and well within the 1% that the access allows; the split, wake, power, order,
+disturb and write figures moved within their noise.
+
+The earlier cut, from commit af4f929 to 5ee5537 (solver settings and deck changes, each figure
+before and after from runs on the same tree, the before runs on the decks of commit af4f929):
 
 | deck | before | after | figure before | figure after |
 |---|---|---|---|---|
@@ -351,10 +379,10 @@ split's run-to-run noise allows: against runs at reltol 1e-5 with steps of at mo
 figures at reltol 1e-4 sat 1.3 to 2.9 mV high and the new ones lie within 0.7 mV, so the move is the
 old setting's error. The fast-mode split moved by at most 0.5 mV.
 
-`make checker` on a fresh clone of commit 5ee5537 with an empty HOME took 13 minutes 38 s of wall
-time on one core (816 s of CPU and 300 MB, the build and one checker run at tt, fast mode), with
-six runs of the random sweep on other cores, against the 10 minutes it should take; this is
-not met either, for the reason above.
+`make checker` on a fresh clone of commit 2cea9bd with an empty HOME took 10 minutes 57 s of wall
+time on one core (657 s of CPU and 295 MB, the build and one checker run at tt, fast mode), with
+three or four other simulations on the machine's other cores, against the 10 minutes it should
+take; this is not met either, for the reason above (13 minutes 38 s at commit 5ee5537).
 
 ## Layout of the repository
 

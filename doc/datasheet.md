@@ -95,34 +95,34 @@ bit and a read that lowers every bit, on the far-end word (row 15, the column fa
 wordline driver).
 
 The specification's rows, from the access bench (the whole macro with its sequencer, extracted
-slice, CI run at commit 5ee5537):
+slice, CI run at commit 2cea9bd):
 
 | mode | limit | ss, 1.08 V, -40 C | ss, 1.08 V, 85 C |
 |---|---|---|---|
-| fast | at most 4 ns | 2.051 ns | 2.131 ns |
-| low-power | at most 8 ns | 2.546 ns | 2.726 ns |
+| fast | at most 4 ns | 2.054 ns | 2.133 ns |
+| low-power | at most 8 ns | 2.549 ns | 2.727 ns |
 
 Every corner, from the model bench (benches/model.py through `signoff sim signoff/miyo.toml model
---corner C`, in the CI run at commit 5ee5537): the transistors' figure is the read of the far-end word
+--corner C`, in the CI run at commit 2cea9bd): the transistors' figure is the read of the far-end word
 on the core circuit behind its header (the model bench's path decks, extracted slice), and the
 model's comes from the same reads in Icarus with parameters from block simulations at that corner
 (extracted slice). The split is the transistors' split at the sense amplifier's input as SAE
-fires, on the same decks. At ss, -40 C the core's read is 41 ps (fast) and 68 ps (low-power)
+fires, on the same decks. At ss, -40 C the core's read is 44 ps (fast) and 65 ps (low-power)
 slower than the whole macro's in the access bench above, whose array holds another background.
 
 | corner | fast: transistors | fast: model | error | low-power: transistors | low-power: model | error | split at SAE, fast / low-power |
 |---|---|---|---|---|---|---|---|
-| tt (1.20 V, 25 C) | 1.363 ns | 1.344 ns | 1.3% | 1.795 ns | 1.821 ns | 1.5% | 253 / 714 mV |
-| ss (1.08 V, -40 C) | 2.092 ns | 2.064 ns | 1.3% | 2.614 ns | 2.652 ns | 1.5% | 146 / 337 mV |
-| ff (1.32 V, 85 C) | 1.017 ns | 1.007 ns | 1.0% | 1.480 ns | 1.490 ns | 0.6% | 377 / 1025 mV |
-| sf (1.08 V, -40 C) | 1.669 ns | 1.650 ns | 1.2% | 2.118 ns | 2.180 ns | 3.0% | 164 / 378 mV |
-| fs (1.08 V, 85 C) | 1.770 ns | 1.744 ns | 1.5% | 2.334 ns | 2.360 ns | 1.1% | 239 / 680 mV |
+| tt (1.20 V, 25 C) | 1.367 ns | 1.349 ns | 1.4% | 1.799 ns | 1.825 ns | 1.5% | 253 / 714 mV |
+| ss (1.08 V, -40 C) | 2.098 ns | 2.068 ns | 1.4% | 2.614 ns | 2.658 ns | 1.7% | 146 / 338 mV |
+| ff (1.32 V, 85 C) | 1.018 ns | 1.009 ns | 0.9% | 1.483 ns | 1.492 ns | 0.6% | 381 / 1020 mV |
+| sf (1.08 V, -40 C) | 1.676 ns | 1.654 ns | 1.3% | 2.123 ns | 2.185 ns | 2.9% | 164 / 378 mV |
+| fs (1.08 V, 85 C) | 1.776 ns | 1.752 ns | 1.4% | 2.341 ns | 2.367 ns | 1.1% | 240 / 680 mV |
 
 At every corner low-power mode is 0.4 to 0.6 ns slower than fast mode and leaves two to three
 times the split, which is its margin against the sense amplifier's offset.
 
 The stretch goal of 2.5 ns for fast mode is met, with 0.37 ns to spare at the worst corner (ss,
-85 C). Low-power mode, at 2.726 ns there, would miss that goal by 0.23 ns.
+85 C). Low-power mode, at 2.727 ns there, would miss that goal by 0.23 ns.
 
 The read of a 1 at ss, 1.08 V, -40 C, in both modes (the model bench's path deck on the core
 circuit behind the header, extracted slice):
@@ -165,7 +165,7 @@ kit flip-flops on CLK can drive MIYO without hold buffers.
 
 From the release of SLEEP with a 100 MHz clock, the first read of data written before sleep is
 correct within 31.1 to 32.2 ns at the five corners, against the limit of 50 ns (wake bench, whole
-macro with its sequencer, CI run at commit 5ee5537, extracted slice); at ff, 1.32 V, -40 C it
+macro with its sequencer, CI run at commit 2cea9bd, extracted slice); at ff, 1.32 V, -40 C it
 is 30.5 ns (`signoff sim signoff/miyo.toml wake --corner ff --at temp=-40`, extracted slice). The
 time is set by the sequencer: the release, then the edges w and w + 1, then the first accepted
 access at w + 2 and its access time. The weak leg brings VDDP to 97.1% of VDD or more by the end
@@ -192,19 +192,19 @@ with the sequencer's and the input latches' switching added.
 Energy a cycle, drawn from VDD on the model bench's path decks (the core behind its header), and
 the model's average power at 100 MHz with writes and reads alternating (the power bench's
 pattern: eight write and read pairs over eight of the checker's words), from the model bench
-(CI run at commit 5ee5537; energies from the transistors with the extracted slice, the average from the
+(CI run at commit 2cea9bd; energies from the transistors with the extracted slice, the average from the
 model):
 
 | corner | read, fast | read, low-power | write, fast | write, low-power | idle cycle | 100 MHz write and read, fast | 100 MHz write and read, low-power |
 |---|---|---|---|---|---|---|---|
 | tt | 2.00 pJ | 2.00 pJ | 2.06 pJ | 1.89 pJ | 0.58 pJ | 203 uW | 194 uW |
-| ss | 1.57 pJ | 1.57 pJ | 1.63 pJ | 1.50 pJ | 0.44 pJ | 160 uW | 154 uW |
+| ss | 1.57 pJ | 1.57 pJ | 1.62 pJ | 1.50 pJ | 0.44 pJ | 160 uW | 153 uW |
 | ff | 2.56 pJ | 2.58 pJ | 2.62 pJ | 2.42 pJ | 0.80 pJ | 259 uW | 250 uW |
-| sf | 1.61 pJ | 1.60 pJ | 1.66 pJ | 1.53 pJ | 0.46 pJ | 163 uW | 157 uW |
-| fs | 1.63 pJ | 1.63 pJ | 1.68 pJ | 1.54 pJ | 0.47 pJ | 166 uW | 158 uW |
+| sf | 1.61 pJ | 1.61 pJ | 1.66 pJ | 1.53 pJ | 0.46 pJ | 163 uW | 157 uW |
+| fs | 1.63 pJ | 1.63 pJ | 1.67 pJ | 1.54 pJ | 0.47 pJ | 165 uW | 158 uW |
 
-At tt in fast mode the power bench measures 206.8 uW on the whole macro for the same pattern
-(CI run at commit 5ee5537, extracted slice), against the model's 203 uW and the limit of 400 uW.
+At tt in fast mode the power bench measures 206.7 uW on the whole macro for the same pattern
+(CI run at commit 2cea9bd, extracted slice), against the model's 203 uW and the limit of 400 uW.
 
 Low-power mode saves little power. A write costs about 8% less, because the write driver's second
 leg stays off, and a read costs the same as in fast mode, because the wordline stays up until the
@@ -216,7 +216,7 @@ access.
 ## Sleep current
 
 With SLEEP high and CLK stopped, MIYO draws 0.817 uA at ff, 1.32 V, 85 C, against the limit of
-2 uA (sleep bench, whole macro, CI run at commit 5ee5537, extracted slice). The current is
+2 uA (sleep bench, whole macro, CI run at commit 2cea9bd, extracted slice). The current is
 averaged over 0.5 us from 4 us after the header turns off, once VDDP has settled at about 46 mV.
 
 Where it enters from VDD, at the end of the same deck, from the terminal currents of each part's
@@ -244,12 +244,12 @@ tt and 0.12 uA at fs. At ff the same short run gives 0.822 uA, within 1% of the 
 The array's cells were run with the kit's fixed-seed mismatch, 30 samples, on the reduced circuit
 (the control block, one wordline driver with its full row, and bit 0's extracted slice with all
 16 rows of its four columns). Each sample prints a margin, and the row is judged at the mean minus
-three sigma (CI run at commit 5ee5537, extracted slice):
+three sigma (CI run at commit 2cea9bd, extracted slice):
 
 | margin | corner, mode | mean | sigma | mean - 3 sigma | mean - 4 sigma | errors in 30 samples |
 |---|---|---|---|---|---|---|
-| read: smallest separation of a half-selected cell's nodes during the accesses | fs, fast | 946.6 mV | 4.3 mV | 933.7 mV | 929.4 mV | 0 |
-| write: the written cell's flip to the wordline's fall | sf, low-power | 4756 ps | 15 ps | 4712 ps | 4698 ps | 0 |
+| read: smallest separation of a half-selected cell's nodes during the accesses | fs, fast | 946.8 mV | 4.2 mV | 934.3 mV | 930.2 mV | 0 |
+| write: the written cell's flip to the wordline's fall | sf, low-power | 4756 ps | 14 ps | 4713 ps | 4698 ps | 0 |
 
 A 256-cell array at 99% yield needs each cell to fail less often than about 4e-5, which is about
 4 sigma of a normal spread; both margins stay positive at 4 sigma. Thirty samples estimate sigma
