@@ -59,23 +59,23 @@ XDUT clk cel wel enl en fastl al0 al1 d sae dl dlb so sob vdd 0 reduced
 .nodeset v(al1_s)={vdd} v(al1)={vdd} v(xbal1.net1)=0 v(d_s)=0 v(d)=0 v(xbd.net1)={vdd}
 .nodeset v(fastl_s)={fast*vdd} v(fastl)={fast*vdd} v(xbfastl.net1)={(1-fast)*vdd} v(sae)=0 v(so)=0 v(sob)=0
 .nodeset v(dl)={vdd} v(dlb)={vdd} v(xdut.wlen)=0 v(xdut.colen)=0 v(xdut.wden)=0 v(xdut.pre_n)=0
-.nodeset v(xdut.lck)=0 v(xdut.wl0)=0 v(xdut.wl1)=0 v(xdut.wl2)=0 v(xdut.wl3)=0 v(xdut.wl4)=0
-.nodeset v(xdut.wl5)=0 v(xdut.wl6)=0 v(xdut.wl7)=0 v(xdut.wl8)=0 v(xdut.wl9)=0 v(xdut.wl10)=0
-.nodeset v(xdut.wl11)=0 v(xdut.wl12)=0 v(xdut.wl13)=0 v(xdut.wl14)=0 v(xdut.wl15)=0 v(xdut.y0)=0
-.nodeset v(xdut.y1)=0 v(xdut.y2)=0 v(xdut.y3)=0 v(xdut.yb0)={vdd} v(xdut.yb1)={vdd} v(xdut.yb2)={vdd}
-.nodeset v(xdut.yb3)={vdd} v(xdut.bl0)={vdd} v(xdut.bl1)={vdd} v(xdut.bl2)={vdd} v(xdut.bl3)={vdd} v(xdut.bl4)={vdd}
-.nodeset v(xdut.bl5)={vdd} v(xdut.bl6)={vdd} v(xdut.bl7)={vdd} v(xdut.bl8)={vdd} v(xdut.bl9)={vdd} v(xdut.bl10)={vdd}
-.nodeset v(xdut.bl11)={vdd} v(xdut.bl12)={vdd} v(xdut.bl13)={vdd} v(xdut.bl14)={vdd} v(xdut.bl15)={vdd} v(xdut.blb0)={vdd}
-.nodeset v(xdut.blb1)={vdd} v(xdut.blb2)={vdd} v(xdut.blb3)={vdd} v(xdut.blb4)={vdd} v(xdut.blb5)={vdd} v(xdut.blb6)={vdd}
-.nodeset v(xdut.blb7)={vdd} v(xdut.blb8)={vdd} v(xdut.blb9)={vdd} v(xdut.blb10)={vdd} v(xdut.blb11)={vdd} v(xdut.blb12)={vdd}
-.nodeset v(xdut.blb13)={vdd} v(xdut.blb14)={vdd} v(xdut.blb15)={vdd} v(xdut.xctl.ckn)={vdd} v(xdut.xctl.ck)=0 v(xdut.xctl.ckwn)={vdd}
-.nodeset v(xdut.xctl.ckw)=0 v(xdut.xctl.clampb)={vdd} v(xdut.xctl.acclb)=0 v(xdut.xctl.a1)=0 v(xdut.xctl.accl)={vdd} v(xdut.xctl.accb)=0
-.nodeset v(xdut.xctl.a3)=0 v(xdut.xctl.acc)={vdd} v(xdut.xctl.welb)=0 v(xdut.xctl.xd1.m)={vdd} v(xdut.xctl.taps)=0 v(xdut.xctl.xd2.m)={vdd}
-.nodeset v(xdut.xctl.d2)=0 v(xdut.xctl.xd3.m)={vdd} v(xdut.xctl.tapl)=0 v(xdut.xctl.fastlb)={(1-fast)*vdd} v(xdut.xctl.x)={vdd} v(xdut.xctl.xp)={vdd}
-.nodeset v(xdut.xctl.y)={vdd} v(xdut.xctl.saer)=0 v(xdut.xctl.s1)={vdd} v(xdut.xctl.saeb)={vdd} v(xdut.xctl.wb)={vdd} v(xdut.xctl.w1)=0
-.nodeset v(xdut.xctl.w2)=0 v(xdut.xctl.wdb)={vdd} v(xdut.xctl.rb)={vdd} v(xdut.xctl.r1)=0 v(xdut.xctl.r2)=0 v(xdut.xctl.rwl)=0
-.nodeset v(xdut.xctl.rd1)={vdd} v(xdut.xctl.rd2)=0 v(xdut.xctl.xrd3.m)={vdd} v(xdut.xctl.repl)=0 v(xdut.xctl.ckdbr)={vdd} v(xdut.xctl.k2)=0
-.nodeset v(xdut.xctl.k1)={vdd} v(xdut.xctl.p1)={vdd} v(xdut.xctl.lk1)=0
+.nodeset v(xdut.lck)=0 v(xdut.vssa)=0 v(xdut.xft.fon)={vdd} v(xdut.wl0)=0 v(xdut.wl1)=0 v(xdut.wl2)=0
+.nodeset v(xdut.wl3)=0 v(xdut.wl4)=0 v(xdut.wl5)=0 v(xdut.wl6)=0 v(xdut.wl7)=0 v(xdut.wl8)=0
+.nodeset v(xdut.wl9)=0 v(xdut.wl10)=0 v(xdut.wl11)=0 v(xdut.wl12)=0 v(xdut.wl13)=0 v(xdut.wl14)=0
+.nodeset v(xdut.wl15)=0 v(xdut.y0)=0 v(xdut.y1)=0 v(xdut.y2)=0 v(xdut.y3)=0 v(xdut.yb0)={vdd}
+.nodeset v(xdut.yb1)={vdd} v(xdut.yb2)={vdd} v(xdut.yb3)={vdd} v(xdut.bl0)={vdd} v(xdut.bl1)={vdd} v(xdut.bl2)={vdd}
+.nodeset v(xdut.bl3)={vdd} v(xdut.bl4)={vdd} v(xdut.bl5)={vdd} v(xdut.bl6)={vdd} v(xdut.bl7)={vdd} v(xdut.bl8)={vdd}
+.nodeset v(xdut.bl9)={vdd} v(xdut.bl10)={vdd} v(xdut.bl11)={vdd} v(xdut.bl12)={vdd} v(xdut.bl13)={vdd} v(xdut.bl14)={vdd}
+.nodeset v(xdut.bl15)={vdd} v(xdut.blb0)={vdd} v(xdut.blb1)={vdd} v(xdut.blb2)={vdd} v(xdut.blb3)={vdd} v(xdut.blb4)={vdd}
+.nodeset v(xdut.blb5)={vdd} v(xdut.blb6)={vdd} v(xdut.blb7)={vdd} v(xdut.blb8)={vdd} v(xdut.blb9)={vdd} v(xdut.blb10)={vdd}
+.nodeset v(xdut.blb11)={vdd} v(xdut.blb12)={vdd} v(xdut.blb13)={vdd} v(xdut.blb14)={vdd} v(xdut.blb15)={vdd} v(xdut.xctl.ckn)={vdd}
+.nodeset v(xdut.xctl.ck)=0 v(xdut.xctl.ckwn)={vdd} v(xdut.xctl.ckw)=0 v(xdut.xctl.clampb)={vdd} v(xdut.xctl.acclb)=0 v(xdut.xctl.a1)=0
+.nodeset v(xdut.xctl.accl)={vdd} v(xdut.xctl.accb)=0 v(xdut.xctl.a3)=0 v(xdut.xctl.acc)={vdd} v(xdut.xctl.welb)=0 v(xdut.xctl.xd1.m)={vdd}
+.nodeset v(xdut.xctl.taps)=0 v(xdut.xctl.xd2.m)={vdd} v(xdut.xctl.d2)=0 v(xdut.xctl.xd3.m)={vdd} v(xdut.xctl.tapl)=0 v(xdut.xctl.fastlb)={(1-fast)*vdd}
+.nodeset v(xdut.xctl.x)={vdd} v(xdut.xctl.xp)={vdd} v(xdut.xctl.y)={vdd} v(xdut.xctl.saer)=0 v(xdut.xctl.s1)={vdd} v(xdut.xctl.saeb)={vdd}
+.nodeset v(xdut.xctl.wb)={vdd} v(xdut.xctl.w1)=0 v(xdut.xctl.w2)=0 v(xdut.xctl.wdb)={vdd} v(xdut.xctl.rb)={vdd} v(xdut.xctl.r1)=0
+.nodeset v(xdut.xctl.r2)=0 v(xdut.xctl.rwl)=0 v(xdut.xctl.rd1)={vdd} v(xdut.xctl.rd2)=0 v(xdut.xctl.xrd3.m)={vdd} v(xdut.xctl.repl)=0
+.nodeset v(xdut.xctl.ckdbr)={vdd} v(xdut.xctl.k2)=0 v(xdut.xctl.k1)={vdd} v(xdut.xctl.p1)={vdd} v(xdut.xctl.lk1)=0
 .option method=gear klu
 * step control at the sense, a probe on the tap mux and the read gate
 BSTEPW stepw 0 V = {vdd} * 0.25 * (1 - tanh(20 * (V(xdut.xctl.x) - {vdd} / 2) / {vdd})) * (1 - tanh(20 * (V(xdut.xctl.y) - {vdd} / 2) / {vdd}))

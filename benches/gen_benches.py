@@ -26,6 +26,7 @@ def awake_state():
     nodes = ["xdut.vddp"] + [f"xdut.xcore.{n}{c}" for n in ("bl", "blb") for c in range(16)]
     nodes += [f"xdut.xcore.{n}{b}" for b in range(4) for n in ("dl", "dlb")]
     L.append(".ic " + " ".join(f"v({n})={{vdd}}" for n in nodes))
+    L.append(".ic v(xdut.xcore.vssa)=0 v(xdut.xcore.xft.fon)={vdd}")
     for b in range(4):
         latch = f"xdut.xcore.xq{b}"
         L.append(f".ic v({latch}.m)=0 v({latch}.mb)={{vdd}} v({latch}.sn)={{vdd}} "
@@ -120,19 +121,22 @@ def wake():
     return b.deck(ic, [], ["wake.dat"] + save, tmax_ns=20.0, includes=())
 
 
+SLEEP_PARTS_WRITE = stim.Access(stim.FIRST_ACCESS_EDGE, "w", stim.checker_words()[0], 0b0101)
+
+
 def sleep_bench(title):
     b = stim.Bench(title,
                    tstop_ns=stim.edge_ns(stim.SLEEP_EDGE + 1) + 5 * stim.SLEEP_TAU_NS + stim.SLEEP_WINDOW_NS
                    + stim.SLEEP_MARGIN_NS,
                    fast_param=False)
     b.run_clock(0, stim.SLEEP_STOP_EDGE)
-    b.apply([stim.Access(stim.FIRST_ACCESS_EDGE, "w", stim.checker_words()[0], 0b0101),
-             stim.Access(stim.SLEEP_EDGE, "n")])
+    b.apply([SLEEP_PARTS_WRITE, stim.Access(stim.SLEEP_EDGE, "n")])
     b.set_pin("SLEEP", stim.edge_ns(stim.SLEEP_EDGE) - stim.SETUP_NS, 1)
     return b
 
 
-SLEEP_SAVE = ["v(vdd)", "v(xdut.vddp)", "v(xdut.hm_n)", "i(vdd)"]
+SLEEP_BITLINES = [f"v(xdut.xcore.{n}{c})" for n in ("bl", "blb") for c in range(16)]
+SLEEP_SAVE = ["v(vdd)", "v(xdut.vddp)", "v(xdut.xcore.vssa)", "v(xdut.hm_n)", "i(vdd)"] + SLEEP_BITLINES
 
 
 def sleep():
@@ -155,7 +159,7 @@ KIT_MOS = {"sg13_lv_nmos": 1, "sg13_lv_pmos": -1}
 KIT_CELLS = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 SLEEP_TOP_PARTS = {"sequencer": "XSEQ", "header": "XHDR"}
 SLEEP_CORE = "XCORE"
-CORE_VDD_PARTS = {"array": "array", "dout": "isolation"}
+CORE_VDD_PARTS = {"array": "array", "dout": "isolation", "footer": "footer_inverter"}
 
 
 def subcircuits(paths):
@@ -247,6 +251,26 @@ def sleep_parts():
 
     # what the header's drains pass to VDDP, the periphery's draw
     sums["vddp"] = [(v, -sign) for v, sign in terminals(cells, top[SLEEP_TOP_PARTS["header"]], {"VDDP"}, "xdut")]
+
+    # the array's paths, from the state each cell holds: the off pull-down
+    # from the '1' node into VSSA, the off pull-up into the '0' node, every
+    # pass gate into its bitline
+    bits = stim.array_after([SLEEP_PARTS_WRITE], [[0] * 16 for _ in range(16)])
+    array_path = f"{core_path}.xarr"
+    sums["pulldowns"], sums["pullups"], sums["passgates"] = [], [], []
+    for r in range(16):
+        for c in range(16):
+            cell = f"{array_path}.{gen_array.cell(r, c)}"
+            off_pd, off_pu = ("xpd1", "xpu2") if bits[r][c] else ("xpd2", "xpu1")
+            sums["pulldowns"].append((f"@n.{cell}.{off_pd}.nsg13_lv_nmos[ide]", 1))
+            sums["pullups"].append((f"@n.{cell}.{off_pu}.nsg13_lv_pmos[ide]", 1))
+            sums["passgates"] += [(f"@n.{cell}.{pg}.nsg13_lv_nmos[ide]", -1) for pg in ("xpg1", "xpg2")]
+
+    # what leaves VSSA through the footer's switch and clamp
+    footer = [instance for instance in cells["core"][1] if instance[2] == "footer"]
+    if len(footer) != 1:
+        raise ValueError(f"core.sp holds {len(footer)} footers")
+    sums["footer"] = terminals(cells, footer[0], {"VSSA"}, core_path)
 
     # Saving the terminal currents at every time point made the run about
     # eight times slower, so the sums are taken once, at the last time point,

@@ -73,7 +73,7 @@ def idle_levels(levels):
         n = pin.lower()
         nodes.update({f"{n}_s": v, n: v, f"xb{n}.net1": inv[v]})
     nodes.update({"sae": 0, "so": 0, "sob": 0, "dl": 1, "dlb": 1})
-    top = {"wlen": 0, "colen": 0, "wden": 0, "pre_n": 0, "lck": 0}
+    top = {"wlen": 0, "colen": 0, "wden": 0, "pre_n": 0, "lck": 0, "vssa": 0, "xft.fon": 1}
     top.update({f"wl{r}": 0 for r in range(16)})
     top.update({f"y{c}": 0 for c in range(4)})
     top.update({f"yb{c}": 1 for c in range(4)})

@@ -332,10 +332,14 @@ def wake(table, plan=None):
             "inrush_ma": max(inrush.values())}
 
 
+SLEEP_VSSA = "v(xdut.xcore.vssa)"
+SLEEP_BITLINES = [f"v(xdut.xcore.{n}{c})" for n in ("bl", "blb") for c in range(16)]
+
+
 def sleep_window(table):
     """(t0, t1): the averaging window, which starts five VDDP time constants
-    after the header turns off; fails if VDDP moves more than 1% of VDD
-    across it."""
+    after the header turns off; fails if VDDP moves more than 1% of VDD, or
+    the array's VSSA more than 1% of its own level, across it."""
     vdd = table.supply()
     t, hm = table.t, table["v(xdut.hm_n)"]
     t_off = None
@@ -351,15 +355,24 @@ def sleep_window(table):
     moved = abs(table.at("v(xdut.vddp)", t1) - table.at("v(xdut.vddp)", t0))
     if moved > 0.01 * vdd:
         raise MeasureError(f"VDDP moved {moved * 1e3:.1f} mV across the window: not settled")
+    vssa = table.at(SLEEP_VSSA, t1)
+    moved = abs(vssa - table.at(SLEEP_VSSA, t0))
+    if moved > 0.01 * abs(vssa):
+        raise MeasureError(f"VSSA moved {moved * 1e3:.2f} mV across the window, "
+                           f"more than 1% of its {vssa * 1e3:.1f} mV: not settled")
     return t0, t1
 
 
 def sleep(table):
-    """idd_ua: average current from VDD over the sleep window."""
+    """idd_ua: average current from VDD over the sleep window; VDDP, VSSA
+    and the lowest and highest bitline at the window's end, in mV."""
     t0, t1 = sleep_window(table)
     charge = -integrate(table.t, table["i(vdd)"], t0, t1)
+    bitlines = [table.at(n, t1) for n in SLEEP_BITLINES]
     return {"idd_ua": charge / (t1 - t0) * 1e6,
-            "vddp_sleep_mv": table.at("v(xdut.vddp)", t1) * 1e3}
+            "vddp_sleep_mv": table.at("v(xdut.vddp)", t1) * 1e3,
+            "vssa_sleep_mv": table.at(SLEEP_VSSA, t1) * 1e3,
+            "bitline_low_mv": min(bitlines) * 1e3, "bitline_high_mv": max(bitlines) * 1e3}
 
 
 def read_figures(path, names):
@@ -391,27 +404,42 @@ def sleep_parts(table, end=None):
     """The sleep current by where it enters from VDD.  idd_ua: the mean over
     the sleep window, as the sleep bench takes it.  header_ua, sequencer_ua,
     array_ua, isolation_ua (dout's VDD stages), clamps_ua (the wordline
-    clamps' gates on CLAMP) and vddp_ua (what the header's drains pass to the
-    periphery): sums of transistor terminal currents at the run's last point,
-    just after the window, from sleep_parts.end beside the table.
-    sequencer_ua leaves out what its CLAMP output passes to the clamps.
-    unaccounted_pct: the supply current at that point less the five parts,
-    in % of it."""
-    names = ["header_i", "sequencer_i", "array_i", "isolation_i", "clamps_i", "vddp_i", "idd_i"]
+    clamps' gates on CLAMP), footer_inverter_ua (the footer's gate inverter)
+    and vddp_ua (what the header's drains pass to the periphery): sums of
+    transistor terminal currents at the run's last point, just after the
+    window, from sleep_parts.end beside the table.  sequencer_ua leaves out
+    what its CLAMP output passes to the clamps.  unaccounted_pct: the supply
+    current at that point less the six parts, in % of it.
+
+    The array's paths at the same point: pulldowns_ua (the off pull-downs,
+    from each cell's '1' node into VSSA), pullups_ua (the off pull-ups, into
+    each '0' node), passgates_ua (every pass gate into its bitline) and
+    array_other_ua (the array less those three: junctions and gates);
+    footer_ua is what leaves VSSA through the footer's switch and clamp.
+    VSSA and the bitlines' levels come as the sleep bench gives them."""
+    names = ["header_i", "sequencer_i", "array_i", "isolation_i", "clamps_i", "footer_inverter_i",
+             "vddp_i", "pulldowns_i", "pullups_i", "passgates_i", "footer_i", "idd_i"]
     if end is None:
         end = read_figures(table.path.parent / "sleep_parts.end", names)
-    t0, t1 = sleep_window(table)
-    idd = -integrate(table.t, table["i(vdd)"], t0, t1) / (t1 - t0) * 1e6
+    levels = sleep(table)
+    idd = levels.pop("idd_ua")
     if idd <= 0:
         raise MeasureError(f"the macro returns {-idd:g} uA to VDD asleep")
     if not end["idd_i"] > 0:
         raise MeasureError("the macro returns current to VDD at the end of the run")
     parts = {"header_ua": end["header_i"] * 1e6, "array_ua": end["array_i"] * 1e6,
-             "clamps_ua": end["clamps_i"] * 1e6, "isolation_ua": end["isolation_i"] * 1e6}
+             "clamps_ua": end["clamps_i"] * 1e6, "isolation_ua": end["isolation_i"] * 1e6,
+             "footer_inverter_ua": end["footer_inverter_i"] * 1e6}
     parts["sequencer_ua"] = end["sequencer_i"] * 1e6 - parts["clamps_ua"]
     total = end["idd_i"] * 1e6
-    return {"idd_ua": idd, **parts, "vddp_ua": end["vddp_i"] * 1e6,
-            "unaccounted_pct": (total - sum(parts.values())) / total * 100}
+    paths = {name: end[f"{name}_i"] * 1e6 for name in ("pulldowns", "pullups", "passgates")}
+    figures = {"idd_ua": idd, **parts, "vddp_ua": end["vddp_i"] * 1e6,
+               "unaccounted_pct": (total - sum(parts.values())) / total * 100}
+    figures.update({f"{name}_ua": value for name, value in paths.items()})
+    figures["array_other_ua"] = parts["array_ua"] - sum(paths.values())
+    figures["footer_ua"] = end["footer_i"] * 1e6
+    figures.update(levels)
+    return figures
 
 
 def split(table):

@@ -56,6 +56,7 @@ CWQ0 q0 0 10f
 .ic v(xdut.xseq.x15.net5)={vdd} v(xdut.xseq.x15.net2)=0
 .ic v(xdut.xseq.x16.net5)={vdd} v(xdut.xseq.x16.net2)=0
 .ic v(xdut.vddp)={vdd} v(xdut.xcore.bl0)={vdd} v(xdut.xcore.bl1)={vdd} v(xdut.xcore.bl2)={vdd} v(xdut.xcore.bl3)={vdd} v(xdut.xcore.bl4)={vdd} v(xdut.xcore.bl5)={vdd} v(xdut.xcore.bl6)={vdd} v(xdut.xcore.bl7)={vdd} v(xdut.xcore.bl8)={vdd} v(xdut.xcore.bl9)={vdd} v(xdut.xcore.bl10)={vdd} v(xdut.xcore.bl11)={vdd} v(xdut.xcore.bl12)={vdd} v(xdut.xcore.bl13)={vdd} v(xdut.xcore.bl14)={vdd} v(xdut.xcore.bl15)={vdd} v(xdut.xcore.blb0)={vdd} v(xdut.xcore.blb1)={vdd} v(xdut.xcore.blb2)={vdd} v(xdut.xcore.blb3)={vdd} v(xdut.xcore.blb4)={vdd} v(xdut.xcore.blb5)={vdd} v(xdut.xcore.blb6)={vdd} v(xdut.xcore.blb7)={vdd} v(xdut.xcore.blb8)={vdd} v(xdut.xcore.blb9)={vdd} v(xdut.xcore.blb10)={vdd} v(xdut.xcore.blb11)={vdd} v(xdut.xcore.blb12)={vdd} v(xdut.xcore.blb13)={vdd} v(xdut.xcore.blb14)={vdd} v(xdut.xcore.blb15)={vdd} v(xdut.xcore.dl0)={vdd} v(xdut.xcore.dlb0)={vdd} v(xdut.xcore.dl1)={vdd} v(xdut.xcore.dlb1)={vdd} v(xdut.xcore.dl2)={vdd} v(xdut.xcore.dlb2)={vdd} v(xdut.xcore.dl3)={vdd} v(xdut.xcore.dlb3)={vdd}
+.ic v(xdut.xcore.vssa)=0 v(xdut.xcore.xft.fon)={vdd}
 .ic v(xdut.xcore.xq0.m)=0 v(xdut.xcore.xq0.mb)={vdd} v(xdut.xcore.xq0.sn)={vdd} v(xdut.xcore.xq0.rn)={vdd} v(xdut.xcore.xq0.isob)={vdd}
 .ic v(xdut.xcore.xq1.m)=0 v(xdut.xcore.xq1.mb)={vdd} v(xdut.xcore.xq1.sn)={vdd} v(xdut.xcore.xq1.rn)={vdd} v(xdut.xcore.xq1.isob)={vdd}
 .ic v(xdut.xcore.xq2.m)=0 v(xdut.xcore.xq2.mb)={vdd} v(xdut.xcore.xq2.sn)={vdd} v(xdut.xcore.xq2.rn)={vdd} v(xdut.xcore.xq2.isob)={vdd}
@@ -66,12 +67,12 @@ RSTEPL stepw stepl 150
 CSTEPL stepl 0 1p
 BSTEPR stepr 0 V = max(V(stepw) - V(stepl), 0) * sin(6.2831853 * 3.125e9 * time)
 CSTEPR stepr 0 1p
-.save v(vdd) v(xdut.vddp) v(xdut.hm_n) i(vdd)
+.save v(vdd) v(xdut.vddp) v(xdut.xcore.vssa) v(xdut.hm_n) i(vdd) v(xdut.xcore.bl0) v(xdut.xcore.bl1) v(xdut.xcore.bl2) v(xdut.xcore.bl3) v(xdut.xcore.bl4) v(xdut.xcore.bl5) v(xdut.xcore.bl6) v(xdut.xcore.bl7) v(xdut.xcore.bl8) v(xdut.xcore.bl9) v(xdut.xcore.bl10) v(xdut.xcore.bl11) v(xdut.xcore.bl12) v(xdut.xcore.bl13) v(xdut.xcore.bl14) v(xdut.xcore.bl15) v(xdut.xcore.blb0) v(xdut.xcore.blb1) v(xdut.xcore.blb2) v(xdut.xcore.blb3) v(xdut.xcore.blb4) v(xdut.xcore.blb5) v(xdut.xcore.blb6) v(xdut.xcore.blb7) v(xdut.xcore.blb8) v(xdut.xcore.blb9) v(xdut.xcore.blb10) v(xdut.xcore.blb11) v(xdut.xcore.blb12) v(xdut.xcore.blb13) v(xdut.xcore.blb14) v(xdut.xcore.blb15)
 .tran 50p 4545.0n 0 20.0n uic
 .control
 set wr_singlescale
 set wr_vecnames
 run
-wrdata sleep.dat v(vdd) v(xdut.vddp) v(xdut.hm_n) i(vdd)
+wrdata sleep.dat v(vdd) v(xdut.vddp) v(xdut.xcore.vssa) v(xdut.hm_n) i(vdd) v(xdut.xcore.bl0) v(xdut.xcore.bl1) v(xdut.xcore.bl2) v(xdut.xcore.bl3) v(xdut.xcore.bl4) v(xdut.xcore.bl5) v(xdut.xcore.bl6) v(xdut.xcore.bl7) v(xdut.xcore.bl8) v(xdut.xcore.bl9) v(xdut.xcore.bl10) v(xdut.xcore.bl11) v(xdut.xcore.bl12) v(xdut.xcore.bl13) v(xdut.xcore.bl14) v(xdut.xcore.bl15) v(xdut.xcore.blb0) v(xdut.xcore.blb1) v(xdut.xcore.blb2) v(xdut.xcore.blb3) v(xdut.xcore.blb4) v(xdut.xcore.blb5) v(xdut.xcore.blb6) v(xdut.xcore.blb7) v(xdut.xcore.blb8) v(xdut.xcore.blb9) v(xdut.xcore.blb10) v(xdut.xcore.blb11) v(xdut.xcore.blb12) v(xdut.xcore.blb13) v(xdut.xcore.blb14) v(xdut.xcore.blb15)
 .endc
 .end

@@ -37,7 +37,9 @@ XK14 WL14 CLAMP VSS wlclamp
 XK15 WL15 CLAMP VSS wlclamp
 XARR BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15
 + BLB0 BLB1 BLB2 BLB3 BLB4 BLB5 BLB6 BLB7 BLB8 BLB9 BLB10 BLB11 BLB12 BLB13 BLB14 BLB15
-+ WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VDD VSS VSS array
++ WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VDD VSSA VSS array
+* array footer: VSSA to VSS while CLAMP is low, clamped in sleep
+XFT VSSA CLAMP VDD VSS footer
 * column predecoder and slices
 XCOL AL0 AL1 COLEN Y0 Y1 Y2 Y3 YB0 YB1 YB2 YB3 VDDP VSS predec
 XS0 BL0  BL1  BL2  BL3  BLB0  BLB1  BLB2  BLB3  Y0 Y1 Y2 Y3 YB0 YB1 YB2 YB3 PRE_N DIN0 WDEN FASTL SAE SO0 SOB0 DL0 DLB0 VDDP VSS slice

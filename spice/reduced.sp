@@ -31,6 +31,8 @@ XK11 WL11 VDDP VSS wlclamp
 XK12 WL12 VDDP VSS wlclamp
 XK13 WL13 VDDP VSS wlclamp
 XK14 WL14 VDDP VSS wlclamp
+* the array's footer, whole: row 15's 16 cells pull the read current through it
+XFT VSSA VSS VDDP VSS footer
 * column predecoder on the latched A[1:0]
 XCOL AL0 AL1 COLEN Y0 Y1 Y2 Y3 YB0 YB1 YB2 YB3 VDDP VSS predec
 * bit 0's column slice
@@ -45,86 +47,86 @@ CBLB2 BLB2 VSS 5.120f
 CBL3  BL3  VSS 5.120f
 CBLB3 BLB3 VSS 5.120f
 * bit 0's columns, all 16 rows (xcR_C is row R, column C)
-xc0_0 BL0 BLB0 WL0 VDDP VSS VSS bitcell
-xc0_1 BL1 BLB1 WL0 VDDP VSS VSS bitcell
-xc0_2 BL2 BLB2 WL0 VDDP VSS VSS bitcell
-xc0_3 BL3 BLB3 WL0 VDDP VSS VSS bitcell
-xc1_0 BL0 BLB0 WL1 VDDP VSS VSS bitcell
-xc1_1 BL1 BLB1 WL1 VDDP VSS VSS bitcell
-xc1_2 BL2 BLB2 WL1 VDDP VSS VSS bitcell
-xc1_3 BL3 BLB3 WL1 VDDP VSS VSS bitcell
-xc2_0 BL0 BLB0 WL2 VDDP VSS VSS bitcell
-xc2_1 BL1 BLB1 WL2 VDDP VSS VSS bitcell
-xc2_2 BL2 BLB2 WL2 VDDP VSS VSS bitcell
-xc2_3 BL3 BLB3 WL2 VDDP VSS VSS bitcell
-xc3_0 BL0 BLB0 WL3 VDDP VSS VSS bitcell
-xc3_1 BL1 BLB1 WL3 VDDP VSS VSS bitcell
-xc3_2 BL2 BLB2 WL3 VDDP VSS VSS bitcell
-xc3_3 BL3 BLB3 WL3 VDDP VSS VSS bitcell
-xc4_0 BL0 BLB0 WL4 VDDP VSS VSS bitcell
-xc4_1 BL1 BLB1 WL4 VDDP VSS VSS bitcell
-xc4_2 BL2 BLB2 WL4 VDDP VSS VSS bitcell
-xc4_3 BL3 BLB3 WL4 VDDP VSS VSS bitcell
-xc5_0 BL0 BLB0 WL5 VDDP VSS VSS bitcell
-xc5_1 BL1 BLB1 WL5 VDDP VSS VSS bitcell
-xc5_2 BL2 BLB2 WL5 VDDP VSS VSS bitcell
-xc5_3 BL3 BLB3 WL5 VDDP VSS VSS bitcell
-xc6_0 BL0 BLB0 WL6 VDDP VSS VSS bitcell
-xc6_1 BL1 BLB1 WL6 VDDP VSS VSS bitcell
-xc6_2 BL2 BLB2 WL6 VDDP VSS VSS bitcell
-xc6_3 BL3 BLB3 WL6 VDDP VSS VSS bitcell
-xc7_0 BL0 BLB0 WL7 VDDP VSS VSS bitcell
-xc7_1 BL1 BLB1 WL7 VDDP VSS VSS bitcell
-xc7_2 BL2 BLB2 WL7 VDDP VSS VSS bitcell
-xc7_3 BL3 BLB3 WL7 VDDP VSS VSS bitcell
-xc8_0 BL0 BLB0 WL8 VDDP VSS VSS bitcell
-xc8_1 BL1 BLB1 WL8 VDDP VSS VSS bitcell
-xc8_2 BL2 BLB2 WL8 VDDP VSS VSS bitcell
-xc8_3 BL3 BLB3 WL8 VDDP VSS VSS bitcell
-xc9_0 BL0 BLB0 WL9 VDDP VSS VSS bitcell
-xc9_1 BL1 BLB1 WL9 VDDP VSS VSS bitcell
-xc9_2 BL2 BLB2 WL9 VDDP VSS VSS bitcell
-xc9_3 BL3 BLB3 WL9 VDDP VSS VSS bitcell
-xc10_0 BL0 BLB0 WL10 VDDP VSS VSS bitcell
-xc10_1 BL1 BLB1 WL10 VDDP VSS VSS bitcell
-xc10_2 BL2 BLB2 WL10 VDDP VSS VSS bitcell
-xc10_3 BL3 BLB3 WL10 VDDP VSS VSS bitcell
-xc11_0 BL0 BLB0 WL11 VDDP VSS VSS bitcell
-xc11_1 BL1 BLB1 WL11 VDDP VSS VSS bitcell
-xc11_2 BL2 BLB2 WL11 VDDP VSS VSS bitcell
-xc11_3 BL3 BLB3 WL11 VDDP VSS VSS bitcell
-xc12_0 BL0 BLB0 WL12 VDDP VSS VSS bitcell
-xc12_1 BL1 BLB1 WL12 VDDP VSS VSS bitcell
-xc12_2 BL2 BLB2 WL12 VDDP VSS VSS bitcell
-xc12_3 BL3 BLB3 WL12 VDDP VSS VSS bitcell
-xc13_0 BL0 BLB0 WL13 VDDP VSS VSS bitcell
-xc13_1 BL1 BLB1 WL13 VDDP VSS VSS bitcell
-xc13_2 BL2 BLB2 WL13 VDDP VSS VSS bitcell
-xc13_3 BL3 BLB3 WL13 VDDP VSS VSS bitcell
-xc14_0 BL0 BLB0 WL14 VDDP VSS VSS bitcell
-xc14_1 BL1 BLB1 WL14 VDDP VSS VSS bitcell
-xc14_2 BL2 BLB2 WL14 VDDP VSS VSS bitcell
-xc14_3 BL3 BLB3 WL14 VDDP VSS VSS bitcell
-xc15_0 BL0 BLB0 WL15 VDDP VSS VSS bitcell
-xc15_1 BL1 BLB1 WL15 VDDP VSS VSS bitcell
-xc15_2 BL2 BLB2 WL15 VDDP VSS VSS bitcell
-xc15_3 BL3 BLB3 WL15 VDDP VSS VSS bitcell
+xc0_0 BL0 BLB0 WL0 VDDP VSSA VSS bitcell
+xc0_1 BL1 BLB1 WL0 VDDP VSSA VSS bitcell
+xc0_2 BL2 BLB2 WL0 VDDP VSSA VSS bitcell
+xc0_3 BL3 BLB3 WL0 VDDP VSSA VSS bitcell
+xc1_0 BL0 BLB0 WL1 VDDP VSSA VSS bitcell
+xc1_1 BL1 BLB1 WL1 VDDP VSSA VSS bitcell
+xc1_2 BL2 BLB2 WL1 VDDP VSSA VSS bitcell
+xc1_3 BL3 BLB3 WL1 VDDP VSSA VSS bitcell
+xc2_0 BL0 BLB0 WL2 VDDP VSSA VSS bitcell
+xc2_1 BL1 BLB1 WL2 VDDP VSSA VSS bitcell
+xc2_2 BL2 BLB2 WL2 VDDP VSSA VSS bitcell
+xc2_3 BL3 BLB3 WL2 VDDP VSSA VSS bitcell
+xc3_0 BL0 BLB0 WL3 VDDP VSSA VSS bitcell
+xc3_1 BL1 BLB1 WL3 VDDP VSSA VSS bitcell
+xc3_2 BL2 BLB2 WL3 VDDP VSSA VSS bitcell
+xc3_3 BL3 BLB3 WL3 VDDP VSSA VSS bitcell
+xc4_0 BL0 BLB0 WL4 VDDP VSSA VSS bitcell
+xc4_1 BL1 BLB1 WL4 VDDP VSSA VSS bitcell
+xc4_2 BL2 BLB2 WL4 VDDP VSSA VSS bitcell
+xc4_3 BL3 BLB3 WL4 VDDP VSSA VSS bitcell
+xc5_0 BL0 BLB0 WL5 VDDP VSSA VSS bitcell
+xc5_1 BL1 BLB1 WL5 VDDP VSSA VSS bitcell
+xc5_2 BL2 BLB2 WL5 VDDP VSSA VSS bitcell
+xc5_3 BL3 BLB3 WL5 VDDP VSSA VSS bitcell
+xc6_0 BL0 BLB0 WL6 VDDP VSSA VSS bitcell
+xc6_1 BL1 BLB1 WL6 VDDP VSSA VSS bitcell
+xc6_2 BL2 BLB2 WL6 VDDP VSSA VSS bitcell
+xc6_3 BL3 BLB3 WL6 VDDP VSSA VSS bitcell
+xc7_0 BL0 BLB0 WL7 VDDP VSSA VSS bitcell
+xc7_1 BL1 BLB1 WL7 VDDP VSSA VSS bitcell
+xc7_2 BL2 BLB2 WL7 VDDP VSSA VSS bitcell
+xc7_3 BL3 BLB3 WL7 VDDP VSSA VSS bitcell
+xc8_0 BL0 BLB0 WL8 VDDP VSSA VSS bitcell
+xc8_1 BL1 BLB1 WL8 VDDP VSSA VSS bitcell
+xc8_2 BL2 BLB2 WL8 VDDP VSSA VSS bitcell
+xc8_3 BL3 BLB3 WL8 VDDP VSSA VSS bitcell
+xc9_0 BL0 BLB0 WL9 VDDP VSSA VSS bitcell
+xc9_1 BL1 BLB1 WL9 VDDP VSSA VSS bitcell
+xc9_2 BL2 BLB2 WL9 VDDP VSSA VSS bitcell
+xc9_3 BL3 BLB3 WL9 VDDP VSSA VSS bitcell
+xc10_0 BL0 BLB0 WL10 VDDP VSSA VSS bitcell
+xc10_1 BL1 BLB1 WL10 VDDP VSSA VSS bitcell
+xc10_2 BL2 BLB2 WL10 VDDP VSSA VSS bitcell
+xc10_3 BL3 BLB3 WL10 VDDP VSSA VSS bitcell
+xc11_0 BL0 BLB0 WL11 VDDP VSSA VSS bitcell
+xc11_1 BL1 BLB1 WL11 VDDP VSSA VSS bitcell
+xc11_2 BL2 BLB2 WL11 VDDP VSSA VSS bitcell
+xc11_3 BL3 BLB3 WL11 VDDP VSSA VSS bitcell
+xc12_0 BL0 BLB0 WL12 VDDP VSSA VSS bitcell
+xc12_1 BL1 BLB1 WL12 VDDP VSSA VSS bitcell
+xc12_2 BL2 BLB2 WL12 VDDP VSSA VSS bitcell
+xc12_3 BL3 BLB3 WL12 VDDP VSSA VSS bitcell
+xc13_0 BL0 BLB0 WL13 VDDP VSSA VSS bitcell
+xc13_1 BL1 BLB1 WL13 VDDP VSSA VSS bitcell
+xc13_2 BL2 BLB2 WL13 VDDP VSSA VSS bitcell
+xc13_3 BL3 BLB3 WL13 VDDP VSSA VSS bitcell
+xc14_0 BL0 BLB0 WL14 VDDP VSSA VSS bitcell
+xc14_1 BL1 BLB1 WL14 VDDP VSSA VSS bitcell
+xc14_2 BL2 BLB2 WL14 VDDP VSSA VSS bitcell
+xc14_3 BL3 BLB3 WL14 VDDP VSSA VSS bitcell
+xc15_0 BL0 BLB0 WL15 VDDP VSSA VSS bitcell
+xc15_1 BL1 BLB1 WL15 VDDP VSSA VSS bitcell
+xc15_2 BL2 BLB2 WL15 VDDP VSSA VSS bitcell
+xc15_3 BL3 BLB3 WL15 VDDP VSSA VSS bitcell
 * rest of row 15, half-selected
 * Each cell has its own bitline pair, precharge and bitline estimate, so it
 * loads the wordline and draws its half-selected current. The other cells of
 * these columns are left out, since no sense amplifier here reads them.
-xc15_4  BL4  BLB4  WL15 VDDP VSS VSS bitcell
-xc15_5  BL5  BLB5  WL15 VDDP VSS VSS bitcell
-xc15_6  BL6  BLB6  WL15 VDDP VSS VSS bitcell
-xc15_7  BL7  BLB7  WL15 VDDP VSS VSS bitcell
-xc15_8  BL8  BLB8  WL15 VDDP VSS VSS bitcell
-xc15_9  BL9  BLB9  WL15 VDDP VSS VSS bitcell
-xc15_10 BL10 BLB10 WL15 VDDP VSS VSS bitcell
-xc15_11 BL11 BLB11 WL15 VDDP VSS VSS bitcell
-xc15_12 BL12 BLB12 WL15 VDDP VSS VSS bitcell
-xc15_13 BL13 BLB13 WL15 VDDP VSS VSS bitcell
-xc15_14 BL14 BLB14 WL15 VDDP VSS VSS bitcell
-xc15_15 BL15 BLB15 WL15 VDDP VSS VSS bitcell
+xc15_4  BL4  BLB4  WL15 VDDP VSSA VSS bitcell
+xc15_5  BL5  BLB5  WL15 VDDP VSSA VSS bitcell
+xc15_6  BL6  BLB6  WL15 VDDP VSSA VSS bitcell
+xc15_7  BL7  BLB7  WL15 VDDP VSSA VSS bitcell
+xc15_8  BL8  BLB8  WL15 VDDP VSSA VSS bitcell
+xc15_9  BL9  BLB9  WL15 VDDP VSSA VSS bitcell
+xc15_10 BL10 BLB10 WL15 VDDP VSSA VSS bitcell
+xc15_11 BL11 BLB11 WL15 VDDP VSSA VSS bitcell
+xc15_12 BL12 BLB12 WL15 VDDP VSSA VSS bitcell
+xc15_13 BL13 BLB13 WL15 VDDP VSSA VSS bitcell
+xc15_14 BL14 BLB14 WL15 VDDP VSSA VSS bitcell
+xc15_15 BL15 BLB15 WL15 VDDP VSSA VSS bitcell
 XP4  BL4  BLB4  PRE_N VDDP precharge
 XP5  BL5  BLB5  PRE_N VDDP precharge
 XP6  BL6  BLB6  PRE_N VDDP precharge

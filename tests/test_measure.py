@@ -659,10 +659,15 @@ W0 = T_OFF + 5 * stim.SLEEP_TAU_NS                    # the window: five time co
 W1 = W0 + stim.SLEEP_WINDOW_NS
 
 
-def sleep_signals(vddp=None):
+VSSA_END = 0.25       # VSSA's level in sleep
+
+
+def sleep_signals(vddp=None, vssa=None):
     """-1 mA until 10 ns before the window and from 10 ns after it; -3 uA
     between, with a -0.5 mA, 2 ns pulse in mid-window (1 pC, 2 uA over the
-    500 ns window): 5 uA."""
+    500 ns window): 5 uA.  VSSA rises to 0.25 V with a 100 ns time constant;
+    bitline k of the 32 sits at 40 + k mV, so the lowest at 40 mV, the
+    highest at 71 mV."""
     assert stim.SLEEP_WINDOW_NS == 500.0
     mid = (W0 + W1) / 2
     hm = Wave(0.0).ramp(T_OFF - 0.05, T_OFF + 0.05, VDD)
@@ -671,7 +676,13 @@ def sleep_signals(vddp=None):
             .ramp(W1 + 5, W1 + 10, -1e-3))
     if vddp is None:
         vddp = lambda t: 0.3 + (VDD - 0.3) * math.exp(-max(0.0, t * 1e9 - T_OFF) / stim.SLEEP_TAU_NS)
-    return {"v(vdd)": const(VDD), "v(xdut.hm_n)": hm, "v(xdut.vddp)": vddp, "i(vdd)": amps}
+    if vssa is None:
+        vssa = lambda t: VSSA_END * (1 - math.exp(-max(0.0, t * 1e9 - T_OFF) / 100.0))
+    sig = {"v(vdd)": const(VDD), "v(xdut.hm_n)": hm, "v(xdut.vddp)": vddp, "v(xdut.xcore.vssa)": vssa,
+           "i(vdd)": amps}
+    for k, name in enumerate(measure.SLEEP_BITLINES):
+        sig[name] = const(0.040 + 0.001 * k)
+    return sig
 
 
 def sleep_table(tmp_path, sig, stop_ns=W1 + 50):
@@ -683,6 +694,34 @@ def test_sleep_known_current(tmp_path):
     assert f["idd_ua"] == pytest.approx(5.0, abs=1e-3)
     v_end = 0.3 + (VDD - 0.3) * math.exp(-(W1 - T_OFF) / stim.SLEEP_TAU_NS)
     assert f["vddp_sleep_mv"] == pytest.approx(v_end * 1e3, abs=1e-3)
+    assert f["vssa_sleep_mv"] == pytest.approx(VSSA_END * 1e3, abs=1e-3)
+    assert (f["bitline_low_mv"], f["bitline_high_mv"]) == (pytest.approx(40.0, abs=1e-6), pytest.approx(71.0, abs=1e-6))
+
+
+@pytest.mark.parametrize("moved_mv, settled", [(2.7, False), (2.4, True)])   # 1% of 0.25 V: 2.5 mV
+def test_sleep_vssa_still_moving(tmp_path, moved_mv, settled):
+    vssa = Wave(0.0).ramp(T_OFF, W0 - 1, VSSA_END - 1e-3)
+    vssa.ramp(W0 - 1, W1, VSSA_END - 1e-3 + moved_mv * 1e-3 * (W1 - W0 + 1) / (W1 - W0))
+    sig = sleep_signals(vssa=vssa)
+    if settled:
+        assert measure.sleep(sleep_table(tmp_path, sig))["idd_ua"] == pytest.approx(5.0, abs=1e-3)
+    else:
+        with pytest.raises(MeasureError, match="VSSA"):
+            measure.sleep(sleep_table(tmp_path, sig))
+
+
+def test_sleep_vssa_falling_through_the_window_raises(tmp_path):
+    vssa = Wave(0.3).ramp(W0 - 1, W1 + 1, 0.29)
+    with pytest.raises(MeasureError, match="VSSA"):
+        measure.sleep(sleep_table(tmp_path, sleep_signals(vssa=vssa)))
+
+
+@pytest.mark.parametrize("name", ["v(xdut.xcore.vssa)", "v(xdut.xcore.blb15)"])
+def test_sleep_missing_level_raises(tmp_path, name):
+    sig = sleep_signals()
+    del sig[name]
+    with pytest.raises(MeasureError, match="no vector"):
+        measure.sleep(sleep_table(tmp_path, sig))
 
 
 def test_sleep_sign(tmp_path):
@@ -727,8 +766,10 @@ def test_sleep_run_ends_before_the_window_raises(tmp_path):
 # header, sequencer and core pins in uA over the window; the sequencer pin
 # carries the clamps' 0.05 uA, so the parts leave 0.1 uA of the 5 uA total
 # unaccounted (2%)
-END_A = {"header_i": 1.0e-6, "sequencer_i": 0.7e-6, "array_i": 3.0e-6, "isolation_i": 0.2e-6,
-         "clamps_i": 0.05e-6, "vddp_i": 0.9e-6, "idd_i": 5.0e-6}
+END_A = {"header_i": 1.0e-6, "sequencer_i": 0.7e-6, "array_i": 2.9e-6, "isolation_i": 0.2e-6,
+         "clamps_i": 0.05e-6, "footer_inverter_i": 0.1e-6, "vddp_i": 0.9e-6,
+         "pulldowns_i": 1.2e-6, "pullups_i": 0.8e-6, "passgates_i": 0.6e-6, "footer_i": 1.9e-6,
+         "idd_i": 5.0e-6}
 
 
 def sleep_parts_run(folder, end=END_A):
@@ -740,15 +781,19 @@ def sleep_parts_run(folder, end=END_A):
 def test_sleep_parts_known_answer(tmp_path):
     f = measure.sleep_parts(measure.Table(sleep_parts_run(tmp_path) / "sleep_parts.dat"))
     want = {"idd_ua": 5.0, "header_ua": 1.0, "sequencer_ua": 0.65, "clamps_ua": 0.05,
-            "array_ua": 3.0, "isolation_ua": 0.2, "vddp_ua": 0.9, "unaccounted_pct": 2.0}
+            "array_ua": 2.9, "isolation_ua": 0.2, "footer_inverter_ua": 0.1, "vddp_ua": 0.9,
+            "unaccounted_pct": 2.0, "pulldowns_ua": 1.2, "pullups_ua": 0.8, "passgates_ua": 0.6,
+            "array_other_ua": 0.3, "footer_ua": 1.9, "vssa_sleep_mv": VSSA_END * 1e3,
+            "bitline_low_mv": 40.0}
     for name, value in want.items():
         assert f[name] == pytest.approx(value, abs=1e-3), name
 
 
 def test_sleep_parts_through_main(tmp_path, capsys):
     out = run_main("sleep_parts", sleep_parts_run(tmp_path), capsys)
-    assert out["array_ua"] == pytest.approx(3.0, abs=1e-3)
-    assert set(out) >= {"idd_ua", "header_ua", "array_ua", "clamps_ua", "sequencer_ua", "isolation_ua"}
+    assert out["array_ua"] == pytest.approx(2.9, abs=1e-3)
+    assert set(out) >= {"idd_ua", "header_ua", "array_ua", "clamps_ua", "sequencer_ua", "isolation_ua",
+                        "footer_inverter_ua", "pulldowns_ua", "pullups_ua", "passgates_ua", "footer_ua"}
 
 
 @pytest.mark.parametrize("text", [None, "", "array_i = 3E-06\n", "array_i 3E-06\n",
@@ -779,9 +824,18 @@ def test_sleep_parts_deck_sums_every_terminal_and_writes_them():
              for name in END_A}
     # two pull-ups in each of 256 cells (source and n-well), XQPA's source and
     # well and XQPB's well in each of four douts, 16 clamp gates, two header
-    # drains, both header legs' source and well
-    assert {k: terms[k] for k in ("array_i", "isolation_i", "clamps_i", "vddp_i", "header_i")} == \
-        {"array_i": 1024, "isolation_i": 12, "clamps_i": 16, "vddp_i": 2, "header_i": 4}
+    # drains, both header legs' source and well, the footer inverter's PMOS
+    # source and well; one off pull-down, one off pull-up and two pass gates
+    # a cell; the footer switch's drain and the clamp's drain and gate
+    counted = ("array_i", "isolation_i", "clamps_i", "vddp_i", "header_i", "footer_inverter_i",
+               "pulldowns_i", "pullups_i", "passgates_i", "footer_i")
+    assert {k: terms[k] for k in counted} == \
+        {"array_i": 1024, "isolation_i": 12, "clamps_i": 16, "vddp_i": 2, "header_i": 4,
+         "footer_inverter_i": 2, "pulldowns_i": 256, "pullups_i": 256, "passgates_i": 512, "footer_i": 3}
+    # the cell written 1 at row 0, column 0 has its pull-down on Q off, a cell holding 0 the one on QB
+    pulldowns = " ".join(line for line in lines if line.startswith("let pulldowns_i "))
+    assert "xarr.xc0_0.xpd1." in pulldowns and "xarr.xc0_1.xpd2." in pulldowns
+    assert "xarr.xc0_0.xpd2." not in pulldowns and "xarr.xc0_1.xpd1." not in pulldowns
     assert terms["sequencer_i"] > 0
     echoed = [line.split()[1].strip('"') for line in lines if line.startswith("echo ")]
     assert sorted(echoed) == sorted(END_A)

@@ -66,7 +66,7 @@ def scope(ports, body):
 def library():
     text = "\n".join((ROOT / "spice" / f).read_text() for f in
                      ("reduced.sp", "ctrl.sp", "dly.sp", "slice.sp", "precharge.sp", "wldrv.sp",
-                      "wlclamp.sp", "predec.sp", "bitcell.sp"))
+                      "wlclamp.sp", "predec.sp", "bitcell.sp", "footer.sp"))
     lib = subckts(text)
     kit = subckts(KIT_CELLS.read_text())
     lib["sg13g2_buf_1"] = kit["sg13g2_buf_1"]

@@ -1,0 +1,20 @@
+* MIYO array footer
+.subckt footer VSSA CLAMP VDD VSS
+* gate inverter on VDD, so the switch follows CLAMP while VDDP is off
+* The PMOS leaks about 1 nA at ff, 85 C in sleep and charges the switch's
+* 60 fF of gate within a few ns at ss, well before the first access.
+XIP FON CLAMP VDD VDD sg13_lv_pmos w=0.30u l=0.13u ng=1
+XIN FON CLAMP VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+* switch, on while CLAMP is low
+* 32u gives 21 ohm at ff and 27 ohm at fs (30 mV across it), so a read's
+* 1 mA from the selected row lifts VSSA by less than 30 mV. Minimum length
+* leaks least here: 0.83 nA/um at 0.3 V, ff, 85 C, against 2.0 at 0.18u.
+XSW VSSA FON VSS VSS sg13_lv_nmos w=32.0u l=0.13u ng=16
+* clamp, diode-connected, sets VSSA in sleep
+* Off, the switch passes under half of the array's current (12% at ff),
+* so VSSA rises until this device takes the rest. A long channel tracks the
+* corners best: VSSA settles near 0.29 V at ff, 85 C but near 0.19 V at ss
+* and sf, 1.08 V, -40 C, where the cell's hold voltage is smallest, and its
+* area keeps the clamp's own mismatch small.
+XCL VSSA VSSA VSS VSS sg13_lv_nmos w=0.15u l=6.00u ng=1
+.ends footer
