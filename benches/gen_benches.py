@@ -51,7 +51,7 @@ def checker():
     # inputs change with CLK's fall, so that their edges share its breakpoints
     sched = stim.checker_schedule()
     return awake_bench("MIYO checker: checkerboard and inverse on 16 words, every cell read out at the end",
-                       sched, "checker",
+                       sched, "checker", save=Q_SAVE + ["v(xdut.xcore.vssa)"],
                        stop_ns=stim.edge_ns(sched[-1].edge + 1) - stim.STOP_BEFORE_EDGE_NS,
                        change_after_ns=stim.PERIOD_NS / 2, after_run=after,
                        keep=[n for nodes in rows for n in nodes], sense=CHECKER_SENSE)

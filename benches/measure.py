@@ -135,7 +135,20 @@ def checker(table, schedule=None):
     wrong = cell_errors(values, stim.array_after(schedule), vdd)
     written = {a.addr for a in schedule if a.op == "w"}
     unwritten = [(r, c) for r, c in wrong if (r << 2 | c % 4) not in written]
-    return {"correct_reads": correct, "cell_errors": len(wrong), "unwritten_cell_errors": len(unwritten)}
+    return {"correct_reads": correct, "cell_errors": len(wrong), "unwritten_cell_errors": len(unwritten),
+            "vssa_bounce_mv": vssa_bounce(table, schedule) * 1e3}
+
+
+CHECKER_VSSA = "v(xdut.xcore.vssa)"
+
+
+def vssa_bounce(table, schedule):
+    """The highest VSSA, in V above VSS, from the first access's CLK edge to
+    the run's end; the nodes that the deck starts at 0 V settle before it."""
+    t0 = stim.edge_ns(schedule[0].edge) * 1e-9
+    if not table.t[0] <= t0 < table.t[-1]:
+        raise MeasureError("the run does not cover the first access")
+    return max(v for t, v in zip(table.t, table[CHECKER_VSSA]) if t >= t0)
 
 
 def random_reads(table, plan=None):

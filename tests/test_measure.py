@@ -209,7 +209,21 @@ def checker_signals(schedule, wrong=None):
                 w.ramp(t, t + 0.2, v)
     sig = {"v(vdd)": const(VDD)}
     sig.update({q_name(i): w for i, w in enumerate(waves)})
+    sig["v(xdut.xcore.vssa)"] = vssa_bounces(schedule)
     return sig, stim.edge_ns(schedule[-1].edge + 1) + 1
+
+
+BOUNCE_EDGE_INDEX = 21     # the access with the largest bounce, a read
+
+
+def vssa_bounces(schedule):
+    """VSSA starts 60 mV up and falls to 0 before the first edge; each access
+    lifts it 15 mV for 1 ns after its edge, the access BOUNCE_EDGE_INDEX by 27 mV."""
+    w = Wave(0.06).ramp(1.0, 2.0, 0.0)
+    for k, a in enumerate(schedule):
+        t, v = stim.edge_ns(a.edge) + 0.5, 0.027 if k == BOUNCE_EDGE_INDEX else 0.015
+        w.ramp(t, t + 0.1, v).ramp(t + 1.0, t + 1.1, 0.0)
+    return w
 
 
 def cells_file(folder, bits, changed=None):
@@ -235,7 +249,7 @@ def checker_table(tmp_path, wrong=None, schedule=None, name="bench.dat", changed
 
 
 PASS = [a for a in stim.checker_schedule() if a.tag == "pass"]
-RIGHT = {"correct_reads": 32, "cell_errors": 0, "unwritten_cell_errors": 0}
+RIGHT = {"correct_reads": 32, "cell_errors": 0, "unwritten_cell_errors": 0, "vssa_bounce_mv": pytest.approx(27.0, abs=1e-6)}
 # row 2's written word sits at mux 2; mux 0 of that row is never written
 WRITTEN_CELL, UNWRITTEN_CELL = (2, 4 * 1 + 2), (2, 4 * 3 + 0)
 
@@ -284,6 +298,20 @@ def test_checker_level_between_rails_is_wrong(tmp_path, pin, frac, right):
     assert measure.checker(t)["correct_reads"] == (32 if right else 31)
 
 
+def test_checker_bounce_is_the_largest_after_the_first_edge(tmp_path):
+    # the 60 mV at the start, before the first access, does not count
+    assert measure.checker(checker_table(tmp_path))["vssa_bounce_mv"] == pytest.approx(27.0, abs=1e-6)
+
+
+def test_checker_without_vssa_fails(tmp_path):
+    schedule = stim.checker_schedule()
+    sig, stop = checker_signals(schedule)
+    del sig["v(xdut.xcore.vssa)"]
+    cells_file(tmp_path, stim.array_after(schedule))
+    with pytest.raises(MeasureError, match="no vector"):
+        measure.checker(table(tmp_path, sig, stop, 0.5))
+
+
 def test_checker_without_the_cells_file_fails(tmp_path):
     t = checker_table(tmp_path)
     (tmp_path / "checker_cells.txt").unlink()
@@ -313,7 +341,8 @@ def test_main_checker_prints_its_figures(tmp_path, capsys):
     checker_table(tmp_path, {PASS[3].edge: levels(PASS[3].data ^ 0b1000)}, name="checker.dat",
                   changed={UNWRITTEN_CELL: (VDD, 0.0), (15, 14): (VDD, 0.0)})
     assert run_main("checker", tmp_path, capsys) == {"correct_reads": 31, "cell_errors": 2,
-                                                     "unwritten_cell_errors": 1}
+                                                     "unwritten_cell_errors": 1,
+                                                     "vssa_bounce_mv": pytest.approx(27.0, abs=1e-3)}
 
 
 # ---- access ------------------------------------------------------------------
