@@ -255,6 +255,11 @@ def sleep_parts():
     # the array's paths, from the state each cell holds: the off pull-down
     # from the '1' node into VSSA, the off pull-up into the '0' node, every
     # pass gate into its bitline
+    # PSP reports a device's terminal currents by its conducting orientation:
+    # with the bitline below both storage nodes, as in sleep, the pass gate's
+    # [ide] enters on the cell side and leaves into the bitline (a one-device
+    # deck at ff showed it), so it counts with a plus. measure.sleep_parts()
+    # fails if any bitline ends at or above VSSA.
     bits = stim.array_after([SLEEP_PARTS_WRITE], [[0] * 16 for _ in range(16)])
     array_path = f"{core_path}.xarr"
     sums["pulldowns"], sums["pullups"], sums["passgates"] = [], [], []
@@ -264,7 +269,7 @@ def sleep_parts():
             off_pd, off_pu = ("xpd1", "xpu2") if bits[r][c] else ("xpd2", "xpu1")
             sums["pulldowns"].append((f"@n.{cell}.{off_pd}.nsg13_lv_nmos[ide]", 1))
             sums["pullups"].append((f"@n.{cell}.{off_pu}.nsg13_lv_pmos[ide]", 1))
-            sums["passgates"] += [(f"@n.{cell}.{pg}.nsg13_lv_nmos[ide]", -1) for pg in ("xpg1", "xpg2")]
+            sums["passgates"] += [(f"@n.{cell}.{pg}.nsg13_lv_nmos[ide]", 1) for pg in ("xpg1", "xpg2")]
 
     # what leaves VSSA through the footer's switch and clamp
     footer = [instance for instance in cells["core"][1] if instance[2] == "footer"]

@@ -426,7 +426,8 @@ def sleep_parts(table, end=None):
 
     The array's paths at the same point: pulldowns_ua (the off pull-downs,
     from each cell's '1' node into VSSA), pullups_ua (the off pull-ups, into
-    each '0' node), passgates_ua (every pass gate into its bitline) and
+    each '0' node), passgates_ua (every pass gate into its bitline, which
+    must sit below VSSA) and
     array_other_ua (the array less those three: junctions and gates);
     footer_ua is what leaves VSSA through the footer's switch and clamp.
     VSSA and the bitlines' levels come as the sleep bench gives them."""
@@ -436,6 +437,9 @@ def sleep_parts(table, end=None):
         end = read_figures(table.path.parent / "sleep_parts.end", names)
     levels = sleep(table)
     idd = levels.pop("idd_ua")
+    if levels["bitline_high_mv"] >= levels["vssa_sleep_mv"]:
+        raise MeasureError(f"a bitline ends at {levels['bitline_high_mv']:.1f} mV, not below VSSA "
+                           f"({levels['vssa_sleep_mv']:.1f} mV): the pass gates' sum counts each as leaving into its bitline")
     if idd <= 0:
         raise MeasureError(f"the macro returns {-idd:g} uA to VDD asleep")
     if not end["idd_i"] > 0:

@@ -838,6 +838,14 @@ def test_sleep_parts_missing_or_garbled_end_file_raises(tmp_path, text):
         measure.sleep_parts(measure.Table(folder / "sleep_parts.dat"))
 
 
+def test_sleep_parts_bitline_above_vssa_raises(tmp_path):
+    sig = sleep_signals()
+    sig["v(xdut.xcore.bl3)"] = const(VSSA_END + 0.01)
+    write_table(tmp_path / "sleep_parts.dat", sig, grid(W1 + 50, 1, sig))
+    with pytest.raises(MeasureError, match="VSSA"):
+        measure.sleep_parts(measure.Table(tmp_path / "sleep_parts.dat"), end=dict(END_A))
+
+
 def test_sleep_parts_current_returned_to_vdd_raises(tmp_path):
     sig = sleep_signals()
     sig["i(vdd)"] = sig["i(vdd)"].scaled(-1.0)
