@@ -1,13 +1,13 @@
 * MIYO array footer
 .subckt footer VSSA CLAMP VDD VSS
 * gate inverter on VDD, so the switch follows CLAMP while VDDP is off
-* The PMOS leaks about 1 nA at ff, 85 C in sleep and charges the switch's
-* 60 fF of gate within a few ns at ss, well before the first access.
+* Sized for its leakage (1.6 nA at ff, 85 C in sleep): the switch's gate
+* moves only on entry to sleep and at wake. Its wake time is not yet run.
 XIP FON CLAMP VDD VDD sg13_lv_pmos w=0.30u l=0.13u ng=1
 XIN FON CLAMP VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 * switch, on while CLAMP is low
-* 32u gives 21 ohm at ff and 27 ohm at fs (30 mV across it), so a read's
-* 1 mA from the selected row lifts VSSA by less than 30 mV. Minimum length
+* 32u gives 21 ohm at ff and 27 ohm at fs (30 mV across it). A read of
+* the whole row lifted VSSA by 28.4 mV at ff in the checker. Minimum length
 * leaks least here: 0.83 nA/um at 0.3 V, ff, 85 C, against 2.0 at 0.18u.
 XSW VSSA FON VSS VSS sg13_lv_nmos w=32.0u l=0.13u ng=16
 * clamp, diode-connected, sets VSSA in sleep
