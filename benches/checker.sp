@@ -54,7 +54,6 @@ CWQ0 q0 0 10f
 .ic v(xdut.xseq.x13.net5)={vdd} v(xdut.xseq.x13.net2)=0
 .ic v(xdut.xseq.x14.net5)={vdd} v(xdut.xseq.x14.net2)=0
 .ic v(xdut.xseq.x15.net5)={vdd} v(xdut.xseq.x15.net2)=0
-.ic v(xdut.xseq.x16.net5)={vdd} v(xdut.xseq.x16.net2)=0
 .ic v(xdut.vddp)={vdd} v(xdut.xcore.bl0)={vdd} v(xdut.xcore.bl1)={vdd} v(xdut.xcore.bl2)={vdd} v(xdut.xcore.bl3)={vdd} v(xdut.xcore.bl4)={vdd} v(xdut.xcore.bl5)={vdd} v(xdut.xcore.bl6)={vdd} v(xdut.xcore.bl7)={vdd} v(xdut.xcore.bl8)={vdd} v(xdut.xcore.bl9)={vdd} v(xdut.xcore.bl10)={vdd} v(xdut.xcore.bl11)={vdd} v(xdut.xcore.bl12)={vdd} v(xdut.xcore.bl13)={vdd} v(xdut.xcore.bl14)={vdd} v(xdut.xcore.bl15)={vdd} v(xdut.xcore.blb0)={vdd} v(xdut.xcore.blb1)={vdd} v(xdut.xcore.blb2)={vdd} v(xdut.xcore.blb3)={vdd} v(xdut.xcore.blb4)={vdd} v(xdut.xcore.blb5)={vdd} v(xdut.xcore.blb6)={vdd} v(xdut.xcore.blb7)={vdd} v(xdut.xcore.blb8)={vdd} v(xdut.xcore.blb9)={vdd} v(xdut.xcore.blb10)={vdd} v(xdut.xcore.blb11)={vdd} v(xdut.xcore.blb12)={vdd} v(xdut.xcore.blb13)={vdd} v(xdut.xcore.blb14)={vdd} v(xdut.xcore.blb15)={vdd} v(xdut.xcore.dl0)={vdd} v(xdut.xcore.dlb0)={vdd} v(xdut.xcore.dl1)={vdd} v(xdut.xcore.dlb1)={vdd} v(xdut.xcore.dl2)={vdd} v(xdut.xcore.dlb2)={vdd} v(xdut.xcore.dl3)={vdd} v(xdut.xcore.dlb3)={vdd}
 .ic v(xdut.xcore.xq0.m)=0 v(xdut.xcore.xq0.mb)={vdd} v(xdut.xcore.xq0.sn)={vdd} v(xdut.xcore.xq0.rn)={vdd} v(xdut.xcore.xq0.isob)={vdd}
 .ic v(xdut.xcore.xq1.m)=0 v(xdut.xcore.xq1.mb)={vdd} v(xdut.xcore.xq1.sn)={vdd} v(xdut.xcore.xq1.rn)={vdd} v(xdut.xcore.xq1.isob)={vdd}

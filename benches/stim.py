@@ -221,34 +221,53 @@ class Bench:
 # ---- the sequencer in ON, for decks that start awake ----
 # its outputs, and the synchroniser's two flops with reset released
 SEQUENCER_ON = {"hw_n": 0, "hm_n": 0, "clamp": 0, "ready": 1, "en": 1, "rst_q1": 1, "rst_n_s": 1}
-# the kit flip-flop's pins, and its slave latch: Q follows net5, net2 is its complement
-FLOP_CELL = "sg13g2_dfrbp_1"
-FLOP_PINS = ["q", "q_n", "clk", "d", "reset_b", "vdd", "vss"]
-FLOP_LATCH = ("net5", "net2")
+# Each kit flip-flop's pins, and the two nodes of its slave latch: Q follows the first.
+FLOP_CELLS = {
+    "sg13g2_dfrbp_1": (["q", "q_n", "clk", "d", "reset_b", "vdd", "vss"], ("net5", "net2")),
+    "sg13g2_dfrbpq_1": (["q", "clk", "d", "reset_b", "vdd", "vss"], ("net5", "net2")),
+}
 
 
 def sequencer_on_ic(netlist_text, instance="xseq"):
     """.ic lines that start every flip-flop of the miyo_wake subcircuit in
-    `netlist_text` in the ON state, each from the output net it drives."""
-    lines, inside = [], False
+    `netlist_text` in the ON state, each from the output net it drives.
+    Every net of SEQUENCER_ON must be driven by one flop, or joined to such
+    a net by a 0 V source."""
+    lines, driven, joined, inside = [], set(), [], False
     for line in netlist_text.lower().splitlines():
         words = line.split()
         if words[:2] == [".subckt", "miyo_wake"]:
             inside = True
         elif inside and words[:1] == [".ends"]:
             break
-        elif inside and words and words[0].startswith("x") and words[-1] == FLOP_CELL:
-            pins = dict(zip(FLOP_PINS, words[1:-1]))
+        elif inside and words and words[0].startswith("v") and words[3:] == ["0"]:
+            joined.append((words[1], words[2]))
+        elif inside and words and words[0].startswith("x") and words[-1] in FLOP_CELLS:
+            pin_names, latch_nodes = FLOP_CELLS[words[-1]]
+            pins = dict(zip(pin_names, words[1:-1]))
             if pins["q"] in SEQUENCER_ON:
-                q = SEQUENCER_ON[pins["q"]]
-            elif pins["q_n"] in SEQUENCER_ON:
-                q = 1 - SEQUENCER_ON[pins["q_n"]]
+                net, q = pins["q"], SEQUENCER_ON[pins["q"]]
+            elif pins.get("q_n") in SEQUENCER_ON:
+                net, q = pins["q_n"], 1 - SEQUENCER_ON[pins["q_n"]]
             else:
                 raise ValueError(f"the sequencer's flip-flop {words[0]} drives no known net")
-            latch, latch_b = (f"v({instance}.{words[0]}.{n})" for n in FLOP_LATCH)
+            if net in driven:
+                raise ValueError(f"two of the sequencer's flip-flops drive {net}")
+            driven.add(net)
+            latch, latch_b = (f"v({instance}.{words[0]}.{n})" for n in latch_nodes)
             lines.append(f".ic {latch}={'{vdd}' if q else 0} {latch_b}={0 if q else '{vdd}'}")
-    if len(lines) != len(SEQUENCER_ON):
-        raise ValueError(f"found {len(lines)} of the sequencer's {len(SEQUENCER_ON)} flip-flops")
+
+    # check the nets joined to a flop's output
+    for a, b in joined:
+        if a in SEQUENCER_ON and b in driven and SEQUENCER_ON[a] == SEQUENCER_ON[b]:
+            driven.add(a)
+        elif b in SEQUENCER_ON and a in driven and SEQUENCER_ON[a] == SEQUENCER_ON[b]:
+            driven.add(b)
+        else:
+            raise ValueError(f"the sequencer joins {a} and {b}, which do not hold one value in ON")
+    missing = sorted(set(SEQUENCER_ON) - driven)
+    if missing:
+        raise ValueError(f"no flip-flop of the sequencer drives {', '.join(missing)}")
     return lines
 
 

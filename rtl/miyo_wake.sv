@@ -13,32 +13,33 @@ module miyo_wake (
 
   // Reset synchroniser: RST_N clears both flops at once (no clock needed),
   // and its release reaches the state flops only two rising edges later, so
-  // it never falls inside their recovery window.
+  // it never falls inside their recovery window. The first flop takes RST_N
+  // as its D, which is 1 whenever the flop is out of reset, to save a tie cell.
   logic rst_q1, rst_n_s;
   always_ff @(posedge CLK or negedge RST_N)
     if (!RST_N) {rst_n_s, rst_q1} <= 2'b00;
-    else        {rst_n_s, rst_q1} <= {rst_q1, 1'b1};
+    else        {rst_n_s, rst_q1} <= {rst_q1, RST_N};
 
-  // The state code is the output vector {HW_N, HM_N, CLAMP, READY}: each
-  // output comes straight from its own flop, so no decode glitch can reach a header gate or a
-  // clamp. HM_N and CLAMP hold the same value in every state; keep stops
-  // synthesis from merging their flops, so each net has its own driver.
-  typedef enum logic [3:0] {
-    OFF   = 4'b1110,
-    WEAK  = 4'b0110,
-    ON    = 4'b0001,
-    DRAIN = 4'b0000
+  // The state code is the output vector {HW_N, HM_N, CLAMP, READY}. HM_N and
+  // CLAMP hold the same value in every state, so one flop drives both nets,
+  // which saves a flop's leakage in sleep. Each output still comes straight
+  // from a flop, so no decode glitch can reach a header gate or a clamp.
+  typedef enum logic [2:0] {
+    OFF   = 3'b110,
+    WEAK  = 3'b010,
+    ON    = 3'b001,
+    DRAIN = 3'b000
   } state_t;
 
-  logic [3:0] next;  // next {HW_N, HM_N, CLAMP, READY}
-  logic hw_n_q, hm_n_q, clamp_q, ready_q;
+  logic [2:0] next;  // next {HW_N, HM_N and CLAMP, READY}
+  logic hw_n_q, main_off_q, ready_q;
 
   // OFF to WEAK at the first edge with SLEEP = 0 (edge w), WEAK to ON at w + 1.
   // EN rises at the falling edge after w + 1, so the macro takes its first
   // access at w + 2. SLEEP = 1 in ON moves to DRAIN at edge s, which lets the
   // access of cycle s complete, and OFF follows at s + 1. CLK may stop in OFF.
   always_comb begin
-    case ({hw_n_q, hm_n_q, clamp_q, ready_q})
+    case ({hw_n_q, main_off_q, ready_q})
       OFF:     next = SLEEP ? OFF   : WEAK;
       WEAK:    next = SLEEP ? OFF   : ON;
       ON:      next = SLEEP ? DRAIN : ON;
@@ -47,12 +48,11 @@ module miyo_wake (
     endcase
   end
 
-  // Headers off and clamps on are the reset values: HW_N, HM_N, CLAMP are set
-  // flops, READY a cleared one.
-  (* keep *)
+  // Headers off and clamps on are the reset values: HW_N and the HM_N, CLAMP
+  // flop are set flops, READY a cleared one.
   always_ff @(posedge CLK or negedge rst_n_s)
-    if (!rst_n_s) {hw_n_q, hm_n_q, clamp_q, ready_q} <= OFF;
-    else          {hw_n_q, hm_n_q, clamp_q, ready_q} <= next;
+    if (!rst_n_s) {hw_n_q, main_off_q, ready_q} <= OFF;
+    else          {hw_n_q, main_off_q, ready_q} <= next;
 
   // EN changes half a period after READY, so it is stable around the rising
   // edge at which the macro takes it.
@@ -62,8 +62,8 @@ module miyo_wake (
     else          en_q <= ready_q;
 
   assign HW_N  = hw_n_q;
-  assign HM_N  = hm_n_q;
-  assign CLAMP = clamp_q;
+  assign HM_N  = main_off_q;
+  assign CLAMP = main_off_q;
   assign READY = ready_q;
   assign EN    = en_q;
 

@@ -11,10 +11,12 @@ yosys read_slang $rtl
 yosys synth -top miyo_wake
 
 # sg13g2_dfrbp_1 is the only usable flop with both Q and Q_N (the kit's one
-# set flop, sg13g2_sdfbbp_1, is a dont_use scan cell). Mapping every flop to
-# it lets the set flops (HW_N, HM_N, CLAMP) drive their outputs from Q_N
-# instead of through an inverter after a Q-only sg13g2_dfrbpq_1.
-yosys dfflibmap -dont_use sg13g2_dfrbpq_* -liberty $lib
+# set flop, sg13g2_sdfbbp_1, is a dont_use scan cell). The set flops (HW_N
+# and HM_N with CLAMP) map to it first, so they drive their outputs from Q_N
+# instead of through an inverter after a Q-only flop. The other flops use no
+# Q_N and map to sg13g2_dfrbpq_1, which leaks less.
+yosys dfflibmap -dont_use sg13g2_dfrbpq_* -liberty $lib t:\$_DFF_PN1_
+yosys dfflibmap -liberty $lib
 # yosys-abc needs a writable TMPDIR
 yosys abc -liberty $lib
 

@@ -31,8 +31,8 @@ def test_awake_deck_starts_in_on_with_reset_released(name):
     lines = deck_lines(name)
     assert source(lines, "VRST_N") == "VRST_N rst_n_s 0 PWL(0.0000n {vdd})"
     assert ".ic v(xdut.vddp)=0" not in lines
-    # the sequencer's seven flip-flops and VDDP from .ic
-    assert sum(x.startswith(".ic v(xdut.xseq.") for x in lines) == 7
+    # the sequencer's six flip-flops and VDDP from .ic
+    assert sum(x.startswith(".ic v(xdut.xseq.") for x in lines) == 6
     assert any(x.startswith(".ic v(xdut.vddp)={vdd}") for x in lines)
 
 

@@ -424,17 +424,17 @@ def test_path_pins_known_levels():
     assert [level(p, stim.edge_ns(1) - 0.5) for p in stim.DATA_PINS] == [0, 0, 0, 0]
 
 
-def sequencer_netlist(last_output="READY"):
+def sequencer_netlist(last_output="READY", join="VCLAMP CLAMP HM_N 0"):
     return f"""* sequencer
 .subckt miyo_wake CLK RST_N SLEEP HW_N HM_N CLAMP EN READY VDD VSS
-X1 n10 CLK VDD VSS sg13g2_inv_1
-X10 rst_q1 nc21 CLK n19 RST_N VDD VSS sg13g2_dfrbp_1
-X11 rst_n_s nc23 CLK rst_q1 RST_N VDD VSS sg13g2_dfrbp_1
-X12 nc24 HW_N CLK n18 rst_n_s VDD VSS sg13g2_dfrbp_1
-X13 nc25 HM_N CLK n17 rst_n_s VDD VSS sg13g2_dfrbp_1
-X14 nc26 CLAMP CLK n17 rst_n_s VDD VSS sg13g2_dfrbp_1
-X15 {last_output} nc27 CLK next_0 rst_n_s VDD VSS sg13g2_dfrbp_1
-X16 nc28 EN n10 READY rst_n_s VDD VSS sg13g2_dfrbp_1
+X2 n10 CLK VDD VSS sg13g2_inv_1
+X10 rst_q1 CLK RST_N RST_N VDD VSS sg13g2_dfrbpq_1
+X11 rst_n_s CLK rst_q1 RST_N VDD VSS sg13g2_dfrbpq_1
+X12 nc20 HW_N CLK n15 rst_n_s VDD VSS sg13g2_dfrbp_1
+X13 nc21 HM_N CLK n13 rst_n_s VDD VSS sg13g2_dfrbp_1
+X14 {last_output} CLK next_0 rst_n_s VDD VSS sg13g2_dfrbpq_1
+X15 EN n10 READY rst_n_s VDD VSS sg13g2_dfrbpq_1
+{join}
 .ends miyo_wake
 .subckt other A
 X1 q qn CLK D R VDD VSS sg13g2_dfrbp_1
@@ -444,17 +444,42 @@ X1 q qn CLK D R VDD VSS sg13g2_dfrbp_1
 
 def test_sequencer_on_ic_known_answer():
     lines = stim.sequencer_on_ic(sequencer_netlist())
-    assert len(lines) == 7
-    # Q = 1: READY itself, and HW_N on Q_N low
+    assert len(lines) == 6
+    # Q = 1: READY and EN on Q-only flops, HW_N and HM_N on Q_N low
+    assert ".ic v(xseq.x14.net5)={vdd} v(xseq.x14.net2)=0" in lines
     assert ".ic v(xseq.x15.net5)={vdd} v(xseq.x15.net2)=0" in lines
     assert ".ic v(xseq.x12.net5)={vdd} v(xseq.x12.net2)=0" in lines
-    # Q = 0: EN high on Q_N
-    assert ".ic v(xseq.x16.net5)=0 v(xseq.x16.net2)={vdd}" in lines
+    assert ".ic v(xseq.x13.net5)={vdd} v(xseq.x13.net2)=0" in lines
+
+
+def test_sequencer_on_ic_one_flop_a_net():
+    # the older netlist: a flop of its own for each of HM_N and CLAMP, EN on Q_N
+    text = sequencer_netlist(join="X16 nc26 CLAMP CLK n13 rst_n_s VDD VSS sg13g2_dfrbp_1")
+    lines = stim.sequencer_on_ic(text)
+    assert len(lines) == 7
+    assert ".ic v(xseq.x16.net5)={vdd} v(xseq.x16.net2)=0" in lines
 
 
 def test_sequencer_on_ic_unknown_output_raises():
     with pytest.raises(ValueError):
         stim.sequencer_on_ic(sequencer_netlist(last_output="spare"))
+
+
+def test_sequencer_on_ic_unjoined_clamp_raises():
+    with pytest.raises(ValueError):
+        stim.sequencer_on_ic(sequencer_netlist(join=""))
+
+
+def test_sequencer_on_ic_join_across_values_raises():
+    # READY is 1 in ON and CLAMP 0, so one net cannot carry both
+    with pytest.raises(ValueError):
+        stim.sequencer_on_ic(sequencer_netlist(join="VCLAMP CLAMP READY 0"))
+
+
+def test_sequencer_on_ic_two_drivers_raise():
+    text = sequencer_netlist(join="X16 nc26 HM_N CLK n13 rst_n_s VDD VSS sg13g2_dfrbp_1")
+    with pytest.raises(ValueError):
+        stim.sequencer_on_ic(text)
 
 
 def test_sequencer_on_ic_without_the_sequencer_raises():
