@@ -20,11 +20,9 @@ yosys dfflibmap -liberty $lib
 # yosys-abc needs a writable TMPDIR
 yosys abc -liberty $lib
 
-# share the gate that abc builds twice for the equal D inputs of HM_N and CLAMP
-yosys opt_merge -share_all
 yosys opt_clean
 
-# tie cell for the reset synchroniser's constant first D
+# tie cells for any constant left on a cell pin (none today)
 yosys hilomap -singleton -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO
 
 # check and write
