@@ -49,7 +49,8 @@ module miyo_wake (
   end
 
   // Headers off and clamps on are the reset values: HW_N and the HM_N, CLAMP
-  // flop are set flops, READY a cleared one.
+  // flop are set flops, READY a cleared one. Every flop whose Q_N is unused
+  // maps to the Q-only sg13g2_dfrbpq_1, because it leaks about a tenth less.
   always_ff @(posedge CLK or negedge rst_n_s)
     if (!rst_n_s) {hw_n_q, main_off_q, ready_q} <= OFF;
     else          {hw_n_q, main_off_q, ready_q} <= next;
