@@ -11,18 +11,18 @@ yosys read_slang $rtl
 yosys synth -top miyo_wake
 
 # sg13g2_dfrbp_1 is the only usable flop with both Q and Q_N (the kit's one
-# set flop, sg13g2_sdfbbp_1, is a dont_use scan cell). Mapping every flop to
-# it lets the set flops (HW_N, HM_N, CLAMP) drive their outputs from Q_N
-# instead of through an inverter after a Q-only sg13g2_dfrbpq_1.
-yosys dfflibmap -dont_use sg13g2_dfrbpq_* -liberty $lib
+# set flop, sg13g2_sdfbbp_1, is a dont_use scan cell). The set flops (HW_N
+# and HM_N with CLAMP) map to it first, so they drive their outputs from Q_N
+# instead of through an inverter after a Q-only flop. The other flops use no
+# Q_N and map to sg13g2_dfrbpq_1, which leaks less.
+yosys dfflibmap -dont_use sg13g2_dfrbpq_* -liberty $lib t:\$_DFF_PN1_
+yosys dfflibmap -liberty $lib
 # yosys-abc needs a writable TMPDIR
 yosys abc -liberty $lib
 
-# share the gate that abc builds twice for the equal D inputs of HM_N and CLAMP
-yosys opt_merge -share_all
 yosys opt_clean
 
-# tie cell for the reset synchroniser's constant first D
+# tie cells for any constant left on a cell pin (none today)
 yosys hilomap -singleton -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO
 
 # check and write
