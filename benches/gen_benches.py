@@ -326,9 +326,132 @@ def inrush():
           "wrdata inrush.dat " + " ".join(INRUSH_SAVE), ".endc", ".end"]
     return "\n".join(L) + "\n"
 
+
+# ---- vssa: where the array's source rail settles in sleep ----
+# The sequencer's outputs in OFF, each held by a source: header off, clamps
+# and footer on CLAMP, EN low.
+VSSA_SOURCES = {"hw_n": "{vdd}", "hm_n": "{vdd}", "clamp": "{vdd}", "en": "0"}
+VSSA_SAVE = ["v(vdd)", "v(xdut.vssa)"]
+VSSA_END = ["array_i", "footer_i"]
+# VDDP is held at 100 mV, above the 47 mV where it settles at ff: at ff, VSSA
+# moved 4 mV between VDDP at 0 and at 100 mV.  Left floating behind the header
+# it stopped the operating point at ss.
+VSSA_VDDP = "100m"
+# VSSA charges through the array's leakage from 0 V, as when the footer
+# turns off.  At ss, -40 C that takes milliseconds, so the run is long and its
+# steps grow to VSSA_TMAX_MS once the periphery has settled.
+VSSA_STOP_MS = 100.0
+VSSA_TMAX_MS = 5.0
+
+
+def vssa(core="spice/core.sp", footer="spice/footer.sp", bits=None, vddp=VSSA_VDDP):
+    """The core in sleep, CLK stopped low and every input low, the array
+    holding `bits` (the pattern after a long sleep by default), run from VSSA
+    at 0 V until it has settled.  The operating point from a .nodeset of the
+    pattern fell onto the cells' metastable point at ss and sf."""
+    bits = [[stim.pattern_bit(r, c) for c in range(16)] for r in range(16)] if bits is None else bits
+    netlists = [ROOT / core, ROOT / footer] + sorted((ROOT / "spice").glob("*.sp"))
+    cells = subcircuits(netlists)
+    array = [i for i in cells["core"][1] if i[2] == "array"]
+    if len(array) != 1:
+        raise ValueError(f"{core} holds {len(array)} arrays")
+    array_terms = terminals(cells, array[0], {"VDD"}, "xdut")
+
+    # the footer's current: what its devices take from VSSA
+    footers = [i for i in cells["core"][1] if i[2] == "footer"]
+    if len(footers) != 1:
+        raise ValueError(f"{core} holds {len(footers)} footers")
+    footer_terms = terminals(cells, footers[0], {"VSSA"}, "xdut")
+    if not footer_terms:
+        raise ValueError("the footer has no transistor on VSSA")
+
+    inputs = ["clk", "ce", "we"] + [p.lower() for p in stim.ADDR_PINS + stim.DATA_PINS] + ["fast"]
+    L = ["* MIYO vssa: where the array's source rail settles in sleep",
+         "* Typed out by benches/gen_benches.py from benches/stim.py: do not edit.",
+         "* The core with VDDP held low, the sequencer's OFF outputs from sources,",
+         "* CLK stopped low and every input low.",
+         ".include spice/rowdec.sp",
+         ".include spice/slice.sp",
+         ".include spice/array.sp",
+         f".include {footer}",
+         f".include {core}",
+         "VDD vdd 0 {vdd}",
+         f"VVDDP vddp 0 {vddp}"]
+    L += [f"V{n.upper()} {n} 0 {v}" for n, v in VSSA_SOURCES.items()]
+    L += [f"VIN_{n.upper()} {n} 0 0" for n in inputs]
+    L.append("XDUT clk ce we a5 a4 a3 a2 a1 a0 d3 d2 d1 d0 q3 q2 q1 q0 fast clamp en vddp vdd 0 core")
+    L.append("* the pattern held, VSSA discharged")
+    L += gen_array.ic_lines(bits, path="xdut.xarr")
+    L.append(".ic v(xdut.vssa)=0")
+    L.append(f".tran 1n {VSSA_STOP_MS}m 0 {VSSA_TMAX_MS}m uic")
+
+    # the cells' nodes and the currents at the last point
+    rows = [[f"v(xdut.xarr.{gen_array.cell(r, c)}.{n})" for c in range(16) for n in ("q", "qb")]
+            for r in range(16)]
+    after = ["let last = length(time) - 1"]
+    after += current_sum("array_i", array_terms) + current_sum("footer_i", footer_terms)
+    after += [f'echo "{n} = $&{n}" {">" if k == 0 else ">>"} vssa.end' for k, n in enumerate(VSSA_END)]
+    after += [f"print {' '.join(f'{n}[last]' for n in nodes)} >> vssa.end" for nodes in rows]
+    L += [".save " + " ".join(VSSA_SAVE + [n for nodes in rows for n in nodes]),
+          ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "run"]
+    L += after
+    L += ["wrdata vssa.dat " + " ".join(VSSA_SAVE), ".endc", ".end"]
+    return "\n".join(L) + "\n"
+
+# ---- hold: the bitcell's hold margin in sleep ----
+# VSSA and the bitlines as the cell sees them asleep; HOLD_VSSA_MV bounds
+# every corner's settled VSSA (the vssa bench) and is the vssa row's maximum.
+HOLD_VSSA_MV = 350
+HOLD_BITLINE_MV = 50
+HOLD_STEP = 0.002    # of VDD, the sweep's step
+
+
+def half_cells(cells, name="bitcell"):
+    """The cell's devices split by the storage node their channel drives:
+    (Q side, QB side), each a list of (instance, nodes, model, parameters)."""
+    ports, devices = cells[name]
+    sides = {"Q": [], "QB": []}
+    for dev in devices:
+        inst, nodes, model, _ = dev
+        if model not in KIT_MOS or len(nodes) != 4:
+            raise ValueError(f"{name}: {inst} is not a kit transistor")
+        drives = {n for n in (nodes[0], nodes[2]) if n in sides}
+        if len(drives) != 1:
+            raise ValueError(f"{name}: {inst} drives {sorted(drives) or 'neither storage node'}")
+        sides[drives.pop()].append(dev)
+    if not sides["Q"] or not sides["QB"] or set(ports) & set(sides):
+        raise ValueError(f"{name}: no two storage nodes Q and QB inside the cell")
+    return sides["Q"], sides["QB"]
+
+
+def hold():
+    cells = subcircuits([ROOT / "spice" / "bitcell.sp"])
+    q_side, qb_side = half_cells(cells)
+    ports = {"BL": "bl", "BLB": "blb", "WL": "wl", "VDD": "vdd", "VSSA": "vssa", "VSS": "0"}
+    L = ["* MIYO hold: the bitcell's hold noise margin in sleep",
+         "* Typed out by benches/gen_benches.py from spice/bitcell.sp: do not edit.",
+         "* Each of the cell's devices once, with the loop broken: the Q side is",
+         "* driven from QB at vin, the QB side from Q at vin, wordline low.",
+         "VDD vdd 0 {vdd}",
+         f"VVSSA vssa 0 {HOLD_VSSA_MV}m",
+         "VWL wl 0 0",
+         f"VBL bl 0 {HOLD_BITLINE_MV}m",
+         f"VBLB blb 0 {HOLD_BITLINE_MV}m",
+         "VSWEEP sweep 0 0",
+         "BIN vin 0 V = {vdd} * V(sweep)"]
+    for label, side, out, inp in (("Q", q_side, "qa", "QB"), ("QB", qb_side, "qb", "Q")):
+        L.append(f"* {label} side")
+        for inst, nodes, model, params in side:
+            names = [out if n == label else "vin" if n == inp else ports[n] for n in nodes]
+            L.append(" ".join([inst] + names + [model] + params))
+    L += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+          f"dc VSWEEP 0 1 {HOLD_STEP}", "wrdata hold.dat v(vin) v(qa) v(qb) v(vdd)", ".endc", ".end"]
+    return "\n".join(L) + "\n"
+
+
 DECKS = {"checker": checker, "access": access, "power": power,
          "wake": wake, "sleep": sleep, "sleep_parts": sleep_parts, "random": random_deck,
-         "inrush": inrush}
+         "inrush": inrush, "hold": hold}
 
 
 def main():

@@ -27,14 +27,14 @@ class Table:
     vector names, then one row per time point.  Anything missing, garbled or
     not finite raises, so a bench fails rather than print a figure."""
 
-    def __init__(self, path):
+    def __init__(self, path, scale="time"):
         path = pathlib.Path(path)
         if not path.is_file():
             raise MeasureError(f"no waveform table {path}")
         lines = path.read_text().split("\n")
         names = lines[0].split()
-        if not names or names[0] != "time":
-            raise MeasureError(f"{path}: the first line is not a header that starts with 'time'")
+        if not names or names[0] != scale:
+            raise MeasureError(f"{path}: the first line is not a header that starts with '{scale}'")
         cols = [[] for _ in names]
         for n, line in enumerate(lines[1:], start=2):
             if not line.strip():
@@ -51,12 +51,12 @@ class Table:
             for c, v in zip(cols, vals):
                 c.append(v)
         if len(cols[0]) < 2:
-            raise MeasureError(f"{path}: fewer than two time points")
+            raise MeasureError(f"{path}: fewer than two points")
         if any(b <= a for a, b in zip(cols[0], cols[0][1:])):
-            raise MeasureError(f"{path}: time does not increase")
+            raise MeasureError(f"{path}: {scale} does not increase")
         self.path = path
         self.cols = {name.lower(): c for name, c in zip(names, cols)}
-        self.t = self.cols["time"]
+        self.t = self.cols[scale]
 
     def __getitem__(self, name):
         try:
@@ -611,6 +611,85 @@ def inrush(table):
     return {"peak_ma": peak * 1e3, "vddp_90_ns": (rises[0] - t_on) * 1e9, "idle_peak_ma": idle * 1e3}
 
 
+# VSSA must move less than this over the second half of its run
+VSSA_SETTLED_MV = 0.5
+
+
+def vssa(table, end=None):
+    """vssa_mv: the array's source rail at the run's end, which must have
+    settled (VSSA_SETTLED_MV over the second half); array_vdd_na: the array's
+    current from VDD, and column_vdd_na one column's share of it; footer_na:
+    what the footer takes from VSSA; cell_errors: cells whose '1' node is not
+    within 10% of VDD of VDD, or whose '0' node is not within 10% of VDD of
+    VSSA, from vssa.end beside the table."""
+    names = ["array_i", "footer_i"] + [n for r in range(16) for c in range(16)
+                                       for n in cell_printout(r, c, path="xdut.xarr")]
+    if end is None:
+        end = read_figures(table.path.parent / "vssa.end", names)
+    vdd = table.supply()
+    t_end = table.t[-1]
+    v_end = table.at("v(xdut.vssa)", t_end)
+    moved = abs(v_end - table.at("v(xdut.vssa)", t_end / 2))
+    if moved > VSSA_SETTLED_MV * 1e-3:
+        raise MeasureError(f"VSSA moved {moved * 1e3:.2f} mV over the second half of the run: not settled")
+    bits = [[stim.pattern_bit(r, c) for c in range(16)] for r in range(16)]
+    wrong = 0
+    for r in range(16):
+        for c in range(16):
+            q, qb = (end[n] for n in cell_printout(r, c, path="xdut.xarr"))
+            one, zero = (q, qb) if bits[r][c] else (qb, q)
+            wrong += not (one >= (1 - RAIL_FRACTION) * vdd and abs(zero - v_end) <= RAIL_FRACTION * vdd)
+    if not end["array_i"] > 0:
+        raise MeasureError("the array returns current to VDD")
+    return {"vssa_mv": v_end * 1e3, "array_vdd_na": end["array_i"] * 1e9,
+            "column_vdd_na": end["array_i"] / 16 * 1e9, "footer_na": end["footer_i"] * 1e9,
+            "cell_errors": wrong}
+
+
+def hold_snm(x, q, qb):
+    """The hold static noise margin of two half-cells, each swept alone at
+    the inputs x: q[k] is the Q side's output with QB at x[k], qb[k] the QB
+    side's with Q at x[k].  In the (Q, QB) plane turned by 45 degrees the
+    largest square of a lobe is the largest gap between the curves along
+    the diagonal over the square root of 2.  Returns (snm_q0, snm_q1) in
+    volts: the lobes of the state Q = 0 and Q = 1; a lobe that has closed
+    comes out zero or negative."""
+    if not len(x) == len(q) == len(qb) or len(x) < 3:
+        raise MeasureError("the transfer curves need three or more points of equal count")
+    r2 = math.sqrt(2)
+    # QB side: (Q, QB) = (x, qb); Q side: (Q, QB) = (q, x)
+    u_b = [(xk - yk) / r2 for xk, yk in zip(x, qb)]
+    v_b = [(xk + yk) / r2 for xk, yk in zip(x, qb)]
+    u_a = [(yk - xk) / r2 for xk, yk in zip(x, q)][::-1]
+    v_a = [(yk + xk) / r2 for xk, yk in zip(x, q)][::-1]
+    for name, u in (("QB", u_b), ("Q", u_a)):
+        if any(b <= a for a, b in zip(u, u[1:])):
+            raise MeasureError(f"the {name} side's transfer curve rises faster than its input")
+
+    def at(u, v, uq):
+        lo, hi = 0, len(u) - 1
+        while hi - lo > 1:
+            mid = (lo + hi) // 2
+            if u[mid] <= uq:
+                lo = mid
+            else:
+                hi = mid
+        return v[lo] + (v[hi] - v[lo]) * (uq - u[lo]) / (u[hi] - u[lo])
+    lo, hi = max(u_a[0], u_b[0]), min(u_a[-1], u_b[-1])
+    grid = sorted(uq for uq in u_a + u_b if lo <= uq <= hi)
+    if len(grid) < 3:
+        raise MeasureError("the transfer curves do not overlap")
+    gap = [at(u_b, v_b, uq) - at(u_a, v_a, uq) for uq in grid]
+    return max(gap) / r2, max(-g for g in gap) / r2
+
+
+def hold(table):
+    """snm_mv: the hold static noise margin in sleep, the smaller lobe;
+    snm_q0_mv and snm_q1_mv: each lobe."""
+    q0, q1 = hold_snm(table["v(vin)"], table["v(qa)"], table["v(qb)"])
+    return {"snm_mv": min(q0, q1) * 1e3, "snm_q0_mv": q0 * 1e3, "snm_q1_mv": q1 * 1e3}
+
+
 BENCHES = {
     "disturb": ("disturb.dat", disturb),
     "write": ("write.dat", write),
@@ -624,7 +703,11 @@ BENCHES = {
     "sleep_parts": ("sleep_parts.dat", sleep_parts),
     "random": ("random.dat", random_reads),
     "inrush": ("inrush.dat", inrush),
+    "vssa": ("vssa.dat", vssa),
+    "hold": ("hold.dat", hold),
 }
+# benches whose table is a DC sweep
+SCALES = {"hold": "v-sweep"}
 
 
 def main(argv=None):
@@ -635,7 +718,7 @@ def main(argv=None):
     if not args.dir:
         raise MeasureError("no run folder: give --dir or set SIGNOFF_DIR")
     fname, fn = BENCHES[args.bench]
-    table = Table(pathlib.Path(args.dir) / fname)
+    table = Table(pathlib.Path(args.dir) / fname, scale=SCALES.get(args.bench, "time"))
     figures = fn(table)
     for name, value in figures.items():
         print(f"{name} = {value:g}")
