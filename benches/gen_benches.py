@@ -331,7 +331,7 @@ def inrush():
 # The sequencer's outputs in OFF, each held by a source: header off, clamps
 # and footer on CLAMP, EN low.
 VSSA_SOURCES = {"hw_n": "{vdd}", "hm_n": "{vdd}", "clamp": "{vdd}", "en": "0"}
-VSSA_SAVE = ["v(vdd)", "v(xdut.vssa)"]
+VSSA_SAVE = ["v(vdd)", "v(xdut.vssa)"] + [f"v(xdut.{n}{c})" for n in ("bl", "blb") for c in range(16)]
 VSSA_END = ["array_i", "footer_i"]
 # VDDP is held at 100 mV, above the 47 mV where it settles at ff: at ff, VSSA
 # moved 4 mV between VDDP at 0 and at 100 mV.  Left floating behind the header

@@ -621,7 +621,8 @@ def vssa(table, end=None):
     current from VDD, and column_vdd_na one column's share of it; footer_na:
     what the footer takes from VSSA; cell_errors: cells whose '1' node is not
     within 10% of VDD of VDD, or whose '0' node is not within 10% of VDD of
-    VSSA, from vssa.end beside the table."""
+    VSSA, from vssa.end beside the table; bitline_min_mv and bitline_max_mv:
+    the 32 bitlines at the end."""
     names = ["array_i", "footer_i"] + [n for r in range(16) for c in range(16)
                                        for n in cell_printout(r, c, path="xdut.xarr")]
     if end is None:
@@ -641,7 +642,8 @@ def vssa(table, end=None):
             wrong += not (one >= (1 - RAIL_FRACTION) * vdd and abs(zero - v_end) <= RAIL_FRACTION * vdd)
     if not end["array_i"] > 0:
         raise MeasureError("the array returns current to VDD")
-    return {"vssa_mv": v_end * 1e3, "array_vdd_na": end["array_i"] * 1e9,
+    lines = [table[f"v(xdut.{n}{c})"][-1] for n in ("bl", "blb") for c in range(16)]
+    return {"vssa_mv": v_end * 1e3, "bitline_min_mv": min(lines) * 1e3, "bitline_max_mv": max(lines) * 1e3, "array_vdd_na": end["array_i"] * 1e9,
             "column_vdd_na": end["array_i"] / 16 * 1e9, "footer_na": end["footer_i"] * 1e9,
             "cell_errors": wrong}
 

@@ -125,9 +125,15 @@ VSSA = 0.30
 STOP = 0.1      # s
 
 
+BITLINES = [f"v(xdut.{n}{c})" for n in ("bl", "blb") for c in range(16)]
+
+
 def write_vssa(path, rail):
+    """VSSA as `rail`, bitline k at (20 + k) mV."""
     times = [STOP * k / 400 for k in range(401)]
-    rows = ["time v(vdd) v(xdut.vssa)"] + [f"{t:.9e} {VDD:.6e} {rail(t):.9e}" for t in times]
+    lines = " ".join(f"{(20 + k) * MV:.6e}" for k in range(32))
+    rows = [" ".join(["time v(vdd) v(xdut.vssa)"] + BITLINES)]
+    rows += [f"{t:.9e} {VDD:.6e} {rail(t):.9e} {lines}" for t in times]
     path.write_text("\n".join(rows) + "\n")
     return measure.Table(path)
 
@@ -156,6 +162,7 @@ def test_vssa_settled_figures(tmp_path):
     assert f["column_vdd_na"] == pytest.approx(16, abs=1e-6)
     assert f["footer_na"] == pytest.approx(230, abs=1e-6)
     assert f["cell_errors"] == 0
+    assert (f["bitline_min_mv"], f["bitline_max_mv"]) == (pytest.approx(20), pytest.approx(51))
 
 
 def test_vssa_still_moving_raises(tmp_path):
