@@ -399,9 +399,7 @@ def vssa(core="spice/core.sp", footer="spice/footer.sp", bits=None, vddp=VSSA_VD
     return "\n".join(L) + "\n"
 
 # ---- hold: the bitcell's hold margin in sleep ----
-# VSSA and the bitlines as the cell sees them asleep; HOLD_VSSA_MV bounds
-# every corner's settled VSSA (the vssa bench) and is the vssa row's maximum.
-HOLD_VSSA_MV = 350
+# The bitlines follow VDDP asleep, about 50 mV at ff.
 HOLD_BITLINE_MV = 50
 HOLD_STEP = 0.002    # of VDD, the sweep's step
 
@@ -433,7 +431,7 @@ def hold():
          "* Each of the cell's devices once, with the loop broken: the Q side is",
          "* driven from QB at vin, the QB side from Q at vin, wordline low.",
          "VDD vdd 0 {vdd}",
-         f"VVSSA vssa 0 {HOLD_VSSA_MV}m",
+         f"VVSSA vssa 0 {stim.VSSA_CEILING_MV}m",
          "VWL wl 0 0",
          f"VBL bl 0 {HOLD_BITLINE_MV}m",
          f"VBLB blb 0 {HOLD_BITLINE_MV}m",

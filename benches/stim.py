@@ -426,6 +426,10 @@ SLEEP_STOP_EDGE = SLEEP_EDGE + 2       # last edge before CLK stops
 SLEEP_TAU_NS = 800.0
 SLEEP_WINDOW_NS = 500.0                # averaging window, after five time constants
 SLEEP_MARGIN_NS = 20.0                 # the header turns off a little after its edge
+# VSSA's ceiling in sleep: the vssa row's maximum (signoff/miyo.toml), the
+# hold bench's VSSA and where the wake bench starts it.  The footer lets VSSA
+# settle at 298 mV at ff, 85 C, its highest over the corners.
+VSSA_CEILING_MV = 350
 
 
 # ---- random: seeded background, addresses, data and modes ----

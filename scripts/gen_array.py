@@ -34,13 +34,14 @@ def array_netlist():
     out.append(".ends array")
     return "\n".join(out) + "\n"
 
-def ic_lines(bits, path=IC_PATH, vdd="{vdd}"):
-    """.ic lines for a pattern: bits[r][c] is the value stored at row r, column c."""
+def ic_lines(bits, path=IC_PATH, vdd="{vdd}", low="0"):
+    """.ic lines for a pattern: bits[r][c] is the value stored at row r, column c;
+    each cell's '0' node starts at `low`."""
     out = []
     for r in range(ROWS):
         parts = []
         for c in range(COLS):
-            q, qb = (vdd, "0") if bits[r][c] else ("0", vdd)
+            q, qb = (vdd, low) if bits[r][c] else (low, vdd)
             parts.append(f"v({path}.{cell(r, c)}.q)={q} v({path}.{cell(r, c)}.qb)={qb}")
         out.append(".ic " + " ".join(parts))
     return out
