@@ -399,8 +399,8 @@ def vssa(core="spice/core.sp", footer="spice/footer.sp", bits=None, vddp=VSSA_VD
     return "\n".join(L) + "\n"
 
 # ---- hold: the bitcell's hold margin in sleep ----
-# The bitlines follow VDDP asleep, about 50 mV at ff.
-HOLD_BITLINE_MV = 50
+# The bitlines follow VDDP asleep: 60 to 64 mV in the sleep bench at ff.
+HOLD_BITLINE_MV = 60
 HOLD_STEP = 0.002    # of VDD, the sweep's step
 
 

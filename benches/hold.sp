@@ -5,8 +5,8 @@
 VDD vdd 0 {vdd}
 VVSSA vssa 0 350m
 VWL wl 0 0
-VBL bl 0 50m
-VBLB blb 0 50m
+VBL bl 0 60m
+VBLB blb 0 60m
 VSWEEP sweep 0 0
 BIN vin 0 V = {vdd} * V(sweep)
 * Q side
