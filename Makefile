@@ -15,10 +15,10 @@ spice/array.sp spice/array_ic.sp: scripts/gen_array.py
 
 BENCH_DECKS = benches/checker.sp benches/access.sp \
               benches/power.sp benches/wake.sp benches/sleep.sp benches/random.sp
-BENCH_DECKS += benches/inrush.sp benches/sleep_parts.sp benches/hold.sp
+BENCH_DECKS += benches/inrush.sp benches/sleep_parts.sp benches/hold.sp benches/vssa.sp
 REDUCED_DECKS = benches/split.sp benches/order.sp benches/disturb.sp benches/write.sp
 benches: $(BENCH_DECKS) $(REDUCED_DECKS)
-$(BENCH_DECKS): benches/gen_benches.py benches/stim.py scripts/gen_array.py build/miyo_wake.sp spice/bitcell.sp
+$(BENCH_DECKS): benches/gen_benches.py benches/stim.py scripts/gen_array.py build/miyo_wake.sp spice/bitcell.sp spice/core.sp spice/footer.sp
 	python3 benches/gen_benches.py
 $(REDUCED_DECKS): benches/gen_reduced.py benches/stim.py
 	python3 benches/gen_reduced.py

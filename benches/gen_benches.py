@@ -110,9 +110,11 @@ def wake():
     b.apply([stim.Access(last, "n")])
 
     bits = [[stim.pattern_bit(r, c) for c in range(16)] for r in range(16)]
-    ic = ["* the state after a long sleep: the array holds its pattern, VDDP and the",
-          "* bitlines and data lines have discharged"]
-    ic += gen_array.ic_lines(bits)
+    ic = ["* the state after a long sleep: the array holds its pattern on VSSA at its",
+          "* ceiling, VDDP and the bitlines and data lines have discharged"]
+    vssa = f"{stim.VSSA_CEILING_MV}m"
+    ic += gen_array.ic_lines(bits, low=vssa)
+    ic.append(f".ic v(xdut.xcore.vssa)={vssa} v(xdut.xcore.xft.fon)=0")
     nodes = [f"xdut.xcore.bl{c}" for c in range(16)] + [f"xdut.xcore.blb{c}" for c in range(16)]
     nodes += [f"xdut.xcore.{n}{b}" for b in range(4) for n in ("dl", "dlb")]
     ic.append(".ic " + " ".join(f"v({n})=0" for n in nodes))
@@ -478,7 +480,7 @@ def hold():
 
 DECKS = {"checker": checker, "access": access, "power": power,
          "wake": wake, "sleep": sleep, "sleep_parts": sleep_parts, "random": random_deck,
-         "inrush": inrush, "hold": hold}
+         "inrush": inrush, "vssa": vssa, "hold": hold}
 
 
 def main():

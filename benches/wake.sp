@@ -47,24 +47,25 @@ CWQ1 q1 0 10f
 CDQ0 q0 0 1.55f
 CWQ0 q0 0 10f
 .ic v(xdut.vddp)=0
-* the state after a long sleep: the array holds its pattern, VDDP and the
-* bitlines and data lines have discharged
-.ic v(xdut.xcore.xarr.xc0_0.q)=0 v(xdut.xcore.xarr.xc0_0.qb)={vdd} v(xdut.xcore.xarr.xc0_1.q)={vdd} v(xdut.xcore.xarr.xc0_1.qb)=0 v(xdut.xcore.xarr.xc0_2.q)=0 v(xdut.xcore.xarr.xc0_2.qb)={vdd} v(xdut.xcore.xarr.xc0_3.q)={vdd} v(xdut.xcore.xarr.xc0_3.qb)=0 v(xdut.xcore.xarr.xc0_4.q)={vdd} v(xdut.xcore.xarr.xc0_4.qb)=0 v(xdut.xcore.xarr.xc0_5.q)=0 v(xdut.xcore.xarr.xc0_5.qb)={vdd} v(xdut.xcore.xarr.xc0_6.q)={vdd} v(xdut.xcore.xarr.xc0_6.qb)=0 v(xdut.xcore.xarr.xc0_7.q)=0 v(xdut.xcore.xarr.xc0_7.qb)={vdd} v(xdut.xcore.xarr.xc0_8.q)=0 v(xdut.xcore.xarr.xc0_8.qb)={vdd} v(xdut.xcore.xarr.xc0_9.q)={vdd} v(xdut.xcore.xarr.xc0_9.qb)=0 v(xdut.xcore.xarr.xc0_10.q)=0 v(xdut.xcore.xarr.xc0_10.qb)={vdd} v(xdut.xcore.xarr.xc0_11.q)={vdd} v(xdut.xcore.xarr.xc0_11.qb)=0 v(xdut.xcore.xarr.xc0_12.q)={vdd} v(xdut.xcore.xarr.xc0_12.qb)=0 v(xdut.xcore.xarr.xc0_13.q)=0 v(xdut.xcore.xarr.xc0_13.qb)={vdd} v(xdut.xcore.xarr.xc0_14.q)={vdd} v(xdut.xcore.xarr.xc0_14.qb)=0 v(xdut.xcore.xarr.xc0_15.q)=0 v(xdut.xcore.xarr.xc0_15.qb)={vdd}
-.ic v(xdut.xcore.xarr.xc1_0.q)={vdd} v(xdut.xcore.xarr.xc1_0.qb)=0 v(xdut.xcore.xarr.xc1_1.q)=0 v(xdut.xcore.xarr.xc1_1.qb)={vdd} v(xdut.xcore.xarr.xc1_2.q)={vdd} v(xdut.xcore.xarr.xc1_2.qb)=0 v(xdut.xcore.xarr.xc1_3.q)=0 v(xdut.xcore.xarr.xc1_3.qb)={vdd} v(xdut.xcore.xarr.xc1_4.q)=0 v(xdut.xcore.xarr.xc1_4.qb)={vdd} v(xdut.xcore.xarr.xc1_5.q)={vdd} v(xdut.xcore.xarr.xc1_5.qb)=0 v(xdut.xcore.xarr.xc1_6.q)=0 v(xdut.xcore.xarr.xc1_6.qb)={vdd} v(xdut.xcore.xarr.xc1_7.q)={vdd} v(xdut.xcore.xarr.xc1_7.qb)=0 v(xdut.xcore.xarr.xc1_8.q)={vdd} v(xdut.xcore.xarr.xc1_8.qb)=0 v(xdut.xcore.xarr.xc1_9.q)=0 v(xdut.xcore.xarr.xc1_9.qb)={vdd} v(xdut.xcore.xarr.xc1_10.q)={vdd} v(xdut.xcore.xarr.xc1_10.qb)=0 v(xdut.xcore.xarr.xc1_11.q)=0 v(xdut.xcore.xarr.xc1_11.qb)={vdd} v(xdut.xcore.xarr.xc1_12.q)=0 v(xdut.xcore.xarr.xc1_12.qb)={vdd} v(xdut.xcore.xarr.xc1_13.q)={vdd} v(xdut.xcore.xarr.xc1_13.qb)=0 v(xdut.xcore.xarr.xc1_14.q)=0 v(xdut.xcore.xarr.xc1_14.qb)={vdd} v(xdut.xcore.xarr.xc1_15.q)={vdd} v(xdut.xcore.xarr.xc1_15.qb)=0
-.ic v(xdut.xcore.xarr.xc2_0.q)=0 v(xdut.xcore.xarr.xc2_0.qb)={vdd} v(xdut.xcore.xarr.xc2_1.q)={vdd} v(xdut.xcore.xarr.xc2_1.qb)=0 v(xdut.xcore.xarr.xc2_2.q)=0 v(xdut.xcore.xarr.xc2_2.qb)={vdd} v(xdut.xcore.xarr.xc2_3.q)={vdd} v(xdut.xcore.xarr.xc2_3.qb)=0 v(xdut.xcore.xarr.xc2_4.q)={vdd} v(xdut.xcore.xarr.xc2_4.qb)=0 v(xdut.xcore.xarr.xc2_5.q)=0 v(xdut.xcore.xarr.xc2_5.qb)={vdd} v(xdut.xcore.xarr.xc2_6.q)={vdd} v(xdut.xcore.xarr.xc2_6.qb)=0 v(xdut.xcore.xarr.xc2_7.q)=0 v(xdut.xcore.xarr.xc2_7.qb)={vdd} v(xdut.xcore.xarr.xc2_8.q)=0 v(xdut.xcore.xarr.xc2_8.qb)={vdd} v(xdut.xcore.xarr.xc2_9.q)={vdd} v(xdut.xcore.xarr.xc2_9.qb)=0 v(xdut.xcore.xarr.xc2_10.q)=0 v(xdut.xcore.xarr.xc2_10.qb)={vdd} v(xdut.xcore.xarr.xc2_11.q)={vdd} v(xdut.xcore.xarr.xc2_11.qb)=0 v(xdut.xcore.xarr.xc2_12.q)={vdd} v(xdut.xcore.xarr.xc2_12.qb)=0 v(xdut.xcore.xarr.xc2_13.q)=0 v(xdut.xcore.xarr.xc2_13.qb)={vdd} v(xdut.xcore.xarr.xc2_14.q)={vdd} v(xdut.xcore.xarr.xc2_14.qb)=0 v(xdut.xcore.xarr.xc2_15.q)=0 v(xdut.xcore.xarr.xc2_15.qb)={vdd}
-.ic v(xdut.xcore.xarr.xc3_0.q)={vdd} v(xdut.xcore.xarr.xc3_0.qb)=0 v(xdut.xcore.xarr.xc3_1.q)=0 v(xdut.xcore.xarr.xc3_1.qb)={vdd} v(xdut.xcore.xarr.xc3_2.q)={vdd} v(xdut.xcore.xarr.xc3_2.qb)=0 v(xdut.xcore.xarr.xc3_3.q)=0 v(xdut.xcore.xarr.xc3_3.qb)={vdd} v(xdut.xcore.xarr.xc3_4.q)=0 v(xdut.xcore.xarr.xc3_4.qb)={vdd} v(xdut.xcore.xarr.xc3_5.q)={vdd} v(xdut.xcore.xarr.xc3_5.qb)=0 v(xdut.xcore.xarr.xc3_6.q)=0 v(xdut.xcore.xarr.xc3_6.qb)={vdd} v(xdut.xcore.xarr.xc3_7.q)={vdd} v(xdut.xcore.xarr.xc3_7.qb)=0 v(xdut.xcore.xarr.xc3_8.q)={vdd} v(xdut.xcore.xarr.xc3_8.qb)=0 v(xdut.xcore.xarr.xc3_9.q)=0 v(xdut.xcore.xarr.xc3_9.qb)={vdd} v(xdut.xcore.xarr.xc3_10.q)={vdd} v(xdut.xcore.xarr.xc3_10.qb)=0 v(xdut.xcore.xarr.xc3_11.q)=0 v(xdut.xcore.xarr.xc3_11.qb)={vdd} v(xdut.xcore.xarr.xc3_12.q)=0 v(xdut.xcore.xarr.xc3_12.qb)={vdd} v(xdut.xcore.xarr.xc3_13.q)={vdd} v(xdut.xcore.xarr.xc3_13.qb)=0 v(xdut.xcore.xarr.xc3_14.q)=0 v(xdut.xcore.xarr.xc3_14.qb)={vdd} v(xdut.xcore.xarr.xc3_15.q)={vdd} v(xdut.xcore.xarr.xc3_15.qb)=0
-.ic v(xdut.xcore.xarr.xc4_0.q)=0 v(xdut.xcore.xarr.xc4_0.qb)={vdd} v(xdut.xcore.xarr.xc4_1.q)={vdd} v(xdut.xcore.xarr.xc4_1.qb)=0 v(xdut.xcore.xarr.xc4_2.q)=0 v(xdut.xcore.xarr.xc4_2.qb)={vdd} v(xdut.xcore.xarr.xc4_3.q)={vdd} v(xdut.xcore.xarr.xc4_3.qb)=0 v(xdut.xcore.xarr.xc4_4.q)={vdd} v(xdut.xcore.xarr.xc4_4.qb)=0 v(xdut.xcore.xarr.xc4_5.q)=0 v(xdut.xcore.xarr.xc4_5.qb)={vdd} v(xdut.xcore.xarr.xc4_6.q)={vdd} v(xdut.xcore.xarr.xc4_6.qb)=0 v(xdut.xcore.xarr.xc4_7.q)=0 v(xdut.xcore.xarr.xc4_7.qb)={vdd} v(xdut.xcore.xarr.xc4_8.q)=0 v(xdut.xcore.xarr.xc4_8.qb)={vdd} v(xdut.xcore.xarr.xc4_9.q)={vdd} v(xdut.xcore.xarr.xc4_9.qb)=0 v(xdut.xcore.xarr.xc4_10.q)=0 v(xdut.xcore.xarr.xc4_10.qb)={vdd} v(xdut.xcore.xarr.xc4_11.q)={vdd} v(xdut.xcore.xarr.xc4_11.qb)=0 v(xdut.xcore.xarr.xc4_12.q)={vdd} v(xdut.xcore.xarr.xc4_12.qb)=0 v(xdut.xcore.xarr.xc4_13.q)=0 v(xdut.xcore.xarr.xc4_13.qb)={vdd} v(xdut.xcore.xarr.xc4_14.q)={vdd} v(xdut.xcore.xarr.xc4_14.qb)=0 v(xdut.xcore.xarr.xc4_15.q)=0 v(xdut.xcore.xarr.xc4_15.qb)={vdd}
-.ic v(xdut.xcore.xarr.xc5_0.q)={vdd} v(xdut.xcore.xarr.xc5_0.qb)=0 v(xdut.xcore.xarr.xc5_1.q)=0 v(xdut.xcore.xarr.xc5_1.qb)={vdd} v(xdut.xcore.xarr.xc5_2.q)={vdd} v(xdut.xcore.xarr.xc5_2.qb)=0 v(xdut.xcore.xarr.xc5_3.q)=0 v(xdut.xcore.xarr.xc5_3.qb)={vdd} v(xdut.xcore.xarr.xc5_4.q)=0 v(xdut.xcore.xarr.xc5_4.qb)={vdd} v(xdut.xcore.xarr.xc5_5.q)={vdd} v(xdut.xcore.xarr.xc5_5.qb)=0 v(xdut.xcore.xarr.xc5_6.q)=0 v(xdut.xcore.xarr.xc5_6.qb)={vdd} v(xdut.xcore.xarr.xc5_7.q)={vdd} v(xdut.xcore.xarr.xc5_7.qb)=0 v(xdut.xcore.xarr.xc5_8.q)={vdd} v(xdut.xcore.xarr.xc5_8.qb)=0 v(xdut.xcore.xarr.xc5_9.q)=0 v(xdut.xcore.xarr.xc5_9.qb)={vdd} v(xdut.xcore.xarr.xc5_10.q)={vdd} v(xdut.xcore.xarr.xc5_10.qb)=0 v(xdut.xcore.xarr.xc5_11.q)=0 v(xdut.xcore.xarr.xc5_11.qb)={vdd} v(xdut.xcore.xarr.xc5_12.q)=0 v(xdut.xcore.xarr.xc5_12.qb)={vdd} v(xdut.xcore.xarr.xc5_13.q)={vdd} v(xdut.xcore.xarr.xc5_13.qb)=0 v(xdut.xcore.xarr.xc5_14.q)=0 v(xdut.xcore.xarr.xc5_14.qb)={vdd} v(xdut.xcore.xarr.xc5_15.q)={vdd} v(xdut.xcore.xarr.xc5_15.qb)=0
-.ic v(xdut.xcore.xarr.xc6_0.q)=0 v(xdut.xcore.xarr.xc6_0.qb)={vdd} v(xdut.xcore.xarr.xc6_1.q)={vdd} v(xdut.xcore.xarr.xc6_1.qb)=0 v(xdut.xcore.xarr.xc6_2.q)=0 v(xdut.xcore.xarr.xc6_2.qb)={vdd} v(xdut.xcore.xarr.xc6_3.q)={vdd} v(xdut.xcore.xarr.xc6_3.qb)=0 v(xdut.xcore.xarr.xc6_4.q)={vdd} v(xdut.xcore.xarr.xc6_4.qb)=0 v(xdut.xcore.xarr.xc6_5.q)=0 v(xdut.xcore.xarr.xc6_5.qb)={vdd} v(xdut.xcore.xarr.xc6_6.q)={vdd} v(xdut.xcore.xarr.xc6_6.qb)=0 v(xdut.xcore.xarr.xc6_7.q)=0 v(xdut.xcore.xarr.xc6_7.qb)={vdd} v(xdut.xcore.xarr.xc6_8.q)=0 v(xdut.xcore.xarr.xc6_8.qb)={vdd} v(xdut.xcore.xarr.xc6_9.q)={vdd} v(xdut.xcore.xarr.xc6_9.qb)=0 v(xdut.xcore.xarr.xc6_10.q)=0 v(xdut.xcore.xarr.xc6_10.qb)={vdd} v(xdut.xcore.xarr.xc6_11.q)={vdd} v(xdut.xcore.xarr.xc6_11.qb)=0 v(xdut.xcore.xarr.xc6_12.q)={vdd} v(xdut.xcore.xarr.xc6_12.qb)=0 v(xdut.xcore.xarr.xc6_13.q)=0 v(xdut.xcore.xarr.xc6_13.qb)={vdd} v(xdut.xcore.xarr.xc6_14.q)={vdd} v(xdut.xcore.xarr.xc6_14.qb)=0 v(xdut.xcore.xarr.xc6_15.q)=0 v(xdut.xcore.xarr.xc6_15.qb)={vdd}
-.ic v(xdut.xcore.xarr.xc7_0.q)={vdd} v(xdut.xcore.xarr.xc7_0.qb)=0 v(xdut.xcore.xarr.xc7_1.q)=0 v(xdut.xcore.xarr.xc7_1.qb)={vdd} v(xdut.xcore.xarr.xc7_2.q)={vdd} v(xdut.xcore.xarr.xc7_2.qb)=0 v(xdut.xcore.xarr.xc7_3.q)=0 v(xdut.xcore.xarr.xc7_3.qb)={vdd} v(xdut.xcore.xarr.xc7_4.q)=0 v(xdut.xcore.xarr.xc7_4.qb)={vdd} v(xdut.xcore.xarr.xc7_5.q)={vdd} v(xdut.xcore.xarr.xc7_5.qb)=0 v(xdut.xcore.xarr.xc7_6.q)=0 v(xdut.xcore.xarr.xc7_6.qb)={vdd} v(xdut.xcore.xarr.xc7_7.q)={vdd} v(xdut.xcore.xarr.xc7_7.qb)=0 v(xdut.xcore.xarr.xc7_8.q)={vdd} v(xdut.xcore.xarr.xc7_8.qb)=0 v(xdut.xcore.xarr.xc7_9.q)=0 v(xdut.xcore.xarr.xc7_9.qb)={vdd} v(xdut.xcore.xarr.xc7_10.q)={vdd} v(xdut.xcore.xarr.xc7_10.qb)=0 v(xdut.xcore.xarr.xc7_11.q)=0 v(xdut.xcore.xarr.xc7_11.qb)={vdd} v(xdut.xcore.xarr.xc7_12.q)=0 v(xdut.xcore.xarr.xc7_12.qb)={vdd} v(xdut.xcore.xarr.xc7_13.q)={vdd} v(xdut.xcore.xarr.xc7_13.qb)=0 v(xdut.xcore.xarr.xc7_14.q)=0 v(xdut.xcore.xarr.xc7_14.qb)={vdd} v(xdut.xcore.xarr.xc7_15.q)={vdd} v(xdut.xcore.xarr.xc7_15.qb)=0
-.ic v(xdut.xcore.xarr.xc8_0.q)=0 v(xdut.xcore.xarr.xc8_0.qb)={vdd} v(xdut.xcore.xarr.xc8_1.q)={vdd} v(xdut.xcore.xarr.xc8_1.qb)=0 v(xdut.xcore.xarr.xc8_2.q)=0 v(xdut.xcore.xarr.xc8_2.qb)={vdd} v(xdut.xcore.xarr.xc8_3.q)={vdd} v(xdut.xcore.xarr.xc8_3.qb)=0 v(xdut.xcore.xarr.xc8_4.q)={vdd} v(xdut.xcore.xarr.xc8_4.qb)=0 v(xdut.xcore.xarr.xc8_5.q)=0 v(xdut.xcore.xarr.xc8_5.qb)={vdd} v(xdut.xcore.xarr.xc8_6.q)={vdd} v(xdut.xcore.xarr.xc8_6.qb)=0 v(xdut.xcore.xarr.xc8_7.q)=0 v(xdut.xcore.xarr.xc8_7.qb)={vdd} v(xdut.xcore.xarr.xc8_8.q)=0 v(xdut.xcore.xarr.xc8_8.qb)={vdd} v(xdut.xcore.xarr.xc8_9.q)={vdd} v(xdut.xcore.xarr.xc8_9.qb)=0 v(xdut.xcore.xarr.xc8_10.q)=0 v(xdut.xcore.xarr.xc8_10.qb)={vdd} v(xdut.xcore.xarr.xc8_11.q)={vdd} v(xdut.xcore.xarr.xc8_11.qb)=0 v(xdut.xcore.xarr.xc8_12.q)={vdd} v(xdut.xcore.xarr.xc8_12.qb)=0 v(xdut.xcore.xarr.xc8_13.q)=0 v(xdut.xcore.xarr.xc8_13.qb)={vdd} v(xdut.xcore.xarr.xc8_14.q)={vdd} v(xdut.xcore.xarr.xc8_14.qb)=0 v(xdut.xcore.xarr.xc8_15.q)=0 v(xdut.xcore.xarr.xc8_15.qb)={vdd}
-.ic v(xdut.xcore.xarr.xc9_0.q)={vdd} v(xdut.xcore.xarr.xc9_0.qb)=0 v(xdut.xcore.xarr.xc9_1.q)=0 v(xdut.xcore.xarr.xc9_1.qb)={vdd} v(xdut.xcore.xarr.xc9_2.q)={vdd} v(xdut.xcore.xarr.xc9_2.qb)=0 v(xdut.xcore.xarr.xc9_3.q)=0 v(xdut.xcore.xarr.xc9_3.qb)={vdd} v(xdut.xcore.xarr.xc9_4.q)=0 v(xdut.xcore.xarr.xc9_4.qb)={vdd} v(xdut.xcore.xarr.xc9_5.q)={vdd} v(xdut.xcore.xarr.xc9_5.qb)=0 v(xdut.xcore.xarr.xc9_6.q)=0 v(xdut.xcore.xarr.xc9_6.qb)={vdd} v(xdut.xcore.xarr.xc9_7.q)={vdd} v(xdut.xcore.xarr.xc9_7.qb)=0 v(xdut.xcore.xarr.xc9_8.q)={vdd} v(xdut.xcore.xarr.xc9_8.qb)=0 v(xdut.xcore.xarr.xc9_9.q)=0 v(xdut.xcore.xarr.xc9_9.qb)={vdd} v(xdut.xcore.xarr.xc9_10.q)={vdd} v(xdut.xcore.xarr.xc9_10.qb)=0 v(xdut.xcore.xarr.xc9_11.q)=0 v(xdut.xcore.xarr.xc9_11.qb)={vdd} v(xdut.xcore.xarr.xc9_12.q)=0 v(xdut.xcore.xarr.xc9_12.qb)={vdd} v(xdut.xcore.xarr.xc9_13.q)={vdd} v(xdut.xcore.xarr.xc9_13.qb)=0 v(xdut.xcore.xarr.xc9_14.q)=0 v(xdut.xcore.xarr.xc9_14.qb)={vdd} v(xdut.xcore.xarr.xc9_15.q)={vdd} v(xdut.xcore.xarr.xc9_15.qb)=0
-.ic v(xdut.xcore.xarr.xc10_0.q)=0 v(xdut.xcore.xarr.xc10_0.qb)={vdd} v(xdut.xcore.xarr.xc10_1.q)={vdd} v(xdut.xcore.xarr.xc10_1.qb)=0 v(xdut.xcore.xarr.xc10_2.q)=0 v(xdut.xcore.xarr.xc10_2.qb)={vdd} v(xdut.xcore.xarr.xc10_3.q)={vdd} v(xdut.xcore.xarr.xc10_3.qb)=0 v(xdut.xcore.xarr.xc10_4.q)={vdd} v(xdut.xcore.xarr.xc10_4.qb)=0 v(xdut.xcore.xarr.xc10_5.q)=0 v(xdut.xcore.xarr.xc10_5.qb)={vdd} v(xdut.xcore.xarr.xc10_6.q)={vdd} v(xdut.xcore.xarr.xc10_6.qb)=0 v(xdut.xcore.xarr.xc10_7.q)=0 v(xdut.xcore.xarr.xc10_7.qb)={vdd} v(xdut.xcore.xarr.xc10_8.q)=0 v(xdut.xcore.xarr.xc10_8.qb)={vdd} v(xdut.xcore.xarr.xc10_9.q)={vdd} v(xdut.xcore.xarr.xc10_9.qb)=0 v(xdut.xcore.xarr.xc10_10.q)=0 v(xdut.xcore.xarr.xc10_10.qb)={vdd} v(xdut.xcore.xarr.xc10_11.q)={vdd} v(xdut.xcore.xarr.xc10_11.qb)=0 v(xdut.xcore.xarr.xc10_12.q)={vdd} v(xdut.xcore.xarr.xc10_12.qb)=0 v(xdut.xcore.xarr.xc10_13.q)=0 v(xdut.xcore.xarr.xc10_13.qb)={vdd} v(xdut.xcore.xarr.xc10_14.q)={vdd} v(xdut.xcore.xarr.xc10_14.qb)=0 v(xdut.xcore.xarr.xc10_15.q)=0 v(xdut.xcore.xarr.xc10_15.qb)={vdd}
-.ic v(xdut.xcore.xarr.xc11_0.q)={vdd} v(xdut.xcore.xarr.xc11_0.qb)=0 v(xdut.xcore.xarr.xc11_1.q)=0 v(xdut.xcore.xarr.xc11_1.qb)={vdd} v(xdut.xcore.xarr.xc11_2.q)={vdd} v(xdut.xcore.xarr.xc11_2.qb)=0 v(xdut.xcore.xarr.xc11_3.q)=0 v(xdut.xcore.xarr.xc11_3.qb)={vdd} v(xdut.xcore.xarr.xc11_4.q)=0 v(xdut.xcore.xarr.xc11_4.qb)={vdd} v(xdut.xcore.xarr.xc11_5.q)={vdd} v(xdut.xcore.xarr.xc11_5.qb)=0 v(xdut.xcore.xarr.xc11_6.q)=0 v(xdut.xcore.xarr.xc11_6.qb)={vdd} v(xdut.xcore.xarr.xc11_7.q)={vdd} v(xdut.xcore.xarr.xc11_7.qb)=0 v(xdut.xcore.xarr.xc11_8.q)={vdd} v(xdut.xcore.xarr.xc11_8.qb)=0 v(xdut.xcore.xarr.xc11_9.q)=0 v(xdut.xcore.xarr.xc11_9.qb)={vdd} v(xdut.xcore.xarr.xc11_10.q)={vdd} v(xdut.xcore.xarr.xc11_10.qb)=0 v(xdut.xcore.xarr.xc11_11.q)=0 v(xdut.xcore.xarr.xc11_11.qb)={vdd} v(xdut.xcore.xarr.xc11_12.q)=0 v(xdut.xcore.xarr.xc11_12.qb)={vdd} v(xdut.xcore.xarr.xc11_13.q)={vdd} v(xdut.xcore.xarr.xc11_13.qb)=0 v(xdut.xcore.xarr.xc11_14.q)=0 v(xdut.xcore.xarr.xc11_14.qb)={vdd} v(xdut.xcore.xarr.xc11_15.q)={vdd} v(xdut.xcore.xarr.xc11_15.qb)=0
-.ic v(xdut.xcore.xarr.xc12_0.q)=0 v(xdut.xcore.xarr.xc12_0.qb)={vdd} v(xdut.xcore.xarr.xc12_1.q)={vdd} v(xdut.xcore.xarr.xc12_1.qb)=0 v(xdut.xcore.xarr.xc12_2.q)=0 v(xdut.xcore.xarr.xc12_2.qb)={vdd} v(xdut.xcore.xarr.xc12_3.q)={vdd} v(xdut.xcore.xarr.xc12_3.qb)=0 v(xdut.xcore.xarr.xc12_4.q)={vdd} v(xdut.xcore.xarr.xc12_4.qb)=0 v(xdut.xcore.xarr.xc12_5.q)=0 v(xdut.xcore.xarr.xc12_5.qb)={vdd} v(xdut.xcore.xarr.xc12_6.q)={vdd} v(xdut.xcore.xarr.xc12_6.qb)=0 v(xdut.xcore.xarr.xc12_7.q)=0 v(xdut.xcore.xarr.xc12_7.qb)={vdd} v(xdut.xcore.xarr.xc12_8.q)=0 v(xdut.xcore.xarr.xc12_8.qb)={vdd} v(xdut.xcore.xarr.xc12_9.q)={vdd} v(xdut.xcore.xarr.xc12_9.qb)=0 v(xdut.xcore.xarr.xc12_10.q)=0 v(xdut.xcore.xarr.xc12_10.qb)={vdd} v(xdut.xcore.xarr.xc12_11.q)={vdd} v(xdut.xcore.xarr.xc12_11.qb)=0 v(xdut.xcore.xarr.xc12_12.q)={vdd} v(xdut.xcore.xarr.xc12_12.qb)=0 v(xdut.xcore.xarr.xc12_13.q)=0 v(xdut.xcore.xarr.xc12_13.qb)={vdd} v(xdut.xcore.xarr.xc12_14.q)={vdd} v(xdut.xcore.xarr.xc12_14.qb)=0 v(xdut.xcore.xarr.xc12_15.q)=0 v(xdut.xcore.xarr.xc12_15.qb)={vdd}
-.ic v(xdut.xcore.xarr.xc13_0.q)={vdd} v(xdut.xcore.xarr.xc13_0.qb)=0 v(xdut.xcore.xarr.xc13_1.q)=0 v(xdut.xcore.xarr.xc13_1.qb)={vdd} v(xdut.xcore.xarr.xc13_2.q)={vdd} v(xdut.xcore.xarr.xc13_2.qb)=0 v(xdut.xcore.xarr.xc13_3.q)=0 v(xdut.xcore.xarr.xc13_3.qb)={vdd} v(xdut.xcore.xarr.xc13_4.q)=0 v(xdut.xcore.xarr.xc13_4.qb)={vdd} v(xdut.xcore.xarr.xc13_5.q)={vdd} v(xdut.xcore.xarr.xc13_5.qb)=0 v(xdut.xcore.xarr.xc13_6.q)=0 v(xdut.xcore.xarr.xc13_6.qb)={vdd} v(xdut.xcore.xarr.xc13_7.q)={vdd} v(xdut.xcore.xarr.xc13_7.qb)=0 v(xdut.xcore.xarr.xc13_8.q)={vdd} v(xdut.xcore.xarr.xc13_8.qb)=0 v(xdut.xcore.xarr.xc13_9.q)=0 v(xdut.xcore.xarr.xc13_9.qb)={vdd} v(xdut.xcore.xarr.xc13_10.q)={vdd} v(xdut.xcore.xarr.xc13_10.qb)=0 v(xdut.xcore.xarr.xc13_11.q)=0 v(xdut.xcore.xarr.xc13_11.qb)={vdd} v(xdut.xcore.xarr.xc13_12.q)=0 v(xdut.xcore.xarr.xc13_12.qb)={vdd} v(xdut.xcore.xarr.xc13_13.q)={vdd} v(xdut.xcore.xarr.xc13_13.qb)=0 v(xdut.xcore.xarr.xc13_14.q)=0 v(xdut.xcore.xarr.xc13_14.qb)={vdd} v(xdut.xcore.xarr.xc13_15.q)={vdd} v(xdut.xcore.xarr.xc13_15.qb)=0
-.ic v(xdut.xcore.xarr.xc14_0.q)=0 v(xdut.xcore.xarr.xc14_0.qb)={vdd} v(xdut.xcore.xarr.xc14_1.q)={vdd} v(xdut.xcore.xarr.xc14_1.qb)=0 v(xdut.xcore.xarr.xc14_2.q)=0 v(xdut.xcore.xarr.xc14_2.qb)={vdd} v(xdut.xcore.xarr.xc14_3.q)={vdd} v(xdut.xcore.xarr.xc14_3.qb)=0 v(xdut.xcore.xarr.xc14_4.q)={vdd} v(xdut.xcore.xarr.xc14_4.qb)=0 v(xdut.xcore.xarr.xc14_5.q)=0 v(xdut.xcore.xarr.xc14_5.qb)={vdd} v(xdut.xcore.xarr.xc14_6.q)={vdd} v(xdut.xcore.xarr.xc14_6.qb)=0 v(xdut.xcore.xarr.xc14_7.q)=0 v(xdut.xcore.xarr.xc14_7.qb)={vdd} v(xdut.xcore.xarr.xc14_8.q)=0 v(xdut.xcore.xarr.xc14_8.qb)={vdd} v(xdut.xcore.xarr.xc14_9.q)={vdd} v(xdut.xcore.xarr.xc14_9.qb)=0 v(xdut.xcore.xarr.xc14_10.q)=0 v(xdut.xcore.xarr.xc14_10.qb)={vdd} v(xdut.xcore.xarr.xc14_11.q)={vdd} v(xdut.xcore.xarr.xc14_11.qb)=0 v(xdut.xcore.xarr.xc14_12.q)={vdd} v(xdut.xcore.xarr.xc14_12.qb)=0 v(xdut.xcore.xarr.xc14_13.q)=0 v(xdut.xcore.xarr.xc14_13.qb)={vdd} v(xdut.xcore.xarr.xc14_14.q)={vdd} v(xdut.xcore.xarr.xc14_14.qb)=0 v(xdut.xcore.xarr.xc14_15.q)=0 v(xdut.xcore.xarr.xc14_15.qb)={vdd}
-.ic v(xdut.xcore.xarr.xc15_0.q)={vdd} v(xdut.xcore.xarr.xc15_0.qb)=0 v(xdut.xcore.xarr.xc15_1.q)=0 v(xdut.xcore.xarr.xc15_1.qb)={vdd} v(xdut.xcore.xarr.xc15_2.q)={vdd} v(xdut.xcore.xarr.xc15_2.qb)=0 v(xdut.xcore.xarr.xc15_3.q)=0 v(xdut.xcore.xarr.xc15_3.qb)={vdd} v(xdut.xcore.xarr.xc15_4.q)=0 v(xdut.xcore.xarr.xc15_4.qb)={vdd} v(xdut.xcore.xarr.xc15_5.q)={vdd} v(xdut.xcore.xarr.xc15_5.qb)=0 v(xdut.xcore.xarr.xc15_6.q)=0 v(xdut.xcore.xarr.xc15_6.qb)={vdd} v(xdut.xcore.xarr.xc15_7.q)={vdd} v(xdut.xcore.xarr.xc15_7.qb)=0 v(xdut.xcore.xarr.xc15_8.q)={vdd} v(xdut.xcore.xarr.xc15_8.qb)=0 v(xdut.xcore.xarr.xc15_9.q)=0 v(xdut.xcore.xarr.xc15_9.qb)={vdd} v(xdut.xcore.xarr.xc15_10.q)={vdd} v(xdut.xcore.xarr.xc15_10.qb)=0 v(xdut.xcore.xarr.xc15_11.q)=0 v(xdut.xcore.xarr.xc15_11.qb)={vdd} v(xdut.xcore.xarr.xc15_12.q)=0 v(xdut.xcore.xarr.xc15_12.qb)={vdd} v(xdut.xcore.xarr.xc15_13.q)={vdd} v(xdut.xcore.xarr.xc15_13.qb)=0 v(xdut.xcore.xarr.xc15_14.q)=0 v(xdut.xcore.xarr.xc15_14.qb)={vdd} v(xdut.xcore.xarr.xc15_15.q)={vdd} v(xdut.xcore.xarr.xc15_15.qb)=0
+* the state after a long sleep: the array holds its pattern on VSSA at its
+* ceiling, VDDP and the bitlines and data lines have discharged
+.ic v(xdut.xcore.xarr.xc0_0.q)=350m v(xdut.xcore.xarr.xc0_0.qb)={vdd} v(xdut.xcore.xarr.xc0_1.q)={vdd} v(xdut.xcore.xarr.xc0_1.qb)=350m v(xdut.xcore.xarr.xc0_2.q)=350m v(xdut.xcore.xarr.xc0_2.qb)={vdd} v(xdut.xcore.xarr.xc0_3.q)={vdd} v(xdut.xcore.xarr.xc0_3.qb)=350m v(xdut.xcore.xarr.xc0_4.q)={vdd} v(xdut.xcore.xarr.xc0_4.qb)=350m v(xdut.xcore.xarr.xc0_5.q)=350m v(xdut.xcore.xarr.xc0_5.qb)={vdd} v(xdut.xcore.xarr.xc0_6.q)={vdd} v(xdut.xcore.xarr.xc0_6.qb)=350m v(xdut.xcore.xarr.xc0_7.q)=350m v(xdut.xcore.xarr.xc0_7.qb)={vdd} v(xdut.xcore.xarr.xc0_8.q)=350m v(xdut.xcore.xarr.xc0_8.qb)={vdd} v(xdut.xcore.xarr.xc0_9.q)={vdd} v(xdut.xcore.xarr.xc0_9.qb)=350m v(xdut.xcore.xarr.xc0_10.q)=350m v(xdut.xcore.xarr.xc0_10.qb)={vdd} v(xdut.xcore.xarr.xc0_11.q)={vdd} v(xdut.xcore.xarr.xc0_11.qb)=350m v(xdut.xcore.xarr.xc0_12.q)={vdd} v(xdut.xcore.xarr.xc0_12.qb)=350m v(xdut.xcore.xarr.xc0_13.q)=350m v(xdut.xcore.xarr.xc0_13.qb)={vdd} v(xdut.xcore.xarr.xc0_14.q)={vdd} v(xdut.xcore.xarr.xc0_14.qb)=350m v(xdut.xcore.xarr.xc0_15.q)=350m v(xdut.xcore.xarr.xc0_15.qb)={vdd}
+.ic v(xdut.xcore.xarr.xc1_0.q)={vdd} v(xdut.xcore.xarr.xc1_0.qb)=350m v(xdut.xcore.xarr.xc1_1.q)=350m v(xdut.xcore.xarr.xc1_1.qb)={vdd} v(xdut.xcore.xarr.xc1_2.q)={vdd} v(xdut.xcore.xarr.xc1_2.qb)=350m v(xdut.xcore.xarr.xc1_3.q)=350m v(xdut.xcore.xarr.xc1_3.qb)={vdd} v(xdut.xcore.xarr.xc1_4.q)=350m v(xdut.xcore.xarr.xc1_4.qb)={vdd} v(xdut.xcore.xarr.xc1_5.q)={vdd} v(xdut.xcore.xarr.xc1_5.qb)=350m v(xdut.xcore.xarr.xc1_6.q)=350m v(xdut.xcore.xarr.xc1_6.qb)={vdd} v(xdut.xcore.xarr.xc1_7.q)={vdd} v(xdut.xcore.xarr.xc1_7.qb)=350m v(xdut.xcore.xarr.xc1_8.q)={vdd} v(xdut.xcore.xarr.xc1_8.qb)=350m v(xdut.xcore.xarr.xc1_9.q)=350m v(xdut.xcore.xarr.xc1_9.qb)={vdd} v(xdut.xcore.xarr.xc1_10.q)={vdd} v(xdut.xcore.xarr.xc1_10.qb)=350m v(xdut.xcore.xarr.xc1_11.q)=350m v(xdut.xcore.xarr.xc1_11.qb)={vdd} v(xdut.xcore.xarr.xc1_12.q)=350m v(xdut.xcore.xarr.xc1_12.qb)={vdd} v(xdut.xcore.xarr.xc1_13.q)={vdd} v(xdut.xcore.xarr.xc1_13.qb)=350m v(xdut.xcore.xarr.xc1_14.q)=350m v(xdut.xcore.xarr.xc1_14.qb)={vdd} v(xdut.xcore.xarr.xc1_15.q)={vdd} v(xdut.xcore.xarr.xc1_15.qb)=350m
+.ic v(xdut.xcore.xarr.xc2_0.q)=350m v(xdut.xcore.xarr.xc2_0.qb)={vdd} v(xdut.xcore.xarr.xc2_1.q)={vdd} v(xdut.xcore.xarr.xc2_1.qb)=350m v(xdut.xcore.xarr.xc2_2.q)=350m v(xdut.xcore.xarr.xc2_2.qb)={vdd} v(xdut.xcore.xarr.xc2_3.q)={vdd} v(xdut.xcore.xarr.xc2_3.qb)=350m v(xdut.xcore.xarr.xc2_4.q)={vdd} v(xdut.xcore.xarr.xc2_4.qb)=350m v(xdut.xcore.xarr.xc2_5.q)=350m v(xdut.xcore.xarr.xc2_5.qb)={vdd} v(xdut.xcore.xarr.xc2_6.q)={vdd} v(xdut.xcore.xarr.xc2_6.qb)=350m v(xdut.xcore.xarr.xc2_7.q)=350m v(xdut.xcore.xarr.xc2_7.qb)={vdd} v(xdut.xcore.xarr.xc2_8.q)=350m v(xdut.xcore.xarr.xc2_8.qb)={vdd} v(xdut.xcore.xarr.xc2_9.q)={vdd} v(xdut.xcore.xarr.xc2_9.qb)=350m v(xdut.xcore.xarr.xc2_10.q)=350m v(xdut.xcore.xarr.xc2_10.qb)={vdd} v(xdut.xcore.xarr.xc2_11.q)={vdd} v(xdut.xcore.xarr.xc2_11.qb)=350m v(xdut.xcore.xarr.xc2_12.q)={vdd} v(xdut.xcore.xarr.xc2_12.qb)=350m v(xdut.xcore.xarr.xc2_13.q)=350m v(xdut.xcore.xarr.xc2_13.qb)={vdd} v(xdut.xcore.xarr.xc2_14.q)={vdd} v(xdut.xcore.xarr.xc2_14.qb)=350m v(xdut.xcore.xarr.xc2_15.q)=350m v(xdut.xcore.xarr.xc2_15.qb)={vdd}
+.ic v(xdut.xcore.xarr.xc3_0.q)={vdd} v(xdut.xcore.xarr.xc3_0.qb)=350m v(xdut.xcore.xarr.xc3_1.q)=350m v(xdut.xcore.xarr.xc3_1.qb)={vdd} v(xdut.xcore.xarr.xc3_2.q)={vdd} v(xdut.xcore.xarr.xc3_2.qb)=350m v(xdut.xcore.xarr.xc3_3.q)=350m v(xdut.xcore.xarr.xc3_3.qb)={vdd} v(xdut.xcore.xarr.xc3_4.q)=350m v(xdut.xcore.xarr.xc3_4.qb)={vdd} v(xdut.xcore.xarr.xc3_5.q)={vdd} v(xdut.xcore.xarr.xc3_5.qb)=350m v(xdut.xcore.xarr.xc3_6.q)=350m v(xdut.xcore.xarr.xc3_6.qb)={vdd} v(xdut.xcore.xarr.xc3_7.q)={vdd} v(xdut.xcore.xarr.xc3_7.qb)=350m v(xdut.xcore.xarr.xc3_8.q)={vdd} v(xdut.xcore.xarr.xc3_8.qb)=350m v(xdut.xcore.xarr.xc3_9.q)=350m v(xdut.xcore.xarr.xc3_9.qb)={vdd} v(xdut.xcore.xarr.xc3_10.q)={vdd} v(xdut.xcore.xarr.xc3_10.qb)=350m v(xdut.xcore.xarr.xc3_11.q)=350m v(xdut.xcore.xarr.xc3_11.qb)={vdd} v(xdut.xcore.xarr.xc3_12.q)=350m v(xdut.xcore.xarr.xc3_12.qb)={vdd} v(xdut.xcore.xarr.xc3_13.q)={vdd} v(xdut.xcore.xarr.xc3_13.qb)=350m v(xdut.xcore.xarr.xc3_14.q)=350m v(xdut.xcore.xarr.xc3_14.qb)={vdd} v(xdut.xcore.xarr.xc3_15.q)={vdd} v(xdut.xcore.xarr.xc3_15.qb)=350m
+.ic v(xdut.xcore.xarr.xc4_0.q)=350m v(xdut.xcore.xarr.xc4_0.qb)={vdd} v(xdut.xcore.xarr.xc4_1.q)={vdd} v(xdut.xcore.xarr.xc4_1.qb)=350m v(xdut.xcore.xarr.xc4_2.q)=350m v(xdut.xcore.xarr.xc4_2.qb)={vdd} v(xdut.xcore.xarr.xc4_3.q)={vdd} v(xdut.xcore.xarr.xc4_3.qb)=350m v(xdut.xcore.xarr.xc4_4.q)={vdd} v(xdut.xcore.xarr.xc4_4.qb)=350m v(xdut.xcore.xarr.xc4_5.q)=350m v(xdut.xcore.xarr.xc4_5.qb)={vdd} v(xdut.xcore.xarr.xc4_6.q)={vdd} v(xdut.xcore.xarr.xc4_6.qb)=350m v(xdut.xcore.xarr.xc4_7.q)=350m v(xdut.xcore.xarr.xc4_7.qb)={vdd} v(xdut.xcore.xarr.xc4_8.q)=350m v(xdut.xcore.xarr.xc4_8.qb)={vdd} v(xdut.xcore.xarr.xc4_9.q)={vdd} v(xdut.xcore.xarr.xc4_9.qb)=350m v(xdut.xcore.xarr.xc4_10.q)=350m v(xdut.xcore.xarr.xc4_10.qb)={vdd} v(xdut.xcore.xarr.xc4_11.q)={vdd} v(xdut.xcore.xarr.xc4_11.qb)=350m v(xdut.xcore.xarr.xc4_12.q)={vdd} v(xdut.xcore.xarr.xc4_12.qb)=350m v(xdut.xcore.xarr.xc4_13.q)=350m v(xdut.xcore.xarr.xc4_13.qb)={vdd} v(xdut.xcore.xarr.xc4_14.q)={vdd} v(xdut.xcore.xarr.xc4_14.qb)=350m v(xdut.xcore.xarr.xc4_15.q)=350m v(xdut.xcore.xarr.xc4_15.qb)={vdd}
+.ic v(xdut.xcore.xarr.xc5_0.q)={vdd} v(xdut.xcore.xarr.xc5_0.qb)=350m v(xdut.xcore.xarr.xc5_1.q)=350m v(xdut.xcore.xarr.xc5_1.qb)={vdd} v(xdut.xcore.xarr.xc5_2.q)={vdd} v(xdut.xcore.xarr.xc5_2.qb)=350m v(xdut.xcore.xarr.xc5_3.q)=350m v(xdut.xcore.xarr.xc5_3.qb)={vdd} v(xdut.xcore.xarr.xc5_4.q)=350m v(xdut.xcore.xarr.xc5_4.qb)={vdd} v(xdut.xcore.xarr.xc5_5.q)={vdd} v(xdut.xcore.xarr.xc5_5.qb)=350m v(xdut.xcore.xarr.xc5_6.q)=350m v(xdut.xcore.xarr.xc5_6.qb)={vdd} v(xdut.xcore.xarr.xc5_7.q)={vdd} v(xdut.xcore.xarr.xc5_7.qb)=350m v(xdut.xcore.xarr.xc5_8.q)={vdd} v(xdut.xcore.xarr.xc5_8.qb)=350m v(xdut.xcore.xarr.xc5_9.q)=350m v(xdut.xcore.xarr.xc5_9.qb)={vdd} v(xdut.xcore.xarr.xc5_10.q)={vdd} v(xdut.xcore.xarr.xc5_10.qb)=350m v(xdut.xcore.xarr.xc5_11.q)=350m v(xdut.xcore.xarr.xc5_11.qb)={vdd} v(xdut.xcore.xarr.xc5_12.q)=350m v(xdut.xcore.xarr.xc5_12.qb)={vdd} v(xdut.xcore.xarr.xc5_13.q)={vdd} v(xdut.xcore.xarr.xc5_13.qb)=350m v(xdut.xcore.xarr.xc5_14.q)=350m v(xdut.xcore.xarr.xc5_14.qb)={vdd} v(xdut.xcore.xarr.xc5_15.q)={vdd} v(xdut.xcore.xarr.xc5_15.qb)=350m
+.ic v(xdut.xcore.xarr.xc6_0.q)=350m v(xdut.xcore.xarr.xc6_0.qb)={vdd} v(xdut.xcore.xarr.xc6_1.q)={vdd} v(xdut.xcore.xarr.xc6_1.qb)=350m v(xdut.xcore.xarr.xc6_2.q)=350m v(xdut.xcore.xarr.xc6_2.qb)={vdd} v(xdut.xcore.xarr.xc6_3.q)={vdd} v(xdut.xcore.xarr.xc6_3.qb)=350m v(xdut.xcore.xarr.xc6_4.q)={vdd} v(xdut.xcore.xarr.xc6_4.qb)=350m v(xdut.xcore.xarr.xc6_5.q)=350m v(xdut.xcore.xarr.xc6_5.qb)={vdd} v(xdut.xcore.xarr.xc6_6.q)={vdd} v(xdut.xcore.xarr.xc6_6.qb)=350m v(xdut.xcore.xarr.xc6_7.q)=350m v(xdut.xcore.xarr.xc6_7.qb)={vdd} v(xdut.xcore.xarr.xc6_8.q)=350m v(xdut.xcore.xarr.xc6_8.qb)={vdd} v(xdut.xcore.xarr.xc6_9.q)={vdd} v(xdut.xcore.xarr.xc6_9.qb)=350m v(xdut.xcore.xarr.xc6_10.q)=350m v(xdut.xcore.xarr.xc6_10.qb)={vdd} v(xdut.xcore.xarr.xc6_11.q)={vdd} v(xdut.xcore.xarr.xc6_11.qb)=350m v(xdut.xcore.xarr.xc6_12.q)={vdd} v(xdut.xcore.xarr.xc6_12.qb)=350m v(xdut.xcore.xarr.xc6_13.q)=350m v(xdut.xcore.xarr.xc6_13.qb)={vdd} v(xdut.xcore.xarr.xc6_14.q)={vdd} v(xdut.xcore.xarr.xc6_14.qb)=350m v(xdut.xcore.xarr.xc6_15.q)=350m v(xdut.xcore.xarr.xc6_15.qb)={vdd}
+.ic v(xdut.xcore.xarr.xc7_0.q)={vdd} v(xdut.xcore.xarr.xc7_0.qb)=350m v(xdut.xcore.xarr.xc7_1.q)=350m v(xdut.xcore.xarr.xc7_1.qb)={vdd} v(xdut.xcore.xarr.xc7_2.q)={vdd} v(xdut.xcore.xarr.xc7_2.qb)=350m v(xdut.xcore.xarr.xc7_3.q)=350m v(xdut.xcore.xarr.xc7_3.qb)={vdd} v(xdut.xcore.xarr.xc7_4.q)=350m v(xdut.xcore.xarr.xc7_4.qb)={vdd} v(xdut.xcore.xarr.xc7_5.q)={vdd} v(xdut.xcore.xarr.xc7_5.qb)=350m v(xdut.xcore.xarr.xc7_6.q)=350m v(xdut.xcore.xarr.xc7_6.qb)={vdd} v(xdut.xcore.xarr.xc7_7.q)={vdd} v(xdut.xcore.xarr.xc7_7.qb)=350m v(xdut.xcore.xarr.xc7_8.q)={vdd} v(xdut.xcore.xarr.xc7_8.qb)=350m v(xdut.xcore.xarr.xc7_9.q)=350m v(xdut.xcore.xarr.xc7_9.qb)={vdd} v(xdut.xcore.xarr.xc7_10.q)={vdd} v(xdut.xcore.xarr.xc7_10.qb)=350m v(xdut.xcore.xarr.xc7_11.q)=350m v(xdut.xcore.xarr.xc7_11.qb)={vdd} v(xdut.xcore.xarr.xc7_12.q)=350m v(xdut.xcore.xarr.xc7_12.qb)={vdd} v(xdut.xcore.xarr.xc7_13.q)={vdd} v(xdut.xcore.xarr.xc7_13.qb)=350m v(xdut.xcore.xarr.xc7_14.q)=350m v(xdut.xcore.xarr.xc7_14.qb)={vdd} v(xdut.xcore.xarr.xc7_15.q)={vdd} v(xdut.xcore.xarr.xc7_15.qb)=350m
+.ic v(xdut.xcore.xarr.xc8_0.q)=350m v(xdut.xcore.xarr.xc8_0.qb)={vdd} v(xdut.xcore.xarr.xc8_1.q)={vdd} v(xdut.xcore.xarr.xc8_1.qb)=350m v(xdut.xcore.xarr.xc8_2.q)=350m v(xdut.xcore.xarr.xc8_2.qb)={vdd} v(xdut.xcore.xarr.xc8_3.q)={vdd} v(xdut.xcore.xarr.xc8_3.qb)=350m v(xdut.xcore.xarr.xc8_4.q)={vdd} v(xdut.xcore.xarr.xc8_4.qb)=350m v(xdut.xcore.xarr.xc8_5.q)=350m v(xdut.xcore.xarr.xc8_5.qb)={vdd} v(xdut.xcore.xarr.xc8_6.q)={vdd} v(xdut.xcore.xarr.xc8_6.qb)=350m v(xdut.xcore.xarr.xc8_7.q)=350m v(xdut.xcore.xarr.xc8_7.qb)={vdd} v(xdut.xcore.xarr.xc8_8.q)=350m v(xdut.xcore.xarr.xc8_8.qb)={vdd} v(xdut.xcore.xarr.xc8_9.q)={vdd} v(xdut.xcore.xarr.xc8_9.qb)=350m v(xdut.xcore.xarr.xc8_10.q)=350m v(xdut.xcore.xarr.xc8_10.qb)={vdd} v(xdut.xcore.xarr.xc8_11.q)={vdd} v(xdut.xcore.xarr.xc8_11.qb)=350m v(xdut.xcore.xarr.xc8_12.q)={vdd} v(xdut.xcore.xarr.xc8_12.qb)=350m v(xdut.xcore.xarr.xc8_13.q)=350m v(xdut.xcore.xarr.xc8_13.qb)={vdd} v(xdut.xcore.xarr.xc8_14.q)={vdd} v(xdut.xcore.xarr.xc8_14.qb)=350m v(xdut.xcore.xarr.xc8_15.q)=350m v(xdut.xcore.xarr.xc8_15.qb)={vdd}
+.ic v(xdut.xcore.xarr.xc9_0.q)={vdd} v(xdut.xcore.xarr.xc9_0.qb)=350m v(xdut.xcore.xarr.xc9_1.q)=350m v(xdut.xcore.xarr.xc9_1.qb)={vdd} v(xdut.xcore.xarr.xc9_2.q)={vdd} v(xdut.xcore.xarr.xc9_2.qb)=350m v(xdut.xcore.xarr.xc9_3.q)=350m v(xdut.xcore.xarr.xc9_3.qb)={vdd} v(xdut.xcore.xarr.xc9_4.q)=350m v(xdut.xcore.xarr.xc9_4.qb)={vdd} v(xdut.xcore.xarr.xc9_5.q)={vdd} v(xdut.xcore.xarr.xc9_5.qb)=350m v(xdut.xcore.xarr.xc9_6.q)=350m v(xdut.xcore.xarr.xc9_6.qb)={vdd} v(xdut.xcore.xarr.xc9_7.q)={vdd} v(xdut.xcore.xarr.xc9_7.qb)=350m v(xdut.xcore.xarr.xc9_8.q)={vdd} v(xdut.xcore.xarr.xc9_8.qb)=350m v(xdut.xcore.xarr.xc9_9.q)=350m v(xdut.xcore.xarr.xc9_9.qb)={vdd} v(xdut.xcore.xarr.xc9_10.q)={vdd} v(xdut.xcore.xarr.xc9_10.qb)=350m v(xdut.xcore.xarr.xc9_11.q)=350m v(xdut.xcore.xarr.xc9_11.qb)={vdd} v(xdut.xcore.xarr.xc9_12.q)=350m v(xdut.xcore.xarr.xc9_12.qb)={vdd} v(xdut.xcore.xarr.xc9_13.q)={vdd} v(xdut.xcore.xarr.xc9_13.qb)=350m v(xdut.xcore.xarr.xc9_14.q)=350m v(xdut.xcore.xarr.xc9_14.qb)={vdd} v(xdut.xcore.xarr.xc9_15.q)={vdd} v(xdut.xcore.xarr.xc9_15.qb)=350m
+.ic v(xdut.xcore.xarr.xc10_0.q)=350m v(xdut.xcore.xarr.xc10_0.qb)={vdd} v(xdut.xcore.xarr.xc10_1.q)={vdd} v(xdut.xcore.xarr.xc10_1.qb)=350m v(xdut.xcore.xarr.xc10_2.q)=350m v(xdut.xcore.xarr.xc10_2.qb)={vdd} v(xdut.xcore.xarr.xc10_3.q)={vdd} v(xdut.xcore.xarr.xc10_3.qb)=350m v(xdut.xcore.xarr.xc10_4.q)={vdd} v(xdut.xcore.xarr.xc10_4.qb)=350m v(xdut.xcore.xarr.xc10_5.q)=350m v(xdut.xcore.xarr.xc10_5.qb)={vdd} v(xdut.xcore.xarr.xc10_6.q)={vdd} v(xdut.xcore.xarr.xc10_6.qb)=350m v(xdut.xcore.xarr.xc10_7.q)=350m v(xdut.xcore.xarr.xc10_7.qb)={vdd} v(xdut.xcore.xarr.xc10_8.q)=350m v(xdut.xcore.xarr.xc10_8.qb)={vdd} v(xdut.xcore.xarr.xc10_9.q)={vdd} v(xdut.xcore.xarr.xc10_9.qb)=350m v(xdut.xcore.xarr.xc10_10.q)=350m v(xdut.xcore.xarr.xc10_10.qb)={vdd} v(xdut.xcore.xarr.xc10_11.q)={vdd} v(xdut.xcore.xarr.xc10_11.qb)=350m v(xdut.xcore.xarr.xc10_12.q)={vdd} v(xdut.xcore.xarr.xc10_12.qb)=350m v(xdut.xcore.xarr.xc10_13.q)=350m v(xdut.xcore.xarr.xc10_13.qb)={vdd} v(xdut.xcore.xarr.xc10_14.q)={vdd} v(xdut.xcore.xarr.xc10_14.qb)=350m v(xdut.xcore.xarr.xc10_15.q)=350m v(xdut.xcore.xarr.xc10_15.qb)={vdd}
+.ic v(xdut.xcore.xarr.xc11_0.q)={vdd} v(xdut.xcore.xarr.xc11_0.qb)=350m v(xdut.xcore.xarr.xc11_1.q)=350m v(xdut.xcore.xarr.xc11_1.qb)={vdd} v(xdut.xcore.xarr.xc11_2.q)={vdd} v(xdut.xcore.xarr.xc11_2.qb)=350m v(xdut.xcore.xarr.xc11_3.q)=350m v(xdut.xcore.xarr.xc11_3.qb)={vdd} v(xdut.xcore.xarr.xc11_4.q)=350m v(xdut.xcore.xarr.xc11_4.qb)={vdd} v(xdut.xcore.xarr.xc11_5.q)={vdd} v(xdut.xcore.xarr.xc11_5.qb)=350m v(xdut.xcore.xarr.xc11_6.q)=350m v(xdut.xcore.xarr.xc11_6.qb)={vdd} v(xdut.xcore.xarr.xc11_7.q)={vdd} v(xdut.xcore.xarr.xc11_7.qb)=350m v(xdut.xcore.xarr.xc11_8.q)={vdd} v(xdut.xcore.xarr.xc11_8.qb)=350m v(xdut.xcore.xarr.xc11_9.q)=350m v(xdut.xcore.xarr.xc11_9.qb)={vdd} v(xdut.xcore.xarr.xc11_10.q)={vdd} v(xdut.xcore.xarr.xc11_10.qb)=350m v(xdut.xcore.xarr.xc11_11.q)=350m v(xdut.xcore.xarr.xc11_11.qb)={vdd} v(xdut.xcore.xarr.xc11_12.q)=350m v(xdut.xcore.xarr.xc11_12.qb)={vdd} v(xdut.xcore.xarr.xc11_13.q)={vdd} v(xdut.xcore.xarr.xc11_13.qb)=350m v(xdut.xcore.xarr.xc11_14.q)=350m v(xdut.xcore.xarr.xc11_14.qb)={vdd} v(xdut.xcore.xarr.xc11_15.q)={vdd} v(xdut.xcore.xarr.xc11_15.qb)=350m
+.ic v(xdut.xcore.xarr.xc12_0.q)=350m v(xdut.xcore.xarr.xc12_0.qb)={vdd} v(xdut.xcore.xarr.xc12_1.q)={vdd} v(xdut.xcore.xarr.xc12_1.qb)=350m v(xdut.xcore.xarr.xc12_2.q)=350m v(xdut.xcore.xarr.xc12_2.qb)={vdd} v(xdut.xcore.xarr.xc12_3.q)={vdd} v(xdut.xcore.xarr.xc12_3.qb)=350m v(xdut.xcore.xarr.xc12_4.q)={vdd} v(xdut.xcore.xarr.xc12_4.qb)=350m v(xdut.xcore.xarr.xc12_5.q)=350m v(xdut.xcore.xarr.xc12_5.qb)={vdd} v(xdut.xcore.xarr.xc12_6.q)={vdd} v(xdut.xcore.xarr.xc12_6.qb)=350m v(xdut.xcore.xarr.xc12_7.q)=350m v(xdut.xcore.xarr.xc12_7.qb)={vdd} v(xdut.xcore.xarr.xc12_8.q)=350m v(xdut.xcore.xarr.xc12_8.qb)={vdd} v(xdut.xcore.xarr.xc12_9.q)={vdd} v(xdut.xcore.xarr.xc12_9.qb)=350m v(xdut.xcore.xarr.xc12_10.q)=350m v(xdut.xcore.xarr.xc12_10.qb)={vdd} v(xdut.xcore.xarr.xc12_11.q)={vdd} v(xdut.xcore.xarr.xc12_11.qb)=350m v(xdut.xcore.xarr.xc12_12.q)={vdd} v(xdut.xcore.xarr.xc12_12.qb)=350m v(xdut.xcore.xarr.xc12_13.q)=350m v(xdut.xcore.xarr.xc12_13.qb)={vdd} v(xdut.xcore.xarr.xc12_14.q)={vdd} v(xdut.xcore.xarr.xc12_14.qb)=350m v(xdut.xcore.xarr.xc12_15.q)=350m v(xdut.xcore.xarr.xc12_15.qb)={vdd}
+.ic v(xdut.xcore.xarr.xc13_0.q)={vdd} v(xdut.xcore.xarr.xc13_0.qb)=350m v(xdut.xcore.xarr.xc13_1.q)=350m v(xdut.xcore.xarr.xc13_1.qb)={vdd} v(xdut.xcore.xarr.xc13_2.q)={vdd} v(xdut.xcore.xarr.xc13_2.qb)=350m v(xdut.xcore.xarr.xc13_3.q)=350m v(xdut.xcore.xarr.xc13_3.qb)={vdd} v(xdut.xcore.xarr.xc13_4.q)=350m v(xdut.xcore.xarr.xc13_4.qb)={vdd} v(xdut.xcore.xarr.xc13_5.q)={vdd} v(xdut.xcore.xarr.xc13_5.qb)=350m v(xdut.xcore.xarr.xc13_6.q)=350m v(xdut.xcore.xarr.xc13_6.qb)={vdd} v(xdut.xcore.xarr.xc13_7.q)={vdd} v(xdut.xcore.xarr.xc13_7.qb)=350m v(xdut.xcore.xarr.xc13_8.q)={vdd} v(xdut.xcore.xarr.xc13_8.qb)=350m v(xdut.xcore.xarr.xc13_9.q)=350m v(xdut.xcore.xarr.xc13_9.qb)={vdd} v(xdut.xcore.xarr.xc13_10.q)={vdd} v(xdut.xcore.xarr.xc13_10.qb)=350m v(xdut.xcore.xarr.xc13_11.q)=350m v(xdut.xcore.xarr.xc13_11.qb)={vdd} v(xdut.xcore.xarr.xc13_12.q)=350m v(xdut.xcore.xarr.xc13_12.qb)={vdd} v(xdut.xcore.xarr.xc13_13.q)={vdd} v(xdut.xcore.xarr.xc13_13.qb)=350m v(xdut.xcore.xarr.xc13_14.q)=350m v(xdut.xcore.xarr.xc13_14.qb)={vdd} v(xdut.xcore.xarr.xc13_15.q)={vdd} v(xdut.xcore.xarr.xc13_15.qb)=350m
+.ic v(xdut.xcore.xarr.xc14_0.q)=350m v(xdut.xcore.xarr.xc14_0.qb)={vdd} v(xdut.xcore.xarr.xc14_1.q)={vdd} v(xdut.xcore.xarr.xc14_1.qb)=350m v(xdut.xcore.xarr.xc14_2.q)=350m v(xdut.xcore.xarr.xc14_2.qb)={vdd} v(xdut.xcore.xarr.xc14_3.q)={vdd} v(xdut.xcore.xarr.xc14_3.qb)=350m v(xdut.xcore.xarr.xc14_4.q)={vdd} v(xdut.xcore.xarr.xc14_4.qb)=350m v(xdut.xcore.xarr.xc14_5.q)=350m v(xdut.xcore.xarr.xc14_5.qb)={vdd} v(xdut.xcore.xarr.xc14_6.q)={vdd} v(xdut.xcore.xarr.xc14_6.qb)=350m v(xdut.xcore.xarr.xc14_7.q)=350m v(xdut.xcore.xarr.xc14_7.qb)={vdd} v(xdut.xcore.xarr.xc14_8.q)=350m v(xdut.xcore.xarr.xc14_8.qb)={vdd} v(xdut.xcore.xarr.xc14_9.q)={vdd} v(xdut.xcore.xarr.xc14_9.qb)=350m v(xdut.xcore.xarr.xc14_10.q)=350m v(xdut.xcore.xarr.xc14_10.qb)={vdd} v(xdut.xcore.xarr.xc14_11.q)={vdd} v(xdut.xcore.xarr.xc14_11.qb)=350m v(xdut.xcore.xarr.xc14_12.q)={vdd} v(xdut.xcore.xarr.xc14_12.qb)=350m v(xdut.xcore.xarr.xc14_13.q)=350m v(xdut.xcore.xarr.xc14_13.qb)={vdd} v(xdut.xcore.xarr.xc14_14.q)={vdd} v(xdut.xcore.xarr.xc14_14.qb)=350m v(xdut.xcore.xarr.xc14_15.q)=350m v(xdut.xcore.xarr.xc14_15.qb)={vdd}
+.ic v(xdut.xcore.xarr.xc15_0.q)={vdd} v(xdut.xcore.xarr.xc15_0.qb)=350m v(xdut.xcore.xarr.xc15_1.q)=350m v(xdut.xcore.xarr.xc15_1.qb)={vdd} v(xdut.xcore.xarr.xc15_2.q)={vdd} v(xdut.xcore.xarr.xc15_2.qb)=350m v(xdut.xcore.xarr.xc15_3.q)=350m v(xdut.xcore.xarr.xc15_3.qb)={vdd} v(xdut.xcore.xarr.xc15_4.q)=350m v(xdut.xcore.xarr.xc15_4.qb)={vdd} v(xdut.xcore.xarr.xc15_5.q)={vdd} v(xdut.xcore.xarr.xc15_5.qb)=350m v(xdut.xcore.xarr.xc15_6.q)=350m v(xdut.xcore.xarr.xc15_6.qb)={vdd} v(xdut.xcore.xarr.xc15_7.q)={vdd} v(xdut.xcore.xarr.xc15_7.qb)=350m v(xdut.xcore.xarr.xc15_8.q)={vdd} v(xdut.xcore.xarr.xc15_8.qb)=350m v(xdut.xcore.xarr.xc15_9.q)=350m v(xdut.xcore.xarr.xc15_9.qb)={vdd} v(xdut.xcore.xarr.xc15_10.q)={vdd} v(xdut.xcore.xarr.xc15_10.qb)=350m v(xdut.xcore.xarr.xc15_11.q)=350m v(xdut.xcore.xarr.xc15_11.qb)={vdd} v(xdut.xcore.xarr.xc15_12.q)=350m v(xdut.xcore.xarr.xc15_12.qb)={vdd} v(xdut.xcore.xarr.xc15_13.q)={vdd} v(xdut.xcore.xarr.xc15_13.qb)=350m v(xdut.xcore.xarr.xc15_14.q)=350m v(xdut.xcore.xarr.xc15_14.qb)={vdd} v(xdut.xcore.xarr.xc15_15.q)={vdd} v(xdut.xcore.xarr.xc15_15.qb)=350m
+.ic v(xdut.xcore.vssa)=350m v(xdut.xcore.xft.fon)=0
 .ic v(xdut.xcore.bl0)=0 v(xdut.xcore.bl1)=0 v(xdut.xcore.bl2)=0 v(xdut.xcore.bl3)=0 v(xdut.xcore.bl4)=0 v(xdut.xcore.bl5)=0 v(xdut.xcore.bl6)=0 v(xdut.xcore.bl7)=0 v(xdut.xcore.bl8)=0 v(xdut.xcore.bl9)=0 v(xdut.xcore.bl10)=0 v(xdut.xcore.bl11)=0 v(xdut.xcore.bl12)=0 v(xdut.xcore.bl13)=0 v(xdut.xcore.bl14)=0 v(xdut.xcore.bl15)=0 v(xdut.xcore.blb0)=0 v(xdut.xcore.blb1)=0 v(xdut.xcore.blb2)=0 v(xdut.xcore.blb3)=0 v(xdut.xcore.blb4)=0 v(xdut.xcore.blb5)=0 v(xdut.xcore.blb6)=0 v(xdut.xcore.blb7)=0 v(xdut.xcore.blb8)=0 v(xdut.xcore.blb9)=0 v(xdut.xcore.blb10)=0 v(xdut.xcore.blb11)=0 v(xdut.xcore.blb12)=0 v(xdut.xcore.blb13)=0 v(xdut.xcore.blb14)=0 v(xdut.xcore.blb15)=0 v(xdut.xcore.dl0)=0 v(xdut.xcore.dlb0)=0 v(xdut.xcore.dl1)=0 v(xdut.xcore.dlb1)=0 v(xdut.xcore.dl2)=0 v(xdut.xcore.dlb2)=0 v(xdut.xcore.dl3)=0 v(xdut.xcore.dlb3)=0
 * step control at the sense, a probe on the tap mux and the read gate
 BSTEPW stepw 0 V = {vdd} * 0.25 * (1 - tanh(20 * (V(xdut.xcore.xctl.x) - {vdd} / 2) / {vdd})) * (1 - tanh(20 * (V(xdut.xcore.xctl.y) - {vdd} / 2) / {vdd}))
