@@ -12,11 +12,11 @@ BIN vin 0 V = {vdd} * V(sweep)
 * Q side
 XPG1 bl wl qa 0 sg13_lv_nmos w=0.30u l=0.13u ng=1
 XPD1 qa vin vssa 0 sg13_lv_nmos w=0.42u l=0.13u ng=1
-XPU1 qa vin vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1
+XPU1 qa vin vdd vdd sg13_lv_pmos w=0.15u l=0.52u ng=1
 * QB side
 XPG2 blb wl qb 0 sg13_lv_nmos w=0.30u l=0.13u ng=1
 XPD2 qb vin vssa 0 sg13_lv_nmos w=0.42u l=0.13u ng=1
-XPU2 qb vin vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1
+XPU2 qb vin vdd vdd sg13_lv_pmos w=0.15u l=0.52u ng=1
 .control
 set num_threads=1
 set wr_singlescale

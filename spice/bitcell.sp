@@ -9,6 +9,8 @@ XPG2 BLB WL QB VSS sg13_lv_nmos w=0.30u l=0.13u ng=1
 XPD1 Q  QB VSSA VSS sg13_lv_nmos w=0.42u l=0.13u ng=1
 XPD2 QB Q  VSSA VSS sg13_lv_nmos w=0.42u l=0.13u ng=1
 * pull-ups at the kit's minimum width, so the pass gate wins a write at sf
-XPU1 Q  QB VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1
-XPU2 QB Q  VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1
+* Four times the minimum length: the off pull-ups were the array's largest
+* sleep path (0.146 uA at ff, 85 C), and the write had 4.7 ns to spare.
+XPU1 Q  QB VDD VDD sg13_lv_pmos w=0.15u l=0.52u ng=1
+XPU2 QB Q  VDD VDD sg13_lv_pmos w=0.15u l=0.52u ng=1
 .ends bitcell
