@@ -3,8 +3,8 @@ MIYO design review
 
 The plan was reviewed three times: before any circuit existed (findings O, L and B), after the
 whole macro had run at every corner on the schematic (findings P and R), and after the timed model
-and the drawn slice had landed (findings S and H, the last table). Findings S2 to S4 of that
-round concern the retention sleep and the idle clock, which are not built yet. Each finding below
+and the drawn slice had landed (findings S and H, the last table). Findings S2 and S3 of that
+round concern the retention sleep, now built; S4, the idle clock, is not built yet. Each finding below
 gives its failing case, its severity, the fix or the reason for none, and the test or run that
 covers it, with that run's result now. A result names its run and says whether it comes from the
 schematic or from the extracted slice. "Serious" findings could make a locked row pass on a part
@@ -275,3 +275,32 @@ Third review
        in the README and the datasheet). ``make random`` with every pin changing at least 256 ps
        after the CLK pin read 27 of 27 words right at all five corners in both modes (commit
        5ee5537, extracted slice).
+   * - S2
+     - Each corner's settled VSSA cannot come from the sleep deck: VSSA charges through the
+       array's own current, about 0.1 nA at ss, so its climb would take about a millisecond of
+       whole-macro simulation.
+     - serious
+     - The vssa deck (benches/vssa.sp from benches/gen_benches.py): the core alone with its
+       footer, VDDP held at 100 mV, the stored pattern by .ic, a 100 ms transient with steps up
+       to 5 ms; row ``vssa_sleep`` (100 to 350 mV, every corner) and ``vssa_cells``; the wake
+       bench starts with VSSA at the 350 mV ceiling; the ff sleep bench prints VSSA and fails if
+       VSSA or VDDP still moves by 1% over its window (doc/failures.md, items 24 to 26).
+     - vssa deck at every corner: 155 mV (tt), 200 mV (ss), 266 mV (ff), 196 mV (sf), 186 mV
+       (fs), every cell holding; the ff sleep bench gives 262 mV, against 266 mV from the
+       vssa deck, whose array holds another pattern and whose VDDP sits 44 mV higher. Hold
+       margin with VSSA at 350 mV, 30 samples, mean - 3 sigma: 348 (tt), 301 (ss), 332 (ff),
+       266 (sf) and 272 mV (fs). Wake from VSSA at 350 mV: 31.39 ns at tt, 32.24 ns at ss.
+       Runs of one bench each on the tree of this stage, extracted slice, before its CI run.
+   * - S3
+     - The 0.45 uA sleep budget left out the off pull-ups and the pass gates into bitlines held
+       near VDDP, and a sequencer of seven flip-flops; the total came to about 0.53 uA.
+     - moderate
+     - Pull-ups 0.52 um long; a sequencer of six flip-flops, four of them Q-only, one driving
+       both HM_N and CLAMP; make sleep-parts splits the array by path and prints VSSA and the
+       bitlines' level. The bitlines still sit near VDDP (60 to 64 mV at ff), because the
+       precharge devices hold them there once the control's supply collapses.
+     - sleep bench at ff: 0.484 uA against the 0.5 uA stretch goal; make sleep-parts at ff:
+       sequencer 0.179, header 0.152, array 0.126 (off pull-downs 0.063, pass gates 0.036,
+       off pull-ups 0.029), isolation 0.025, clamps 0.002, footer inverter 0.002 uA. VSSA
+       bounce in the checker, fast mode: 23.2 mV at ff, 15.3 mV at fs (row ``vssa_bounce``, at
+       most 30 mV). Runs of one bench each on the tree of this stage, extracted slice.

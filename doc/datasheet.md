@@ -213,31 +213,60 @@ later sense enable. At 100 MHz with writes and reads alternating that is a savin
 power. An idle cycle (CLK running, CE low) costs about 0.58 pJ at tt, over a quarter of an
 access.
 
-## Sleep current
+## Sleep and retention
 
-With SLEEP high and CLK stopped, MIYO draws 0.817 uA at ff, 1.32 V, 85 C, against the limit of
-2 uA (sleep bench, whole macro, CI run at commit 2cea9bd, extracted slice). The current is
-averaged over 0.5 us from 4 us after the header turns off, once VDDP has settled at about 46 mV.
+In sleep the header cuts the periphery off and the array keeps its data on its own rails. Each
+cell's pull-down sources sit on the array's ground VSSA, which the footer's switch ties to VSS
+while MIYO is awake. When the sequencer raises CLAMP, the switch turns off and VSSA rises until
+the array's leakage is balanced by the footer's clamp, a long diode-connected NMOS. At the raised
+VSSA the cells' off pull-downs see less drain voltage and a reverse body bias. With the
+pull-ups' longer channel as well, the array leaks 0.126 uA at ff against 0.423 uA before. At wake CLAMP falls at edge w + 1, and the
+switch pulls VSSA back to VSS before the first access at w + 2. You need nothing beyond the wake
+sequence: the data written before sleep reads back correctly (the wake bench starts from VSSA at
+350 mV, above every corner's settled level).
+
+Where VSSA settles at each corner, from the vssa deck (the core alone with its footer, the stored
+checkerboard, VDDP held at 100 mV, a 100 ms transient), and the cell's hold margin in sleep (the
+hold static noise margin of the smaller lobe, wordline low, bitlines at 60 mV, VSSA at 350 mV,
+the most that the vssa row allows; 30 fixed-seed mismatch samples; runs of one bench each on the
+tree of COMMIT12, extracted slice):
+
+| corner | VSSA in sleep | array's current from VDD | hold margin: mean | sigma | mean - 3 sigma |
+|---|---|---|---|---|---|
+| tt (1.20 V, 25 C) | 155 mV | 2.8 nA | 360.8 mV | 4.3 mV | 348.0 mV |
+| ss (1.08 V, -40 C) | 200 mV | 0.14 nA | 320.5 mV | 6.5 mV | 301.0 mV |
+| ff (1.32 V, 85 C) | 266 mV | 108 nA | 353.1 mV | 7.0 mV | 332.2 mV |
+| sf (1.08 V, -40 C) | 196 mV | 0.46 nA | 292.6 mV | 9.0 mV | 265.7 mV |
+| fs (1.08 V, 85 C) | 186 mV | 36 nA | 288.5 mV | 5.5 mV | 272.0 mV |
+
+The margin is judged at three sigma. At four sigma, about what a 256-cell array at 99% yield
+needs, the smallest is 257 mV (sf).
+
+With SLEEP high and CLK stopped, MIYO draws 0.484 uA at ff, 1.32 V, 85 C, against the limit of
+2 uA and the stretch goal of 0.5 uA, both met (sleep bench, whole macro). The current is averaged
+over 0.5 us from 4 us after the header turns off, once VDDP (56 mV) and VSSA (262 mV) have
+settled; the bench fails if either still moves by 1% over that window.
 
 Where it enters from VDD, at the end of the same deck, from the terminal currents of each part's
-transistors (`make sleep-parts`, extracted slice, run on the tree committed as 227a1f2):
+transistors (`make sleep-parts`, extracted slice, on the tree of COMMIT12):
 
 | part | current | share |
 |---|---|---|
-| array (256 cells, through their pull-ups) | 0.423 uA | 52% |
-| sequencer (19 kit cells) | 0.213 uA | 26% |
-| header, both legs off (what the periphery draws through VDDP) | 0.153 uA | 19% |
-| output isolation (the data outputs' stages on VDD) | 0.025 uA | 3% |
-| wordline clamps (their gates, from CLAMP) | 0.002 uA | 0.2% |
-| total | 0.817 uA | the parts leave 0.001% unaccounted |
+| sequencer (15 kit cells, six flip-flops) | 0.179 uA | 37% |
+| header, both legs off (what the periphery draws through VDDP) | 0.152 uA | 31% |
+| array: off pull-downs | 0.063 uA | 13% |
+| array: pass gates into the bitlines | 0.036 uA | 7% |
+| array: off pull-ups | 0.029 uA | 6% |
+| output isolation (the data outputs' stages on VDD) | 0.025 uA | 5% |
+| wordline clamps and the footer's inverter | 0.004 uA | 1% |
+| total | 0.484 uA | the parts leave 0.1% unaccounted |
 
-The stretch goal of 0.5 uA is missed. The array and the sequencer alone draw 0.64 uA, so a
-lower-leakage header cannot reach it; the best of three attempts, a longer-channel main header leg
-and output stage, reached 0.690 uA and cost 0.14 ns of access, and was not kept.
+The bitlines sit at 60 to 64 mV in sleep, held near VDDP by the precharge devices, so the cells'
+pass gates leak into them from both storage nodes. The sequencer and the header are now the
+largest parts.
 
-At the other corners the model bench's sleep figure, from a short run after the header turns off
-with VDDP discharged (not the settled state), is 0.0005 uA at ss, 0.002 uA at sf, 0.011 uA at
-tt and 0.12 uA at fs. At ff the same short run gives 0.822 uA, within 1% of the sleep bench.
+At the other corners the model bench's sleep figure, from its sleep deck with VSSA solved by the
+operating point, is MODELSLEEP.
 
 ## Stability
 

@@ -223,6 +223,11 @@ showed it. Items 1 to 8 are schematic runs from before the slice was drawn.
   its 5% budget. Reaching 0.5 uA needs the array's leakage cut (a source-biased array, with a VSS
   footer and a clamp, or longer-channel cells) and a sequencer with fewer flops, both larger
   changes than this stage holds (signoff/pending, sleep-stretch).
+- Since: the retention sleep of the next stage made both of those changes. The array's ground
+  VSSA now rises in sleep behind a footer and its clamp (spice/footer.sp), the pull-ups are
+  0.52 um long, and the sequencer has six flip-flops, four of them Q-only. The sleep bench at ff
+  gives 0.484 uA in a run of one bench on the issue's tree (sleep-parts: sequencer 0.179,
+  header 0.152, array 0.126, isolation 0.025 uA), so the stretch goal is met.
 
 ## 20. At the default reltol, runs stopped at a read's sense
 - Seen: at the default reltol (gear, KLU) the split at ss, 85 C, low-power mode, mismatch sample
@@ -318,3 +323,38 @@ showed it. Items 1 to 8 are schematic runs from before the slice was drawn.
   still be settling then.
 - Fix: every awake deck leaves edge 0 idle and makes its first access at edge 1
   (benches/stim.py, AWAKE_FIRST_EDGE).
+
+## 24. A short clamp held VSSA high where the cell holds least
+- Seen: with a diode-connected clamp of 0.3 um by 0.13 um, VSSA settled near 0.30 V at ss and
+  sf, 1.08 V, -40 C, with 17 mV of sigma over mismatch samples, so the cell kept least voltage
+  at the corners where it needs most.
+- Cause: with the switch off, only 12% (ff) to 46% (fs) of the array's current leaves through
+  it, so the clamp sets where VSSA settles, and a short clamp's threshold moves the wrong way
+  with the corners and carries a large mismatch.
+- Fix: a long clamp (0.15 um by 14 um in spice/footer.sp). VSSA settles at 266 mV at ff and
+  at 196 to 200 mV at ss and sf (the vssa deck, every corner).
+
+## 25. Without the clamp VSSA rose until the cells lost their data
+- Seen: a trial footer with its clamp left out let VSSA rise to 549 mV at tt, 924 mV at sf and
+  1,171 mV at ff, where all 256 cells lost their data, and 377 mV at fs; at ss it had not settled
+  after 100 ms.
+- Cause: the footer's switch, off, passes less than the array's leakage, so nothing else bounds
+  VSSA.
+- Fix: the clamp stays in the footer, and the vssa row bounds VSSA at 350 mV at every corner,
+  the level at which the hold margin is shown.
+
+## 26. The VSSA deck's operating point found the cells metastable
+- Seen: `.op` from a `.nodeset` of the stored pattern landed on Q = QB in the cells at ss and
+  sf; with VDDP left floating behind the header the operating point stopped at ss.
+- Cause: at ss the whole core draws about 0.1 nA asleep, so Newton from the guess had no
+  current to steer it, and the floating VDDP left nodes without a defined level.
+- Fix: the vssa deck runs a long transient (100 ms, steps up to 5 ms) from VSSA at 0 V with the
+  pattern set by `.ic`, and holds VDDP at 100 mV (at ff VSSA moved by 4 mV between VDDP at 0 and
+  100 mV).
+
+## 27. Two sequencer ports on one net left the second floating
+- Seen: when one flip-flop came to drive both HM_N and CLAMP, the SPICE netlist of the
+  synthesised sequencer left the CLAMP port unconnected.
+- Cause: scripts/netlist_spice.py wrote each net once, under the first port's name.
+- Fix: a second port on a net is joined by a 0 V source (`VCLAMP CLAMP HM_N 0`), which the
+  netlist's header notes; stim.sequencer_on_ic() follows such a source.
