@@ -14,7 +14,8 @@ import gen_array  # noqa: E402
 Q_SAVE = ["v(vdd)", "v(q3)", "v(q2)", "v(q1)", "v(q0)", "v(clk)", "v(ready)"]
 SEQUENCER_NETLIST = ROOT / "build" / "miyo_wake.sp"
 # the checker's ripple ends as its reads resolve
-CHECKER_SENSE = {"outputs": ([(f"xdut.xcore.so{b}", f"xdut.xcore.sob{b}") for b in range(4)], "xdut.xcore.sae")}
+CHECKER_SENSE = {"outputs": ([(f"xdut.xcore.so{b}", f"xdut.xcore.sob{b}") for b in range(4)], "xdut.xcore.sae"),
+                 "early": True}
 
 
 def awake_state():

@@ -274,9 +274,10 @@ def sequencer_on_ic(netlist_text, instance="xseq"):
 # ---- step control at the sense ----
 SENSE_RIPPLE_GHZ = 3.125     # steps of about 20 ps while the latch regenerates
 SENSE_WINDOW_PS = 150        # the ripple's decay after the tap fires
+SENSE_EARLY_GHZ = 2.5        # steps of 60 ps or less from a read's CKW to its tap
 
 
-def sense_steps(ctrl, outputs=None):
+def sense_steps(ctrl, outputs=None, early=False):
     """Lines of a bench-side ripple that keeps ngspice's steps short while a
     read's sense latch regenerates.  `ctrl` is the control block's instance
     path with a trailing dot.  With outputs, the sense outputs' (SO, SOB)
@@ -289,7 +290,12 @@ def sense_steps(ctrl, outputs=None):
     so the run stopped with 'timestep too small'.  The ripple starts when the
     sense-enable tap fires in a read (x and y both low) and dies away within a
     few hundred ps; its 1 pF keeps its charge above chgtol, so the step
-    control follows it.  It senses x and y only and loads nothing."""
+    control follows it.  It senses x and y only and loads nothing.
+
+    With early, a second ripple holds the steps to 60 ps or less from the
+    read's CKW (y low) until the tap fires (x low), so that no step lands on
+    the tap's firing from 100 ps away: in low-power mode at ff a checker
+    stopped there, 1.0 ns after a read's CLK rise."""
     x, y = f"V({ctrl}x)", f"V({ctrl}y)"
     low = lambda v: f"(1 - tanh(20 * ({v} - {{vdd}} / 2) / {{vdd}}))"
     gate = ""
@@ -299,11 +305,19 @@ def sense_steps(ctrl, outputs=None):
                           + [f"0.5 * (1 + tanh(20 * (abs(V({so}) - V({sob})) - 0.8 * {{vdd}}) / {{vdd}}))"
                              for so, sob in pairs])
         gate = f" * (1 - {done})"
-    return ["* step control at the sense, a probe on the tap mux and the read gate",
-            f"BSTEPW stepw 0 V = {{vdd}} * 0.25 * {low(x)} * {low(y)}",
-            f"RSTEPL stepw stepl {SENSE_WINDOW_PS}",   # ohms into 1 pF, so the decay in ps
-            "CSTEPL stepl 0 1p",
-            *ripple("stepr", f"max(V(stepw) - V(stepl), 0){gate}", SENSE_RIPPLE_GHZ)]
+    lines = ["* step control at the sense, a probe on the tap mux and the read gate",
+             f"BSTEPW stepw 0 V = {{vdd}} * 0.25 * {low(x)} * {low(y)}",
+             f"RSTEPL stepw stepl {SENSE_WINDOW_PS}",   # ohms into 1 pF, so the decay in ps
+             "CSTEPL stepl 0 1p",
+             *ripple("stepr", f"max(V(stepw) - V(stepl), 0){gate}", SENSE_RIPPLE_GHZ)]
+    if early:
+        # its window eases in and out over 100 ps, so its own edges ask for no short steps
+        high_x = f"(1 + tanh(20 * ({x} - {{vdd}} / 2) / {{vdd}}))"
+        lines += [f"BSTEPY stepy 0 V = {{vdd}} * 0.25 * {low(y)} * {high_x}",
+                  "RSTEPF stepy stepf 100",
+                  "CSTEPF stepf 0 1p",
+                  *ripple("stepe", "V(stepf)", SENSE_EARLY_GHZ)]
+    return lines
 
 
 # ---- access: a far-end word read both ways, then FAST toggled over idle cycles ----

@@ -216,3 +216,20 @@ def test_wake_sleep_entry_takes_a_write_then_no_access():
     sleep_entry = [a for a in WAKE_ACC if a.edge in (SLEEP_EDGE, STOP_EDGE)]
     assert [(a.edge, a.op) for a in sleep_entry] == [(SLEEP_EDGE, "w"), (STOP_EDGE, "n")]
     assert STOP_EDGE == SLEEP_EDGE + 1
+
+
+def test_early_ripple_runs_from_the_read_gate_to_the_tap():
+    plain = stim.sense_steps("xdut.xctl.")
+    early = stim.sense_steps("xdut.xctl.", early=True)
+    assert early[:len(plain)] == plain
+    window = next(line for line in early if line.startswith("BSTEPY "))
+    assert "(1 - tanh(20 * (V(xdut.xctl.y)" in window and "(1 + tanh(20 * (V(xdut.xctl.x)" in window
+    assert "RSTEPF stepy stepf 100" in early
+    assert any(line.startswith("BSTEPE stepe 0 V = V(stepf) * sin(") and "2.5e9" in line for line in early)
+
+
+def test_only_the_checker_carries_the_early_ripple():
+    benches = Path(__file__).resolve().parent.parent / "benches"
+    decks = {name: (benches / f"{name}.sp").read_text() for name in ("checker", "access", "split")}
+    assert "BSTEPE" in decks["checker"]
+    assert "BSTEPE" not in decks["access"] and "BSTEPE" not in decks["split"]

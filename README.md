@@ -3,8 +3,9 @@
 MIYO stores 64 words of 4 bits in a 16 x 16 array of 6T cells, for the retimer buffers of an
 optical-link chip that idles most of its life. It is built from sg13_lv devices for 1.08 to 1.32 V
 and -40 to 85 C. A PMOS header cuts the periphery off in sleep while NMOS clamps hold every
-wordline low and the array keeps its data on VDD. A SystemVerilog wake-up sequencer turns the
-header on in two steps and raises READY. One pin selects fast or low-power mode. The write
+wordline low and the array keeps its data on VDD. In sleep a footer also lets the array's own
+ground VSSA rise to a few hundred millivolts under a clamp, which cuts the cells' leakage while
+they hold. A SystemVerilog wake-up sequencer turns the header on in two steps and raises READY. One pin selects fast or low-power mode. The write
 driver's pull-downs are waffle transistors.
 
 Every block is a hand-written SPICE subcircuit (spice/), and the whole macro runs on transistors
@@ -28,7 +29,7 @@ OpenROAD flow. The datasheet, doc/datasheet.md, is the guide for using the macro
                                                                                           |
                                                                                  [dout latch + iso on VDD] --> Q[b]
  SLEEP,RST_N,CLK --> [miyo_wake sequencer, VDD] --> HW_N, HM_N --> [header: weak + main PMOS legs] VDD -> VDDP
-                                                --> CLAMP (= ISO) --> wlclamp, dout, ctrl;  EN --> inlatch/ctrl;  READY
+                                                --> CLAMP (= ISO) --> wlclamp, dout, ctrl, [footer: VSSA -> VSS, clamp];  EN --> inlatch/ctrl;  READY
 ```
 
 | pin | direction | function |
@@ -233,10 +234,12 @@ Every other order margin stayed above 320 ps. MIYO holds no passive component of
 crossing of passives against transistors does not apply.
 
 `make inrush` turns the header on over the core at ff, 1.32 V, -40 C: 1.21 mA peak in the
-sequencer's two steps against 5.64 mA with both legs at once. `make sleep-parts` splits the
-0.817 uA sleep current at ff: array 0.423 uA, sequencer 0.213, header 0.153, output isolation 0.025,
-clamps 0.002, 0.001% unaccounted. Both ran on the tree committed as 227a1f2, with the extracted slice;
-doc/datasheet.md has the tables, and doc/plots/CAPTIONS.md the runs behind each plot.
+sequencer's two steps against 5.64 mA with both legs at once (on the tree committed as 227a1f2,
+with the extracted slice). `make sleep-parts` splits the 0.484 uA sleep current at ff: sequencer
+0.179 uA, header 0.152, array 0.126 (off pull-downs 0.063, pass gates into the bitlines 0.036, off
+pull-ups 0.029), output isolation 0.025, clamps and the footer's inverter 0.004, 0.1% unaccounted
+(on the tree of COMMIT12, with the extracted slice); doc/datasheet.md has the tables, and
+doc/plots/CAPTIONS.md the runs behind each plot.
 
 ## The drawn column slice
 
@@ -388,7 +391,7 @@ take; this is not met either, for the reason above (13 minutes 38 s at commit 5e
 
 | path | what |
 |---|---|
-| spice/ | one block a file, hand-written: bitcell, inlatch, predec, wldrv, wlclamp, precharge, colmux4, writedrv, senseamp, dout, dly, ctrl, header; levels rowdec, slice, core, miyo, reduced (the split's and stability benches' circuit), miyo_top (the decks' include) |
+| spice/ | one block a file, hand-written: bitcell, inlatch, predec, wldrv, wlclamp, precharge, colmux4, writedrv, senseamp, dout, dly, ctrl, header, footer; levels rowdec, slice, core, miyo, reduced (the split's and stability benches' circuit), miyo_top (the decks' include) |
 | spice/array.sp, spice/array_ic.sp | typed out by scripts/gen_array.py: 256 bitcells with wire-load estimates, and the all-zero .ic background |
 | rtl/miyo_wake.sv | the wake-up sequencer; scripts/synth_wake.tcl and scripts/netlist_spice.py make its kit-cell SPICE |
 | scripts/ci_times.py | each bench's runs and core-minutes from the sign-off run folders |

@@ -310,10 +310,11 @@ Only the column slice is drawn. The other parts are estimated, and the table say
 | part | count | area | basis |
 |---|---|---|---|
 | column slice (precharge x4, column mux, write driver, sense amplifier) | 4 | 4 x 339 = 1,356 um^2 | drawn: 12.4 um x 27.34 um at the four-column pitch (signoff reports 349.13 um^2 with the NWell's overhang) |
-| array, 16 x 16 cells | 256 | 1,270 um^2 | estimated: a 3.1 um x 1.6 um cell under the kit's logic rules |
+| array, 16 x 16 cells | 256 | 1,270 um^2 | estimated: a 3.1 um x 1.6 um cell under the kit's logic rules, before its pull-ups grew to 0.52 um, which may add up to 0.4 um to its height |
 | periphery: control, input latches, predecoders, wordline drivers and clamps, data outputs | 723 devices | 1,950 um^2 | estimated: 2.7 um^2 a device, the density of the kit's sg13g2_inv_1 |
 | header, 42 um of PMOS | 2 devices | 60 um^2 | estimated: 22 fingers of 1 to 2 um at the kit's gate pitch |
-| wake-up sequencer | 19 kit cells | 463 um^2 | the cells' Liberty areas, as synthesised for the SPICE netlist |
+| wake-up sequencer | 15 kit cells | 379 um^2 | the cells' Liberty areas, as synthesised for the SPICE netlist |
+| footer: 40 um switch, clamp, inverter | 4 devices | 65 um^2 | estimated: 20 fingers of 2 um at the kit's gate pitch, the clamp's 14 um gate and the inverter |
 | total | | about 5,100 um^2 | before routing between blocks; allow about 30% more, about 0.0066 mm^2 |
 
 The slice is 12.4 um wide, four columns of 3.1 um, so four slices abut under the array, 49.6 um in
