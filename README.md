@@ -238,7 +238,7 @@ sequencer's two steps against 5.64 mA with both legs at once (on the tree commit
 with the extracted slice). `make sleep-parts` splits the 0.484 uA sleep current at ff: sequencer
 0.179 uA, header 0.152, array 0.126 (off pull-downs 0.063, pass gates into the bitlines 0.036, off
 pull-ups 0.029), output isolation 0.025, clamps and the footer's inverter 0.004, 0.1% unaccounted
-(on the tree of COMMIT12, with the extracted slice); doc/datasheet.md has the tables, and
+(on the tree of commit 51c76a4, with the extracted slice); doc/datasheet.md has the tables, and
 doc/plots/CAPTIONS.md the runs behind each plot.
 
 ## The drawn column slice

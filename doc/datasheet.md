@@ -229,7 +229,7 @@ Where VSSA settles at each corner, from the vssa deck (the core alone with its f
 checkerboard, VDDP held at 100 mV, a 100 ms transient), and the cell's hold margin in sleep (the
 hold static noise margin of the smaller lobe, wordline low, bitlines at 60 mV, VSSA at 350 mV,
 the most that the vssa row allows; 30 fixed-seed mismatch samples; runs of one bench each on the
-tree of COMMIT12, extracted slice):
+tree of commit 51c76a4, extracted slice):
 
 | corner | VSSA in sleep | array's current from VDD | hold margin: mean | sigma | mean - 3 sigma |
 |---|---|---|---|---|---|
@@ -248,7 +248,7 @@ over 0.5 us from 4 us after the header turns off, once VDDP (56 mV) and VSSA (26
 settled; the bench fails if either still moves by 1% over that window.
 
 Where it enters from VDD, at the end of the same deck, from the terminal currents of each part's
-transistors (`make sleep-parts`, extracted slice, on the tree of COMMIT12):
+transistors (`make sleep-parts`, extracted slice, on the tree of commit 51c76a4):
 
 | part | current | share |
 |---|---|---|
@@ -266,7 +266,8 @@ pass gates leak into them from both storage nodes. The sequencer and the header 
 largest parts.
 
 At the other corners the model bench's sleep figure, from its sleep deck with VSSA solved by the
-operating point, is MODELSLEEP.
+operating point, 0.0074 uA at tt, 0.0003 uA at ss, 0.0014 uA at sf and 0.061 uA at fs (CI run at commit
+51c76a4, extracted slice). At ff the same deck gives 0.473 uA, within 3% of the sleep bench.
 
 ## Stability
 

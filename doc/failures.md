@@ -358,3 +358,26 @@ showed it. Items 1 to 8 are schematic runs from before the slice was drawn.
 - Cause: scripts/netlist_spice.py wrote each net once, under the first port's name.
 - Fix: a second port on a net is joined by a 0 V source (`VCLAMP CLAMP HM_N 0`), which the
   netlist's header notes; stim.sequencer_on_ic() follows such a source.
+
+## 28. With the footer, the ff low-power checker stopped as a read's tap fired
+- Seen: in the first CI run of the retention sleep's tree (footer, 0.52 um pull-ups, the
+  six-flop sequencer), the checker at ff in low-power mode stopped with 'timestep too small' at
+  586.0 ns, 1.0 ns after a read's CLK rise; the other nine checkers ran through. A checker of
+  eight accesses at ff in low-power mode stopped the same way at its last read: the steps grew to
+  111 ps from the read's CKW to its long tap, and the step onto the tap's firing failed.
+- Cause: the one of items 20 and 22. The sense ripple starts only when the tap fires, so the step
+  that lands on the firing is as long as the step control allows there, and with the new circuit
+  that step passed 100 ps.
+- Fix, in the checker's deck: a second ripple (stim.sense_steps(), early) from the read's CKW
+  (the read gate y low) until the tap fires (x low), eased in and out over 100 ps, holds those
+  steps to 60 to 70 ps; the eight-access checker then ran through at ff and ss in both modes and
+  at tt in fast mode. It costs about 11% more time points at ss in low-power mode and 5% in fast
+  mode.
+- Not enough: in the CI run of commit 51c76a4, with that ripple, the ff low-power checker ran
+  through and the ss low-power checker stopped instead, at 257.0 ns, 2.0 ns after a read's CLK
+  rise, on steps of 20 to 33 ps. A ripple at 3.125 GHz from the read's CKW until every sense
+  output had resolved ran all ten checkers through in a trial of eight runs at a time, but took
+  about 45% more time points (10,500 against 7,200) and 14.3 to 16.1 minutes a run, past the
+  15-minute bound, so it was not kept. The checker's stops stay open (signoff/pending,
+  retention-checker), and the retention sleep is not merged into the main line until they are
+  cured.
