@@ -20,6 +20,18 @@ class MeasureError(Exception):
     pass
 
 
+def interpolate(xs, ys, x):
+    """ys at x, linear between the two points of the rising xs around it."""
+    lo, hi = 0, len(xs) - 1
+    while hi - lo > 1:
+        mid = (lo + hi) // 2
+        if xs[mid] <= x:
+            lo = mid
+        else:
+            hi = mid
+    return ys[lo] + (ys[hi] - ys[lo]) * (x - xs[lo]) / (xs[hi] - xs[lo])
+
+
 class Table:
     """Columns of a wrdata table, by vector name; time in seconds.
 
@@ -69,15 +81,7 @@ class Table:
         t_axis, v = self.t, self[name]
         if not t_axis[0] <= t <= t_axis[-1]:
             raise MeasureError(f"{self.path}: {t * 1e9:.3f} ns lies outside the run")
-        lo, hi = 0, len(t_axis) - 1
-        while hi - lo > 1:
-            mid = (lo + hi) // 2
-            if t_axis[mid] <= t:
-                lo = mid
-            else:
-                hi = mid
-        t0, t1 = t_axis[lo], t_axis[hi]
-        return v[lo] + (v[hi] - v[lo]) * (t - t0) / (t1 - t0)
+        return interpolate(t_axis, v, t)
 
     def supply(self):
         v = self["v(vdd)"]
@@ -713,15 +717,7 @@ def hold_snm(x, q, qb):
         if any(b <= a for a, b in zip(u, u[1:])):
             raise MeasureError(f"the {name} side's transfer curve rises faster than its input")
 
-    def at(u, v, uq):
-        lo, hi = 0, len(u) - 1
-        while hi - lo > 1:
-            mid = (lo + hi) // 2
-            if u[mid] <= uq:
-                lo = mid
-            else:
-                hi = mid
-        return v[lo] + (v[hi] - v[lo]) * (uq - u[lo]) / (u[hi] - u[lo])
+    at = interpolate
     lo, hi = max(u_a[0], u_b[0]), min(u_a[-1], u_b[-1])
     grid = sorted(uq for uq in u_a + u_b if lo <= uq <= hi)
     if len(grid) < 3:

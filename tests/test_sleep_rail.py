@@ -10,6 +10,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 import measure  # noqa: E402
 import stim  # noqa: E402
 from measure import MeasureError  # noqa: E402
+from test_measure import run_main  # noqa: E402
 
 VDD = 1.08
 MV = 1e-3
@@ -74,16 +75,6 @@ def write_hold(path, x, q, qb, header="v-sweep v(vin) v(qa) v(qb) v(vdd)"):
                        for k, (a, b, c) in enumerate(zip(x, q, qb))]
     path.write_text("\n".join(rows) + "\n")
     return path
-
-
-def run_main(bench, folder, capsys):
-    measure.main([bench, "--dir", str(folder)])
-    out = {}
-    for line in capsys.readouterr().out.splitlines():
-        name, eq, value = line.split()
-        assert eq == "="
-        out[name] = float(value)
-    return out
 
 
 def test_hold_bench_prints_the_smaller_lobe(tmp_path, capsys):
