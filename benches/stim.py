@@ -119,9 +119,9 @@ Q_LOAD_D_FF = 1.55
 Q_LOAD_WIRE_FF = 10
 
 
-def q_load(q, prefix=""):
-    """The load on Q pin q (node prefix + q in lower case)."""
-    n = prefix + q.lower()
+def q_load(q):
+    """The load on Q pin q (its node is q in lower case)."""
+    n = q.lower()
     return [f"CD{q} {n} 0 {Q_LOAD_D_FF}f", f"CW{q} {n} 0 {Q_LOAD_WIRE_FF}f"]
 
 
