@@ -376,8 +376,8 @@ showed it. Items 1 to 8 are schematic runs from before the slice was drawn.
 - Not enough: in the CI run of commit 51c76a4, with that ripple, the ff low-power checker ran
   through and the ss low-power checker stopped instead, at 257.0 ns, 2.0 ns after a read's CLK
   rise, on steps of 20 to 33 ps. A ripple at 3.125 GHz from the read's CKW until every sense
-  output had resolved ran all ten checkers through in a trial of eight runs at a time, but took
-  about 45% more time points (10,500 against 7,200) and 14.3 to 16.1 minutes a run, past the
-  15-minute bound, so it was not kept. The checker's stops stay open (signoff/pending,
+  output had resolved ran all ten checkers through in a trial (eight runs at a time, then two),
+  but took about 45% more time points (10,500 against 7,200) and 14.3 to 16.1 minutes a run with
+  eight at a time, past the 15-minute bound, so it was not kept. The checker's stops stay open (signoff/pending,
   retention-checker), and the retention sleep is not merged into the main line until they are
   cured.
