@@ -274,7 +274,7 @@ def sequencer_on_ic(netlist_text, instance="xseq"):
 # ---- step control at the sense ----
 SENSE_RIPPLE_GHZ = 3.125     # steps of about 20 ps while the latch regenerates
 SENSE_WINDOW_PS = 150        # the ripple's decay after the tap fires
-SENSE_EARLY_GHZ = 2.5        # steps of 60 ps or less from a read's CKW to its tap
+SENSE_EARLY_GHZ = 3.125      # steps near 30 ps from a read's CKW until it resolves
 
 
 def sense_steps(ctrl, outputs=None, early=False):
@@ -292,10 +292,10 @@ def sense_steps(ctrl, outputs=None, early=False):
     few hundred ps; its 1 pF keeps its charge above chgtol, so the step
     control follows it.  It senses x and y only and loads nothing.
 
-    With early, a second ripple holds the steps to 60 ps or less from the
-    read's CKW (y low) until the tap fires (x low), so that no step lands on
-    the tap's firing from 100 ps away: in low-power mode at ff a checker
-    stopped there, 1.0 ns after a read's CLK rise."""
+    With early (and outputs), a second ripple holds the steps near 30 ps
+    from the read's CKW (y low) until SAE is high and every pair has
+    resolved: in low-power mode a checker stopped at ff as a step of 111 ps
+    landed on the tap's firing, and at ss 2 ns after a read's CLK rise."""
     x, y = f"V({ctrl}x)", f"V({ctrl}y)"
     low = lambda v: f"(1 - tanh(20 * ({v} - {{vdd}} / 2) / {{vdd}}))"
     gate = ""
@@ -311,9 +311,14 @@ def sense_steps(ctrl, outputs=None, early=False):
              "CSTEPL stepl 0 1p",
              *ripple("stepr", f"max(V(stepw) - V(stepl), 0){gate}", SENSE_RIPPLE_GHZ)]
     if early:
+        if not outputs:
+            raise ValueError("the early ripple ends as the sense outputs resolve, so it needs them")
+        # A sharp end: a ripple at a tenth of its height still holds the steps short.
+        resolved = " * ".join([f"0.5 * (1 + tanh(100 * (V({sae}) - 0.9 * {{vdd}}) / {{vdd}}))"]
+                              + [f"0.5 * (1 + tanh(100 * (abs(V({so}) - V({sob})) - 0.8 * {{vdd}}) / {{vdd}}))"
+                                 for so, sob in pairs])
         # its window eases in and out over 100 ps, so its own edges ask for no short steps
-        high_x = f"(1 + tanh(20 * ({x} - {{vdd}} / 2) / {{vdd}}))"
-        lines += [f"BSTEPY stepy 0 V = {{vdd}} * 0.25 * {low(y)} * {high_x}",
+        lines += [f"BSTEPY stepy 0 V = {{vdd}} * 0.25 * {low(y)} * (1 - {resolved})",
                   "RSTEPF stepy stepf 100",
                   "CSTEPF stepf 0 1p",
                   *ripple("stepe", "V(stepf)", SENSE_EARLY_GHZ)]

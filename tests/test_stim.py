@@ -218,14 +218,19 @@ def test_wake_sleep_entry_takes_a_write_then_no_access():
     assert STOP_EDGE == SLEEP_EDGE + 1
 
 
-def test_early_ripple_runs_from_the_read_gate_to_the_tap():
-    plain = stim.sense_steps("xdut.xctl.")
-    early = stim.sense_steps("xdut.xctl.", early=True)
+def test_early_ripple_runs_from_the_read_gate_until_the_outputs_resolve():
+    outputs = ([("so0", "sob0"), ("so1", "sob1")], "sae")
+    plain = stim.sense_steps("xdut.xctl.", outputs=outputs)
+    early = stim.sense_steps("xdut.xctl.", outputs=outputs, early=True)
     assert early[:len(plain)] == plain
     window = next(line for line in early if line.startswith("BSTEPY "))
-    assert "(1 - tanh(20 * (V(xdut.xctl.y)" in window and "(1 + tanh(20 * (V(xdut.xctl.x)" in window
+    assert "(1 - tanh(20 * (V(xdut.xctl.y)" in window and "V(xdut.xctl.x)" not in window
+    assert "tanh(100 * (V(sae) - 0.9 * {vdd})" in window
+    assert "tanh(100 * (abs(V(so1) - V(sob1)) - 0.8 * {vdd})" in window
     assert "RSTEPF stepy stepf 100" in early
-    assert any(line.startswith("BSTEPE stepe 0 V = V(stepf) * sin(") and "2.5e9" in line for line in early)
+    assert any(line.startswith("BSTEPE stepe 0 V = V(stepf) * sin(") and "3.125e9" in line for line in early)
+    with pytest.raises(ValueError):
+        stim.sense_steps("xdut.xctl.", early=True)
 
 
 def test_only_the_checker_carries_the_early_ripple():
