@@ -290,7 +290,8 @@ Third review
        vssa deck, whose array holds another pattern and whose VDDP sits 44 mV higher. Hold
        margin with VSSA at 350 mV, 30 samples, mean - 3 sigma: 348 (tt), 301 (ss), 332 (ff),
        266 (sf) and 272 mV (fs). Wake from VSSA at 350 mV: 31.39 ns at tt, 32.24 ns at ss.
-       Runs of one bench each on the tree of this stage, extracted slice, before its CI run.
+       Runs of one bench each on the tree of this stage, extracted slice; the CI run at commit
+       7b378af gave the same figures.
    * - S3
      - The 0.45 uA sleep budget left out the off pull-ups and the pass gates into bitlines held
        near VDDP, and a sequencer of seven flip-flops; the total came to about 0.53 uA.
@@ -303,4 +304,5 @@ Third review
        sequencer 0.179, header 0.152, array 0.126 (off pull-downs 0.063, pass gates 0.036,
        off pull-ups 0.029), isolation 0.025, clamps 0.002, footer inverter 0.002 uA. VSSA
        bounce in the checker, fast mode: 23.2 mV at ff, 15.3 mV at fs (row ``vssa_bounce``, at
-       most 30 mV). Runs of one bench each on the tree of this stage, extracted slice.
+       most 30 mV; 23.0 mV at ff and 15.4 mV at fs in the CI run at commit 7b378af, extracted
+       slice, where sleep gave 0.484 uA).

@@ -51,7 +51,7 @@ latch is reset, whatever the phase of CLK.
 
 ## Results
 
-Every figure below comes from the CI run on a clean clone of commit 2cea9bd (`bash .ci/run` with
+Every figure below comes from the CI run on a clean clone of commit 7b378af (`bash .ci/run` with
 an empty HOME, 2026-12-26, 8 cores of its own), which ran `signoff run` on both configurations and
 ended SIGNOFF PASS for each. "Model" means the timed model (model/miyo_model.sv) with parameters
 from the model bench's block simulations at the same corner. "Extracted slice" means that the run simulated the column slice as Magic
@@ -63,24 +63,24 @@ value over the row's corners, conditions and samples.
 
 | row | limit | worst figure | where | status | from |
 |---|---|---|---|---|---|
-| access_fast | at most 4 ns | 2.133 ns (2.054 at -40 C) | ss, 85 C, fast mode | met | extracted slice |
-| access_fast_stretch (stretch) | at most 2.5 ns | 2.133 ns | ss, 85 C, fast mode | met | extracted slice |
-| access_lp | at most 8 ns | 2.727 ns (2.549 at -40 C) | ss, 85 C, low-power mode | met | extracted slice |
+| access_fast | at most 4 ns | 2.129 ns (2.051 at -40 C) | ss, 85 C, fast mode | met | extracted slice |
+| access_fast_stretch (stretch) | at most 2.5 ns | 2.129 ns | ss, 85 C, fast mode | met | extracted slice |
+| access_lp | at most 8 ns | 2.729 ns (2.546 at -40 C) | ss, 85 C, low-power mode | met | extracted slice |
 | function_typical | at least 32 reads | 32 reads | tt, fast mode | met | extracted slice |
 | checker | at least 32 reads | 32 reads at all 10 points | every corner, both modes | met | extracted slice |
-| split_lp | at least 100 mV | 309.0 mV (60 samples, 309 to 559 mV) | ss, -40 C, low-power mode | met | extracted slice, reduced circuit |
-| slice_split_lp (miyo_slice) | at least 100 mV | 309.0 mV (60 samples, 309 to 559 mV) | ss, -40 C, low-power mode | met | extracted slice, reduced circuit |
-| wake | at most 50 ns | 32.25 ns (31.06 to 32.25) | ss, low-power mode | met | extracted slice |
-| sleep_current | at most 2 uA | 0.817 uA | ff | met | extracted slice |
-| sleep_current_stretch (stretch) | at most 0.5 uA | 0.817 uA | ff | missed (a stretch row gates nothing) | extracted slice |
-| power | at most 400 uW | 206.7 uW | tt, fast mode | met | extracted slice |
-| model_fast | within 10% | 1.39% (0.88 to 1.39%; 2.098 ns transistors, 2.068 ns model) | ss | met | model against the extracted slice |
-| model_lp | within 10% | 2.90% (0.57 to 2.90%; 2.123 ns transistors, 2.185 ns model) | sf | met | model against the extracted slice |
+| split_lp | at least 100 mV | 288.7 mV (60 samples, 289 to 556 mV) | ss, -40 C, low-power mode | met | extracted slice, reduced circuit |
+| slice_split_lp (miyo_slice) | at least 100 mV | 288.7 mV (60 samples, 289 to 556 mV) | ss, -40 C, low-power mode | met | extracted slice, reduced circuit |
+| wake | at most 50 ns | 32.24 ns (31.05 to 32.24) | ss, low-power mode | met | extracted slice |
+| sleep_current | at most 2 uA | 0.484 uA | ff | met | extracted slice |
+| sleep_current_stretch (stretch) | at most 0.5 uA | 0.484 uA | ff | met | extracted slice |
+| power | at most 400 uW | 204.8 uW | tt, fast mode | met | extracted slice |
+| model_fast | within 10% | 1.48% (1.09 to 1.48%; 2.097 ns transistors, 2.066 ns model) | ss | met | model against the extracted slice |
+| model_lp | within 10% | 2.66% (0.49 to 2.66%; 2.126 ns transistors, 2.182 ns model) | sf | met | model against the extracted slice |
 | seq_bench, seq_bench_scenarios | 0 failures, at least 6 scenarios | 0 failures in 11 scenarios | Icarus, RTL and model | met | RTL and model |
 | seq_reset | 0 unknown outputs | 0 in 79 samples | Icarus, RTL and model | met | RTL and model |
 | seq_route | 0 violations | 0 after detailed routing | the stock OpenROAD flow, ihp-sg13g2 | met | placed and routed sequencer |
-| seq_setup_slow, seq_hold_slow | no negative slack, 5% derate | 2.433 ns setup, 0.297 ns hold | slow Liberty, 1.08 V, 125 C | met | placed and routed sequencer |
-| seq_setup_fast, seq_hold_fast | no negative slack, 5% derate | 2.705 ns setup, 0.112 ns hold | fast Liberty, 1.32 V, -40 C | met | placed and routed sequencer |
+| seq_setup_slow, seq_hold_slow | no negative slack, 5% derate | 2.446 ns setup, 0.206 ns hold | slow Liberty, 1.08 V, 125 C | met | placed and routed sequencer |
+| seq_setup_fast, seq_hold_fast | no negative slack, 5% derate | 2.710 ns setup, 0.114 ns hold | fast Liberty, 1.32 V, -40 C | met | placed and routed sequencer |
 
 The project's own rows (signoff/miyo.toml), from the same run:
 
@@ -89,22 +89,28 @@ The project's own rows (signoff/miyo.toml), from the same run:
 | neighbours | 0 cells | 0 of 256 at all 10 points | every corner, both modes | met | extracted slice |
 | decoder | 0 cells | 0 of the 192 cells of the 48 unwritten words | tt, fast mode | met | extracted slice |
 | q_hold | 0 bits | 0 at all 4 points | ss, -40 and 85 C, both modes | met | extracted slice |
-| powerup_state | at most 10% of VDD | 0.089% (VDDP at the end of WEAK: 97.1% to 100.0%) | ss | met | extracted slice |
+| powerup_state | at most 10% of VDD | 0.081% | ss | met | extracted slice |
 | order_precharge_off | at least 50 ps | 61.6 ps | ff, fast mode | met | extracted slice, reduced circuit |
-| order_latch_open | at least 0 ps | 244.2 ps | ff, low-power mode | met | extracted slice, reduced circuit |
+| order_latch_open | at least 0 ps | 244.1 ps | ff, low-power mode | met | extracted slice, reduced circuit |
 | order_write_end | at least 0 ps | 515.4 ps | ff, fast mode | met | extracted slice, reduced circuit |
 | order_sense_end | at least 0 ps | 403.1 ps | ff, fast mode | met | extracted slice, reduced circuit |
 | disturb | 0 errors, 30 samples | 0 in every sample | fs, fast mode | met | extracted slice, reduced circuit |
-| read_margin | at least 0 mV at mean - 3 sigma | 934.3 mV (mean 946.8, sigma 4.2; worst sample 940.3) | fs, fast mode | met | extracted slice, reduced circuit |
+| read_margin | at least 0 mV at mean - 3 sigma | 972.2 mV (mean 981.3, sigma 3.0; worst sample 973.3) | fs, fast mode | met | extracted slice, reduced circuit |
 | write | 0 errors, 30 samples | 0 in every sample | sf, low-power mode | met | extracted slice, reduced circuit |
-| write_margin | at least 0 ps at mean - 3 sigma | 4713 ps (mean 4756, sigma 14; worst sample 4730) | sf, low-power mode | met | extracted slice, reduced circuit |
-| split_fast | at least 60 mV, 30 samples | 131.2 mV (-40 C, 131 to 173 mV; 185 to 226 mV at 85 C) | ss | met | extracted slice, reduced circuit |
-| split_fast_sf | at least 60 mV, 30 samples | 143.1 mV (143 to 190 mV) | sf | met | extracted slice, reduced circuit |
+| write_margin | at least 0 ps at mean - 3 sigma | 4716 ps (mean 4754, sigma 12; worst sample 4725) | sf, low-power mode | met | extracted slice, reduced circuit |
+| split_fast | at least 60 mV, 30 samples | 127.9 mV (-40 C, 128 to 171 mV; 179 to 223 mV at 85 C) | ss | met | extracted slice, reduced circuit |
+| split_fast_sf | at least 60 mV, 30 samples | 138.7 mV (139 to 187 mV) | sf | met | extracted slice, reduced circuit |
+| vssa_sleep | 100 to 350 mV | 155 mV (tt) to 266 mV (ff) | every corner | met | vssa deck (the core alone) |
+| vssa_cells | 0 cells | 0 of 256 at every corner | every corner | met | vssa deck |
+| hold_margin | at least 0 mV at mean - 3 sigma | 265.7 mV (mean 292.6, sigma 9.0); 272 to 348 mV elsewhere | sf | met | the cell alone, VSSA at 350 mV |
+| vssa_bounce | at most 30 mV | 23.0 mV (15.4 at fs) | ff, fast mode | met | extracted slice |
 
-The four planted faults are caught, each a patch applied to a copy by `signoff run`:
+The five planted faults are caught, each a patch applied to a copy by `signoff run`:
+footer_gate_on_clamp (the footer's switch gated by CLAMP instead of its complement) fails
+vssa_sleep (VSSA within 0.005 mV of VSS at every corner, against the 100 mV floor);
 ckd_from_wordline_clock (CKD's gate on the wordline clock) fails order_precharge_off (2.7 ps at ff
 against 50); sense_taps_swapped (the sense-enable tap mux's inputs swapped) fails split_lp (71.0 mV
-at ss, -40 C, against 100; 30 of its 60 runs below the limit, all at -40 C, 116 to 153 mV at 85 C),
+at ss, -40 C, against 100; 29 of its 60 runs below the limit, all at -40 C, 115 to 151 mV at 85 C),
 and moves model_fast by 19.6 to 32.2% at every corner (CI run at commit 227a1f2, where it was aimed
 at that row); ready_one_state_early (READY raised in WEAK) fails seq_bench (129 failures);
 sense_pair_via (a forgotten via in the slice) fails the slice's LVS.
@@ -123,6 +129,16 @@ The checker starts awake (the sequencer's flip-flops in ON, VDDP up, the lines p
 nodes from the array at the last time point. The neighbours and decoder rows judge those 256 cells:
 a write that strayed, for instance through a dead or stuck address bit, leaves a cell of another
 word off its expected level. The wake bench alone judges the wake from reset and from sleep.
+
+In sleep the array's ground VSSA rises behind the footer until its clamp holds it. At ss the
+array draws about a tenth of a nanoampere there, so VSSA would take about a millisecond to settle,
+far past any whole-macro run. The vssa deck therefore runs the core alone with its footer
+(VDDP held at 100 mV, the stored checkerboard, a 100 ms transient with long steps) at every corner,
+and the hold bench takes the cell alone with VSSA at 350 mV, the most that the vssa row allows, and
+gives its hold static noise margin over 30 mismatch samples. The ff sleep bench, the only
+whole-macro sleep run, finds VSSA at 262 mV against the vssa deck's 266 mV, whose array holds
+another pattern and whose VDDP sits 44 mV higher. The wake bench starts from VSSA at 350 mV, as
+after a long sleep.
 
 ## Sign-off, and the tools this project needs
 
@@ -238,7 +254,7 @@ sequencer's two steps against 5.64 mA with both legs at once (on the tree commit
 with the extracted slice). `make sleep-parts` splits the 0.484 uA sleep current at ff: sequencer
 0.179 uA, header 0.152, array 0.126 (off pull-downs 0.063, pass gates into the bitlines 0.036, off
 pull-ups 0.029), output isolation 0.025, clamps and the footer's inverter 0.004, 0.1% unaccounted
-(on the tree of commit 51c76a4, with the extracted slice); doc/datasheet.md has the tables, and
+(on the tree of commit 7b378af, with the extracted slice); doc/datasheet.md has the tables, and
 doc/plots/CAPTIONS.md the runs behind each plot.
 
 ## The drawn column slice
@@ -302,41 +318,45 @@ times the perimeter of the four-finger folded device, and its drain capacitance 
 
 ## Run times
 
-The last run of `.ci/run` (a clean clone of commit 2cea9bd, with an empty HOME, the 8-core machine
-otherwise idle) ended SIGNOFF PASS for both miyo_slice and miyo and exited 0 after 1,772 s (29.5
-minutes). Its runs came to 214 core-minutes of simulation, against the budget of 200, and no run
-took more than 15 minutes (the longest, a checker, 11.9). The CI run at commit 5ee5537 had taken
-35.3 minutes and 254 core-minutes, and the one at commit af4f929 61.6 minutes and about 423. The
-table gives each bench's runs from the last CI run, timed from each run folder's command line to
-its last file under CI's own load (`python3 scripts/ci_times.py build/signoff/miyo_slice
-build/signoff/miyo` after `make test`). The model bench runs two ngspice jobs at once, so its
-core-minutes are the CPU time that it reports.
+The last run of `.ci/run` (a clean clone of commit 7b378af, with an empty HOME, the 8-core machine
+otherwise idle) ended SIGNOFF PASS for both miyo_slice and miyo and exited 0 after 1,830 s (30.5
+minutes). Its runs came to 223 core-minutes of simulation, against the budget of 200, and no run
+took more than 15 minutes (the longest, a checker, 13.1). The CI run at commit 2cea9bd, before the
+retention sleep, had taken 29.5 minutes and 214 core-minutes, the one at commit 5ee5537 35.3
+minutes and 254, and the one at commit af4f929 61.6 minutes and about 423. The table gives each
+bench's runs from the last CI run, timed from each run folder's command line to its last file under
+CI's own load (`python3 scripts/ci_times.py build/signoff/miyo_slice build/signoff/miyo` after
+`make test`). The model bench runs two ngspice jobs at once, so its core-minutes are the CPU time
+that it reports.
 
 | bench | circuit | runs in CI | slowest run | core-minutes |
 |---|---|---|---|---|
-| checker | whole macro, awake, 64 accesses | 10 | 11.9 min | 113.5 |
-| split | reduced circuit, two reads | 150 in miyo, 60 in miyo_slice, 60 for the planted fault | 0.3 min | 40.5 |
-| disturb | reduced circuit, 12 accesses | 30 (at fs) | 0.6 min | 15.3 |
-| wake | whole macro, from reset and after 2 us asleep | 5 | 2.4 min | 11.3 |
-| model | path decks on the core, four block decks, the model in Icarus | 5 | 2.2 min | 10.6 |
-| access | whole macro, awake, two measured reads | 4 (at ss) | 1.8 min | 6.9 |
-| write | reduced circuit, 4 accesses | 30 (at sf) | 0.2 min | 5.8 |
-| power | whole macro, awake, nine write and read pairs | 1 | 4.3 min | 4.3 |
-| order | reduced circuit, a write and a read | 10, and 10 for the planted fault | 0.2 min | 3.8 |
-| seq_flow | the stock OpenROAD flow | 1 | 0.9 min | 0.9 |
+| checker | whole macro, awake, 64 accesses | 10 | 13.1 min | 122.1 |
+| split | reduced circuit, two reads | 150 in miyo, 60 in miyo_slice, 60 for the planted fault | 0.2 min | 38.5 |
+| disturb | reduced circuit, 12 accesses | 30 (at fs) | 0.6 min | 15.8 |
+| wake | whole macro, from reset and after 2 us asleep | 5 | 2.4 min | 11.4 |
+| model | path decks on the core, four block decks, the model in Icarus | 5 | 2.3 min | 11.0 |
+| access | whole macro, awake, two measured reads | 4 (at ss) | 1.6 min | 6.2 |
+| write | reduced circuit, 4 accesses | 30 (at sf) | 0.2 min | 5.5 |
+| power | whole macro, awake, nine write and read pairs | 1 | 4.4 min | 4.4 |
+| order | reduced circuit, a write and a read | 10, and 10 for the planted fault | 0.3 min | 4.0 |
+| vssa | the core alone, asleep, 100 ms | 5, and 5 for the planted fault | 0.1 min | 1.2 |
+| seq_flow | the stock OpenROAD flow | 1 | 1.0 min | 1.0 |
+| hold | the cell alone, two DC sweeps | 150 (30 samples at every corner) | under 0.1 min | 0.8 |
 | sleep | whole macro, asleep | 1 (at ff) | 0.8 min | 0.8 |
 | seq_bench, seq_reset | Icarus | 1 each, and 1 for the planted fault | under 1 s | 0 |
-| whole | | 381 | 11.9 min | 213.9 |
+| whole | | 541 | 13.1 min | 222.8 |
 
-The budget is not met, and ci-time stays in signoff/pending. The ten checker runs alone take 114
+The budget is not met, and ci-time stays in signoff/pending. The ten checker runs alone take 122
 core-minutes: a whole-macro access cycle costs about 105 time points at the default tolerances
-(about 90 for a write, 115 for a read, whose sense ripple holds 20 ps steps until every bit has
-resolved), a point about 4.4 Newton iterations, and an iteration about 14 ms, almost all of it in
-the PSP devices' evaluation (3,117 devices, 1,536 of them in the array). Every looser setting
-tried on the checker stopped some corner with 'timestep too small', and trtol 15, which cut the
-points by a third, cut the iterations by only a seventh (doc/failures.md, item 22). A 2-core
-machine would need about as many core-minutes, so CI there would take about 110 minutes of its
-120-minute stop.
+(about 90 for a write, 125 for a read, whose two sense ripples hold the steps near 30 ps from the
+read's CKW until every bit has resolved), a point about 4.4 Newton iterations, and an iteration
+about 14 ms, almost all of it in the PSP devices' evaluation (about 3,070 devices, 1,536 of them in
+the array). Every looser setting tried on the checker stopped some corner with 'timestep too
+small', and trtol 15, which cut the points by a third, cut the iterations by only a seventh
+(doc/failures.md, item 22). The retention sleep's circuit needed the checker's second ripple to
+run through at every corner (item 28), which costs about 7% of its points. A 2-core machine would
+need about as many core-minutes, so CI there would take about 115 minutes of its 120-minute stop.
 
 The cut from commit 5ee5537 to 2cea9bd: the whole-macro decks' longest step went from 0.5 to 2 ns
 and the reduced decks' from 0.2 to 1 ns (the quiet parts of each cycle had been held to those
@@ -385,7 +405,8 @@ old setting's error. The fast-mode split moved by at most 0.5 mV.
 `make checker` on a fresh clone of commit 2cea9bd with an empty HOME took 10 minutes 57 s of wall
 time on one core (657 s of CPU and 295 MB, the build and one checker run at tt, fast mode), with
 three or four other simulations on the machine's other cores, against the 10 minutes it should
-take; this is not met either, for the reason above (13 minutes 38 s at commit 5ee5537).
+take; this is not met either, for the reason above (13 minutes 38 s at commit 5ee5537). It was
+not timed again after the retention sleep, whose checker deck runs about 7% more time points.
 
 ## Layout of the repository
 

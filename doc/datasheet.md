@@ -95,34 +95,34 @@ bit and a read that lowers every bit, on the far-end word (row 15, the column fa
 wordline driver).
 
 The specification's rows, from the access bench (the whole macro with its sequencer, extracted
-slice, CI run at commit 2cea9bd):
+slice, CI run at commit 7b378af):
 
 | mode | limit | ss, 1.08 V, -40 C | ss, 1.08 V, 85 C |
 |---|---|---|---|
-| fast | at most 4 ns | 2.054 ns | 2.133 ns |
-| low-power | at most 8 ns | 2.549 ns | 2.727 ns |
+| fast | at most 4 ns | 2.051 ns | 2.129 ns |
+| low-power | at most 8 ns | 2.546 ns | 2.729 ns |
 
 Every corner, from the model bench (benches/model.py through `signoff sim signoff/miyo.toml model
---corner C`, in the CI run at commit 2cea9bd): the transistors' figure is the read of the far-end word
+--corner C`, in the CI run at commit 7b378af): the transistors' figure is the read of the far-end word
 on the core circuit behind its header (the model bench's path decks, extracted slice), and the
 model's comes from the same reads in Icarus with parameters from block simulations at that corner
 (extracted slice). The split is the transistors' split at the sense amplifier's input as SAE
-fires, on the same decks. At ss, -40 C the core's read is 44 ps (fast) and 65 ps (low-power)
+fires, on the same decks. At ss, -40 C the core's read is 46 ps (fast) and 71 ps (low-power)
 slower than the whole macro's in the access bench above, whose array holds another background.
 
 | corner | fast: transistors | fast: model | error | low-power: transistors | low-power: model | error | split at SAE, fast / low-power |
 |---|---|---|---|---|---|---|---|
-| tt (1.20 V, 25 C) | 1.367 ns | 1.349 ns | 1.4% | 1.799 ns | 1.825 ns | 1.5% | 253 / 714 mV |
-| ss (1.08 V, -40 C) | 2.098 ns | 2.068 ns | 1.4% | 2.614 ns | 2.658 ns | 1.7% | 146 / 338 mV |
-| ff (1.32 V, 85 C) | 1.018 ns | 1.009 ns | 0.9% | 1.483 ns | 1.492 ns | 0.6% | 381 / 1020 mV |
-| sf (1.08 V, -40 C) | 1.676 ns | 1.654 ns | 1.3% | 2.123 ns | 2.185 ns | 2.9% | 164 / 378 mV |
-| fs (1.08 V, 85 C) | 1.776 ns | 1.752 ns | 1.4% | 2.341 ns | 2.367 ns | 1.1% | 240 / 680 mV |
+| tt (1.20 V, 25 C) | 1.364 ns | 1.344 ns | 1.5% | 1.796 ns | 1.819 ns | 1.3% | 248 / 698 mV |
+| ss (1.08 V, -40 C) | 2.097 ns | 2.066 ns | 1.5% | 2.617 ns | 2.653 ns | 1.4% | 143 / 330 mV |
+| ff (1.32 V, 85 C) | 1.018 ns | 1.007 ns | 1.1% | 1.481 ns | 1.489 ns | 0.5% | 372 / 1009 mV |
+| sf (1.08 V, -40 C) | 1.676 ns | 1.655 ns | 1.3% | 2.126 ns | 2.182 ns | 2.7% | 162 / 370 mV |
+| fs (1.08 V, 85 C) | 1.770 ns | 1.746 ns | 1.3% | 2.339 ns | 2.362 ns | 1.0% | 234 / 670 mV |
 
 At every corner low-power mode is 0.4 to 0.6 ns slower than fast mode and leaves two to three
 times the split, which is its margin against the sense amplifier's offset.
 
 The stretch goal of 2.5 ns for fast mode is met, with 0.37 ns to spare at the worst corner (ss,
-85 C). Low-power mode, at 2.727 ns there, would miss that goal by 0.23 ns.
+85 C). Low-power mode, at 2.729 ns there, would miss that goal by 0.23 ns.
 
 The read of a 1 at ss, 1.08 V, -40 C, in both modes (the model bench's path deck on the core
 circuit behind the header, extracted slice):
@@ -165,7 +165,7 @@ kit flip-flops on CLK can drive MIYO without hold buffers.
 
 From the release of SLEEP with a 100 MHz clock, the first read of data written before sleep is
 correct within 31.1 to 32.2 ns at the five corners, against the limit of 50 ns (wake bench, whole
-macro with its sequencer, CI run at commit 2cea9bd, extracted slice); at ff, 1.32 V, -40 C it
+macro with its sequencer, CI run at commit 7b378af, extracted slice); at ff, 1.32 V, -40 C it
 is 30.5 ns (`signoff sim signoff/miyo.toml wake --corner ff --at temp=-40`, extracted slice). The
 time is set by the sequencer: the release, then the edges w and w + 1, then the first accepted
 access at w + 2 and its access time. The weak leg brings VDDP to 97.1% of VDD or more by the end
@@ -192,25 +192,25 @@ with the sequencer's and the input latches' switching added.
 Energy a cycle, drawn from VDD on the model bench's path decks (the core behind its header), and
 the model's average power at 100 MHz with writes and reads alternating (the power bench's
 pattern: eight write and read pairs over eight of the checker's words), from the model bench
-(CI run at commit 2cea9bd; energies from the transistors with the extracted slice, the average from the
+(CI run at commit 7b378af; energies from the transistors with the extracted slice, the average from the
 model):
 
 | corner | read, fast | read, low-power | write, fast | write, low-power | idle cycle | 100 MHz write and read, fast | 100 MHz write and read, low-power |
 |---|---|---|---|---|---|---|---|
-| tt | 2.00 pJ | 2.00 pJ | 2.06 pJ | 1.89 pJ | 0.58 pJ | 203 uW | 194 uW |
-| ss | 1.57 pJ | 1.57 pJ | 1.62 pJ | 1.50 pJ | 0.44 pJ | 160 uW | 153 uW |
-| ff | 2.56 pJ | 2.58 pJ | 2.62 pJ | 2.42 pJ | 0.80 pJ | 259 uW | 250 uW |
-| sf | 1.61 pJ | 1.61 pJ | 1.66 pJ | 1.53 pJ | 0.46 pJ | 163 uW | 157 uW |
-| fs | 1.63 pJ | 1.63 pJ | 1.67 pJ | 1.54 pJ | 0.47 pJ | 165 uW | 158 uW |
+| tt | 1.98 pJ | 1.98 pJ | 2.04 pJ | 1.87 pJ | 0.56 pJ | 201 uW | 192 uW |
+| ss | 1.55 pJ | 1.55 pJ | 1.60 pJ | 1.48 pJ | 0.43 pJ | 158 uW | 152 uW |
+| ff | 2.53 pJ | 2.55 pJ | 2.59 pJ | 2.40 pJ | 0.77 pJ | 256 uW | 247 uW |
+| sf | 1.58 pJ | 1.58 pJ | 1.63 pJ | 1.51 pJ | 0.44 pJ | 161 uW | 154 uW |
+| fs | 1.61 pJ | 1.61 pJ | 1.66 pJ | 1.52 pJ | 0.46 pJ | 163 uW | 156 uW |
 
-At tt in fast mode the power bench measures 206.7 uW on the whole macro for the same pattern
-(CI run at commit 2cea9bd, extracted slice), against the model's 203 uW and the limit of 400 uW.
+At tt in fast mode the power bench measures 204.8 uW on the whole macro for the same pattern
+(CI run at commit 7b378af, extracted slice), against the model's 201 uW and the limit of 400 uW.
 
 Low-power mode saves little power. A write costs about 8% less, because the write driver's second
 leg stays off, and a read costs the same as in fast mode, because the wordline stays up until the
 later sense enable. At 100 MHz with writes and reads alternating that is a saving of about 4%
-(194 uW against 203 uW at tt). Choose low-power mode for its larger read split, not for average
-power. An idle cycle (CLK running, CE low) costs about 0.58 pJ at tt, over a quarter of an
+(192 uW against 201 uW at tt). Choose low-power mode for its larger read split, not for average
+power. An idle cycle (CLK running, CE low) costs about 0.56 pJ at tt, over a quarter of an
 access.
 
 ## Sleep and retention
@@ -229,7 +229,7 @@ Where VSSA settles at each corner, from the vssa deck (the core alone with its f
 checkerboard, VDDP held at 100 mV, a 100 ms transient), and the cell's hold margin in sleep (the
 hold static noise margin of the smaller lobe, wordline low, bitlines at 60 mV, VSSA at 350 mV,
 the most that the vssa row allows; 30 fixed-seed mismatch samples; runs of one bench each on the
-tree of commit 51c76a4, extracted slice):
+tree of commit 7b378af, extracted slice):
 
 | corner | VSSA in sleep | array's current from VDD | hold margin: mean | sigma | mean - 3 sigma |
 |---|---|---|---|---|---|
@@ -248,7 +248,7 @@ over 0.5 us from 4 us after the header turns off, once VDDP (56 mV) and VSSA (26
 settled; the bench fails if either still moves by 1% over that window.
 
 Where it enters from VDD, at the end of the same deck, from the terminal currents of each part's
-transistors (`make sleep-parts`, extracted slice, on the tree of commit 51c76a4):
+transistors (`make sleep-parts`, extracted slice, on the tree of commit 7b378af):
 
 | part | current | share |
 |---|---|---|
@@ -267,19 +267,19 @@ largest parts.
 
 At the other corners the model bench's sleep figure, from its sleep deck with VSSA solved by the
 operating point, 0.0074 uA at tt, 0.0003 uA at ss, 0.0014 uA at sf and 0.061 uA at fs (CI run at commit
-51c76a4, extracted slice). At ff the same deck gives 0.473 uA, within 3% of the sleep bench.
+7b378af, extracted slice). At ff the same deck gives 0.473 uA, within 3% of the sleep bench.
 
 ## Stability
 
 The array's cells were run with the kit's fixed-seed mismatch, 30 samples, on the reduced circuit
 (the control block, one wordline driver with its full row, and bit 0's extracted slice with all
 16 rows of its four columns). Each sample prints a margin, and the row is judged at the mean minus
-three sigma (CI run at commit 2cea9bd, extracted slice):
+three sigma (CI run at commit 7b378af, extracted slice):
 
 | margin | corner, mode | mean | sigma | mean - 3 sigma | mean - 4 sigma | errors in 30 samples |
 |---|---|---|---|---|---|---|
-| read: smallest separation of a half-selected cell's nodes during the accesses | fs, fast | 946.8 mV | 4.2 mV | 934.3 mV | 930.2 mV | 0 |
-| write: the written cell's flip to the wordline's fall | sf, low-power | 4756 ps | 14 ps | 4713 ps | 4698 ps | 0 |
+| read: smallest separation of a half-selected cell's nodes during the accesses | fs, fast | 981.3 mV | 3.0 mV | 972.2 mV | 969.2 mV | 0 |
+| write: the written cell's flip to the wordline's fall | sf, low-power | 4754 ps | 12 ps | 4716 ps | 4704 ps | 0 |
 
 A 256-cell array at 99% yield needs each cell to fail less often than about 4e-5, which is about
 4 sigma of a normal spread; both margins stay positive at 4 sigma. Thirty samples estimate sigma

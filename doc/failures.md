@@ -369,15 +369,12 @@ showed it. Items 1 to 8 are schematic runs from before the slice was drawn.
   that lands on the firing is as long as the step control allows there, and with the new circuit
   that step passed 100 ps.
 - Fix, in the checker's deck: a second ripple (stim.sense_steps(), early) from the read's CKW
-  (the read gate y low) until the tap fires (x low), eased in and out over 100 ps, holds those
-  steps to 60 to 70 ps; the eight-access checker then ran through at ff and ss in both modes and
-  at tt in fast mode. It costs about 11% more time points at ss in low-power mode and 5% in fast
-  mode.
-- Not enough: in the CI run of commit 51c76a4, with that ripple, the ff low-power checker ran
-  through and the ss low-power checker stopped instead, at 257.0 ns, 2.0 ns after a read's CLK
-  rise, on steps of 20 to 33 ps. A ripple at 3.125 GHz from the read's CKW until every sense
-  output had resolved ran all ten checkers through in a trial (eight runs at a time, then two),
-  but took about 45% more time points (10,500 against 7,200) and 14.3 to 16.1 minutes a run with
-  eight at a time, past the 15-minute bound, so it was not kept. The checker's stops stay open (signoff/pending,
-  retention-checker), and the retention sleep is not merged into the main line until they are
-  cured.
+  (the read gate y low) until SAE is high and every sense output has resolved, at 3.125 GHz,
+  eased in over 100 ps and ended by a sharp gate. Tried first and not enough: the same ripple up
+  to the tap's firing only, at 2.5 GHz, which ran the ff low-power checker through but stopped the
+  ss low-power one at 257.0 ns, 2.0 ns after a read's CLK rise, on steps of 20 to 33 ps (CI run at
+  commit 51c76a4); and the ripple up to the outputs' resolution with the gentle gate of the sense
+  ripple, which ran all ten checkers through in a trial but stayed on at a tenth of its height
+  until CKW fell, so a run took 14.3 to 16.1 minutes. With the sharp gate all ten checkers ran
+  through in the CI run at commit 7b378af, at about 7% more time points than with no second
+  ripple.
