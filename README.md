@@ -135,7 +135,9 @@ array draws about a tenth of a nanoampere there, so VSSA would take about a mill
 far past any whole-macro run. The vssa deck therefore runs the core alone with its footer
 (VDDP held at 100 mV, the stored checkerboard, a 100 ms transient with long steps) at every corner,
 and the hold bench takes the cell alone with VSSA at 350 mV, the most that the vssa row allows, and
-gives its hold static noise margin over 30 mismatch samples. The ff sleep bench, the only
+gives its hold static noise margin over 30 mismatch samples. In the CI run at commit 7b378af VSSA
+settled at 155 mV (tt), 200 mV (ss), 266 mV (ff), 196 mV (sf) and 186 mV (fs), every cell holding,
+and the hold margin at mean - 3 sigma was 348, 301, 332, 266 and 272 mV. The ff sleep bench, the only
 whole-macro sleep run, finds VSSA at 262 mV against the vssa deck's 266 mV, whose array holds
 another pattern and whose VDDP sits 44 mV higher. The wake bench starts from VSSA at 350 mV, as
 after a long sleep.
