@@ -255,9 +255,10 @@ Third review
        (2 ns whole-macro, 1 ns reduced) and each Q pin carries the kit flip-flop's D-pin
        capacitance in place of the flip-flop.
      - the CI run's core-minutes and each bench's time in the README; pending row ``ci-time``.
-       Not met: the CI run at commit 2cea9bd took 29.5 minutes on 8 cores of its own, its runs 214
-       core-minutes against 200 (254 at commit 5ee5537, 423 at commit af4f929), the longest a
-       checker of 11.9 minutes against 15; the ten checker runs are 114 of the 214.
+       Not met: the CI run at commit 7b378af, with the retention sleep, took 30.5 minutes on 8
+       cores of its own, its runs 223 core-minutes against 200 (214 at commit 2cea9bd before the
+       retention sleep, 254 at commit 5ee5537, 423 at commit af4f929), the longest a checker of
+       13.1 minutes against 15; the ten checker runs are 122 of the 223.
    * - H1
      - The datasheet's largest hold, 143 ps at ss, -40 C, came from a search on the core with VDDP
        tied to VDD. On the whole macro behind its header at ss, 1.08 V, -40 C, fast mode, a seeded

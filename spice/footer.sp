@@ -2,7 +2,8 @@
 .subckt footer VSSA CLAMP VDD VSS
 * gate inverter on VDD, so the switch follows CLAMP while VDDP is off
 * Sized for its leakage (1.6 nA at ff, 85 C in sleep): the switch's gate
-* moves only on entry to sleep and at wake. Its wake time is not yet run.
+* moves only on entry to sleep and at wake, which the wake bench runs from
+* VSSA at 350 mV.
 XIP FON CLAMP VDD VDD sg13_lv_pmos w=0.30u l=0.13u ng=1
 XIN FON CLAMP VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 * switch, on while CLAMP is low
