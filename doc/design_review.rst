@@ -226,6 +226,12 @@ Cases found later
      - None in the circuit; the datasheet says so and gives the energies of both modes.
      - model bench's energies at every corner: 194 against 203 uW at tt, 100 MHz, write and read
        alternating (model bench in the CI run at commit 5ee5537).
+   * - C7
+     - Setup figures fail when all address bits fall (ss, -40 C) or all inputs change together
+       (fs). A late CE shrinks a read's split.
+     - moderate
+     - Datasheet narrows them to their trials' cases.
+     - Not run: the setup search omits them.
 
 Third review
 ------------

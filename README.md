@@ -197,6 +197,9 @@ through, and the other two stops ended the first ss, -40 C run, which predates t
 | D[3:0] | 55 / 203 | 122 / 167 | 101 / 38 | 50 / 138 | 112 / 135 |
 | FAST | below -192 / below -206 | below -189 / below -204 | below -214 / below -187 | below -200 / below -199 | below -200 / below -200 |
 
+These setup figures hold only in the cases that the datasheet's section "Setup and hold" names,
+so drive the inputs from flip-flops on CLK's rising edge.
+
 Each cell gives setup / hold in ps, both at the pins (extracted slice). The ss, -40 C column
 comes from two runs on the same trial code: CE, WE, A and D from the whole run, FAST from a run of
 that class alone, because the first run stopped on a FAST trial before the script reran stopped

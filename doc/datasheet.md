@@ -34,9 +34,9 @@ fs (1.08 V, 85 C), with ss also run at 85 C where a row asks for both temperatur
 | READY | out | 1 while accesses are accepted |
 | VDD, VSS | supply | one supply; the periphery's own supply VDDP is internal, behind the header |
 
-Drive the inputs from flip-flops on CLK's rising edge, or from any logic that meets the setup and
-hold times below. Q drives 11.55 fF in every figure here: a kit flip-flop's D pin (1.55 fF in its
-typical Liberty) and 10 fF of wire.
+Drive the inputs from flip-flops on CLK's rising edge. The setup figures below hold only in the
+cases that their section names. Q drives 11.55 fF in every figure here: a kit flip-flop's D pin
+(1.55 fF in its typical Liberty) and 10 fF of wire.
 
 ## Operation
 
@@ -150,6 +150,13 @@ setup / hold in ps. A setup figure is good to 62.5 ps and a hold figure to 37.5 
 | A[5:0] | 55 / 204 | 122 / 167 | 101 / 38 | 50 / 139 | 112 / 135 |
 | D[3:0] | 55 / 203 | 122 / 167 | 101 / 38 | 50 / 138 | 112 / 135 |
 | FAST | below -192 / below -206 | below -189 / below -204 | below -214 / below -187 | below -200 / below -199 | below -200 / below -200 |
+
+The setup figures come from trials that change one input class at a time, try CE and the address
+on writes only, and move the address bits both ways. They are too short for an address whose bits
+all change the same way, which failed at ss, -40 C, and for all inputs changing together, which
+failed at fs, each time with every input set up longer than its figure. A CE that arrives late for
+a read delays the wordline but not the sense enable, which then fires on a small split. Change the
+inputs early in the cycle, for example from flip-flops on CLK's rising edge.
 
 FAST only changes timing, so a read is right whichever mode the search lands on; its figures are
 bounds. The largest hold, 207 ps for CE and WE at ss, -40 C, is what you must guarantee after
