@@ -323,45 +323,50 @@ times the perimeter of the four-finger folded device, and its drain capacitance 
 
 ## Run times
 
-The last run of `.ci/run` (a clean clone of commit 7b378af, with an empty HOME, the 8-core machine
-otherwise idle) ended SIGNOFF PASS for both miyo_slice and miyo and exited 0 after 1,830 s (30.5
-minutes). Its runs came to 223 core-minutes of simulation, against the budget of 200, and no run
-took more than 15 minutes (the longest, a checker, 13.1). The CI run at commit 2cea9bd, before the
-retention sleep, had taken 29.5 minutes and 214 core-minutes, the one at commit 5ee5537 35.3
-minutes and 254, and the one at commit af4f929 61.6 minutes and about 423. The table gives each
-bench's runs from the last CI run, timed from each run folder's command line to its last file under
-CI's own load (`python3 scripts/ci_times.py build/signoff/miyo_slice build/signoff/miyo` after
-`make test`). The model bench runs two ngspice jobs at once, so its core-minutes are the CPU time
-that it reports.
+The last run of `.ci/run` (a clean clone of commit 7f74a8d, with an empty HOME, the 8-core machine
+otherwise idle) ended SIGNOFF PASS for both miyo_slice and miyo and exited 0 after 2,622 s (43.7
+minutes). Its runs came to 318 core-minutes of simulation, against the budget of 200, and the
+longest, a checker, took 19.5 minutes against the 15 allowed. It simulated the same decks as the CI
+run at commit 7b378af, which had taken 30.5 minutes and 223 core-minutes with a longest run of 13.1
+minutes on an 8-core machine. The machine's user CPU time over the whole run, 314 minutes, matches
+the core-minutes, so each run needed more CPU on this machine rather than waiting for a core. The
+CI run at commit 2cea9bd, before the retention sleep, had taken 29.5 minutes and 214 core-minutes,
+the one at commit 5ee5537 35.3 minutes and 254, and the one at commit af4f929 61.6 minutes and
+about 423. The table gives each bench's runs from the last CI run, timed from each run folder's
+command line to its last file under CI's own load (`python3 scripts/ci_times.py
+build/signoff/miyo_slice build/signoff/miyo` after `make test`). The model bench runs two ngspice
+jobs at once, so its core-minutes are the CPU time that it reports.
 
 | bench | circuit | runs in CI | slowest run | core-minutes |
 |---|---|---|---|---|
-| checker | whole macro, awake, 64 accesses | 10 | 13.1 min | 122.1 |
-| split | reduced circuit, two reads | 150 in miyo, 60 in miyo_slice, 60 for the planted fault | 0.2 min | 38.5 |
-| disturb | reduced circuit, 12 accesses | 30 (at fs) | 0.6 min | 15.8 |
-| wake | whole macro, from reset and after 2 us asleep | 5 | 2.4 min | 11.4 |
-| model | path decks on the core, four block decks, the model in Icarus | 5 | 2.3 min | 11.0 |
-| access | whole macro, awake, two measured reads | 4 (at ss) | 1.6 min | 6.2 |
-| write | reduced circuit, 4 accesses | 30 (at sf) | 0.2 min | 5.5 |
-| power | whole macro, awake, nine write and read pairs | 1 | 4.4 min | 4.4 |
-| order | reduced circuit, a write and a read | 10, and 10 for the planted fault | 0.3 min | 4.0 |
-| vssa | the core alone, asleep, 100 ms | 5, and 5 for the planted fault | 0.1 min | 1.2 |
+| checker | whole macro, awake, 64 accesses | 10 | 19.5 min | 176.4 |
+| split | reduced circuit, two reads | 150 in miyo, 60 in miyo_slice, 60 for the planted fault | 0.5 min | 62.0 |
+| disturb | reduced circuit, 12 accesses | 30 (at fs) | 0.8 min | 20.9 |
+| wake | whole macro, from reset and after 2 us asleep | 5 | 3.5 min | 15.3 |
+| model | path decks on the core, four block decks, the model in Icarus | 5 | 2.5 min | 12.0 |
+| access | whole macro, awake, two measured reads | 4 (at ss) | 2.4 min | 9.3 |
+| write | reduced circuit, 4 accesses | 30 (at sf) | 0.3 min | 7.2 |
+| power | whole macro, awake, nine write and read pairs | 1 | 4.8 min | 4.8 |
+| order | reduced circuit, a write and a read | 10, and 10 for the planted fault | 0.3 min | 4.9 |
+| vssa | the core alone, asleep, 100 ms | 5, and 5 for the planted fault | 0.2 min | 1.6 |
+| sleep | whole macro, asleep | 1 (at ff) | 1.4 min | 1.4 |
 | seq_flow | the stock OpenROAD flow | 1 | 1.0 min | 1.0 |
-| hold | the cell alone, two DC sweeps | 150 (30 samples at every corner) | under 0.1 min | 0.8 |
-| sleep | whole macro, asleep | 1 (at ff) | 0.8 min | 0.8 |
+| hold | the cell alone, two DC sweeps | 150 (30 samples at every corner) | under 0.1 min | 1.0 |
 | seq_bench, seq_reset | Icarus | 1 each, and 1 for the planted fault | under 1 s | 0 |
-| whole | | 541 | 13.1 min | 222.8 |
+| whole | | 541 | 19.5 min | 317.9 |
 
-The budget is not met, and ci-time stays in signoff/pending. The ten checker runs alone take 122
-core-minutes: a whole-macro access cycle costs about 105 time points at the default tolerances
-(about 90 for a write, 125 for a read, whose two sense ripples hold the steps near 30 ps from the
-read's CKW until every bit has resolved), a point about 4.4 Newton iterations, and an iteration
-about 14 ms, almost all of it in the PSP devices' evaluation (about 3,070 devices, 1,536 of them in
-the array). Every looser setting tried on the checker stopped some corner with 'timestep too
-small', and trtol 15, which cut the points by a third, cut the iterations by only a seventh
-(doc/failures.md, item 22). The retention sleep's circuit needed the checker's second ripple to
-run through at every corner (item 28), which costs about 7% of its points. A 2-core machine would
-need about as many core-minutes, so CI there would take about 115 minutes of its 120-minute stop.
+The budget is not met, and ci-time stays in signoff/pending. The ten checker runs alone take 176
+core-minutes in the last CI run (122 at commit 7b378af): a whole-macro access cycle costs about 105
+time points at the default tolerances (about 90 for a write, 125 for a read, whose two sense
+ripples hold the steps near 30 ps from the read's CKW until every bit has resolved), a point about
+4.4 Newton iterations, and an iteration about 14 ms at the speed of the run at commit 7b378af,
+almost all of it in the PSP devices' evaluation (about 3,070 devices, 1,536 of them in the array).
+Every looser setting tried on the checker stopped some corner with 'timestep too small', and trtol
+15, which cut the points by a third, cut the iterations by only a seventh (doc/failures.md, item
+22). The retention sleep's circuit needed the checker's second ripple to run through at every
+corner (item 28), which costs about 7% of its points. A 2-core machine would need about as many
+core-minutes, so CI there would take about 115 minutes of its 120-minute stop at the speed of the
+run at commit 7b378af, and about 160 minutes, past the stop, at the speed of the last run.
 
 The cut from commit 5ee5537 to 2cea9bd: the whole-macro decks' longest step went from 0.5 to 2 ns
 and the reduced decks' from 0.2 to 1 ns (the quiet parts of each cycle had been held to those
