@@ -264,7 +264,9 @@ Third review
        Not met: the CI run at commit 7b378af, with the retention sleep, took 30.5 minutes on 8
        cores of its own, its runs 223 core-minutes against 200 (214 at commit 2cea9bd before the
        retention sleep, 254 at commit 5ee5537, 423 at commit af4f929), the longest a checker of
-       13.1 minutes against 15; the ten checker runs are 122 of the 223.
+       13.1 minutes against 15; the ten checker runs are 122 of the 223. The CI run at commit
+       7f74a8d, on the same decks and an 8-core machine that needed about 40% more CPU, took
+       43.7 minutes and 318 core-minutes, the longest a checker of 19.5 minutes.
    * - H1
      - The datasheet's largest hold, 143 ps at ss, -40 C, came from a search on the core with VDDP
        tied to VDD. On the whole macro behind its header at ss, 1.08 V, -40 C, fast mode, a seeded
